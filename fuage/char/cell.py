@@ -1,0 +1,165 @@
+"""Characterise one cell at one corner: every table the shipped cell has, from our own runs."""
+
+from __future__ import annotations
+
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from fuage.char import constraint, delay, energy, leakage
+from fuage.char.bench import Bench
+from fuage.char.flop import CellKindError, Flop
+from fuage.char.states import parse_when, slowest
+from fuage.kit import CellRecord, Corner, templates, timing_arcs, when_states
+from fuage.spice.run import Runner
+
+PS, FF = 1e-12, 1e-15
+
+
+def bench_for(record: CellRecord, corner: Corner, netlist: Path) -> Bench:
+    directions = {pin.args[0]: pin.unquoted("direction") for pin in record.cell.groups("pin")}
+    inputs = [port for port in record.ports if directions.get(port) == "input"]
+    outputs = [port for port in record.ports if directions.get(port) == "output"]
+    return Bench(cell=record.name, ports=record.ports, inputs=inputs, outputs=outputs,
+                 netlist=Path(netlist), model_card=record.files.model_card, osdi=record.files.osdi,
+                 vdd=corner.vdd, temp=corner.temp)
+
+
+def index_of(record: CellRecord, template: str) -> list[list[float]]:
+    return templates(record.header)[template].indices
+
+
+def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runner, jobs: int) -> dict:
+    bench = bench_for(record, corner, netlist)
+    flop = Flop.from_cell(record.cell)
+    label = f"{record.name}_{corner.name}"
+
+    shipped = templates(record.header)
+    delay_slews, delay_loads = ([value * PS for value in shipped["delay_template_7x7"].indices[0]],
+                                [value * FF for value in shipped["delay_template_7x7"].indices[1]])
+    constraint_slews = [value * PS for value in shipped["constraint_template_7x7"].indices[0]]
+    pulse_slews = [value * PS for value in shipped["mpw_constraint_template_7x7"].indices[0]]
+    small_load = delay_loads[0]
+
+    result = {"cell": record.name, "corner": corner.name, "area": record.cell.attr("area"),
+              "arcs": [], "power": [], "pins": {}, "leakage": {}}
+
+    result["leakage"] = leakage.characterise(bench, flop, runner, when_states(record.cell), small_load, label,
+                                             jobs)
+    mean_leakage = sum(result["leakage"].values()) / len(result["leakage"])
+
+    def delay_arc(arc, entry):
+        # a flip-flop with D and CLK alone has one side state per output edge
+        states = [delay.characterise(bench, flop, runner, delay_slews, delay_loads, label, mean_leakage)]
+        refined = states[0]
+        entry["index_1"], entry["index_2"] = refined.axis1, refined.axis2
+        entry["tables"] = worst_tables(states, delay.TIMING)
+        entry["misses"] = len(refined.misses)
+        return [{"pin": arc.pin, "related_pin": arc.related_pin, "when": None,
+                 "index_1": refined.axis1, "index_2": refined.axis2,
+                 "tables": {"rise_power": refined.table("rise_energy"),
+                            "fall_power": refined.table("fall_energy")}}]
+
+    def constraint_arc(arc, entry):
+        kind = arc.timing_type.split("_")[0]
+        edges = [name.split("_")[0] for name in arc.tables]
+        refined = constraint.constraint_table(bench, flop, runner, kind, edges, constraint_slews,
+                                              small_load, jobs, label)
+        entry["index_1"], entry["index_2"] = refined.axis1, refined.axis2
+        entry["tables"] = {f"{edge}_constraint": refined.table(f"{edge}_constraint") for edge in edges}
+        return []
+
+    def pulse_arc(arc, entry):
+        level = parse_when(arc.when)[flop.data]
+        entry["index_1"] = pulse_slews
+        entry["tables"] = {
+            "rise_constraint": constraint.pulse_width(bench, flop, runner, level, True, pulse_slews,
+                                                      small_load, jobs, label),
+            "fall_constraint": constraint.pulse_width(bench, flop, runner, level, False, pulse_slews,
+                                                      small_load, jobs, label)}
+        entry["sdf_cond"] = arc.when.replace("!", "~")
+        return []
+
+    tasks = []
+    for arc in timing_arcs(record.cell):
+        entry = {"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
+                 "timing_sense": arc.timing_sense, "when": arc.when, "sdf_cond": None}
+        if arc.timing_type == "rising_edge":
+            tasks.append((delay_arc, arc, entry))
+        elif arc.timing_type in ("setup_rising", "hold_rising"):
+            tasks.append((constraint_arc, arc, entry))
+        elif arc.timing_type == "min_pulse_width":
+            tasks.append((pulse_arc, arc, entry))
+        else:
+            raise CellKindError(f"{label}: timing_type {arc.timing_type} is not built yet")
+        result["arcs"].append(entry)
+
+    # arcs run side by side; the runner keeps ngspice to its own number of jobs
+    with ThreadPoolExecutor(max_workers=len(tasks) + 1) as pool:
+        futures = [pool.submit(task, arc, entry) for task, arc, entry in tasks]
+        pins = pool.submit(input_power, bench, flop, runner, record, pulse_slews, small_load, label,
+                           result["pins"], mean_leakage)
+        for future in futures:
+            result["power"] += future.result()
+        result["power"] += pins.result()
+    return result
+
+
+def worst_tables(states, names) -> dict[str, list[list[float]]]:
+    """Each entry at the slowest side state; every state must be on the same grid."""
+    axes = {(tuple(state.axis1), tuple(state.axis2)) for state in states}
+    if len(axes) != 1:
+        raise CellKindError("side states were refined to different grids")
+    first = states[0]
+    return {name: [[slowest([{name: state.values[(x, y)][name]} for state in states])[name]
+                    for y in first.axis2] for x in first.axis1] for name in names}
+
+
+def input_power(bench: Bench, flop: Flop, runner: Runner, record: CellRecord, slews: list[float],
+                load: float, label: str, pins: dict, leakage_power: float) -> list[dict]:
+    """Energy tables of the input pins, by the shipped when states, and their capacitance."""
+    groups = []
+    nearest = min(slews, key=lambda slew: abs(slew - energy.CAPACITANCE_SLEW))
+    capacitance = {pin: {"rise": [], "fall": []} for pin in (flop.clock, flop.data)}
+    for pin_group in record.cell.groups("pin"):
+        pin = pin_group.args[0]
+        if pin not in capacitance:
+            continue
+        whens = []
+        for power in pin_group.groups("internal_power"):
+            when = power.unquoted("when")
+            if when not in whens:
+                whens.append(when)
+        for when in whens:
+            levels = parse_when(when)
+            tables = {}
+            if pin == flop.clock:
+                data, output = levels[flop.data], levels[flop.output]
+                switching = output != flop.out(data)
+                if not switching:
+                    rising = energy.measure(bench, flop, runner, label, pin, (0, data, output), slews, load, output,
+                                            leakage_power)
+                    tables["rise_power"] = [rising[slew]["rise_energy"] for slew in slews]
+                    capacitance[pin]["rise"].append(rising[nearest])
+                else:
+                    # this rising edge switches the output, and its energy is in the output's table
+                    tables["rise_power"] = 0.0
+                falling = energy.measure(bench, flop, runner, label, pin, (1, data, output), slews, load,
+                                         flop.out(data), leakage_power)
+                tables["fall_power"] = [falling[slew]["fall_energy"] for slew in slews]
+                capacitance[pin]["fall"].append(falling[nearest])
+            else:
+                clock = levels[flop.clock]
+                measured = [energy.measure(bench, flop, runner, label, pin, (clock, 0, output), slews, load, output,
+                                            leakage_power)
+                            for output in (0, 1)]
+                tables["rise_power"] = [max(m[slew]["rise_energy"] for m in measured) for slew in slews]
+                tables["fall_power"] = [max(m[slew]["fall_energy"] for m in measured) for slew in slews]
+                for m in measured:
+                    capacitance[pin]["rise"].append(m[nearest])
+                    capacitance[pin]["fall"].append(m[nearest])
+            groups.append({"pin": pin, "related_pin": None, "when": when, "index_1": slews, "tables": tables})
+
+    for pin, edges in capacitance.items():
+        pins[pin] = {f"{edge}_capacitance": max(entry[f"{edge}_capacitance"] for entry in entries)
+                     for edge, entries in edges.items()}
+    return groups

@@ -1,0 +1,57 @@
+"""Input pin energy and capacitance, from edges that leave the output alone."""
+
+from __future__ import annotations
+
+from fuage.char.bench import RAMP, Bench, Point, number
+from fuage.char.flop import GAP, QUIET, Flop
+from fuage.spice.run import Runner
+
+CAPACITANCE_SLEW = 20e-12
+
+
+def toggle(bench: Bench, flop: Flop, pin: str, clock_level: int, data_level: int, output_level: int,
+           slew: float, load: float) -> Point:
+    """Reach the state, then move `pin` away from its level and back, each with `slew`."""
+    clock, data, ready = flop.reach(bench, clock_level, data_level, output_level, load)
+    wave = clock if pin == flop.clock else data
+    ramp = slew * RAMP
+    first = ready + QUIET
+    windows = {}
+    start = first
+    for level in (1 - wave.level, wave.level):
+        wave.ramp(start + ramp / 2, level, slew)
+        stop = start + ramp + bench.settle(load)
+        windows["rise" if level else "fall"] = (start, stop)
+        start = stop + GAP
+    stop = start
+    return Point({flop.clock: clock, flop.data: data}, {flop.output: load}, stop, {
+        "label": f"{pin} toggle", "input": pin, "pin": flop.output,
+        "rise_from": number(windows["rise"][0]), "rise_to": number(windows["rise"][1]),
+        "fall_from": number(windows["fall"][0]), "fall_to": number(windows["fall"][1]),
+        "at_end": number(stop - 1e-12)})
+
+
+def measure(bench: Bench, flop: Flop, runner: Runner, label: str, pin: str, state: tuple[int, int, int],
+            slews: list[float], load: float, final: int, leakage: float) -> dict[float, dict[str, float]]:
+    """Per slew: internal energy (J) and charge over swing (F) of each edge, and the output level."""
+    points = [toggle(bench, flop, pin, *state, slew, load) for slew in slews]
+    names = ("rise_charge", "fall_charge", "rise_pin", "fall_pin", "output")
+    clock, data, output = state
+    deck = bench.deck("energy", points, f"{label}_{pin}_{clock}{data}{output}",
+                      expect={name: len(points) for name in names}, captures=2 * len(points))
+    result = runner.run_one(deck)
+
+    out = {}
+    for index, (slew, point) in enumerate(zip(slews, points)):
+        output = result["output"][index]
+        if abs(output - final * bench.vdd) > 0.1 * bench.vdd:
+            raise RuntimeError(f"{label}: {pin} toggle in state {state} left {flop.output} at {output:.3f} V")
+        entry = {}
+        for edge in ("rise", "fall"):
+            start, stop = float(point.values[f"{edge}_from"]), float(point.values[f"{edge}_to"])
+            supplied = -bench.vdd * result[f"{edge}_charge"][index]
+            entry[f"{edge}_energy"] = supplied - leakage * (stop - start)
+            sign = -1 if edge == "rise" else 1
+            entry[f"{edge}_capacitance"] = sign * result[f"{edge}_pin"][index] / bench.vdd
+        out[slew] = entry
+    return out

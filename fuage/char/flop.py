@@ -1,0 +1,175 @@
+"""Stimulus for an edge-triggered flip-flop: writing its state and each kind of capture."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from fuage.char.bench import FAST, RAMP, Bench, Point, Wave, number
+
+GAP = 20e-12
+QUIET = 60e-12
+
+
+class CellKindError(Exception):
+    pass
+
+
+@dataclass
+class Flop:
+    """A flip-flop on the rising edge of `clock` whose `output` is D or !D."""
+
+    clock: str
+    data: str
+    output: str
+    inverting: bool
+
+    def out(self, data: int) -> int:
+        return 1 - data if self.inverting else data
+
+    @staticmethod
+    def from_cell(cell) -> "Flop":
+        """Read the ff group and the output function of a shipped cell group."""
+        ffs = cell.groups("ff")
+        if len(ffs) != 1:
+            raise CellKindError(f"{cell.args[0]} is not a single flip-flop")
+        ff = ffs[0]
+        state, state_inverse = ff.args
+        clocked_on = ff.unquoted("clocked_on")
+        next_state = ff.unquoted("next_state").replace(" ", "")
+        if clocked_on.startswith("!"):
+            raise CellKindError(f"{cell.args[0]} captures on the falling edge, which is not built yet")
+        inverting = next_state.startswith("!")
+        data = next_state.lstrip("!")
+
+        outputs = [pin for pin in cell.groups("pin") if pin.unquoted("direction") == "output"]
+        if len(outputs) != 1:
+            raise CellKindError(f"{cell.args[0]} has {len(outputs)} outputs; one is built")
+        function = outputs[0].unquoted("function").replace(" ", "")
+        if function in (state, f"!{state_inverse}"):
+            pass
+        elif function in (state_inverse, f"!{state}"):
+            inverting = not inverting
+        else:
+            raise CellKindError(f"{cell.args[0]} output function {function} is not built yet")
+        return Flop(clock=clocked_on, data=data, output=outputs[0].args[0], inverting=inverting)
+
+    # state writing
+
+    def write(self, bench: Bench, value: int, load: float) -> tuple[Wave, Wave, float]:
+        """Capture `value` after power-up; the clock is low again when the waves are free."""
+        clock = Wave(0, bench.vdd)
+        data = Wave(value, bench.vdd)
+        start = bench.power_up + GAP
+        clock.pulse(start + FAST * RAMP / 2, 40e-12, FAST)
+        free = clock.end + bench.settle(load)
+        return clock, data, free
+
+    # clock to output
+
+    def delay_point(self, bench: Bench, slew: float, load: float) -> Point:
+        """Output falls, then rises, each on its own clock edge of the given slew."""
+        ramp = slew * RAMP
+        falling = 1 - self.out(1)
+        clock, data, free = self.write(bench, 1 - falling, load)
+
+        data.ramp(free + GAP, falling)
+        fall_quiet = data.end + QUIET
+        fall_start = fall_quiet + GAP
+        clock.ramp(fall_start + ramp / 2, 1, slew)
+        fall_stop = fall_start + ramp + bench.settle(load)
+
+        clock.ramp(fall_stop + ramp / 2, 0, slew)
+        data.ramp(clock.end + GAP, 1 - falling)
+        rise_quiet = data.end + QUIET
+        rise_start = rise_quiet + GAP
+        clock.ramp(rise_start + ramp / 2, 1, slew)
+        rise_stop = rise_start + ramp + bench.settle(load)
+
+        values = {
+            "slew": number(slew), "load": number(load), "clock": self.clock, "pin": self.output,
+            "clock_edge": "rise",
+            "fall_start": number(fall_start), "fall_stop": number(fall_stop), "fall_quiet": number(fall_quiet),
+            "rise_start": number(rise_start), "rise_stop": number(rise_stop), "rise_quiet": number(rise_quiet),
+        }
+        return Point({self.clock: clock, self.data: data}, {self.output: load}, rise_stop, values)
+
+    # setup and hold
+
+    def constraint_point(self, bench: Bench, kind: str, data_edge: str, data_slew: float,
+                         clock_slew: float, offset: float, load: float) -> Point:
+        """One capture with the data edge `offset` before (setup) or after (hold) the clock.
+
+        Setup captures the new data level; hold must keep the old one, so the
+        output edge that is timed differs between the two.
+        """
+        new = 1 if data_edge == "rise" else 0
+        data_ramp, clock_ramp = data_slew * RAMP, clock_slew * RAMP
+        if kind == "setup":
+            captured = new
+            clock, data, free = self.write(bench, 1 - new, load)
+            base = free + GAP
+            middle = base + max(offset + data_ramp / 2, clock_ramp / 2)
+            data.ramp(middle - offset, new, data_slew)
+        elif kind == "hold":
+            captured = 1 - new
+            clock, data, free = self.write(bench, new, load)
+            data.ramp(free + GAP, captured)
+            base = data.end + QUIET
+            middle = base + max(clock_ramp / 2, data_ramp / 2 - offset)
+            data.ramp(middle + offset, new, data_slew)
+        else:
+            raise ValueError(kind)
+        clock.ramp(middle, 1, clock_slew)
+        return self.capture(bench, clock, data, middle - clock_ramp / 2, captured, load)
+
+    def capture(self, bench: Bench, clock: Wave, data: Wave, start: float, captured: int,
+                load: float, edge: str = "rise") -> Point:
+        level = self.out(captured)
+        stop = max(clock.end, data.end) + bench.settle(load)
+        settled = f"< {number(0.1 * bench.vdd)}" if level == 0 else f"> {number(0.9 * bench.vdd)}"
+        values = {
+            "label": f"capture {self.output} to {level}",
+            "clock": self.clock, "pin": self.output, "clock_edge": edge,
+            "edge": "rise" if level else "fall", "start": number(start),
+            "at_end": number(stop - 1e-12), "settled": settled,
+        }
+        return Point({self.clock: clock, self.data: data}, {self.output: load}, stop, values)
+
+    # minimum pulse width
+
+    def pulse_point(self, bench: Bench, data_level: int, high: bool, slew: float, width: float,
+                    load: float) -> Point:
+        """Capture `data_level` through a clock pulse of the given width.
+
+        A high pulse must let the slave take the new state; a low pulse must let
+        the master take it before the next rising edge.
+        """
+        ramp = slew * RAMP
+        clock, data, free = self.write(bench, 1 - data_level, load)
+        if high:
+            data.ramp(free + GAP, data_level)
+            middle = data.end + QUIET + ramp / 2
+            clock.pulse(middle, width, slew)
+            start = middle - ramp / 2
+        else:
+            clock.ramp(free + GAP, 1)
+            data.ramp(clock.end + QUIET, data_level)
+            middle = data.end + QUIET + ramp / 2
+            clock.pulse(middle, width, slew)
+            # the timed edge is the one that ends the low pulse
+            start = middle + width / 2
+        return self.capture(bench, clock, data, start, data_level, load)
+
+    # steady states
+
+    def reach(self, bench: Bench, clock_level: int, data_level: int, output_level: int,
+              load: float) -> tuple[Wave, Wave, float]:
+        """Hold the given input levels with the given output stored; returns when it is steady."""
+        written = output_level if not self.inverting else 1 - output_level
+        clock, data, free = self.write(bench, written, load)
+        time = free + GAP
+        if clock_level:
+            clock.ramp(time + FAST * RAMP / 2, 1)
+            time = clock.end + GAP
+        data.ramp(time + FAST * RAMP / 2, data_level)
+        return clock, data, max(clock.end, data.end) + bench.settle(load)

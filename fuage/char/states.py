@@ -1,0 +1,41 @@
+"""Cell states named by Liberty `when` terms, and the worst entry over side states."""
+
+from __future__ import annotations
+
+import re
+
+TERM = re.compile(r"^(!?)([A-Za-z_][A-Za-z0-9_]*)$")
+
+
+class StateError(Exception):
+    pass
+
+
+def parse_when(text: str) -> dict[str, int]:
+    """A product term such as "(CLK * D * !QN)" as pin levels; sums are refused."""
+    body = text.strip().strip('"').replace("(", " ").replace(")", " ")
+    if "+" in body or "|" in body or "^" in body:
+        raise StateError(f"when {text!r} is not a single product term")
+    levels: dict[str, int] = {}
+    for word in re.split(r"[*&\s]+", body.strip()):
+        match = TERM.match(word)
+        if not match:
+            raise StateError(f"when {text!r}: cannot read {word!r}")
+        pin = match.group(2)
+        if pin in levels:
+            raise StateError(f"when {text!r} names {pin} twice")
+        levels[pin] = 0 if match.group(1) else 1
+    if not levels:
+        raise StateError(f"when {text!r} is empty")
+    return levels
+
+
+def slowest(by_state: list[dict[str, float]]) -> dict[str, float]:
+    """Largest value of each measurement over the side states that an arc's when allows."""
+    if not by_state:
+        raise StateError("no side state was measured")
+    names = set(by_state[0])
+    for values in by_state[1:]:
+        if set(values) != names:
+            raise StateError(f"side states measured different tables: {sorted(names)} and {sorted(values)}")
+    return {name: max(values[name] for values in by_state) for name in by_state[0]}

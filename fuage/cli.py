@@ -1,0 +1,44 @@
+"""The fuage command."""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from fuage import flow
+from fuage.scenario import load
+from fuage.spice.run import Runner
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(prog="fuage")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name in ("run", "netlist", "characterise", "liberty"):
+        commands.add_parser(name).add_argument("scenario")
+    check = commands.add_parser("check")
+    check.add_argument("name", choices=["zero"])
+    arguments = parser.parse_args(argv)
+    command = "fuage " + " ".join(argv)
+
+    if arguments.command == "check":
+        from fuage.check import zero
+        return zero.main()
+
+    scenario = load(arguments.scenario)
+    if arguments.command == "run":
+        flow.run(scenario, command)
+    elif arguments.command == "netlist":
+        flow.write_netlists(scenario)
+    elif arguments.command == "characterise":
+        runner = Runner(Path("build"), flow.jobs())
+        flow.characterise(scenario, runner)
+        print(runner.summary())
+    elif arguments.command == "liberty":
+        flow.write_liberty(scenario, command)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

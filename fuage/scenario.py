@@ -1,0 +1,107 @@
+"""Scenario files: every input of a run, with no defaults."""
+
+from __future__ import annotations
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from fuage.kit import PROCESSES, Corner
+
+TOP_KEYS = {"cells", "signal_probability", "clock_duty", "scan_enable_probability",
+            "scan_data_probability", "corner"}
+CORNER_KEYS = {"name", "model_card", "vdd", "temp", "stress_time_s"}
+MODEL_CARDS = {f"7nm_{process.upper()}": process for process in PROCESSES}
+
+
+class ScenarioError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class ScenarioCorner:
+    corner: Corner
+    model_card: str
+    stress_time: float
+
+
+@dataclass(frozen=True)
+class Scenario:
+    name: str
+    path: Path
+    cells: list[str]
+    signal_probability: float
+    clock_duty: float
+    scan_enable_probability: float
+    scan_data_probability: float
+    corners: list[ScenarioCorner]
+
+    @property
+    def build(self) -> Path:
+        return Path("build") / self.name
+
+    def corner(self, name: str) -> ScenarioCorner:
+        for entry in self.corners:
+            if entry.corner.name == name:
+                return entry
+        raise ScenarioError(f"{self.path}: no corner {name}")
+
+
+def keys(table: dict, allowed: set[str], where: str):
+    unknown = sorted(set(table) - allowed)
+    if unknown:
+        raise ScenarioError(f"{where}: unknown key {', '.join(unknown)}")
+    missing = sorted(allowed - set(table))
+    if missing:
+        raise ScenarioError(f"{where}: missing key {', '.join(missing)}")
+
+
+def probability(table: dict, key: str, where: str) -> float:
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0.0 <= value <= 1.0:
+        raise ScenarioError(f"{where}: {key} must be a number from 0 to 1, not {value!r}")
+    return float(value)
+
+
+def number(table: dict, key: str, where: str) -> float:
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ScenarioError(f"{where}: {key} must be a number, not {value!r}")
+    return float(value)
+
+
+def load(path: str | Path) -> Scenario:
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise ScenarioError(f"no scenario file {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ScenarioError(f"{path}: {error}") from None
+    keys(data, TOP_KEYS, str(path))
+
+    cells = data["cells"]
+    if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) for cell in cells):
+        raise ScenarioError(f"{path}: cells must be a list of cell names")
+    if not isinstance(data["corner"], list) or not all(isinstance(table, dict) for table in data["corner"]):
+        raise ScenarioError(f"{path}: corners must be [[corner]] tables")
+    corners = []
+    for position, table in enumerate(data["corner"]):
+        where = f"{path} corner {position + 1}"
+        keys(table, CORNER_KEYS, where)
+        card = table["model_card"]
+        if card not in MODEL_CARDS:
+            raise ScenarioError(f"{where}: model_card {card!r} is not one of {', '.join(MODEL_CARDS)}")
+        stress = number(table, "stress_time_s", where)
+        if stress < 0:
+            raise ScenarioError(f"{where}: stress_time_s must not be negative")
+        corner = Corner(str(table["name"]), MODEL_CARDS[card], number(table, "vdd", where),
+                        number(table, "temp", where))
+        corners.append(ScenarioCorner(corner, card, stress))
+    names = [entry.corner.name for entry in corners]
+    if len(set(names)) != len(names) or not names:
+        raise ScenarioError(f"{path}: corner names must be given and differ")
+    where = str(path)
+    return Scenario(path.stem, path, cells, probability(data, "signal_probability", where),
+                    probability(data, "clock_duty", where), probability(data, "scan_enable_probability", where),
+                    probability(data, "scan_data_probability", where), corners)

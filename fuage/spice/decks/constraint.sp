@@ -1,0 +1,8 @@
+* $label
+$alters
+tran $step $tstop
+meas tran final find v($pin) at=$at_end
+if final $settled
+meas tran delay trig v($clock) val=$half td=$start $clock_edge=1 targ v($pin) val=$half td=$start $edge=1
+end
+destroy all

@@ -1,0 +1,282 @@
+import json
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from fuage.spice.deck import Deck, render
+from fuage.spice.run import Runner, SpiceError, error_lines, parse_measures
+
+CASES = Path(__file__).parent / "cases"
+INVERTER = CASES / "inverter.sp"
+MEASURES = {"d_fall": 1, "d_rise": 1, "load": 1}
+
+
+@pytest.fixture
+def models():
+    return Path(os.environ["PDK_ROOT"]) / "asap7" / "models"
+
+
+def inverter(models, label="inv", load="1f", edge=1, nmodel="nmos_rvt", card=None, expect=None, optional=()):
+    card = card or models / "ngspice" / "7nm_TT.pm"
+    osdi = models / "osdi" / "bsimcmg.osdi"
+    text = render(INVERTER, models=card, nmodel=nmodel, load=load, edge=edge)
+    return Deck(
+        text=text,
+        label=label,
+        includes=[card, osdi],
+        osdi=osdi,
+        expect=MEASURES if expect is None else expect,
+        optional=set(optional),
+    )
+
+
+def counters(runner):
+    return runner.runs, runner.hits, runner.captures_run, runner.captures_cached
+
+
+# parsing
+
+def test_parse_measures_takes_meas_and_print_lines():
+    text = "\n".join([
+        "No. of Data Rows : 520",
+        "d_fall              =  5.737342e-11 targ=  4.6e-10 trig=  4.0e-10",
+        "  D_Rise = 1.215716e-11 targ=  3.221572e-10 trig=  3.100000e-10",
+        "x = 1.0e-01",
+        "d_fall = -2.5e-12 targ= 1e-10 trig= 1.025e-10",
+        "count = 3",
+    ])
+    assert parse_measures(text) == {
+        "d_fall": [5.737342e-11, -2.5e-12],
+        "d_rise": [1.215716e-11],
+        "x": [0.1],
+        "count": [3.0],
+    }
+
+
+def test_parse_measures_ignores_other_lines():
+    text = "\n".join([
+        "Total analysis time (seconds) = 2.5",
+        "v(qn) = 0.7",
+        "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000",
+        "vin#branch                         1.14186e-12",
+        "d_fall = failed",
+        ".model nmos_rvt bsimcmg_va type=1 version=107",
+        "setup = 1.0e-10x",
+    ])
+    assert parse_measures(text) == {}
+
+
+def test_model_card_warnings_are_not_errors():
+    text = "\n".join([
+        "Warning: Model issue on line 99 :",
+        "  .model nmos_rvt bsimcmg_va type=1 version=107 bulkmod=1 igcmod=1 igbmod= ...",
+        "unrecognized parameter (version) - ignored",
+        "unrecognized parameter (coremod) - ignored",
+        "unrecognized parameter (capmod) - ignored",
+        "unrecognized parameter (nseg) - ignored",
+        "Warning: vin: no DC value, transient time 0 value used",
+    ])
+    assert error_lines(text) == []
+
+
+def test_error_lines_are_found():
+    failures = [
+        "Error: measure  d_fall  trig(TRIG) : out of interval",
+        "  error on line 7 or its substitute:",
+        " meas tran d_fall trig v(in) val=0.35 rise=5 failed!",
+        "run simulation(s) aborted",
+        "doAnalyses: TRAN:  Timestep too small; time = 1.2e-10, timestep = 1.25e-22",
+    ]
+    assert error_lines("\n".join(["d_rise = 1e-11", *failures, "x = 1"])) == failures
+
+
+# templates and decks
+
+def test_render_fills_placeholders_and_rejects_missing_ones(models):
+    text = render(str(INVERTER), models="/models/7nm_TT.pm", nmodel="nmos_lvt", load="2f", edge=1)
+    assert text.startswith("ASAP7 rvt inverter")
+    assert ".include /models/7nm_TT.pm" in text
+    assert "CL out 0 2f" in text
+
+    with pytest.raises(KeyError):
+        render(INVERTER, models="/models/7nm_TT.pm", nmodel="nmos_lvt", load="2f")
+
+
+def test_deck_needs_title_and_safe_label(models):
+    deck = inverter(models)
+    with pytest.raises(ValueError):
+        Deck(".include x.pm\n.end\n", "inv", [], deck.osdi, {})
+    with pytest.raises(ValueError):
+        Deck(deck.text, "../inv", [], deck.osdi, {})
+
+
+# runs
+
+def test_good_run_then_cache_hit(tmp_path, models):
+    deck = inverter(models)
+    runner = Runner(tmp_path, jobs=1)
+    folder = tmp_path / "runs" / "w00"
+
+    values = runner.run_one(deck)
+    assert set(values) == set(MEASURES)
+    assert 1e-12 < values["d_fall"][0] < 1e-10
+    assert 1e-12 < values["d_rise"][0] < 1e-10
+    assert values["load"] == [1e-15]
+    assert counters(runner) == (1, 0, 1, 0)
+
+    log = (folder / "inv.log").read_text()
+    assert "Warning: Model issue" in log
+    assert "unrecognized parameter (version) - ignored" in log
+    assert (folder / "inv.sp").read_text().startswith("ASAP7 rvt inverter")
+    assert (folder / ".spiceinit").read_text() == f"osdi {deck.osdi.resolve()}\nset num_threads=1\n"
+    assert not list(folder.glob("*.raw"))
+
+    # a hit must not launch ngspice, so the log must not come back
+    (folder / "inv.log").unlink()
+    assert runner.run_one(deck) == values
+    assert counters(runner) == (1, 1, 1, 1)
+    assert not (folder / "inv.log").exists()
+
+    fresh = Runner(tmp_path, jobs=1)
+    assert fresh.run_one(deck) == values
+    assert counters(fresh) == (0, 1, 0, 1)
+    assert fresh.summary() == "0 captures simulated in 0 runs, 1 from cache"
+    assert runner.summary() == "1 captures simulated in 1 runs, 1 from cache"
+
+
+def test_nonzero_exit_raises(tmp_path, models):
+    runner = Runner(tmp_path, jobs=1)
+    deck = inverter(models, label="no_model", nmodel="nmos_xvt")
+
+    with pytest.raises(SpiceError) as caught:
+        runner.run_one(deck)
+
+    deck_path = tmp_path / "runs" / "w00" / "no_model.sp"
+    assert caught.value.deck_path == deck_path
+    assert str(deck_path) in str(caught.value)
+    assert "exited with status 1" in str(caught.value)
+    assert "Unable to find definition of model nmos_xvt" in str(caught.value)
+    assert 0 < len(caught.value.tail) <= 20
+    assert not list((tmp_path / "cache").glob("*.json"))
+
+
+def test_error_line_raises(tmp_path, models):
+    runner = Runner(tmp_path, jobs=1)
+    deck = inverter(models, label="late_edge", edge=5)
+
+    with pytest.raises(SpiceError) as caught:
+        runner.run_one(deck)
+
+    message = str(caught.value)
+    assert str(tmp_path / "runs" / "w00" / "late_edge.sp") in message
+    assert "out of interval" in message
+    assert any("failed!" in line for line in caught.value.tail)
+    assert not list((tmp_path / "cache").glob("*.json"))
+
+    # the failure is never cached, so a second call simulates again
+    with pytest.raises(SpiceError):
+        runner.run_one(deck)
+    assert runner.runs == 2
+
+
+def test_missing_or_miscounted_measurement_raises(tmp_path, models):
+    runner = Runner(tmp_path, jobs=1)
+
+    with pytest.raises(SpiceError, match="d_hold printed 0 times, expected 1"):
+        runner.run_one(inverter(models, expect={**MEASURES, "d_hold": 1}))
+
+    with pytest.raises(SpiceError, match="d_fall printed 1 times, expected 2"):
+        runner.run_one(inverter(models, expect={**MEASURES, "d_fall": 2}))
+
+    values = runner.run_one(inverter(models, expect={**MEASURES, "d_hold": 1}, optional={"d_hold"}))
+    assert "d_hold" not in values
+    assert runner.runs == 3
+
+
+def test_bad_cache_entries_are_misses(tmp_path, models):
+    runner = Runner(tmp_path, jobs=1)
+    deck = inverter(models)
+    entry = tmp_path / "cache" / f"{runner.key(deck)}.json"
+
+    values = runner.run_one(deck)
+    assert json.loads(entry.read_text()) == {"label": "inv", "values": values}
+
+    entry.write_text('{"label": "inv", "values": {"d_fall": [1.0e-11')
+    assert runner.run_one(deck) == values
+    assert counters(runner) == (2, 0, 2, 0)
+    assert json.loads(entry.read_text())["values"] == values
+
+    short = {name: series for name, series in values.items() if name != "d_rise"}
+    entry.write_text(json.dumps({"label": "inv", "values": short}))
+    assert runner.run_one(deck) == values
+    assert counters(runner) == (3, 0, 3, 0)
+
+    doubled = {**values, "d_fall": values["d_fall"] * 2}
+    entry.write_text(json.dumps({"label": "inv", "values": doubled}))
+    assert runner.run_one(deck) == values
+    assert counters(runner) == (4, 0, 4, 0)
+
+    assert runner.run_one(deck) == values
+    assert counters(runner) == (4, 1, 4, 1)
+
+
+def test_run_keeps_input_order(tmp_path, models):
+    loads = ["4f", "1f", "3f", "0.5f", "2f", "6f"]
+    decks = [inverter(models, label=f"inv_{index}", load=load) for index, load in enumerate(loads)]
+    runner = Runner(tmp_path, jobs=2)
+
+    results = runner.run(decks)
+
+    assert [result["load"][0] for result in results] == pytest.approx(
+        [4e-15, 1e-15, 3e-15, 0.5e-15, 2e-15, 6e-15]
+    )
+    delays = {result["load"][0]: result["d_fall"][0] for result in results}
+    ordered = [delays[load] for load in sorted(delays)]
+    assert ordered == sorted(ordered)
+
+    assert sorted(path.name for path in (tmp_path / "runs").iterdir()) == ["w00", "w01"]
+    logs = sorted(path.name for path in (tmp_path / "runs").glob("w*/*.log"))
+    assert logs == [f"inv_{index}.log" for index in range(len(loads))]
+    assert counters(runner) == (6, 0, 6, 0)
+
+    assert runner.run(decks) == results
+    assert counters(runner) == (6, 6, 6, 6)
+
+
+def test_changed_include_changes_key(tmp_path, models):
+    card = tmp_path / "models" / "7nm_TT.pm"
+    card.parent.mkdir()
+    shutil.copyfile(models / "ngspice" / "7nm_TT.pm", card)
+    runner = Runner(tmp_path / "build", jobs=1)
+    deck = inverter(models, card=card)
+
+    before = runner.key(deck)
+    assert runner.key(inverter(models, card=card)) == before
+    values = runner.run_one(deck)
+
+    with open(card, "a") as stream:
+        stream.write("* edited corner\n")
+    assert runner.key(deck) != before
+    assert runner.run_one(deck) == values
+    assert counters(runner) == (2, 0, 2, 0)
+
+
+def test_missing_include_fails(tmp_path, models):
+    runner = Runner(tmp_path, jobs=1)
+    deck = inverter(models, card=tmp_path / "absent.pm")
+
+    with pytest.raises(SpiceError, match="absent.pm"):
+        runner.run_one(deck)
+    assert runner.runs == 0
+
+
+def test_jobs_from_environment(tmp_path, monkeypatch):
+    monkeypatch.setenv("FUAGE_JOBS", "3")
+    assert Runner(tmp_path).jobs == 3
+    assert sorted(path.name for path in (tmp_path / "runs").iterdir()) == ["w00", "w01", "w02"]
+
+    monkeypatch.delenv("FUAGE_JOBS")
+    assert Runner(tmp_path / "other").jobs == (os.cpu_count() or 1)
+    assert Runner(tmp_path / "third", jobs=1).jobs == 1

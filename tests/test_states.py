@@ -1,0 +1,48 @@
+import pytest
+
+from fuage.char.states import StateError, parse_when, slowest
+
+
+@pytest.mark.parametrize("text, levels", [
+    ("(CLK * D * !QN)", {"CLK": 1, "D": 1, "QN": 0}),
+    ("D", {"D": 1}),
+    ("!D", {"D": 0}),
+    ("CLK & !SE", {"CLK": 1, "SE": 0}),
+    ('"!CLK * D"', {"CLK": 0, "D": 1}),
+])
+def test_parse_when(text, levels):
+    assert parse_when(text) == levels
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("", "cannot read"),
+    ("(A + B)", "not a single product term"),
+    ("A | B", "not a single product term"),
+    ("A * A", "names A twice"),
+    ("A * !A", "names A twice"),
+    ("1D", "cannot read '1D'"),
+    ("D *", "cannot read"),
+])
+def test_parse_when_refuses(text, reason):
+    with pytest.raises(StateError, match=reason):
+        parse_when(text)
+
+
+def test_slowest():
+    early = {"cell_rise": 12.0, "cell_fall": 9.0}
+    late = {"cell_rise": 11.0, "cell_fall": 10.0}
+    assert slowest([early, late]) == {"cell_rise": 12.0, "cell_fall": 10.0}
+    assert slowest([late, early]) == {"cell_rise": 12.0, "cell_fall": 10.0}
+    assert slowest([late]) == late
+
+
+def test_slowest_mismatched_names():
+    with pytest.raises(StateError, match="different tables"):
+        slowest([{"cell_rise": 1.0}, {"cell_fall": 1.0}])
+    with pytest.raises(StateError, match="different tables"):
+        slowest([{"cell_rise": 1.0}, {"cell_rise": 1.0, "cell_fall": 1.0}])
+
+
+def test_slowest_empty():
+    with pytest.raises(StateError, match="no side state"):
+        slowest([])

@@ -1,0 +1,35 @@
+# Fuage
+
+Fuage writes aged timing models for ASAP7 sequential cells. It states a threshold-shift model for
+bias temperature instability (NBTI on PFETs, PBTI on NFETs, dVt = f_AC(Sp) x K_DC x t^n), sizes
+each transistor's shift by its own stress duty, and characterises the shifted cells with ngspice on
+the kit's own netlists and BSIM-CMG model cards. Every number in its Liberty comes from its own runs.
+
+What is built so far is the fresh chain for DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c: kit reader,
+netlist writer, decks and runner, characterisation, Liberty writer and sign-off. What is not built
+yet is listed in `signoff/pending`.
+
+## Set-up and use
+
+Both commands install the Python package and its dependencies first.
+
+    make run      # the main job: fuage run scenarios/ci.toml
+    make check    # the tests: unit tests, the CI sample, fuage check zero, signoff
+
+The machine must provide ngspice 45 with OSDI support, the ASAP7 kit under `$PDK_ROOT/asap7`,
+OpenROAD-flow-scripts under `$FLOW_HOME` (for the shipped Liberty headers and arcs), OpenSTA (`sta`),
+Yosys, and `signoff`, the sign-off command of this project. A library is signed off only when the last
+line of `signoff run signoff/fuage.toml` is `SIGNOFF PASS`.
+
+`FUAGE_JOBS` sets how many ngspice runs go side by side (default: one per core).
+
+## Outputs
+
+| path | content |
+|---|---|
+| `build/ci/netlists/CORNER/CELL.sp` | cell netlist for ngspice, with DELVTRAND on every device |
+| `build/ci/char/CORNER/CELL.json` | measured tables in SI units, with the hashes of their inputs |
+| `build/ci/lib/CORNER/fuage_CORNER.lib` | the library |
+| `liberty/` | committed samples, compared with the rebuilt ones by signoff |
+
+The design is described in `doc/`.
