@@ -31,6 +31,7 @@ class Bench:
     temp: float
     step: float = 1e-12
     power_up: float = 10e-12
+    options: str = ""
 
     @property
     def half(self) -> float:
@@ -50,7 +51,7 @@ class Bench:
 
     def deck(self, template: str, points: list["Point"], label: str,
              expect: dict[str, int] | None = None, optional: set[str] | None = None,
-             captures: int = 0, options: str = "") -> Deck:
+             captures: int = 0, options: str | None = None) -> Deck:
         body = []
         for point in points:
             values = self.values() | point.values
@@ -64,7 +65,7 @@ class Bench:
             netlist=str(Path(self.netlist).resolve()),
             temp=number(self.temp),
             ramp=number(self.power_up),
-            options=options,
+            options=self.options if options is None else options,
             vdd=number(self.vdd),
             sources="\n".join(f"V{pin} {pin} 0 pwl(0 0 1 0)" for pin in self.inputs),
             ports=" ".join(self.ports),

@@ -15,7 +15,7 @@ from fuage.spice.run import Runner
 PUSHOUT = 0.10
 BRACKET = 0.1e-12
 COLD_STEP = 10e-12
-WARM_STEP = 2e-12
+WARM_STEP = 1e-12
 TRIGGER = 1e-12
 
 SERIAL = itertools.count()
@@ -47,10 +47,18 @@ class Capture:
         return delay
 
 
-def nearest(point, known: dict, name: str):
+def guess(point, known: dict, name: str):
+    """Warm start: the mean of two known neighbours that bracket the point, else the nearest."""
     if not known:
         return None
     x, y = point
+    for axis in (0, 1):
+        below = [other for other in known if other[1 - axis] == point[1 - axis] and other[axis] < point[axis]]
+        above = [other for other in known if other[1 - axis] == point[1 - axis] and other[axis] > point[axis]]
+        if below and above:
+            left = max(below, key=lambda other: other[axis])
+            right = min(above, key=lambda other: other[axis])
+            return (known[left][name] + known[right][name]) / 2
     best = min(known, key=lambda other: (math.log(other[0] / x)) ** 2 + (math.log(other[1] / y)) ** 2)
     return known[best][name]
 
@@ -73,7 +81,7 @@ def constraint_table(bench: Bench, flop: Flop, runner: Runner, kind: str, edges:
             references[key] = captures[edge].reference(point)
         return references[key]
 
-    def solve(edge: str, point, guess):
+    def solve(edge: str, point, start):
         data_slew, clock_slew = point
         ref = reference(edge, clock_slew)
 
@@ -82,8 +90,8 @@ def constraint_table(bench: Bench, flop: Flop, runner: Runner, kind: str, edges:
             delay = captures[edge].delay(built)
             return None if delay is None else delay / ref - 1
 
-        step = COLD_STEP if guess is None else WARM_STEP
-        value, _ = threshold(pushout, 10e-12 if guess is None else guess, step, BRACKET, PUSHOUT)
+        step = COLD_STEP if start is None else WARM_STEP
+        value, _ = threshold(pushout, 10e-12 if start is None else start, step, BRACKET, PUSHOUT)
         return value
 
     def measure(points, known):
@@ -98,7 +106,7 @@ def constraint_table(bench: Bench, flop: Flop, runner: Runner, kind: str, edges:
             found = {point: values for point, values in known.items() if name in values}
             out = {}
             for point in sorted(members):
-                out[point] = solve(edge, point, nearest(point, found | {p: {name: v} for p, v in out.items()}, name))
+                out[point] = solve(edge, point, guess(point, found | {p: {name: v} for p, v in out.items()}, name))
             return name, out
 
         with ThreadPoolExecutor(max_workers=jobs) as pool:

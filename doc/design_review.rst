@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed before it was built, and each change of method since has had its own review.
+This file keeps every finding with the test or run that covers it now. A finding whose part is not
+built yet names its row in ``signoff/pending``.
+
+First plan
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30
+
+   * - #
+     - finding
+     - covered by
+   * - 1
+     - The netlist writer kept ``W=``, which stops every ngspice run under the OSDI model.
+     - The writer drops ``W=`` (``tests/test_netlist.py::test_written_devices``), and ``fuage check zero``
+       simulates the written cell in ``make check``.
+   * - 2
+     - ``DELVTRAND`` written after the ``$X=``/``$Y=`` notes is read as comment, so an aged cell
+       simulates as fresh.
+     - The writer strips ``$`` notes on every physical line, ``+`` lines included, and writes ``DELVTRAND``
+       right after ``nfin`` (``tests/test_netlist.py::test_continued_devices_are_one_line``,
+       ``test_shift_on_one_device``, ``test_nfin_on_continuation_line``). The aged and vt checks are
+       not built yet (``design:check:aged``, ``design:check:vt``).
+   * - 3
+     - The zero check compared the writer with itself.
+     - ``fuage/check/zero.py`` makes its reference from the kit lines with only the rename and the
+       ``W=`` removal, and a 1 mV shift on one device makes it fail
+       (``tests/test_zero.py::test_zero_check_sees_one_millivolt``).
+   * - 4
+     - A symmetric duty check passes the Sp swap fault.
+     - Not built yet (``design:check:duty``, ``design:fault:sdfh_sp_swap``).
+   * - 5
+     - The n = 1/4 fault cancels out of every planned check.
+     - Not built yet (``design:check:drift``, ``design:fault:drift_n_quarter``).
+   * - 6
+     - The derate check could not fail.
+     - Not built yet (``design:check:derate``).
+   * - 7
+     - Scenario defaults and shared output paths.
+     - Sp and clock duty are required and unknown keys are refused (``tests/test_scenario.py``).
+       Outputs go under ``build/SCENARIO/``. The characterisation records the hashes of its netlist,
+       model card and scenario, and the Liberty stage refuses a characterisation made from another
+       netlist. The Liberty header does not record Sp, duty and the params hash yet, because the
+       drift stage is not built (``design:stage:drift``).
+   * - 8
+     - The CI budget was counted in runs, not captures.
+     - The runner counts captures and prints them per stage; ``reports/budget.md`` records the run.
+       DFFHQNx1 took far more captures than its budget row (``design:budget:DFFHQNx1``).
+   * - 9
+     - The 7 by 7 constraint index misses 2 ps in the last interval.
+     - Constraint tables are refined with a 1 ps trigger and searched to a 0.1 ps bracket. Run ci of
+       2026-12-19 inserted a 240 ps clock slew into both setup_rising and hold_rising. The constraint
+       check is not built yet (``design:check:constraint``).
+   * - 10
+     - Vt extraction and the device table read off a coarse grid.
+     - Not built yet (``design:stage:device``, ``design:check:vt``, ``design:check:device``).
+   * - 11
+     - The Yosys mapping check could not pass.
+     - Not built yet (``design:check:mapping``).
+
+Second review of the plan
+-------------------------
+
+Five cases were found by reading the plan. None of their parts is built yet, so each rule now stands
+in ``doc/characterisation.md`` (Rules for parts not built yet) and each case in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30
+
+   * - #
+     - case
+     - where it stands
+   * - 1
+     - Push-out from the opening edge rejects legal latch timing, and a clock gate that must block
+       has no delay to compare, so a runt pulse passes.
+     - ``design:review2:latch_criterion``
+   * - 2
+     - With scan enabled, the stored bit follows SI, not Sp, so the two halves of a storage loop get
+       each other's duty.
+     - ``design:review2:stored_bit_se``
+   * - 3
+     - Aged leakage, energy, capacitance and pulse width have no independent check.
+     - ``design:review2:aged_other_figures``
+   * - 4
+     - A duty check at clock duty 0.5 cannot see clock duty read as 1 - clock duty.
+     - ``design:review2:clock_duty_sense``
+   * - 5
+     - The report read signoff's results before signoff had judged the library, and from another
+       configuration's path.
+     - ``design:review2:report_signoff_order``
