@@ -94,3 +94,45 @@ in ``doc/characterisation.md`` (Rules for parts not built yet) and each case in 
      - The report read signoff's results before signoff had judged the library, and from another
        configuration's path.
      - ``design:review2:report_signoff_order``
+
+Review of the built method
+--------------------------
+
+The characterisation method, with its departures from the plan, was reviewed by a fresh reviewer who
+got only the requirements, the plan and ``doc/characterisation.md``, and who ran short probes of
+DFFHQNx1 at TT and 25 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30
+
+   * - #
+     - finding
+     - covered by
+   * - 1
+     - Measuring the midpoint of every interval on every grid line costs 84 points a table, which the
+       capture budget has no room for.
+     - Refinement now measures the 36 cell centres and, only for a centre that misses, the two edge
+       midpoints that tell which axis bends (``tests/test_grid.py``). The constraint searches still
+       overrun the budget (``design:budget:DFFHQNx1``).
+   * - 2
+     - Subtracting C VDD^2 from a rising output's energy is wrong when the output has not settled at
+       the window's end (the reviewer saw -1.25 fJ into 46.08 fF).
+     - The load's share is now C VDD times the output's rise over the window
+       (``tests/test_energy.py::test_output_energy_by_hand``).
+   * - 3
+     - A 0.1 ps bracket cannot keep a constraint near zero clear of signoff's point 30% short of it.
+     - The bracket shrinks to a quarter of the value near zero, down to 0.01 ps
+       (``tests/test_search.py::test_bracket_shrinks_near_zero``).
+   * - 4
+     - The text called hold a data-to-clock offset, which has the wrong sign.
+     - ``doc/characterisation.md`` defines setup as t_CLK - t_D and hold as t_D - t_CLK, and a real
+       search at 5 ps slews gives a negative hold that an independent scan bounds
+       (``tests/test_constraint.py``).
+   * - 5
+     - The leakage operating point converges or not by small changes of its start, so all six
+       variants may miss at another corner and stop the stage.
+     - Still open: ``design:leakage:operating_point``. At TT and 25 C every state of DFFHQNx1 was held.
+   * - 6
+     - Edge midpoints cannot see bilinear error at cell centres.
+     - Covered with finding 1.

@@ -58,13 +58,25 @@ def test_refine_inserts_missed_midpoints():
                      lambda name, guess, value: abs(guess - value) > 0.5)
     assert refined.axis1 == [0.0, 1.0, 2.0, 3.0, 4.0]
     assert refined.axis2 == [0.0, 1.0, 3.0]
+    # misses are found at cell centres, where bilinear is the mean of four corners
     assert {(name, point) for name, point, _, _ in refined.misses} == {
-        ("rise", (2.0, y)) for y in [0.0, 1.0, 3.0]}
+        ("rise", (2.0, y)) for y in [0.5, 2.0]}
 
     assert len(measure.asked) == len(set(measure.asked))
     assert set(refined.values) <= set(measure.asked)
     for name in ("rise", "fall"):
         assert refined.table(name) == [[square(x, y)[name] for y in refined.axis2] for x in refined.axis1]
+
+
+def test_refine_cross_term_inserts_both_axes():
+    # x**2 * y**2 is flat along the lower edges, so only the centre sees it
+    def measure(points, known):
+        return {point: {"rise": (point[0] * point[1]) ** 2} for point in points}
+
+    refined = refine([0.0, 2.0], [0.0, 2.0], measure, lambda name, guess, value: abs(guess - value) > 0.5)
+    assert refined.axis1 == [0.0, 1.0, 2.0]
+    assert refined.axis2 == [0.0, 1.0, 2.0]
+    assert refined.values[(1.0, 1.0)]["rise"] == 1.0
 
 
 def test_refine_trigger_limit():

@@ -91,3 +91,15 @@ def test_pushout_plateau_at_limit(guess):
     # the whole passing side sits exactly on the limit
     found, _ = threshold(step, guess, 2 * PS)
     assert 5 * PS <= found <= 5 * PS + BRACKET
+
+
+def test_bracket_shrinks_near_zero():
+    # signoff disturbs 30% short of the value, so the bracket must stay below a quarter of it
+    edge = 0.05e-12
+
+    def pushout(offset):
+        return None if offset < edge else 0.0
+
+    value, _ = threshold(pushout, 5e-12, 2e-12)
+    assert edge <= value <= edge + 0.25 * edge
+    assert value - 0.3 * value < edge

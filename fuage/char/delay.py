@@ -10,7 +10,7 @@ from fuage.char.grid import Refined, refine
 from fuage.spice.run import Runner
 
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-MEASURED = TIMING + ("fall_charge", "rise_charge")
+MEASURED = TIMING + ("fall_charge", "rise_charge", "rise_begin", "rise_end")
 
 # points per deck: the model card is loaded once for each
 CHUNK = 6
@@ -25,8 +25,9 @@ def point_values(bench: Bench, point, result: dict[str, float], load: float, lea
         start = float(point.values[f"{edge}_start"])
         stop = float(point.values[f"{edge}_stop"])
         supplied = -bench.vdd * result[f"{edge}_charge"]
-        # a rising output draws its load's C V^2 from VDD; that part is not internal
-        load_energy = load * bench.vdd ** 2 if edge == "rise" else 0.0
+        # the charge that a rising output puts on its load comes from VDD and is not internal;
+        # taking it from the levels at the window's ends keeps a slow heavy edge honest
+        load_energy = load * bench.vdd * (result["rise_end"] - result["rise_begin"]) if edge == "rise" else 0.0
         timing[f"{edge}_energy"] = supplied - leakage * (stop - start) - load_energy
     return timing
 

@@ -91,7 +91,7 @@ class Flop:
             "fall_start": number(fall_start), "fall_stop": number(fall_stop), "fall_quiet": number(fall_quiet),
             "rise_start": number(rise_start), "rise_stop": number(rise_stop), "rise_quiet": number(rise_quiet),
         }
-        return Point({self.clock: clock, self.data: data}, {self.output: load}, rise_stop, values)
+        return Point({self.clock: clock, self.data: data}, {self.output: load}, rise_stop + 1e-12, values)
 
     # setup and hold
 

@@ -56,35 +56,50 @@ def checked(measured: dict[Point, Values], asked: list[Point]) -> dict[Point, Va
 
 def refine(axis1: list[float], axis2: list[float], measure: Measure,
            missed: Callable[[str, float, float], bool]) -> Refined:
-    """Measure the grid and every interval's midpoint, then insert the midpoints that miss.
+    """Measure the grid and the centre of every cell, then insert points where a centre misses.
 
-    A midpoint along one axis lies on a grid line of the other, so bilinear
-    interpolation there is linear between its two neighbours.
+    Bilinear interpolation at a centre is the mean of the four corners, so curvature along
+    either axis and the cross term all show there. For a cell whose centre misses, the
+    midpoints of its two lower edges tell which axis bends; the midpoint goes into each axis
+    whose edge misses, and into both when neither does.
     """
     values: dict[Point, Values] = {}
     grid = [(x, y) for x in axis1 for y in axis2]
     values.update(checked(measure(grid, values), grid))
 
-    along1 = [(m, y) for m in midpoints(axis1) for y in axis2]
-    along2 = [(x, n) for x in axis1 for n in midpoints(axis2)]
-    values.update(checked(measure(along1 + along2, values), along1 + along2))
+    cells = [(i, j) for i in range(len(axis1) - 1) for j in range(len(axis2) - 1)]
+    middle1, middle2 = midpoints(axis1), midpoints(axis2)
+    centres = [(middle1[i], middle2[j]) for i, j in cells]
+    values.update(checked(measure(centres, values), centres))
 
     misses = []
+    flagged = []
+    for i, j in cells:
+        corners = [(axis1[i], axis2[j]), (axis1[i + 1], axis2[j]), (axis1[i], axis2[j + 1]),
+                   (axis1[i + 1], axis2[j + 1])]
+        centre = (middle1[i], middle2[j])
+        for name, measured in values[centre].items():
+            guess = sum(values[corner][name] for corner in corners) / 4
+            if missed(name, guess, measured):
+                misses.append((name, centre, guess, measured))
+                if (i, j) not in flagged:
+                    flagged.append((i, j))
+
+    edges = sorted({(middle1[i], axis2[j]) for i, j in flagged} | {(axis1[i], middle2[j]) for i, j in flagged})
+    edges = [point for point in edges if point not in values]
+    if edges:
+        values.update(checked(measure(edges, values), edges))
+
     insert1, insert2 = set(), set()
-    for (left, right), middle in zip(zip(axis1, axis1[1:]), midpoints(axis1)):
-        for y in axis2:
-            for name, measured in values[(middle, y)].items():
-                guess = (values[(left, y)][name] + values[(right, y)][name]) / 2
-                if missed(name, guess, measured):
-                    insert1.add(middle)
-                    misses.append((name, (middle, y), guess, measured))
-    for (left, right), middle in zip(zip(axis2, axis2[1:]), midpoints(axis2)):
-        for x in axis1:
-            for name, measured in values[(x, middle)].items():
-                guess = (values[(x, left)][name] + values[(x, right)][name]) / 2
-                if missed(name, guess, measured):
-                    insert2.add(middle)
-                    misses.append((name, (x, middle), guess, measured))
+    for i, j in flagged:
+        along1 = any(missed(name, (values[(axis1[i], axis2[j])][name] + values[(axis1[i + 1], axis2[j])][name]) / 2,
+                            measured) for name, measured in values[(middle1[i], axis2[j])].items())
+        along2 = any(missed(name, (values[(axis1[i], axis2[j])][name] + values[(axis1[i], axis2[j + 1])][name]) / 2,
+                            measured) for name, measured in values[(axis1[i], middle2[j])].items())
+        if along1 or not along2:
+            insert1.add(middle1[i])
+        if along2 or not along1:
+            insert2.add(middle2[j])
 
     new1 = sorted(set(axis1) | insert1)
     new2 = sorted(set(axis2) | insert2)

@@ -6,6 +6,12 @@ from dataclasses import dataclass
 from typing import Callable
 
 
+# Signoff disturbs a constraint 30% short of its value, so near zero the bracket
+# shrinks to a quarter of the value (down to FINEST) to keep that point outside it.
+NEAR_ZERO = 0.25
+FINEST = 0.01e-12
+
+
 class SearchError(Exception):
     pass
 
@@ -70,7 +76,7 @@ def threshold(evaluate: Callable[[float], float | None], guess: float, step: flo
     # refine
     weight_good = weight_bad = 1.0
     last_kept = None
-    while good.offset - bad.offset > bracket:
+    while good.offset - bad.offset > min(bracket, max(NEAR_ZERO * abs(good.offset), FINEST)):
         span = good.offset - bad.offset
         if bad.pushout is None:
             offset = bad.offset + span / 2

@@ -42,22 +42,28 @@ such capture had not finished after ten minutes, and took 2.5 s with Gear. In th
 ## Delay, slew and output energy
 
 The delay grid starts from the shipped 7 by 7 index (5 to 320 ps, 0.72 to 46.08 fF). We measure the
-midpoint of every interval along each axis, on every grid line of the other axis, and insert a
-midpoint where linear interpolation between its neighbours misses it by more than 1% in any of the
-four timing tables. One pass is made, and the points that the inserted lines cross are measured.
+centre of every cell, where bilinear interpolation is the mean of the four corners, so curvature along
+either axis and the cross term all show. Where a centre misses by more than 1% in any of the four
+timing tables, the midpoints of the cell's lower edges are measured too, and the midpoint goes into
+each axis whose edge misses (into both when neither does). One pass is made, and every point of the
+new grid is then measured.
 
 The internal energy of an output edge is the energy drawn from VDD over the edge's window, less the
-cell's mean leakage over that window, less C VDD^2 of the load when the output rises (that energy
-charges the load and is not internal).
+cell's mean leakage over that window. For a rising output we also subtract VDD times the charge put
+on the load, C times the rise of the output over the window, rather than C VDD^2, so that an edge
+into 46 fF that has not fully settled at the window's end is not charged twice.
 
 ## Setup, hold and pulse width
 
-A setup or hold value is the data-to-clock offset (50% to 50%) at which the CLK to QN delay has grown
-by 10% over its value with the data edge far away, or the capture fails, whichever comes first.
-Setup captures the new data level. Hold must keep the old level, so the timed output edge is the
-other one. The offset is found by a secant on push-out between a passing and a failing capture, with
+A setup value is t_CLK - t_D and a hold value is t_D - t_CLK, both taken between 50% crossings, so a
+data edge that may come after the clock has a negative setup and one that may come before it a
+negative hold. Each is the least offset at which the CLK to QN delay has grown by no more than 10%
+over its value with the data edge far away, and the capture still succeeds. Setup captures the new
+data level. Hold must keep the old level, so the timed output edge is the other one. The offset is found by a secant on push-out between a passing and a failing capture, with
 the Illinois weight, and by bisection while the failing end has no push-out. The search stops at a
-0.1 ps bracket and returns the passing end. It starts from the mean of two bracketing neighbours
+0.1 ps bracket and returns the passing end. Near zero the bracket shrinks to a quarter of the value
+(down to 0.01 ps), because signoff disturbs the cell 30% short of the table value and that point must
+lie outside the bracket. It starts from the mean of two bracketing neighbours
 where they are known, else from the nearest one, with a 1 ps first step (10 ps when cold).
 
 Rise and fall tables of one timing group share their index, so they are refined together with a
