@@ -2,7 +2,9 @@ PYTHON ?= python3
 PIP = $(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q
 SCENARIO ?= scenarios/ci.toml
 
-.PHONY: setup run check unit zero signoff
+CHECKS = zero aged vt drift
+
+.PHONY: setup run check unit checks signoff
 
 setup:
 	$(PIP) -e '.[test]'
@@ -13,8 +15,8 @@ run: setup
 unit:
 	$(PYTHON) -m pytest -q
 
-zero:
-	fuage check zero
+checks:
+	@status=0; for name in $(CHECKS); do fuage check $$name || status=1; done; exit $$status
 
 signoff:
 	signoff run signoff/fuage.toml
@@ -22,5 +24,5 @@ signoff:
 check: setup
 	$(MAKE) unit
 	fuage run scenarios/ci.toml
-	$(MAKE) zero
+	$(MAKE) checks
 	$(MAKE) signoff

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import argparse
+import importlib
 import sys
 from pathlib import Path
 
@@ -18,13 +19,13 @@ def main(argv: list[str] | None = None) -> int:
     for name in ("run", "netlist", "characterise", "liberty"):
         commands.add_parser(name).add_argument("scenario")
     check = commands.add_parser("check")
-    check.add_argument("name", choices=["zero"])
+    check.add_argument("name", choices=["zero", "aged", "vt", "drift"])
     arguments = parser.parse_args(argv)
     command = "fuage " + " ".join(argv)
 
     if arguments.command == "check":
-        from fuage.check import zero
-        return zero.main()
+        module = importlib.import_module(f"fuage.check.{arguments.name}")
+        return module.main()
 
     scenario = load(arguments.scenario)
     if arguments.command == "run":

@@ -67,8 +67,10 @@ lie outside the bracket. It starts from the mean of two bracketing neighbours
 where they are known, else from the nearest one, with a 1 ps first step (10 ps when cold).
 
 Rise and fall tables of one timing group share their index, so they are refined together with a
-1 ps trigger. In run ci of 2026-12-19 both setup_rising and hold_rising gained a 240 ps clock slew,
-as the design review predicted for the last interval.
+1 ps trigger. In the fourth ci build of 2026-12-19 hold_rising gained 240 ps on both slew axes, the
+last interval that the design review pointed at, while no centre of setup_rising missed by more than
+1 ps (its own table bends less than the shipped one there). The delay grid of the same build grew to
+9 slews (120 and 240 ps added) by 10 loads (1.08, 2.16 and 4.32 fF added).
 
 min_pulse_width is measured for each `when` of the shipped cell (D and !D) on the 1-D slew index.
 rise_constraint is the narrowest high pulse through which the new state is captured within the
