@@ -24,8 +24,10 @@ First plan
        simulates as fresh.
      - The writer strips ``$`` notes on every physical line, ``+`` lines included, and writes ``DELVTRAND``
        right after ``nfin`` (``tests/test_netlist.py::test_continued_devices_are_one_line``,
-       ``test_shift_on_one_device``, ``test_nfin_on_continuation_line``). The aged and vt checks are
-       not built yet (``design:check:aged``, ``design:check:vt``).
+       ``test_shift_on_one_device``, ``test_nfin_on_continuation_line``). ``fuage check aged`` needs more
+       than 10% slow-down of CLK to QN with 50 mV on every device (``tests/test_aged.py``), and
+       ``fuage check vt`` reads the shift back from kit device lines through the writer
+       (``tests/test_device.py``); the planted fault ``pfet_shift_sign`` is caught by it in signoff.
    * - 3
      - The zero check compared the writer with itself.
      - ``fuage/check/zero.py`` makes its reference from the kit lines with only the rename and the
@@ -33,10 +35,13 @@ First plan
        (``tests/test_zero.py::test_zero_check_sees_one_millivolt``).
    * - 4
      - A symmetric duty check passes the Sp swap fault.
-     - Not built yet (``design:check:duty``, ``design:fault:sdfh_sp_swap``).
+     - ``fuage check duty`` compares named devices of DFFHQNx1 with hand sums at Sp 0.99 (clock duty
+       0.2) and Sp 0.5 in ``tests/cases/duty_expected.toml`` (``tests/test_duty.py``). The other five
+       cells and the SDFHx1 fault are not built yet (``design:check:duty``, ``design:fault:sdfh_sp_swap``).
    * - 5
      - The n = 1/4 fault cancels out of every planned check.
-     - Not built yet (``design:check:drift``, ``design:fault:drift_n_quarter``).
+     - ``fuage check drift`` evaluates the law from the params text with a reader of its own
+       (``tests/test_drift.py``), and the planted fault ``drift_n_quarter`` is caught by it in signoff.
    * - 6
      - The derate check could not fail.
      - Not built yet (``design:check:derate``).
@@ -45,8 +50,9 @@ First plan
      - Sp and clock duty are required and unknown keys are refused (``tests/test_scenario.py``).
        Outputs go under ``build/SCENARIO/``. The characterisation records the hashes of its netlist,
        model card and scenario, and the Liberty stage refuses a characterisation made from another
-       netlist. The Liberty header does not record Sp, duty and the params hash yet, because the
-       drift stage is not built (``design:stage:drift``).
+       netlist. The duty file records the hashes of the scenario and params file, and the netlist
+       stage refuses one made from others (``tests/test_flow.py``). The aged Liberty header records Sp,
+       clock duty, SE, SI, the stress time, the params hash and "assumed, uncalibrated".
    * - 8
      - The CI budget was counted in runs, not captures.
      - The runner counts captures and prints them per stage; ``reports/budget.md`` records the run.
@@ -66,8 +72,9 @@ First plan
 Second review of the plan
 -------------------------
 
-Five cases were found by reading the plan. None of their parts is built yet, so each rule now stands
-in ``doc/characterisation.md`` (Rules for parts not built yet) and each case in ``signoff/pending``.
+Five cases were found by reading the plan. Case 4 is built for DFFHQNx1, the one cell with a duty
+engine so far. The parts of the others are not built yet, so each rule stands in
+``doc/characterisation.md`` (Rules for parts not built yet) and each case in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -89,7 +96,9 @@ in ``doc/characterisation.md`` (Rules for parts not built yet) and each case in 
      - ``design:review2:aged_other_figures``
    * - 4
      - A duty check at clock duty 0.5 cannot see clock duty read as 1 - clock duty.
-     - ``design:review2:clock_duty_sense``
+     - The DFFHQNx1 hand sums at Sp 0.99 are taken at clock duty 0.2, with the clock inverters M0, M1,
+       M12 and M13 among the named devices (``tests/cases/duty_expected.toml``). The other cells wait
+       with their duty engines (``design:review2:clock_duty_sense``).
    * - 5
      - The report read signoff's results before signoff had judged the library, and from another
        configuration's path.

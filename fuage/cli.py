@@ -16,10 +16,10 @@ def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="fuage")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name in ("run", "netlist", "characterise", "liberty"):
+    for name in ("run", "duty", "netlist", "characterise", "liberty"):
         commands.add_parser(name).add_argument("scenario")
     check = commands.add_parser("check")
-    check.add_argument("name", choices=["zero", "aged", "vt", "drift"])
+    check.add_argument("name", choices=["zero", "aged", "vt", "drift", "duty"])
     arguments = parser.parse_args(argv)
     command = "fuage " + " ".join(argv)
 
@@ -30,6 +30,10 @@ def main(argv: list[str] | None = None) -> int:
     scenario = load(arguments.scenario)
     if arguments.command == "run":
         flow.run(scenario, command)
+    elif arguments.command == "duty":
+        runner = Runner(Path("build"), flow.jobs())
+        flow.write_duty(scenario, runner)
+        print(runner.summary())
     elif arguments.command == "netlist":
         flow.write_netlists(scenario)
     elif arguments.command == "characterise":

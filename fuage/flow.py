@@ -8,8 +8,11 @@ import os
 import time
 from pathlib import Path
 
-from fuage import netlist
+from fuage import duty, netlist
 from fuage.char import cell as cell_char
+from fuage.char.cell import bench_for
+from fuage.char.flop import Flop
+from fuage.drift import load_params, params_digest, shift
 from fuage.kit import load_cell
 from fuage.liberty.writer import write_library
 from fuage.scenario import Scenario, ScenarioCorner
@@ -40,10 +43,67 @@ def library_path(scenario: Scenario, corner: str) -> Path:
     return scenario.build / "lib" / corner / f"fuage_{corner}.lib"
 
 
-def shifts_for(entry: ScenarioCorner, cell: str) -> dict[str, float]:
-    if entry.stress_time > 0:
-        raise FlowError(f"corner {entry.corner.name}: aged netlists are not built yet")
-    return {}
+def duty_path(scenario: Scenario, cell: str) -> Path:
+    return scenario.build / "duty" / f"{cell}.csv"
+
+
+def aged(scenario: Scenario) -> list[ScenarioCorner]:
+    return [entry for entry in scenario.corners if entry.stress_time > 0]
+
+
+def provenance(scenario: Scenario) -> dict[str, str]:
+    return {"scenario": digest(scenario.path), "params": params_digest(scenario.params)}
+
+
+def stamp(values: dict[str, str]) -> str:
+    return "inputs " + " ".join(f"{key}={value}" for key, value in sorted(values.items()))
+
+
+def write_duty(scenario: Scenario, runner: Runner) -> list[Path]:
+    """Duty of every device of every cell, with its shift at each aged corner."""
+    params = load_params(scenario.params)
+    corners = aged(scenario) or scenario.corners[:1]
+    bias = corners[0]
+    if any((entry.corner.vdd, entry.corner.process) != (bias.corner.vdd, bias.corner.process) for entry in corners):
+        raise FlowError("aged corners at different supplies or cards are not built yet")
+    written = []
+    for cell in scenario.cells:
+        record = load_cell(cell, bias.corner.process)
+        fresh = netlist.write_cell(record.files.netlist, cell, {}, scenario.build / "duty" / "netlists" / f"{cell}.sp")
+        flop = Flop.from_cell(record.cell)
+        states = duty.flop_states(flop, scenario.signal_probability, scenario.clock_duty)
+        bench = bench_for(record, bias.corner, fresh)
+        voltages = duty.measure(bench, flop, record, runner, states, 0.72e-15, f"{cell}_{scenario.name}")
+        devices = duty.duties(record, states, voltages, bias.corner.vdd)
+        duty.mark_storage_loop(devices, states)
+        shifts = {}
+        for entry in aged(scenario):
+            shifts[entry.corner.name] = [shift(params, record.device_vt, duty.polarity_of(device.model),
+                                               device.duty, entry.corner.temp, entry.stress_time)
+                                         for device in devices]
+        comments = [stamp(provenance(scenario)),
+                    f"cell {cell}, states reached at {bias.corner.name} ({bias.corner.vdd:g} V, {bias.corner.temp:g} C)",
+                    f"Sp {scenario.signal_probability:g}, clock duty {scenario.clock_duty:g}, "
+                    f"SE {scenario.scan_enable_probability:g}, SI {scenario.scan_data_probability:g}",
+                    f"shifts from {scenario.params}: assumed, uncalibrated"]
+        written.append(duty.write_csv(duty_path(scenario, cell), flop, states, devices, comments, shifts))
+    return written
+
+
+def shifts_for(scenario: Scenario, entry: ScenarioCorner, cell: str) -> tuple[dict[str, float], str]:
+    """Shift per device for a corner, from the duty file, refusing one made from other inputs."""
+    if entry.stress_time <= 0:
+        return {}, ""
+    path = duty_path(scenario, cell)
+    if not path.exists():
+        raise FlowError(f"no duty file {path}; run `fuage duty {scenario.path}` first")
+    table = duty.read_csv(path)
+    if table.comments[0] != stamp(provenance(scenario)):
+        raise FlowError(f"{path} was made from another scenario or params file; run the duty stage again")
+    column = f"shift_v@{entry.corner.name}"
+    if column not in table.columns:
+        raise FlowError(f"{path} has no shifts for corner {entry.corner.name}")
+    return {row["device"]: float(row[column]) for row in table.rows}, f"duty {digest(path)}"
 
 
 def write_netlists(scenario: Scenario) -> list[Path]:
@@ -51,9 +111,10 @@ def write_netlists(scenario: Scenario) -> list[Path]:
     for entry in scenario.corners:
         for cell in scenario.cells:
             record = load_cell(cell, entry.corner.process)
-            written.append(netlist.write_cell(record.files.netlist, cell, shifts_for(entry, cell),
+            shifts, source = shifts_for(scenario, entry, cell)
+            written.append(netlist.write_cell(record.files.netlist, cell, shifts,
                                               netlist_path(scenario, entry.corner.name, cell),
-                                              note=f"scenario {scenario.name}, corner {entry.corner.name}"))
+                                              note=f"scenario {scenario.name}, corner {entry.corner.name} {source}".strip()))
     return written
 
 
@@ -98,6 +159,12 @@ def write_liberty(scenario: Scenario, command: str) -> list[Path]:
                     f"Scenario {scenario.name}, corner {entry.corner.name}: {entry.model_card}, "
                     f"{entry.corner.vdd:g} V, {entry.corner.temp:g} C, stress {entry.stress_time:g} s.",
                     "Every table comes from ngspice runs on the kit netlists; no shipped table value is used."]
+        if entry.stress_time > 0:
+            comments += [f"Threshold shifts at Sp {scenario.signal_probability:g}, clock duty {scenario.clock_duty:g}, "
+                         f"SE {scenario.scan_enable_probability:g}, SI {scenario.scan_data_probability:g}, "
+                         f"stress {entry.stress_time:g} s at {entry.corner.temp:g} C.",
+                         f"Drift parameters {scenario.params} (sha256 {params_digest(scenario.params)}): "
+                         "assumed, uncalibrated."]
         written.append(write_library(library_path(scenario, entry.corner.name), header, entry.corner, results,
                                      comments))
     return written
@@ -106,8 +173,19 @@ def write_liberty(scenario: Scenario, command: str) -> list[Path]:
 def run(scenario: Scenario, command: str) -> list[Path]:
     started = time.time()
     runner = Runner(Path("build"), jobs())
+    write_duty(scenario, runner)
     write_netlists(scenario)
     characterise(scenario, runner)
     libraries = write_liberty(scenario, command)
+    write_reports(scenario)
     print(f"{scenario.name}: {runner.summary()}, {time.time() - started:.0f} s", flush=True)
     return libraries
+
+
+def write_reports(scenario: Scenario) -> list[Path]:
+    from fuage.report.duty import write_report
+    written = []
+    for entry in aged(scenario):
+        paths = {cell: duty_path(scenario, cell) for cell in scenario.cells}
+        written.append(write_report(scenario.build / "report" / f"{entry.corner.name}.md", scenario, entry, paths))
+    return written

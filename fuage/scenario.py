@@ -9,7 +9,7 @@ from pathlib import Path
 from fuage.kit import PROCESSES, Corner
 
 TOP_KEYS = {"cells", "signal_probability", "clock_duty", "scan_enable_probability",
-            "scan_data_probability", "corner"}
+            "scan_data_probability", "params", "corner"}
 CORNER_KEYS = {"name", "model_card", "vdd", "temp", "stress_time_s"}
 MODEL_CARDS = {f"7nm_{process.upper()}": process for process in PROCESSES}
 
@@ -34,6 +34,7 @@ class Scenario:
     clock_duty: float
     scan_enable_probability: float
     scan_data_probability: float
+    params: Path
     corners: list[ScenarioCorner]
 
     @property
@@ -102,6 +103,8 @@ def load(path: str | Path) -> Scenario:
     if len(set(names)) != len(names) or not names:
         raise ScenarioError(f"{path}: corner names must be given and differ")
     where = str(path)
+    if not isinstance(data["params"], str) or not data["params"]:
+        raise ScenarioError(f"{path}: params must name the drift parameter file")
     return Scenario(path.stem, path, cells, probability(data, "signal_probability", where),
                     probability(data, "clock_duty", where), probability(data, "scan_enable_probability", where),
-                    probability(data, "scan_data_probability", where), corners)
+                    probability(data, "scan_data_probability", where), Path(data["params"]), corners)

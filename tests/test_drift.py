@@ -152,7 +152,7 @@ def test_check_passes(capsys):
     assert main(PARAMS, LIMITS) == 0
     output = capsys.readouterr().out
     assert output.startswith("drift: PASS")
-    assert f"duty {DUTY:g}" in output and "duty stage is not built yet" in output
+    assert f"duty {DUTY:g}" in output and "does not read the duty file yet" in output
 
 
 def test_check_limit():

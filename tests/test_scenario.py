@@ -12,6 +12,7 @@ signal_probability = 0.5
 clock_duty = 0.5
 scan_enable_probability = 0.0
 scan_data_probability = 0.5
+params = "params/bti_assumed.toml"
 
 [[corner]]
 name = "tt_0p70v_25c"
@@ -53,7 +54,8 @@ def test_unknown_key(tmp_path):
         load(written(tmp_path, "clock_duty", "clock_dutty"))
 
 
-@pytest.mark.parametrize("key", ["clock_duty = 0.5\n", "signal_probability = 0.5\n"])
+@pytest.mark.parametrize("key", ["clock_duty = 0.5\n", "signal_probability = 0.5\n",
+                                 'params = "params/bti_assumed.toml"\n'])
 def test_missing_key(tmp_path, key):
     with pytest.raises(ScenarioError, match=f"missing key {key.split()[0]}"):
         load(written(tmp_path, key))

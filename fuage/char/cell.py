@@ -44,7 +44,7 @@ def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runn
               "arcs": [], "power": [], "pins": {}, "leakage": {}}
 
     result["leakage"] = leakage.characterise(bench, flop, runner, when_states(record.cell), small_load, label,
-                                             jobs)
+                                             jobs, record.transistors)
     mean_leakage = sum(result["leakage"].values()) / len(result["leakage"])
 
     def delay_arc(arc, entry):

@@ -20,9 +20,8 @@ WAIT = 200e-12
 
 # The operating point of these netlists converges or not by small changes of
 # its start (at 25 C even the empty start fails), so we try nodesets in this
-# order and keep the first that holds the state: every cell node that sat near
-# a rail at the end of the transient must stay on that side of VDD/2. Nodes
-# between stacked off devices are still drifting then, so they are not compared.
+# order and keep the first that holds the state: every gate net that sat near
+# a rail at the end of the transient must stay on that side of VDD/2.
 # A state that no variant holds fails the stage.
 VARIANTS = [(("cell",), ""), (("cell", "parasitic"), ""), (("cell", "parasitic", "device"), ""),
             (("cell",), "klu"), (("cell", "parasitic"), "klu"), (("cell", "parasitic", "device"), "klu")]
@@ -76,9 +75,14 @@ def flips(before: float, after: float, vdd: float) -> bool:
 
 
 def hold(bench: Bench, flop: Flop, runner: Runner, when: str, names: dict[str, list[str]],
-         voltages: dict[str, float], load: float, label: str) -> float:
+         voltages: dict[str, float], load: float, label: str, transistors) -> float:
     """Supply current (A, into VDD) of the first operating point that holds the state."""
-    checked = names["cell"]
+    # only gate nets are compared: they are driven, while the nodes inside a stack of off devices
+    # float and may settle on either side of VDD/2 (at 125 C several do)
+    gates = {f"xdut.{device.gate}".lower() for device in transistors}
+    checked = [node for node in names["cell"] if node in gates]
+    if not checked:
+        raise LeakageError(f"{label}: no gate net to tell the state by")
     tried = []
     for number_of, (groups, options) in enumerate(VARIANTS):
         start = {node: voltages[node] for group in groups for node in names[group]}
@@ -96,7 +100,7 @@ def hold(bench: Bench, flop: Flop, runner: Runner, when: str, names: dict[str, l
 
 
 def characterise(bench: Bench, flop: Flop, runner: Runner, whens: list[str], load: float,
-                 label: str, jobs: int = 1) -> dict[str, float]:
+                 label: str, jobs: int, transistors) -> dict[str, float]:
     """Leakage in W from VDD for each when state."""
     names = node_names(bench.netlist, bench.cell)
     nodes = [node for group in ("cell", "parasitic", "device") for node in names[group]] + [flop.output.lower()]
@@ -111,7 +115,8 @@ def characterise(bench: Bench, flop: Flop, runner: Runner, whens: list[str], loa
         expected = parse_when(when)[flop.output] * bench.vdd
         if abs(voltages[flop.output.lower()] - expected) > 0.1 * bench.vdd:
             raise LeakageError(f"{label}: the transient did not reach {when}")
-        return -bench.vdd * hold(bench, flop, runner, when, names, voltages, load, f"{label}_leakage_{position}")
+        return -bench.vdd * hold(bench, flop, runner, when, names, voltages, load, f"{label}_leakage_{position}",
+                                 transistors)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         return dict(zip(whens, pool.map(one, range(len(whens)))))

@@ -120,7 +120,7 @@ def main(params_path: Path = PARAMS, limits_path: Path = LIMITS) -> int:
         print(f"drift: FAIL, the check could not run: {error}")
         return 1
     where = (f"{DEVICE} of {CELL} ({POLARITY}_{FLAVOUR}) at duty {DUTY:g}, {TEMPERATURE_C:g} C and {TIME_S:g} s"
-             f" (a stated duty, because the duty stage is not built yet)")
+             f" (a stated duty; the check does not read the duty file yet)")
     values = f"ours {ours * 1e3:.4f} mV, independent {independent * 1e3:.4f} mV, error {percent:.3g}%"
     if not compare(ours, independent, allowed):
         print(f"drift: FAIL, {where}: {values}, limit {allowed:g}%")

@@ -4,11 +4,10 @@ from __future__ import annotations
 
 import sys
 import time
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from fuage.check.limits import LIMITS, LimitError, limit
+from fuage.check.limits import LIMITS, LimitError, entry, limit
 from fuage.device import LINEAR_VDS, threshold_voltages
 from fuage.kit import FLAVOURS, NAME_SUFFIX, KitFiles, kit_files, read_subckt
 from fuage.netlist import write_cell
@@ -42,13 +41,7 @@ class Row:
 
 
 def shifts_mv(path: Path = LIMITS) -> list[float]:
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise LimitError(f"no limits file {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise LimitError(f"{path}: {error}") from None
-    shifts = data.get("vt", {}).get("shifts_mv")
+    shifts = entry("vt", "shifts_mv", path)
     if (not isinstance(shifts, list) or not shifts
             or any(isinstance(shift, bool) or not isinstance(shift, (int, float)) or shift <= 0
                    for shift in shifts)):

@@ -1,0 +1,99 @@
+import itertools
+from pathlib import Path
+
+import pytest
+
+from fuage.char.flop import Flop
+from fuage.duty import (DeviceDuty, DutyError, State, flop_states, mark_storage_loop, read_csv, stressed,
+                        write_csv)
+
+FLOP = Flop(clock="CLK", data="D", output="QN", inverting=True)
+
+
+def test_state_probabilities_by_hand():
+    states = flop_states(FLOP, 0.99, 0.2)
+    assert sum(state.probability for state in states) == pytest.approx(1.0, abs=1e-15)
+    table = {(state.clock, state.data, state.output): state.probability for state in states}
+    # CLK high 0.2, D high 0.99, stored D high 0.99 so QN low
+    assert table[(1, 1, 0)] == pytest.approx(0.2 * 0.99 * 0.99)
+    assert table[(0, 0, 1)] == pytest.approx(0.8 * 0.01 * 0.01)
+    assert table[(0, 1, 1)] == pytest.approx(0.8 * 0.99 * 0.01)
+
+
+def test_clock_duty_is_not_read_backwards():
+    states = flop_states(FLOP, 0.5, 0.2)
+    high = sum(state.probability for state in states if state.clock)
+    assert high == pytest.approx(0.2)
+
+
+def test_signal_probability_is_not_read_backwards():
+    states = flop_states(FLOP, 0.99, 0.5)
+    stored_high = sum(state.probability for state in states if state.output == FLOP.out(1))
+    assert stored_high == pytest.approx(0.99)
+
+
+@pytest.mark.parametrize("polarity, vgs, expected", [
+    ("pmos", -0.35, 1), ("pmos", -0.3499999, 0), ("nmos", 0.35, 1), ("nmos", 0.3499999, 0),
+    ("pmos", 0.7, 0), ("nmos", -0.7, 0)])
+def test_stress_threshold(polarity, vgs, expected):
+    assert stressed(polarity, vgs, 0.7) == expected
+
+
+def test_unknown_polarity():
+    with pytest.raises(DutyError):
+        stressed("nokit", 0.7, 0.7)
+
+
+def test_storage_loop_follows_the_stored_bit():
+    states = [State(clock, data, output, 0.125) for clock, data, output in itertools.product((0, 1), repeat=3)]
+    follows = DeviceDuty("M1", "pmos_rvt", "g", "s", [output for _, _, output in itertools.product((0, 1), repeat=3)], 0.5)
+    clocked = DeviceDuty("M2", "nmos_rvt", "g", "s", [clock for clock, _, _ in itertools.product((0, 1), repeat=3)], 0.5)
+    mark_storage_loop([follows, clocked], states)
+    assert follows.storage_loop and not clocked.storage_loop
+
+
+def test_csv_round_trip_and_garbled(tmp_path):
+    states = flop_states(FLOP, 0.5, 0.5)
+    devices = [DeviceDuty("M0", "nmos_rvt", "N_M0_g", "VSS", [1, 0, 0, 0, 1, 0, 0, 0], 0.25, True)]
+    path = write_csv(tmp_path / "cell.csv", FLOP, states, devices, ["inputs x=1"], {"corner": [0.0125]})
+    table = read_csv(path)
+    assert table.comments[0] == "inputs x=1"
+    assert table.rows[0]["device"] == "M0" and float(table.rows[0]["shift_v@corner"]) == 0.0125
+    (tmp_path / "bad.csv").write_text("not,a\nduty,table\n")
+    with pytest.raises(DutyError):
+        read_csv(tmp_path / "bad.csv")
+    with pytest.raises(FileNotFoundError):
+        read_csv(tmp_path / "missing.csv")
+
+
+# duty check
+
+from fuage.check.duty import DutyCheckError, misses, read_expected  # noqa: E402
+
+
+def test_misses_just_past_limit_in_both_directions():
+    assert misses({"M0": 0.2}, {"M0": 0.2 + 1e-9}, 1e-9) == []
+    assert len(misses({"M0": 0.2}, {"M0": 0.2 + 1.1e-9}, 1e-9)) == 1
+    assert len(misses({"M0": 0.2}, {"M0": 0.2 - 1.1e-9}, 1e-9)) == 1
+
+
+def test_swapped_sense_is_a_miss_either_way():
+    assert len(misses({"M10": 0.99, "M22": 0.01}, {"M10": 0.01, "M22": 0.99}, 1e-9)) == 2
+    assert len(misses({"M0": 0.2, "M12": 0.8}, {"M0": 0.8, "M12": 0.2}, 1e-9)) == 2
+
+
+def test_unknown_device_fails():
+    with pytest.raises(DutyCheckError):
+        misses({"M99": 0.5}, {"M0": 0.5}, 1e-9)
+
+
+def test_expected_file_garbled_or_missing(tmp_path):
+    assert read_expected(Path(__file__).parent / "cases" / "duty_expected.toml")
+    with pytest.raises(DutyCheckError):
+        read_expected(tmp_path / "missing.toml")
+    (tmp_path / "bad.toml").write_text("[[case]]\ncell = \n")
+    with pytest.raises(DutyCheckError):
+        read_expected(tmp_path / "bad.toml")
+    (tmp_path / "short.toml").write_text('[[case]]\ncell = "DFFHQNx1_ASAP7_75t_R"\n')
+    with pytest.raises(DutyCheckError):
+        read_expected(tmp_path / "short.toml")

@@ -5,16 +5,17 @@ bias temperature instability (NBTI on PFETs, PBTI on NFETs, dVt = f_AC(Sp) x K_D
 each transistor's shift by its own stress duty, and characterises the shifted cells with ngspice on
 the kit's own netlists and BSIM-CMG model cards. Every number in its Liberty comes from its own runs.
 
-What is built so far is the fresh chain for DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c: kit reader,
-netlist writer, decks and runner, characterisation, Liberty writer and sign-off. What is not built
-yet is listed in `signoff/pending`.
+What is built so far takes DFFHQNx1_ASAP7_75t_R through sign-off fresh at tt_0p70v_25c and aged at
+tt_0p70v_125c_1e8s: kit reader, duty engine, drift law with assumed parameters, netlist writer, decks
+and runner, characterisation, Liberty writer, and the checks zero, aged, vt, drift and duty. What is
+not built yet is listed in `signoff/pending`.
 
 ## Set-up and use
 
 Both commands install the Python package and its dependencies first.
 
     make run      # the main job: fuage run scenarios/ci.toml
-    make check    # the tests: unit tests, the CI sample, fuage check zero, signoff
+    make check    # the tests: unit tests, the CI sample, every fuage check, signoff
 
 The machine must provide ngspice 45 with OSDI support, the ASAP7 kit under `$PDK_ROOT/asap7`,
 OpenROAD-flow-scripts under `$FLOW_HOME` (for the shipped Liberty headers and arcs), OpenSTA (`sta`),
@@ -27,9 +28,12 @@ line of `signoff run signoff/fuage.toml` is `SIGNOFF PASS`.
 
 | path | content |
 |---|---|
+| `build/ci/duty/CELL.csv` | stress duty of every device, its shift at each aged corner, the state table |
 | `build/ci/netlists/CORNER/CELL.sp` | cell netlist for ngspice, with DELVTRAND on every device |
 | `build/ci/char/CORNER/CELL.json` | measured tables in SI units, with the hashes of their inputs |
 | `build/ci/lib/CORNER/fuage_CORNER.lib` | the library |
+| `build/ci/report/CORNER.md` | duty and shift per device of an aged corner |
 | `liberty/` | committed samples, compared with the rebuilt ones by signoff |
 
-The design is described in `doc/`.
+The design is described in `doc/`. The drift parameters in `params/bti_assumed.toml` are assumed
+and uncalibrated, and every aged file says so.
