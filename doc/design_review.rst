@@ -35,9 +35,10 @@ First plan
        (``tests/test_zero.py::test_zero_check_sees_one_millivolt``).
    * - 4
      - A symmetric duty check passes the Sp swap fault.
-     - ``fuage check duty`` compares named devices of DFFHQNx1 with hand sums at Sp 0.99 (clock duty
-       0.2) and Sp 0.5 in ``tests/cases/duty_expected.toml`` (``tests/test_duty.py``). The other five
-       cells and the SDFHx1 fault are not built yet (``design:check:duty``, ``design:fault:sdfh_sp_swap``).
+     - ``fuage check duty`` compares named devices of DFFHQNx1, DHLx1 and DLLx1 with hand sums at Sp 0.99
+       (clock duty 0.2) and Sp 0.5 in ``tests/cases/duty_expected.toml`` (``tests/test_duty.py``). The
+       other three cells and the SDFHx1 fault are not built yet (``design:check:duty``,
+       ``design:fault:sdfh_sp_swap``).
    * - 5
      - The n = 1/4 fault cancels out of every planned check.
      - ``fuage check drift`` evaluates the law from the params text with a reader of its own
@@ -72,8 +73,8 @@ First plan
 Second review of the plan
 -------------------------
 
-Five cases were found by reading the plan. Case 4 is built for DFFHQNx1, the one cell with a duty
-engine so far. The parts of the others are not built yet, so each rule stands in
+Five cases were found by reading the plan. Case 4 is built for the flip-flop and the latches, the
+cells with a duty engine so far. The parts of the others are not built yet, so each rule stands in
 ``doc/characterisation.md`` (Rules for parts not built yet) and each case in ``signoff/pending``.
 
 .. list-table::
@@ -96,9 +97,9 @@ engine so far. The parts of the others are not built yet, so each rule stands in
      - ``design:review2:aged_other_figures``
    * - 4
      - A duty check at clock duty 0.5 cannot see clock duty read as 1 - clock duty.
-     - The DFFHQNx1 hand sums at Sp 0.99 are taken at clock duty 0.2, with the clock inverters M0, M1,
-       M12 and M13 among the named devices (``tests/cases/duty_expected.toml``). The other cells wait
-       with their duty engines (``design:review2:clock_duty_sense``).
+     - The hand sums at Sp 0.99 are taken at clock duty 0.2, with each cell's clock inverters among the
+       named devices (``tests/cases/duty_expected.toml``, DFFHQNx1, DHLx1 and DLLx1). The other cells
+       wait with their duty engines (``design:review2:clock_duty_sense``).
    * - 5
      - The report read signoff's results before signoff had judged the library, and from another
        configuration's path.

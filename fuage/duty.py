@@ -9,10 +9,14 @@ from pathlib import Path
 
 from fuage.char.bench import Bench, Point, number
 from fuage.char.flop import Flop
+from fuage.char.latch import Latch
 from fuage.kit import CellRecord
 from fuage.spice.run import Runner
 
 WAIT = 200e-12
+
+# either kind gives clock, data, output, out() and reach()
+Sequential = Flop | Latch
 
 
 class DutyError(Exception):
@@ -26,8 +30,8 @@ class State:
     output: int
     probability: float
 
-    def name(self, flop: Flop) -> str:
-        return f"{flop.clock}={self.clock} {flop.data}={self.data} {flop.output}={self.output}"
+    def name(self, kind: Sequential) -> str:
+        return f"{kind.clock}={self.clock} {kind.data}={self.data} {kind.output}={self.output}"
 
 
 @dataclass
@@ -54,6 +58,38 @@ def flop_states(flop: Flop, signal_probability: float, clock_duty: float) -> lis
                        * (signal_probability if stored else 1 - signal_probability))
         states.append(State(clock, data, flop.out(stored), probability))
     return states
+
+
+def latch_states(latch: Latch, signal_probability: float, clock_duty: float) -> list[State]:
+    """Every state of a latch with its probability, inputs independent.
+
+    While transparent the stored bit is D itself, so there is one state per (enable, D).
+    While opaque the stored bit is high with the data pin's own probability.
+    """
+    states = []
+    for clock, data in itertools.product((0, 1), repeat=2):
+        weight = ((clock_duty if clock else 1 - clock_duty)
+                  * (signal_probability if data else 1 - signal_probability))
+        if clock == latch.transparent:
+            states.append(State(clock, data, latch.out(data), weight))
+            continue
+        for stored in (0, 1):
+            probability = weight * (signal_probability if stored else 1 - signal_probability)
+            states.append(State(clock, data, latch.out(stored), probability))
+    return states
+
+
+def sequential(cell) -> Sequential:
+    """The cell's kind, from its Liberty ff or latch group."""
+    if cell.groups("latch"):
+        return Latch.from_cell(cell)
+    return Flop.from_cell(cell)
+
+
+def cell_states(kind: Sequential, signal_probability: float, clock_duty: float) -> list[State]:
+    if isinstance(kind, Latch):
+        return latch_states(kind, signal_probability, clock_duty)
+    return flop_states(kind, signal_probability, clock_duty)
 
 
 def net(name: str, ports: list[str]) -> str:
@@ -83,20 +119,20 @@ def stressed(polarity: str, vgs: float, vdd: float) -> int:
     raise DutyError(f"unknown polarity {polarity}")
 
 
-def measure(bench: Bench, flop: Flop, record: CellRecord, runner: Runner, states: list[State],
+def measure(bench: Bench, kind: Sequential, record: CellRecord, runner: Runner, states: list[State],
             load: float, label: str) -> dict[str, list[float]]:
     """Gate-source voltage of every device at the end of a transient that reaches each state."""
     nets = sorted({net(name, record.ports) for device in record.transistors
                    for name in (device.gate, device.drain, device.source)})
     points = []
     for state in states:
-        clock, data, ready = flop.reach(bench, state.clock, state.data, state.output, load)
+        clock, data, ready = kind.reach(bench, state.clock, state.data, state.output, load)
         stop = ready + WAIT
         prints = []
-        for index, name in enumerate(nets + [flop.output.lower()]):
+        for index, name in enumerate(nets + [kind.output.lower()]):
             prints += [f'let node{index} = "{name}"[last]', f"print node{index}"]
-        points.append(Point({flop.clock: clock, flop.data: data}, {flop.output: load}, stop, {
-            "state": state.name(flop), "tstart": number(stop - 10e-12), "nodes": "\n".join(prints)}))
+        points.append(Point({kind.clock: clock, kind.data: data}, {kind.output: load}, stop, {
+            "state": state.name(kind), "tstart": number(stop - 10e-12), "nodes": "\n".join(prints)}))
     deck = bench.deck("leakage", points, f"{label}_duty",
                       expect={f"node{index}": len(points) for index in range(len(nets) + 1)},
                       captures=len(points))
@@ -106,7 +142,7 @@ def measure(bench: Bench, flop: Flop, record: CellRecord, runner: Runner, states
     for position, state in enumerate(states):
         level = result[f"node{output_index}"][position]
         if abs(level - state.output * bench.vdd) > 0.1 * bench.vdd:
-            raise DutyError(f"{label}: state {state.name(flop)} was not reached ({flop.output} at {level:.3f} V)")
+            raise DutyError(f"{label}: state {state.name(kind)} was not reached ({kind.output} at {level:.3f} V)")
     return {name: [result[f"node{index}"][position] for position in range(len(states))]
             for index, name in enumerate(nets)}
 
@@ -145,7 +181,7 @@ def mark_storage_loop(devices: list[DeviceDuty], states: list[State]):
                     break
 
 
-def write_csv(path: Path, flop: Flop, states: list[State], devices: list[DeviceDuty], comments: list[str],
+def write_csv(path: Path, kind: Sequential, states: list[State], devices: list[DeviceDuty], comments: list[str],
               shifts: dict[str, list[float]]) -> Path:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -153,10 +189,10 @@ def write_csv(path: Path, flop: Flop, states: list[State], devices: list[DeviceD
         for line in comments:
             handle.write(f"# {line}\n")
         handle.write("# state probabilities: " + ", ".join(
-            f"{state.name(flop)}: {state.probability:.9g}" for state in states) + "\n")
+            f"{state.name(kind)}: {state.probability:.9g}" for state in states) + "\n")
         writer = csv.writer(handle)
         writer.writerow(["device", "model", "gate", "source", "duty", "storage_loop"]
-                        + [f"shift_v@{corner}" for corner in shifts] + [state.name(flop) for state in states])
+                        + [f"shift_v@{corner}" for corner in shifts] + [state.name(kind) for state in states])
         for position, device in enumerate(devices):
             writer.writerow([device.name, device.model, device.gate, device.source, f"{device.duty:.12g}",
                              int(device.storage_loop)] + [f"{values[position]:.9g}" for values in shifts.values()]

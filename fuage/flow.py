@@ -11,7 +11,6 @@ from pathlib import Path
 from fuage import duty, netlist
 from fuage.char import cell as cell_char
 from fuage.char.cell import bench_for
-from fuage.char.flop import Flop
 from fuage.drift import load_params, params_digest, shift
 from fuage.kit import load_cell
 from fuage.liberty.writer import write_library
@@ -70,10 +69,10 @@ def write_duty(scenario: Scenario, runner: Runner) -> list[Path]:
     for cell in scenario.cells:
         record = load_cell(cell, bias.corner.process)
         fresh = netlist.write_cell(record.files.netlist, cell, {}, scenario.build / "duty" / "netlists" / f"{cell}.sp")
-        flop = Flop.from_cell(record.cell)
-        states = duty.flop_states(flop, scenario.signal_probability, scenario.clock_duty)
+        kind = duty.sequential(record.cell)
+        states = duty.cell_states(kind, scenario.signal_probability, scenario.clock_duty)
         bench = bench_for(record, bias.corner, fresh)
-        voltages = duty.measure(bench, flop, record, runner, states, 0.72e-15, f"{cell}_{scenario.name}")
+        voltages = duty.measure(bench, kind, record, runner, states, 0.72e-15, f"{cell}_{scenario.name}")
         devices = duty.duties(record, states, voltages, bias.corner.vdd)
         duty.mark_storage_loop(devices, states)
         shifts = {}
@@ -86,7 +85,7 @@ def write_duty(scenario: Scenario, runner: Runner) -> list[Path]:
                     f"Sp {scenario.signal_probability:g}, clock duty {scenario.clock_duty:g}, "
                     f"SE {scenario.scan_enable_probability:g}, SI {scenario.scan_data_probability:g}",
                     f"shifts from {scenario.params}: assumed, uncalibrated"]
-        written.append(duty.write_csv(duty_path(scenario, cell), flop, states, devices, comments, shifts))
+        written.append(duty.write_csv(duty_path(scenario, cell), kind, states, devices, comments, shifts))
     return written
 
 

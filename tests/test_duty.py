@@ -3,11 +3,16 @@ from pathlib import Path
 
 import pytest
 
-from fuage.char.flop import Flop
-from fuage.duty import (DeviceDuty, DutyError, State, flop_states, mark_storage_loop, read_csv, stressed,
-                        write_csv)
+from fuage.char.bench import Bench
+from fuage.char.flop import CellKindError, Flop
+from fuage.char.latch import Latch, LatchStateError
+from fuage.duty import (DeviceDuty, DutyError, State, flop_states, latch_states, mark_storage_loop, read_csv,
+                        stressed, write_csv)
+from fuage.liberty.reader import parse
 
 FLOP = Flop(clock="CLK", data="D", output="QN", inverting=True)
+HIGH_LATCH = Latch(enable="CLK", data="D", output="Q", inverting=False, transparent=1)
+LOW_LATCH = Latch(enable="CLK", data="D", output="Q", inverting=False, transparent=0)
 
 
 def test_state_probabilities_by_hand():
@@ -32,6 +37,78 @@ def test_signal_probability_is_not_read_backwards():
     assert stored_high == pytest.approx(0.99)
 
 
+def test_latch_open_high_state_probabilities_by_hand():
+    states = latch_states(HIGH_LATCH, 0.99, 0.2)
+    assert sum(state.probability for state in states) == pytest.approx(1.0, abs=1e-15)
+    table = {(state.clock, state.data, state.output): state.probability for state in states}
+    # transparent with CLK high 0.2, so Q is D
+    assert len(table) == 6
+    assert table[(1, 1, 1)] == pytest.approx(0.2 * 0.99)
+    assert table[(1, 0, 0)] == pytest.approx(0.2 * 0.01)
+    # holding with CLK low 0.8, stored bit high 0.99
+    assert table[(0, 1, 1)] == pytest.approx(0.8 * 0.99 * 0.99)
+    assert table[(0, 1, 0)] == pytest.approx(0.8 * 0.99 * 0.01)
+    assert table[(0, 0, 1)] == pytest.approx(0.8 * 0.01 * 0.99)
+    assert table[(0, 0, 0)] == pytest.approx(0.8 * 0.01 * 0.01)
+
+
+def test_latch_open_low_state_probabilities_by_hand():
+    states = latch_states(LOW_LATCH, 0.99, 0.2)
+    assert sum(state.probability for state in states) == pytest.approx(1.0, abs=1e-15)
+    table = {(state.clock, state.data, state.output): state.probability for state in states}
+    # transparent with CLK low 0.8
+    assert len(table) == 6
+    assert table[(0, 1, 1)] == pytest.approx(0.8 * 0.99)
+    assert table[(0, 0, 0)] == pytest.approx(0.8 * 0.01)
+    # holding with CLK high 0.2
+    assert table[(1, 1, 1)] == pytest.approx(0.2 * 0.99 * 0.99)
+    assert table[(1, 1, 0)] == pytest.approx(0.2 * 0.99 * 0.01)
+    assert table[(1, 0, 1)] == pytest.approx(0.2 * 0.01 * 0.99)
+    assert table[(1, 0, 0)] == pytest.approx(0.2 * 0.01 * 0.01)
+
+
+def test_inverting_latch_shows_the_stored_bit_inverted():
+    latch = Latch(enable="CLK", data="D", output="QN", inverting=True, transparent=1)
+    states = latch_states(latch, 0.99, 0.2)
+    assert {(state.data, state.output) for state in states if state.clock == 1} == {(0, 1), (1, 0)}
+    stored_high = sum(state.probability for state in states if state.output == latch.out(1))
+    assert stored_high == pytest.approx(0.99)
+
+
+LATCH_CELL = """library (nokit) {
+  cell (nokit) {
+    latch (IQ, IQN) { data_in : "D"; enable : "%s"; }
+    pin (Q) { direction : output; function : "IQ"; }
+    pin (CLK) { direction : input; clock : true; }
+    pin (D) { direction : input; }
+  }
+}
+"""
+
+
+@pytest.mark.parametrize("enable, transparent", [("CLK", 1), ("!CLK", 0)])
+def test_latch_sense_from_liberty(enable, transparent):
+    cell = parse(LATCH_CELL % enable).group("cell")
+    assert Latch.from_cell(cell) == Latch("CLK", "D", "Q", False, transparent)
+
+
+def test_latch_with_gated_enable_is_refused():
+    with pytest.raises(CellKindError):
+        Latch.from_cell(parse(LATCH_CELL % "CLK&EN").group("cell"))
+
+
+def test_unreachable_latch_state_raises():
+    bench = Bench(cell="nokit", ports=["VSS", "VDD", "CLK", "D", "Q"], inputs=["CLK", "D"], outputs=["Q"],
+                  netlist=Path("nokit.sp"), model_card=Path("nokit.pm"), osdi=Path("nokit.osdi"), vdd=0.7, temp=25.0)
+    # Q cannot differ from D while the latch is transparent
+    with pytest.raises(LatchStateError):
+        HIGH_LATCH.reach(bench, 1, 1, 0, 0.72e-15)
+    with pytest.raises(LatchStateError):
+        LOW_LATCH.reach(bench, 0, 0, 1, 0.72e-15)
+    enable, data, ready = HIGH_LATCH.reach(bench, 0, 1, 0, 0.72e-15)
+    assert (enable.level, data.level) == (0, 1) and ready > data.end
+
+
 @pytest.mark.parametrize("polarity, vgs, expected", [
     ("pmos", -0.35, 1), ("pmos", -0.3499999, 0), ("nmos", 0.35, 1), ("nmos", 0.3499999, 0),
     ("pmos", 0.7, 0), ("nmos", -0.7, 0)])
@@ -50,6 +127,14 @@ def test_storage_loop_follows_the_stored_bit():
     clocked = DeviceDuty("M2", "nmos_rvt", "g", "s", [clock for clock, _, _ in itertools.product((0, 1), repeat=3)], 0.5)
     mark_storage_loop([follows, clocked], states)
     assert follows.storage_loop and not clocked.storage_loop
+
+
+def test_storage_loop_in_latch_states():
+    states = latch_states(HIGH_LATCH, 0.5, 0.5)
+    follows = DeviceDuty("M5", "nmos_rvt", "g", "s", [state.output for state in states], 0.5)
+    data = DeviceDuty("M2", "nmos_rvt", "g", "s", [state.data for state in states], 0.5)
+    mark_storage_loop([follows, data], states)
+    assert follows.storage_loop and not data.storage_loop
 
 
 def test_csv_round_trip_and_garbled(tmp_path):

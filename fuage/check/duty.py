@@ -8,7 +8,6 @@ from pathlib import Path
 
 from fuage import duty
 from fuage.char.cell import bench_for
-from fuage.char.flop import Flop
 from fuage.check.limits import limit
 from fuage.kit import Corner, load_cell
 from fuage.netlist import write_cell
@@ -51,9 +50,9 @@ def misses(expected: dict[str, float], found: dict[str, float], allowed: float) 
 def engine_duties(cell: str, signal_probability: float, clock_duty: float, build: Path, runner: Runner) -> dict[str, float]:
     record = load_cell(cell, CORNER.process)
     netlist = write_cell(record.files.netlist, cell, {}, build / f"{cell}.sp")
-    flop = Flop.from_cell(record.cell)
-    states = duty.flop_states(flop, signal_probability, clock_duty)
-    voltages = duty.measure(bench_for(record, CORNER, netlist), flop, record, runner, states, 0.72e-15,
+    kind = duty.sequential(record.cell)
+    states = duty.cell_states(kind, signal_probability, clock_duty)
+    voltages = duty.measure(bench_for(record, CORNER, netlist), kind, record, runner, states, 0.72e-15,
                             f"check_{cell}")
     return {device.name: device.duty for device in duty.duties(record, states, voltages, CORNER.vdd)}
 
@@ -71,6 +70,7 @@ def run(expected_path: Path = EXPECTED, build: Path = Path("build/check/duty")) 
 
 def main() -> int:
     try:
+        cells = sorted({case["cell"] for case in read_expected(EXPECTED)})
         faults = run()
     except Exception as error:
         print(f"duty: FAIL, the check could not run: {error}")
@@ -81,7 +81,7 @@ def main() -> int:
             print(f"  {fault}")
         return 1
     print(f"duty: PASS, every named device matches its hand sum within {limit('duty', 'max_difference'):g} "
-          "(DFFHQNx1_ASAP7_75t_R only; the other cells wait for their duty engines)")
+          f"({', '.join(cells)})")
     return 0
 
 

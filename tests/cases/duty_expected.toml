@@ -25,3 +25,46 @@ cell = "DFFHQNx1_ASAP7_75t_R"
 signal_probability = 0.5
 clock_duty = 0.5
 duty = {M10 = 0.5, M11 = 0.5, M22 = 0.5, M23 = 0.5, M6 = 0.5, M18 = 0.5, M7 = 0.25, M19 = 0.25, M0 = 0.5, M12 = 0.5, M1 = 0.5, M13 = 0.5}
+
+# DHLx1_ASAP7_75t_R, read from its kit netlist: M0/M8 invert CLK onto net 4 and M1/M9 invert net 4 onto
+# net 6, so net 6 follows CLK. The input stage M2/M10 (gate on D) reaches net 8 through M3 (gate on 6)
+# and M11 (gate on 4), so net 8 is !D while CLK is high. M6/M14 invert net 8 onto net 7 and M7/M15
+# invert it onto Q. The feedback stage M5/M13 (gate on 7) drives net 8 through M4 (gate on 4) and M12
+# (gate on 6) while CLK is low. Net 7 and Q hold the stored bit, net 8 its inverse.
+# DLLx1_ASAP7_75t_SL has the same devices on the same nets, except that the clock gates of the two
+# stages swap (M3 and M12 on net 4, M4 and M11 on net 6), so it is transparent while CLK is low.
+# With clock duty c and signal probability p, the stored bit is D (high with p) while transparent and
+# high with p while opaque, in either sense:
+#   M5 (NFET, gate on 7): c p + (1-c) p = p          M13 (PFET, gate on 7): 1 - p
+#   M6, M7 (NFET, gate on 8): c(1-p) + (1-c)(1-p) = 1 - p     M14, M15 (PFET, gate on 8): p
+#   M0 (NFET, gate on CLK): c    M8 (PFET, gate on CLK): 1 - c
+#   M1 (NFET, gate on 4): 1 - c  M9 (PFET, gate on 4): c
+# M3, M4, M11 and M12 are not named. Each sits in a stack whose inner node (10, 12, 13 or 11) floats
+# when both devices of the stack are off and sits a threshold away from the rail when only the other
+# one is off, so its stress rests on that node and not on a logic level.
+# The latch sense does not change these sums. A latch read with the wrong sense fails the check anyway,
+# because its transparent states are not reached.
+
+[[case]]
+cell = "DHLx1_ASAP7_75t_R"
+signal_probability = 0.99
+clock_duty = 0.2
+duty = {M5 = 0.99, M13 = 0.01, M6 = 0.01, M7 = 0.01, M14 = 0.99, M15 = 0.99, M0 = 0.2, M8 = 0.8, M1 = 0.8, M9 = 0.2}
+
+[[case]]
+cell = "DHLx1_ASAP7_75t_R"
+signal_probability = 0.5
+clock_duty = 0.5
+duty = {M5 = 0.5, M13 = 0.5, M6 = 0.5, M7 = 0.5, M14 = 0.5, M15 = 0.5, M0 = 0.5, M8 = 0.5, M1 = 0.5, M9 = 0.5}
+
+[[case]]
+cell = "DLLx1_ASAP7_75t_SL"
+signal_probability = 0.99
+clock_duty = 0.2
+duty = {M5 = 0.99, M13 = 0.01, M6 = 0.01, M7 = 0.01, M14 = 0.99, M15 = 0.99, M0 = 0.2, M8 = 0.8, M1 = 0.8, M9 = 0.2}
+
+[[case]]
+cell = "DLLx1_ASAP7_75t_SL"
+signal_probability = 0.5
+clock_duty = 0.5
+duty = {M5 = 0.5, M13 = 0.5, M6 = 0.5, M7 = 0.5, M14 = 0.5, M15 = 0.5, M0 = 0.5, M8 = 0.5, M1 = 0.5, M9 = 0.5}

@@ -31,6 +31,17 @@ with Sp, and the stored bit, which is the D captured at the last edge, is high w
 duty is the sum of the weights of the states in which it is stressed. A device is listed as part of
 the storage loop when its stress changes with the stored bit while the inputs are held.
 
+A latch (DHLx1, transparent while CLK is high, and DLLx1, transparent while CLK is low) has six
+states. While it is transparent the stored bit is D itself, so there is one state per clock and data
+level, weighted by the clock and D probabilities alone. While it is opaque the state also carries the
+stored bit, which is high with Sp as in the flip-flop. Each state is reached by opening the latch on
+the D that gives the stored bit, closing it and then setting the inputs. The engine takes the kind
+and the transparent level from the cell's Liberty `latch` group (`enable` is `CLK` or `!CLK`), and a
+requested transparent state whose output does not follow D is refused. For example, DHLx1 at Sp 0.99
+and a clock duty of 0.2 has CLK=1 D=1 Q=1 at 0.198 and CLK=0 D=1 Q=0 at 0.8 x 0.99 x 0.01. Note that
+the scenario flow (`fuage duty`) still reads every cell as a flip-flop, so the latches are only
+covered by `fuage check duty` for now.
+
 | scenario input | used for |
 |---|---|
 | `signal_probability` | D and the stored bit |
@@ -53,7 +64,7 @@ DFFHQNx1.
 | `fuage check vt` | Vt shift read back from device lines of the kit written with 13, 37 and 61 mV | 5% |
 | `fuage check aged` | DFFHQNx1 CLK to QN with 50 mV on every device against fresh | slower by more than 10% |
 | `fuage check drift` | M13's shift from `fuage/drift.py` against the law evaluated by the check's own reader | 1% |
-| `fuage check duty` | named devices of DFFHQNx1 against hand sums in `tests/cases/duty_expected.toml` | 1e-9 |
+| `fuage check duty` | named devices of DFFHQNx1, DHLx1 and DLLx1 against hand sums in `tests/cases/duty_expected.toml` | 1e-9 |
 
 The hand sums are taken at Sp 0.99 with a clock duty of 0.2, so that Sp read as 1 - Sp and clock
 duty read as 1 - clock duty both fail, and at Sp 0.5 with a clock duty of 0.5.
