@@ -14,6 +14,19 @@ class CellKindError(Exception):
     pass
 
 
+def output_sense(cell, state: str, state_inverse: str, inverting: bool) -> tuple[str, bool]:
+    """The one output pin, and whether it shows the stored data inverted."""
+    outputs = [pin for pin in cell.groups("pin") if pin.unquoted("direction") == "output"]
+    if len(outputs) != 1:
+        raise CellKindError(f"{cell.args[0]} has {len(outputs)} outputs; one is built")
+    function = outputs[0].unquoted("function").replace(" ", "")
+    if function in (state_inverse, f"!{state}"):
+        inverting = not inverting
+    elif function not in (state, f"!{state_inverse}"):
+        raise CellKindError(f"{cell.args[0]} output function {function} is not built yet")
+    return outputs[0].args[0], inverting
+
+
 @dataclass
 class Flop:
     """A flip-flop on the rising edge of `clock` whose `output` is D or !D."""
@@ -41,17 +54,8 @@ class Flop:
         inverting = next_state.startswith("!")
         data = next_state.lstrip("!")
 
-        outputs = [pin for pin in cell.groups("pin") if pin.unquoted("direction") == "output"]
-        if len(outputs) != 1:
-            raise CellKindError(f"{cell.args[0]} has {len(outputs)} outputs; one is built")
-        function = outputs[0].unquoted("function").replace(" ", "")
-        if function in (state, f"!{state_inverse}"):
-            pass
-        elif function in (state_inverse, f"!{state}"):
-            inverting = not inverting
-        else:
-            raise CellKindError(f"{cell.args[0]} output function {function} is not built yet")
-        return Flop(clock=clocked_on, data=data, output=outputs[0].args[0], inverting=inverting)
+        output, inverting = output_sense(cell, state, state_inverse, inverting)
+        return Flop(clock=clocked_on, data=data, output=output, inverting=inverting)
 
     # state writing
 

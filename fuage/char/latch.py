@@ -6,7 +6,7 @@ import re
 from dataclasses import dataclass
 
 from fuage.char.bench import FAST, RAMP, Bench, Wave
-from fuage.char.flop import GAP, CellKindError
+from fuage.char.flop import GAP, CellKindError, output_sense
 
 PIN = re.compile(r"\w+")
 
@@ -48,17 +48,8 @@ class Latch:
         transparent = 0 if enable.startswith("!") else 1
         inverting = data_in.startswith("!")
 
-        outputs = [pin for pin in cell.groups("pin") if pin.unquoted("direction") == "output"]
-        if len(outputs) != 1:
-            raise CellKindError(f"{cell.args[0]} has {len(outputs)} outputs; one is built")
-        function = outputs[0].unquoted("function").replace(" ", "")
-        if function in (state, f"!{state_inverse}"):
-            pass
-        elif function in (state_inverse, f"!{state}"):
-            inverting = not inverting
-        else:
-            raise CellKindError(f"{cell.args[0]} output function {function} is not built yet")
-        return Latch(enable=enable.lstrip("!"), data=data_in.lstrip("!"), output=outputs[0].args[0],
+        output, inverting = output_sense(cell, state, state_inverse, inverting)
+        return Latch(enable=enable.lstrip("!"), data=data_in.lstrip("!"), output=output,
                      inverting=inverting, transparent=transparent)
 
     # state writing
