@@ -35,9 +35,9 @@ First plan
        (``tests/test_zero.py::test_zero_check_sees_one_millivolt``).
    * - 4
      - A symmetric duty check passes the Sp swap fault.
-     - ``fuage check duty`` compares named devices of DFFHQNx1, DHLx1 and DLLx1 with hand sums at Sp 0.99
+     - ``fuage check duty`` compares named devices of DFFHQNx1, DFFHQNx3, DHLx1 and DLLx1 with hand sums at Sp 0.99
        (clock duty 0.2) and Sp 0.5 in ``tests/cases/duty_expected.toml`` (``tests/test_duty.py``). The
-       other three cells and the SDFHx1 fault are not built yet (``design:check:duty``,
+       ICGx1, SDFHx1 and the SDFHx1 fault are not built yet (``design:check:duty``,
        ``design:fault:sdfh_sp_swap``).
    * - 5
      - The n = 1/4 fault cancels out of every planned check.
@@ -98,7 +98,7 @@ cells with a duty engine so far. The parts of the others are not built yet, so e
    * - 4
      - A duty check at clock duty 0.5 cannot see clock duty read as 1 - clock duty.
      - The hand sums at Sp 0.99 are taken at clock duty 0.2, with each cell's clock inverters among the
-       named devices (``tests/cases/duty_expected.toml``, DFFHQNx1, DHLx1 and DLLx1). The other cells
+       named devices (``tests/cases/duty_expected.toml``, DFFHQNx1, DFFHQNx3, DHLx1 and DLLx1). The other cells
        wait with their duty engines (``design:review2:clock_duty_sense``).
    * - 5
      - The report read signoff's results before signoff had judged the library, and from another

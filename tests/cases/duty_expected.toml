@@ -68,3 +68,24 @@ cell = "DLLx1_ASAP7_75t_SL"
 signal_probability = 0.5
 clock_duty = 0.5
 duty = {M5 = 0.5, M13 = 0.5, M6 = 0.5, M7 = 0.5, M14 = 0.5, M15 = 0.5, M0 = 0.5, M8 = 0.5, M1 = 0.5, M9 = 0.5}
+
+# DFFHQNx3_ASAP7_75t_L, read from its kit netlist, has the DFFHQNx1 nets with its PFETs numbered
+# from M14 and three output stages: M0/M14 invert CLK onto net 4, M1/M15 invert net 4 onto net 6,
+# M6/M20 drive net 7 from the master node 8, M7 (gate on 6) and M21 (gate on 4) pass net 7 to the
+# slave node 10, and M10/M24 (net 9) and M11 to M13 with M25 to M27 (QN) invert net 10.
+#   M10 to M13 (NFET, gate on 10): p     M24 to M27 (PFET, gate on 10): 1 - p
+#   M6 (NFET, gate on 8): 1 - p          M20 (PFET, gate on 8): p
+#   M7 (NFET): c(1-p)                    M21 (PFET): c p
+#   M0 (NFET, CLK): c   M14 (PFET, CLK): 1 - c   M1 (NFET, 4): 1 - c   M15 (PFET, 4): c
+
+[[case]]
+cell = "DFFHQNx3_ASAP7_75t_L"
+signal_probability = 0.99
+clock_duty = 0.2
+duty = {M10 = 0.99, M11 = 0.99, M12 = 0.99, M13 = 0.99, M24 = 0.01, M25 = 0.01, M26 = 0.01, M27 = 0.01, M6 = 0.01, M20 = 0.99, M7 = 0.002, M21 = 0.198, M0 = 0.2, M14 = 0.8, M1 = 0.8, M15 = 0.2}
+
+[[case]]
+cell = "DFFHQNx3_ASAP7_75t_L"
+signal_probability = 0.5
+clock_duty = 0.5
+duty = {M10 = 0.5, M11 = 0.5, M12 = 0.5, M13 = 0.5, M24 = 0.5, M25 = 0.5, M26 = 0.5, M27 = 0.5, M6 = 0.5, M20 = 0.5, M7 = 0.25, M21 = 0.25, M0 = 0.5, M14 = 0.5, M1 = 0.5, M15 = 0.5}
