@@ -36,8 +36,8 @@ First plan
    * - 4
      - A symmetric duty check passes the Sp swap fault.
      - ``fuage check duty`` compares named devices of DFFHQNx1, DFFHQNx3, DHLx1 and DLLx1 with hand sums at Sp 0.99
-       (clock duty 0.2) and Sp 0.5 in ``tests/cases/duty_expected.toml`` (``tests/test_duty.py``). The
-       ICGx1, SDFHx1 and the SDFHx1 fault are not built yet (``design:check:duty``,
+       (clock duty 0.2) and Sp 0.5 in ``tests/cases/duty_expected.toml`` (``tests/test_duty.py``). ICGx1
+       and SDFHx1, and the SDFHx1 fault, are not built yet (``design:check:duty``,
        ``design:fault:sdfh_sp_swap``).
    * - 5
      - The n = 1/4 fault cancels out of every planned check.
