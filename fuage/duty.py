@@ -8,12 +8,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from fuage.char.bench import Bench, Point, number
+from fuage.char.cell import bench_for
 from fuage.char.flop import Flop
 from fuage.char.latch import Latch
-from fuage.kit import CellRecord
+from fuage.kit import CellRecord, Corner
 from fuage.spice.run import Runner
 
 WAIT = 200e-12
+LOAD = 0.72e-15
 
 # either kind gives clock, data, output, out() and reach()
 Sequential = Flop | Latch
@@ -216,3 +218,14 @@ def read_csv(path: Path) -> DutyTable:
     if not comments or not rows or reader.fieldnames is None or "device" not in reader.fieldnames:
         raise DutyError(f"{path} is not a duty table")
     return DutyTable(comments, list(reader.fieldnames), rows)
+
+
+def cell_duties(record: CellRecord, corner: Corner, netlist: Path, runner: Runner, signal_probability: float,
+                clock_duty: float, label: str) -> tuple[Sequential, list[State], list[DeviceDuty]]:
+    """Every device's duty on a zero-shift netlist, with its storage-loop mark."""
+    kind = sequential(record.cell)
+    states = cell_states(kind, signal_probability, clock_duty)
+    voltages = measure(bench_for(record, corner, netlist), kind, record, runner, states, LOAD, label)
+    devices = duties(record, states, voltages, corner.vdd)
+    mark_storage_loop(devices, states)
+    return kind, states, devices

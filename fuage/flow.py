@@ -10,7 +10,6 @@ from pathlib import Path
 
 from fuage import duty, netlist
 from fuage.char import cell as cell_char
-from fuage.char.cell import bench_for
 from fuage.drift import load_params, params_digest, shift
 from fuage.kit import load_cell
 from fuage.liberty.writer import write_library
@@ -69,12 +68,8 @@ def write_duty(scenario: Scenario, runner: Runner) -> list[Path]:
     for cell in scenario.cells:
         record = load_cell(cell, bias.corner.process)
         fresh = netlist.write_cell(record.files.netlist, cell, {}, scenario.build / "duty" / "netlists" / f"{cell}.sp")
-        kind = duty.sequential(record.cell)
-        states = duty.cell_states(kind, scenario.signal_probability, scenario.clock_duty)
-        bench = bench_for(record, bias.corner, fresh)
-        voltages = duty.measure(bench, kind, record, runner, states, 0.72e-15, f"{cell}_{scenario.name}")
-        devices = duty.duties(record, states, voltages, bias.corner.vdd)
-        duty.mark_storage_loop(devices, states)
+        kind, states, devices = duty.cell_duties(record, bias.corner, fresh, runner, scenario.signal_probability,
+                                                 scenario.clock_duty, f"{cell}_{scenario.name}")
         shifts = {}
         for entry in aged(scenario):
             shifts[entry.corner.name] = [shift(params, record.device_vt, duty.polarity_of(device.model),

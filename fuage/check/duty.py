@@ -7,7 +7,6 @@ import tomllib
 from pathlib import Path
 
 from fuage import duty
-from fuage.char.cell import bench_for
 from fuage.check.limits import limit
 from fuage.kit import Corner, load_cell
 from fuage.netlist import write_cell
@@ -50,11 +49,9 @@ def misses(expected: dict[str, float], found: dict[str, float], allowed: float) 
 def engine_duties(cell: str, signal_probability: float, clock_duty: float, build: Path, runner: Runner) -> dict[str, float]:
     record = load_cell(cell, CORNER.process)
     netlist = write_cell(record.files.netlist, cell, {}, build / f"{cell}.sp")
-    kind = duty.sequential(record.cell)
-    states = duty.cell_states(kind, signal_probability, clock_duty)
-    voltages = duty.measure(bench_for(record, CORNER, netlist), kind, record, runner, states, 0.72e-15,
-                            f"check_{cell}")
-    return {device.name: device.duty for device in duty.duties(record, states, voltages, CORNER.vdd)}
+    _, _, devices = duty.cell_duties(record, CORNER, netlist, runner, signal_probability, clock_duty,
+                                     f"check_{cell}")
+    return {device.name: device.duty for device in devices}
 
 
 def run(expected_path: Path = EXPECTED, build: Path = Path("build/check/duty")) -> list[str]:

@@ -291,7 +291,7 @@ def write_library(path: Path, header: Group, corner: Corner, results: list[tuple
     lines = ["/*"] + [f" * {line}" for line in comments] + [" */", f"library ({name}) {{",
              f'  comment : "fuage {corner.name}";', '  revision : "1.0";']
     lines += body
-    lines += [f"  nom_process : 1;", f"  nom_temperature : {number(corner.temp)};",
+    lines += ["  nom_process : 1;", f"  nom_temperature : {number(corner.temp)};",
               f"  nom_voltage : {number(corner.vdd)};",
               f"  operating_conditions ({conditions}) {{", "    process : 1;",
               f"    temperature : {number(corner.temp)};", f"    voltage : {number(corner.vdd)};", "  }",

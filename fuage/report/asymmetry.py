@@ -7,8 +7,6 @@ from datetime import date
 from pathlib import Path
 
 from fuage import duty
-from fuage.char.cell import bench_for
-from fuage.char.flop import Flop
 from fuage.drift import load_params, params_digest, shift
 from fuage.kit import Corner, load_cell
 from fuage.netlist import write_cell
@@ -24,17 +22,12 @@ OUT = Path("reports/duty_DFFHQNx1_sp0p99_sp0p01.md")
 def main(build: Path = Path("build/report/asymmetry")) -> int:
     record = load_cell(CELL, CORNER.process)
     netlist = write_cell(record.files.netlist, CELL, {}, build / f"{CELL}.sp")
-    flop = Flop.from_cell(record.cell)
-    bench = bench_for(record, CORNER, netlist)
     runner = Runner(build)
     params = load_params(PARAMS)
     columns = {}
     for probability in (0.99, 0.01):
-        states = duty.flop_states(flop, probability, 0.5)
-        voltages = duty.measure(bench, flop, record, runner, states, 0.72e-15, f"asymmetry_{probability:g}")
-        devices = duty.duties(record, states, voltages, CORNER.vdd)
-        duty.mark_storage_loop(devices, states)
-        columns[probability] = devices
+        _, _, columns[probability] = duty.cell_duties(record, CORNER, netlist, runner, probability, 0.5,
+                                                      f"asymmetry_{probability:g}")
 
     lines = [f"# Duty and shift of {CELL} at Sp 0.99 and 0.01",
              "",
