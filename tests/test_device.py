@@ -116,5 +116,7 @@ def test_missing_limits_file(tmp_path, monkeypatch, capsys):
         run(tmp_path / "build", tmp_path / "limits.toml")
 
     monkeypatch.chdir(tmp_path)
-    assert main() == 1
-    assert capsys.readouterr().out.startswith("vt: FAIL, the check could not run: no limits file")
+    assert main() == 2
+    output = capsys.readouterr().out
+    assert output.startswith("vt: ERROR, the check could not run: no limits file")
+    assert "FAIL" not in output

@@ -166,7 +166,8 @@ def test_check_missing_params(tmp_path, capsys):
     missing = tmp_path / "bti.toml"
     with pytest.raises(DriftError, match="cannot read"):
         run(missing, LIMITS)
-    assert main(missing, LIMITS) == 1
+    assert main(missing, LIMITS) == 2
     output = capsys.readouterr().out
-    assert output.startswith("drift: FAIL, the check could not run:")
+    assert output.startswith("drift: ERROR, the check could not run:")
+    assert "FAIL" not in output
     assert str(missing) in output

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from fuage.char.cell import bench_for
 from fuage.char.flop import Flop
-from fuage.check.limits import limit
+from fuage.check.limits import could_not_run, limit
 from fuage.check.zero import CELL, CORNER, measure
 from fuage.kit import load_cell
 from fuage.netlist import write_cell
@@ -52,8 +52,7 @@ def main() -> int:
     try:
         found, least = run()
     except Exception as error:
-        print(f"aged: FAIL, the check could not run: {error}")
-        return 1
+        return could_not_run("aged", error)
     short = short_of(found, least)
     for name, index, value in found:
         print(f"  {name}[{index}]: {100 * value:+.1f}%")

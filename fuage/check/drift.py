@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from fuage.check.limits import LIMITS, limit
+from fuage.check.limits import LIMITS, could_not_run, limit
 from fuage.drift import load_params, shift
 
 PARAMS = Path("params/bti_assumed.toml")
@@ -117,8 +117,7 @@ def main(params_path: Path = PARAMS, limits_path: Path = LIMITS) -> int:
         ours, independent, percent = run(params_path, limits_path)
         allowed = limit("drift", "max_error_pct", limits_path)
     except Exception as error:
-        print(f"drift: FAIL, the check could not run: {error}")
-        return 1
+        return could_not_run("drift", error)
     where = (f"{DEVICE} of {CELL} ({POLARITY}_{FLAVOUR}) at duty {DUTY:g}, {TEMPERATURE_C:g} C and {TIME_S:g} s"
              f" (a stated duty; the check does not read the duty file yet)")
     values = f"ours {ours * 1e3:.4f} mV, independent {independent * 1e3:.4f} mV, error {percent:.3g}%"

@@ -7,7 +7,7 @@ import tomllib
 from pathlib import Path
 
 from fuage import duty
-from fuage.check.limits import limit
+from fuage.check.limits import could_not_run, limit
 from fuage.kit import Corner, load_cell
 from fuage.netlist import write_cell
 from fuage.spice.run import Runner
@@ -70,8 +70,7 @@ def main() -> int:
         cells = sorted({case["cell"] for case in read_expected(EXPECTED)})
         faults = run()
     except Exception as error:
-        print(f"duty: FAIL, the check could not run: {error}")
-        return 1
+        return could_not_run("duty", error)
     if faults:
         print("duty: FAIL, the engine differs from the hand sums:")
         for fault in faults:

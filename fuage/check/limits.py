@@ -8,8 +8,22 @@ from pathlib import Path
 LIMITS = Path("spec/limits.toml")
 
 
+# exit status of a check that could not run, apart from 1 for a value that missed
+ERROR = 2
+
+
 class LimitError(Exception):
     pass
+
+
+def could_not_run(name: str, error: BaseException) -> int:
+    """Report a check that did not get as far as judging a value.
+
+    Its line never starts with `NAME: FAIL`, so a planted fault whose check crashes is not
+    counted as caught.
+    """
+    print(f"{name}: ERROR, the check could not run: {error}")
+    return ERROR
 
 
 def entry(section: str, key: str, path: Path = LIMITS):

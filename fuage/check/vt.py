@@ -7,7 +7,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from fuage.check.limits import LIMITS, LimitError, entry, limit
+from fuage.check.limits import LIMITS, LimitError, could_not_run, entry, limit
 from fuage.device import LINEAR_VDS, threshold_voltages
 from fuage.kit import FLAVOURS, NAME_SUFFIX, KitFiles, kit_files, read_subckt
 from fuage.netlist import write_cell
@@ -114,8 +114,7 @@ def main() -> int:
     try:
         rows = run()
     except Exception as error:
-        print(f"vt: FAIL, the check could not run: {error}")
-        return 1
+        return could_not_run("vt", error)
     seconds = time.monotonic() - start
 
     faults = [row for row in rows if row.fault]

@@ -10,7 +10,7 @@ from fuage.char.bench import Bench
 from fuage.char.cell import bench_for
 from fuage.char.delay import MEASURED
 from fuage.char.flop import Flop
-from fuage.check.limits import limit
+from fuage.check.limits import could_not_run, limit
 from fuage.kit import Corner, load_cell
 from fuage.netlist import write_cell
 from fuage.spice.run import Runner
@@ -81,8 +81,7 @@ def main() -> int:
     try:
         faults = run()
     except Exception as error:
-        print(f"zero: FAIL, the check could not run: {error}")
-        return 1
+        return could_not_run("zero", error)
     if faults:
         print("zero: FAIL, the written netlist differs from the kit lines:")
         for fault in faults:
