@@ -35,10 +35,12 @@ First plan
        (``tests/test_zero.py::test_zero_check_sees_one_millivolt``).
    * - 4
      - A symmetric duty check passes the Sp swap fault.
-     - ``fuage check duty`` compares named devices of DFFHQNx1, DFFHQNx3, DHLx1 and DLLx1 with hand sums at Sp 0.99
-       (clock duty 0.2) and Sp 0.5 in ``tests/cases/duty_expected.toml`` (``tests/test_duty.py``). ICGx1
-       and SDFHx1, and the SDFHx1 fault, are not built yet (``design:check:duty``,
-       ``design:fault:sdfh_sp_swap``).
+     - ``fuage check duty`` compares named devices of all six cells with hand sums at Sp 0.99 (clock
+       duty 0.2) and Sp 0.5 in ``tests/cases/duty_expected.toml`` (``tests/test_duty.py``,
+       ``test_hand_sums_cover_every_cell_in_both_senses``). The planted fault ``sdfh_sp_swap``
+       (``tests/faults/sdfh_sp_swap.patch``) gives SDFHx1's stored bit 1 - q, and the check names M13,
+       M15, M29, M31, M12, M28 and the master devices M8, M9, M24 and M25 as missing their hand sums;
+       signoff's faults check runs it.
    * - 5
      - The n = 1/4 fault cancels out of every planned check.
      - ``fuage check drift`` evaluates the law from the params text with a reader of its own
@@ -73,9 +75,9 @@ First plan
 Second review of the plan
 -------------------------
 
-Five cases were found by reading the plan. Case 4 is built for the flip-flop and the latches, the
-cells with a duty engine so far. The parts of the others are not built yet, so each rule stands in
-``doc/characterisation.md`` (Rules for parts not built yet) and each case in ``signoff/pending``.
+Five cases were found by reading the plan. Cases 2 and 4 are built. The parts of the others are not
+built yet, so each rule stands in ``doc/characterisation.md`` (Rules for parts not built yet) and each
+case in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -91,15 +93,19 @@ cells with a duty engine so far. The parts of the others are not built yet, so e
    * - 2
      - With scan enabled, the stored bit follows SI, not Sp, so the two halves of a storage loop get
        each other's duty.
-     - ``design:review2:stored_bit_se``
+     - The stored bit takes the probability of its write function, (1 - SE) Sp + SE SI for SDFHx1 and
+       1 - (1 - Sp)(1 - SE) for ICGx1 (``fuage/duty.py``, ``stored_probability``;
+       ``tests/test_duty_kinds.py``). The hand sums hold a case at SE 0.25 for each of the two cells, in
+       which the slave and master devices of SDFHx1 take 0.725 or 0.275 and the latch devices of ICGx1
+       0.7 or 0.3 (``fuage check duty``).
    * - 3
      - Aged leakage, energy, capacitance and pulse width have no independent check.
      - ``design:review2:aged_other_figures``
    * - 4
      - A duty check at clock duty 0.5 cannot see clock duty read as 1 - clock duty.
      - The hand sums at Sp 0.99 are taken at clock duty 0.2, with each cell's clock inverters among the
-       named devices (``tests/cases/duty_expected.toml``, DFFHQNx1, DFFHQNx3, DHLx1 and DLLx1). The other cells
-       wait with their duty engines (``design:review2:clock_duty_sense``).
+       named devices, for all six cells (``tests/cases/duty_expected.toml``). ICGx1's M12 and M25 (the
+       NAND of CLK and the latch node) take 1 - c q and c q, so they also fail a swapped clock duty.
    * - 5
      - The report read signoff's results before signoff had judged the library, and from another
        configuration's path.

@@ -10,15 +10,21 @@ from pathlib import Path
 from fuage.char.bench import Bench, Point, number
 from fuage.char.cell import bench_for
 from fuage.char.flop import Flop
+from fuage.char.gate import ClockGate
 from fuage.char.latch import Latch
+from fuage.char.scan import SCAN_DATA, SCAN_ENABLE, ScanFlop
 from fuage.kit import CellRecord, Corner
 from fuage.spice.run import Runner
 
 WAIT = 200e-12
 LOAD = 0.72e-15
 
-# either kind gives clock, data, output, out() and reach()
-Sequential = Flop | Latch
+# The duty deck reads logic levels, not currents. At the default 1 pA current tolerance, SDFHx1
+# needed 23 Newton iterations a time point once settled and one state took minutes, so we use 10 pA.
+OPTIONS = "abstol=1e-11"
+
+# every kind gives inputs, roles, output, transparent, written(), state_out() and reach_state()
+Sequential = Flop | Latch | ScanFlop | ClockGate
 
 
 class DutyError(Exception):
@@ -26,14 +32,35 @@ class DutyError(Exception):
 
 
 @dataclass(frozen=True)
+class Probabilities:
+    """Probability of a 1 on each pin role, inputs taken as independent."""
+
+    signal: float
+    clock_duty: float
+    scan_enable: float
+    scan_data: float
+
+    def of(self, role: str) -> float:
+        return {"clock": self.clock_duty, "data": self.signal, "scan_enable": self.scan_enable,
+                "scan_data": self.scan_data}[role]
+
+
+@dataclass(frozen=True)
 class State:
-    clock: int
-    data: int
-    output: int
+    levels: tuple[tuple[str, int], ...]
+    stored: int
+    output: tuple[str, int]
     probability: float
 
-    def name(self, kind: Sequential) -> str:
-        return f"{kind.clock}={self.clock} {kind.data}={self.data} {kind.output}={self.output}"
+    def level(self, pin: str) -> int:
+        return dict(self.levels)[pin]
+
+    @property
+    def inputs(self) -> dict[str, int]:
+        return dict(self.levels)
+
+    def name(self) -> str:
+        return " ".join(f"{pin}={level}" for pin, level in (*self.levels, self.output))
 
 
 @dataclass
@@ -47,51 +74,63 @@ class DeviceDuty:
     storage_loop: bool = False
 
 
-def flop_states(flop: Flop, signal_probability: float, clock_duty: float) -> list[State]:
-    """Every (clock, data, stored) state of a flip-flop with its probability, inputs independent.
+def stored_probability(kind: Sequential, probabilities: Probabilities) -> float:
+    """Probability that the stored bit is 1: that of the function writing it, over the non-clock inputs.
 
-    The stored bit is the data level captured at the last clock edge, so it takes the
-    data pin's own probability; the output shows it through the flop's sense.
+    For a plain flip-flop or latch that is Sp; for SDFHx1 it is (1-SE) Sp + SE SI, and for the
+    ICGx1 latch 1 - (1-Sp)(1-SE).
     """
-    states = []
-    for clock, data, stored in itertools.product((0, 1), repeat=3):
-        probability = ((clock_duty if clock else 1 - clock_duty)
-                       * (signal_probability if data else 1 - signal_probability)
-                       * (signal_probability if stored else 1 - signal_probability))
-        states.append(State(clock, data, flop.out(stored), probability))
-    return states
+    others = kind.inputs[1:]
+    total = 0.0
+    for combination in itertools.product((0, 1), repeat=len(others)):
+        levels = dict(zip(others, combination))
+        if kind.written(levels):
+            total += weight(kind, levels, probabilities)
+    return total
 
 
-def latch_states(latch: Latch, signal_probability: float, clock_duty: float) -> list[State]:
-    """Every state of a latch with its probability, inputs independent.
+def weight(kind: Sequential, levels: dict[str, int], probabilities: Probabilities) -> float:
+    product = 1.0
+    for pin, level in levels.items():
+        high = probabilities.of(kind.roles[pin])
+        product *= high if level else 1 - high
+    return product
 
-    While transparent the stored bit is D itself, so there is one state per (enable, D).
-    While opaque the stored bit is high with the data pin's own probability.
+
+def cell_states(kind: Sequential, probabilities: Probabilities) -> list[State]:
+    """Every state of the cell with its probability.
+
+    A transparent latch stores what its inputs write, so it has one state per input state. Otherwise
+    the stored bit is a state variable of its own, high with the probability of its write function.
     """
+    stored_high = stored_probability(kind, probabilities)
     states = []
-    for clock, data in itertools.product((0, 1), repeat=2):
-        weight = ((clock_duty if clock else 1 - clock_duty)
-                  * (signal_probability if data else 1 - signal_probability))
-        if clock == latch.transparent:
-            states.append(State(clock, data, latch.out(data), weight))
-            continue
-        for stored in (0, 1):
-            probability = weight * (signal_probability if stored else 1 - signal_probability)
-            states.append(State(clock, data, latch.out(stored), probability))
+    for combination in itertools.product((0, 1), repeat=len(kind.inputs)):
+        levels = dict(zip(kind.inputs, combination))
+        chance = weight(kind, levels, probabilities)
+        clock = levels[kind.inputs[0]]
+        if clock == kind.transparent:
+            stored_bits = [(kind.written(levels), 1.0)]
+        else:
+            stored_bits = [(0, 1 - stored_high), (1, stored_high)]
+        for stored, share in stored_bits:
+            states.append(State(tuple(levels.items()), stored, (kind.output, kind.state_out(clock, stored)),
+                                chance * share))
+    names = [state.name() for state in states]
+    if len(set(names)) != len(names):
+        raise DutyError(f"the states of {kind.output} are not told apart by their pin levels: {names}")
     return states
 
 
 def sequential(cell) -> Sequential:
-    """The cell's kind, from its Liberty ff or latch group."""
+    """The cell's kind, from its Liberty groups."""
+    if cell.attr("clock_gating_integrated_cell") is not None:
+        return ClockGate.from_cell(cell)
     if cell.groups("latch"):
         return Latch.from_cell(cell)
+    if any(pin.args[0] in (SCAN_ENABLE, SCAN_DATA) for pin in cell.groups("pin")):
+        return ScanFlop.from_cell(cell)
     return Flop.from_cell(cell)
-
-
-def cell_states(kind: Sequential, signal_probability: float, clock_duty: float) -> list[State]:
-    if isinstance(kind, Latch):
-        return latch_states(kind, signal_probability, clock_duty)
-    return flop_states(kind, signal_probability, clock_duty)
 
 
 def net(name: str, ports: list[str]) -> str:
@@ -128,23 +167,23 @@ def measure(bench: Bench, kind: Sequential, record: CellRecord, runner: Runner, 
                    for name in (device.gate, device.drain, device.source)})
     points = []
     for state in states:
-        clock, data, ready = kind.reach(bench, state.clock, state.data, state.output, load)
+        waves, ready = kind.reach_state(bench, state.inputs, state.stored, load)
         stop = ready + WAIT
         prints = []
         for index, name in enumerate(nets + [kind.output.lower()]):
             prints += [f'let node{index} = "{name}"[last]', f"print node{index}"]
-        points.append(Point({kind.clock: clock, kind.data: data}, {kind.output: load}, stop, {
-            "state": state.name(kind), "tstart": number(stop - 10e-12), "nodes": "\n".join(prints)}))
+        points.append(Point(waves, {kind.output: load}, stop, {
+            "state": state.name(), "tstart": number(stop - 10e-12), "nodes": "\n".join(prints)}))
     deck = bench.deck("leakage", points, f"{label}_duty",
                       expect={f"node{index}": len(points) for index in range(len(nets) + 1)},
-                      captures=len(points))
+                      captures=len(points), options=OPTIONS)
     result = runner.run_one(deck)
 
     output_index = len(nets)
     for position, state in enumerate(states):
         level = result[f"node{output_index}"][position]
-        if abs(level - state.output * bench.vdd) > 0.1 * bench.vdd:
-            raise DutyError(f"{label}: state {state.name(kind)} was not reached ({kind.output} at {level:.3f} V)")
+        if abs(level - state.output[1] * bench.vdd) > 0.1 * bench.vdd:
+            raise DutyError(f"{label}: state {state.name()} was not reached ({kind.output} at {level:.3f} V)")
     return {name: [result[f"node{index}"][position] for position in range(len(states))]
             for index, name in enumerate(nets)}
 
@@ -177,13 +216,13 @@ def mark_storage_loop(devices: list[DeviceDuty], states: list[State]):
     for device in devices:
         for first, second in itertools.combinations(range(len(states)), 2):
             a, b = states[first], states[second]
-            if (a.clock, a.data) == (b.clock, b.data) and a.output != b.output:
+            if a.levels == b.levels and a.stored != b.stored:
                 if device.stressed[first] != device.stressed[second]:
                     device.storage_loop = True
                     break
 
 
-def write_csv(path: Path, kind: Sequential, states: list[State], devices: list[DeviceDuty], comments: list[str],
+def write_csv(path: Path, states: list[State], devices: list[DeviceDuty], comments: list[str],
               shifts: dict[str, list[float]]) -> Path:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -191,10 +230,10 @@ def write_csv(path: Path, kind: Sequential, states: list[State], devices: list[D
         for line in comments:
             handle.write(f"# {line}\n")
         handle.write("# state probabilities: " + ", ".join(
-            f"{state.name(kind)}: {state.probability:.9g}" for state in states) + "\n")
+            f"{state.name()}: {state.probability:.9g}" for state in states) + "\n")
         writer = csv.writer(handle)
         writer.writerow(["device", "model", "gate", "source", "duty", "storage_loop"]
-                        + [f"shift_v@{corner}" for corner in shifts] + [state.name(kind) for state in states])
+                        + [f"shift_v@{corner}" for corner in shifts] + [state.name() for state in states])
         for position, device in enumerate(devices):
             writer.writerow([device.name, device.model, device.gate, device.source, f"{device.duty:.12g}",
                              int(device.storage_loop)] + [f"{values[position]:.9g}" for values in shifts.values()]
@@ -220,11 +259,11 @@ def read_csv(path: Path) -> DutyTable:
     return DutyTable(comments, list(reader.fieldnames), rows)
 
 
-def cell_duties(record: CellRecord, corner: Corner, netlist: Path, runner: Runner, signal_probability: float,
-                clock_duty: float, label: str) -> tuple[Sequential, list[State], list[DeviceDuty]]:
+def cell_duties(record: CellRecord, corner: Corner, netlist: Path, runner: Runner, probabilities: Probabilities,
+                label: str) -> tuple[Sequential, list[State], list[DeviceDuty]]:
     """Every device's duty on a zero-shift netlist, with its storage-loop mark."""
     kind = sequential(record.cell)
-    states = cell_states(kind, signal_probability, clock_duty)
+    states = cell_states(kind, probabilities)
     voltages = measure(bench_for(record, corner, netlist), kind, record, runner, states, LOAD, label)
     devices = duties(record, states, voltages, corner.vdd)
     mark_storage_loop(devices, states)

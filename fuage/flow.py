@@ -57,6 +57,11 @@ def stamp(values: dict[str, str]) -> str:
     return "inputs " + " ".join(f"{key}={value}" for key, value in sorted(values.items()))
 
 
+def probabilities(scenario: Scenario) -> duty.Probabilities:
+    return duty.Probabilities(scenario.signal_probability, scenario.clock_duty, scenario.scan_enable_probability,
+                              scenario.scan_data_probability)
+
+
 def write_duty(scenario: Scenario, runner: Runner) -> list[Path]:
     """Duty of every device of every cell, with its shift at each aged corner."""
     params = load_params(scenario.params)
@@ -65,11 +70,12 @@ def write_duty(scenario: Scenario, runner: Runner) -> list[Path]:
     if any((entry.corner.vdd, entry.corner.process) != (bias.corner.vdd, bias.corner.process) for entry in corners):
         raise FlowError("aged corners at different supplies or cards are not built yet")
     written = []
-    for cell in scenario.cells:
+    started = runner.captures_run + runner.captures_cached
+    for cell in scenario.duty_cells:
         record = load_cell(cell, bias.corner.process)
         fresh = netlist.write_cell(record.files.netlist, cell, {}, scenario.build / "duty" / "netlists" / f"{cell}.sp")
-        kind, states, devices = duty.cell_duties(record, bias.corner, fresh, runner, scenario.signal_probability,
-                                                 scenario.clock_duty, f"{cell}_{scenario.name}")
+        _, states, devices = duty.cell_duties(record, bias.corner, fresh, runner, probabilities(scenario),
+                                              f"{cell}_{scenario.name}")
         shifts = {}
         for entry in aged(scenario):
             shifts[entry.corner.name] = [shift(params, record.device_vt, duty.polarity_of(device.model),
@@ -80,7 +86,8 @@ def write_duty(scenario: Scenario, runner: Runner) -> list[Path]:
                     f"Sp {scenario.signal_probability:g}, clock duty {scenario.clock_duty:g}, "
                     f"SE {scenario.scan_enable_probability:g}, SI {scenario.scan_data_probability:g}",
                     f"shifts from {scenario.params}: assumed, uncalibrated"]
-        written.append(duty.write_csv(duty_path(scenario, cell), kind, states, devices, comments, shifts))
+        written.append(duty.write_csv(duty_path(scenario, cell), states, devices, comments, shifts))
+    print(f"duty: {len(written)} cells, {runner.captures_run + runner.captures_cached - started} captures", flush=True)
     return written
 
 
@@ -180,6 +187,6 @@ def write_reports(scenario: Scenario) -> list[Path]:
     from fuage.report.duty import write_report
     written = []
     for entry in aged(scenario):
-        paths = {cell: duty_path(scenario, cell) for cell in scenario.cells}
+        paths = {cell: duty_path(scenario, cell) for cell in scenario.duty_cells}
         written.append(write_report(scenario.build / "report" / f"{entry.corner.name}.md", scenario, entry, paths))
     return written

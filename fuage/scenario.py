@@ -8,7 +8,7 @@ from pathlib import Path
 
 from fuage.kit import PROCESSES, Corner
 
-TOP_KEYS = {"cells", "signal_probability", "clock_duty", "scan_enable_probability",
+TOP_KEYS = {"cells", "duty_cells", "signal_probability", "clock_duty", "scan_enable_probability",
             "scan_data_probability", "params", "corner"}
 CORNER_KEYS = {"name", "model_card", "vdd", "temp", "stress_time_s"}
 MODEL_CARDS = {f"7nm_{process.upper()}": process for process in PROCESSES}
@@ -30,6 +30,7 @@ class Scenario:
     name: str
     path: Path
     cells: list[str]
+    duty_cells: list[str]
     signal_probability: float
     clock_duty: float
     scan_enable_probability: float
@@ -81,9 +82,16 @@ def load(path: str | Path) -> Scenario:
         raise ScenarioError(f"{path}: {error}") from None
     keys(data, TOP_KEYS, str(path))
 
-    cells = data["cells"]
-    if not isinstance(cells, list) or not cells or not all(isinstance(cell, str) for cell in cells):
-        raise ScenarioError(f"{path}: cells must be a list of cell names")
+    cells, duty_cells = data["cells"], data["duty_cells"]
+    for key, value in (("cells", cells), ("duty_cells", duty_cells)):
+        if not isinstance(value, list) or not value or not all(isinstance(cell, str) for cell in value):
+            raise ScenarioError(f"{path}: {key} must be a list of cell names")
+        if len(set(value)) != len(value):
+            raise ScenarioError(f"{path}: {key} names a cell twice")
+    # a characterised cell takes its shifts from its own duty file
+    missing = [cell for cell in cells if cell not in duty_cells]
+    if missing:
+        raise ScenarioError(f"{path}: duty_cells must hold every cell of cells; {', '.join(missing)} is missing")
     if not isinstance(data["corner"], list) or not all(isinstance(table, dict) for table in data["corner"]):
         raise ScenarioError(f"{path}: corners must be [[corner]] tables")
     corners = []
@@ -105,6 +113,6 @@ def load(path: str | Path) -> Scenario:
     where = str(path)
     if not isinstance(data["params"], str) or not data["params"]:
         raise ScenarioError(f"{path}: params must name the drift parameter file")
-    return Scenario(path.stem, path, cells, probability(data, "signal_probability", where),
+    return Scenario(path.stem, path, cells, duty_cells, probability(data, "signal_probability", where),
                     probability(data, "clock_duty", where), probability(data, "scan_enable_probability", where),
                     probability(data, "scan_data_probability", where), Path(data["params"]), corners)

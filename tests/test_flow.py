@@ -5,7 +5,7 @@ import pytest
 
 from fuage import flow
 from fuage.char.flop import Flop
-from fuage.duty import DeviceDuty, flop_states, write_csv
+from fuage.duty import DeviceDuty, Probabilities, cell_states, write_csv
 from fuage.scenario import load
 
 ROOT = Path(__file__).parents[1]
@@ -24,7 +24,7 @@ def scenario(tmp_path, monkeypatch):
 def duty_file(scenario, stamp, column="shift_v@tt_0p70v_125c_1e8s"):
     path = flow.duty_path(scenario, "DFFHQNx1_ASAP7_75t_R")
     devices = [DeviceDuty("M0", "nmos_rvt", "N_M0_g", "VSS", [0] * 8, 0.5)]
-    write_csv(path, FLOP, flop_states(FLOP, 0.5, 0.5), devices, [stamp], {column.split("@")[1]: [0.02]})
+    write_csv(path, cell_states(FLOP, Probabilities(0.5, 0.5, 0.0, 0.5)), devices, [stamp], {column.split("@")[1]: [0.02]})
     return path
 
 

@@ -8,6 +8,7 @@ from fuage.scenario import ScenarioError, load
 ROOT = Path(__file__).parents[1]
 
 SCENARIO = """cells = ["DFFHQNx1_ASAP7_75t_R"]
+duty_cells = ["DFFHQNx1_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R"]
 signal_probability = 0.5
 clock_duty = 0.5
 scan_enable_probability = 0.0
@@ -37,6 +38,19 @@ def test_ci_scenario():
     assert "DFFHQNx1_ASAP7_75t_R" in scenario.cells
     assert 0.0 <= scenario.clock_duty <= 1.0
     assert scenario.corners
+    assert len(scenario.duty_cells) == 6 and set(scenario.cells) <= set(scenario.duty_cells)
+
+
+def test_duty_cells_must_hold_every_characterised_cell(tmp_path):
+    path = written(tmp_path, 'duty_cells = ["DFFHQNx1_ASAP7_75t_R", ', 'duty_cells = [')
+    with pytest.raises(ScenarioError, match="DFFHQNx1_ASAP7_75t_R is missing"):
+        load(path)
+
+
+def test_duty_cell_named_twice(tmp_path):
+    path = written(tmp_path, '"SDFHx1_ASAP7_75t_R"]', '"SDFHx1_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R"]')
+    with pytest.raises(ScenarioError, match="twice"):
+        load(path)
 
 
 def test_written_scenario(tmp_path):

@@ -4,10 +4,14 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+import re
+
 from fuage.char.bench import FAST, RAMP, Bench, Point, Wave, number
 
 GAP = 20e-12
 QUIET = 60e-12
+
+PIN = re.compile(r"\w+")
 
 
 class CellKindError(Exception):
@@ -53,9 +57,34 @@ class Flop:
             raise CellKindError(f"{cell.args[0]} captures on the falling edge, which is not built yet")
         inverting = next_state.startswith("!")
         data = next_state.lstrip("!")
+        if not PIN.fullmatch(data):
+            raise CellKindError(f"{cell.args[0]} next_state {next_state} is not a single pin")
 
         output, inverting = output_sense(cell, state, state_inverse, inverting)
         return Flop(clock=clocked_on, data=data, output=output, inverting=inverting)
+
+    # state space for the duty engine
+
+    transparent = None
+
+    @property
+    def inputs(self) -> list[str]:
+        return [self.clock, self.data]
+
+    @property
+    def roles(self) -> dict[str, str]:
+        return {self.clock: "clock", self.data: "data"}
+
+    def written(self, levels: dict[str, int]) -> int:
+        return levels[self.data]
+
+    def state_out(self, clock: int, stored: int) -> int:
+        return self.out(stored)
+
+    def reach_state(self, bench: Bench, levels: dict[str, int], stored: int,
+                    load: float) -> tuple[dict[str, Wave], float]:
+        clock, data, ready = self.reach(bench, levels[self.clock], levels[self.data], self.out(stored), load)
+        return {self.clock: clock, self.data: data}, ready
 
     # state writing
 

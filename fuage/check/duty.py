@@ -14,6 +14,7 @@ from fuage.spice.run import Runner
 
 EXPECTED = Path("tests/cases/duty_expected.toml")
 CORNER = Corner("tt_0p70v_25c", "tt", 0.7, 25.0)
+CASE_KEYS = {"cell", "signal_probability", "clock_duty", "scan_enable_probability", "scan_data_probability", "duty"}
 
 
 class DutyCheckError(Exception):
@@ -31,8 +32,13 @@ def read_expected(path: Path) -> list[dict]:
     if not isinstance(cases, list) or not cases:
         raise DutyCheckError(f"{path} holds no [[case]]")
     for position, case in enumerate(cases):
-        if set(case) != {"cell", "signal_probability", "clock_duty", "duty"} or not case["duty"]:
-            raise DutyCheckError(f"{path} case {position + 1} must give cell, signal_probability, clock_duty and duty")
+        if set(case) != CASE_KEYS or not isinstance(case["duty"], dict) or not case["duty"]:
+            raise DutyCheckError(f"{path} case {position + 1} must give {', '.join(sorted(CASE_KEYS))}, and "
+                                 "nothing else")
+        for key in sorted(CASE_KEYS - {"cell", "duty"}):
+            value = case[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value <= 1:
+                raise DutyCheckError(f"{path} case {position + 1}: {key} must be a number from 0 to 1")
     return cases
 
 
@@ -46,11 +52,20 @@ def misses(expected: dict[str, float], found: dict[str, float], allowed: float) 
     return out
 
 
-def engine_duties(cell: str, signal_probability: float, clock_duty: float, build: Path, runner: Runner) -> dict[str, float]:
+def probabilities(case: dict) -> duty.Probabilities:
+    return duty.Probabilities(case["signal_probability"], case["clock_duty"], case["scan_enable_probability"],
+                              case["scan_data_probability"])
+
+
+def describe(case: dict) -> str:
+    return (f"{case['cell']} Sp {case['signal_probability']:g} clock duty {case['clock_duty']:g} "
+            f"SE {case['scan_enable_probability']:g} SI {case['scan_data_probability']:g}")
+
+
+def engine_duties(cell: str, probabilities: duty.Probabilities, build: Path, runner: Runner) -> dict[str, float]:
     record = load_cell(cell, CORNER.process)
     netlist = write_cell(record.files.netlist, cell, {}, build / f"{cell}.sp")
-    _, _, devices = duty.cell_duties(record, CORNER, netlist, runner, signal_probability, clock_duty,
-                                     f"check_{cell}")
+    _, _, devices = duty.cell_duties(record, CORNER, netlist, runner, probabilities, f"check_{cell}")
     return {device.name: device.duty for device in devices}
 
 
@@ -59,9 +74,8 @@ def run(expected_path: Path = EXPECTED, build: Path = Path("build/check/duty")) 
     runner = Runner(build)
     faults = []
     for case in read_expected(expected_path):
-        found = engine_duties(case["cell"], case["signal_probability"], case["clock_duty"], build, runner)
-        faults += [f"{case['cell']} Sp {case['signal_probability']:g} clock duty {case['clock_duty']:g} {miss}"
-                   for miss in misses(case["duty"], found, allowed)]
+        found = engine_duties(case["cell"], probabilities(case), build, runner)
+        faults += [f"{describe(case)} {miss}" for miss in misses(case["duty"], found, allowed)]
     return faults
 
 

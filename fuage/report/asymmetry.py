@@ -26,7 +26,8 @@ def main(build: Path = Path("build/report/asymmetry")) -> int:
     params = load_params(PARAMS)
     columns = {}
     for probability in (0.99, 0.01):
-        _, _, columns[probability] = duty.cell_duties(record, CORNER, netlist, runner, probability, 0.5,
+        _, _, columns[probability] = duty.cell_duties(record, CORNER, netlist, runner,
+                                                      duty.Probabilities(probability, 0.5, 0.0, 0.5),
                                                       f"asymmetry_{probability:g}")
 
     lines = [f"# Duty and shift of {CELL} at Sp 0.99 and 0.01",

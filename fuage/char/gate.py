@@ -1,0 +1,127 @@
+"""Stimulus for an integrated clock gate: writing its latch and holding it."""
+
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass, field
+
+from fuage.char.bench import FAST, RAMP, Bench, Wave
+from fuage.char.flop import GAP, CellKindError
+from fuage.liberty.function import FunctionError, evaluate
+
+BUILT = "latch_posedge_precontrol"
+LEVELS = {"L": 0, "H": 1}
+
+
+def pin_with(cell, attribute: str) -> str:
+    found = [pin.args[0] for pin in cell.groups("pin") if pin.unquoted(attribute) == "true"]
+    if len(found) != 1:
+        raise CellKindError(f"{cell.args[0]} has {len(found)} pins with {attribute}; one is built")
+    return found[0]
+
+
+def read_statetable(cell) -> tuple[list[str], str, list[tuple[list[str], str]]]:
+    tables = cell.groups("statetable")
+    if len(tables) != 1 or len(tables[0].args) != 2:
+        raise CellKindError(f"{cell.args[0]} has no single statetable")
+    table = tables[0]
+    inputs = table.args[0].strip('"').split()
+    internal = table.args[1].strip('"').split()
+    if len(internal) != 1:
+        raise CellKindError(f"{cell.args[0]} statetable keeps {len(internal)} internal nodes; one is built")
+    rows = []
+    for text in table.unquoted("table").replace("\\", " ").split(","):
+        parts = [part.split() for part in text.split(":")]
+        if len(parts) != 3 or len(parts[0]) != len(inputs) or len(parts[1]) != 1 or len(parts[2]) != 1:
+            raise CellKindError(f"{cell.args[0]} statetable row {text.strip()!r} cannot be read")
+        rows.append((parts[0], parts[2][0]))
+    return inputs, internal[0], rows
+
+
+@dataclass
+class ClockGate:
+    """A latch on `enable` OR `test` that is open while `clock` is low, gating `clock` onto `output`."""
+
+    clock: str
+    enable: str
+    test: str
+    output: str
+    node: str
+    # latch node written by each (enable, test) while the latch is open
+    table: dict[tuple[int, int], int] = field(default_factory=dict)
+
+    transparent = 0
+
+    @staticmethod
+    def from_cell(cell) -> "ClockGate":
+        name = cell.args[0]
+        style = cell.unquoted("clock_gating_integrated_cell")
+        if style != BUILT:
+            raise CellKindError(f"{name} clock_gating_integrated_cell {style} is not built yet")
+        clock, enable, test = (pin_with(cell, f"clock_gate_{role}_pin") for role in ("clock", "enable", "test"))
+        output = pin_with(cell, "clock_gate_out_pin")
+
+        inputs, node, rows = read_statetable(cell)
+        if sorted(inputs) != sorted([clock, enable, test]):
+            raise CellKindError(f"{name} statetable inputs {inputs} are not {clock}, {enable} and {test}")
+
+        # every open state must write a level, and every closed one must hold
+        table = {}
+        for levels in itertools.product((0, 1), repeat=3):
+            named = dict(zip((clock, enable, test), levels))
+            matches = [next_state for condition, next_state in rows
+                       if all(value == "-" or LEVELS.get(value) == named[pin]
+                              for pin, value in zip(inputs, condition))]
+            if len(set(matches)) != 1:
+                raise CellKindError(f"{name} statetable gives {matches or 'no row'} for {named}")
+            if named[clock] == 0 and matches[0] in LEVELS:
+                table[named[enable], named[test]] = LEVELS[matches[0]]
+            elif not (named[clock] == 1 and matches[0] == "N"):
+                raise CellKindError(f"{name} statetable row {matches[0]} for {named} is not a latch open "
+                                    f"while {clock} is low")
+
+        group = next(pin for pin in cell.groups("pin") if pin.args[0] == output)
+        function = group.unquoted("state_function") or group.unquoted("function")
+        if function is None:
+            raise CellKindError(f"{name} output {output} has no state_function or function")
+        try:
+            gated = all(evaluate(function, {clock: level, node: stored}) == (level & stored)
+                        for level, stored in itertools.product((0, 1), repeat=2))
+        except FunctionError as error:
+            raise CellKindError(f"{name}: {error}") from None
+        if not gated:
+            raise CellKindError(f"{name} output function {function} is not {clock} & {node}")
+        return ClockGate(clock=clock, enable=enable, test=test, output=output, node=node, table=table)
+
+    # state space for the duty engine
+
+    @property
+    def inputs(self) -> list[str]:
+        return [self.clock, self.enable, self.test]
+
+    @property
+    def roles(self) -> dict[str, str]:
+        return {self.clock: "clock", self.enable: "data", self.test: "scan_enable"}
+
+    def written(self, levels: dict[str, int]) -> int:
+        return self.table[levels[self.enable], levels[self.test]]
+
+    def state_out(self, clock: int, stored: int) -> int:
+        return clock & stored
+
+    def reach_state(self, bench: Bench, levels: dict[str, int], stored: int,
+                    load: float) -> tuple[dict[str, Wave], float]:
+        """Write `stored` through the open latch, close it if the clock is high, then set the inputs."""
+        # write through the enable in functional mode where the table allows it
+        first = next(inputs for inputs, value in sorted(self.table.items(), key=lambda item: item[0][::-1])
+                     if value == stored)
+        waves = {self.clock: Wave(0, bench.vdd), self.enable: Wave(first[0], bench.vdd),
+                 self.test: Wave(first[1], bench.vdd)}
+        time = bench.power_up + bench.settle(load) + GAP
+        if levels[self.clock]:
+            clock = waves[self.clock]
+            clock.ramp(time + FAST * RAMP / 2, 1)
+            time = clock.end + GAP
+        for pin in (self.enable, self.test):
+            waves[pin].ramp(time + FAST * RAMP / 2, levels[pin])
+        return waves, max(wave.end for wave in waves.values()) + bench.settle(load)

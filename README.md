@@ -6,9 +6,9 @@ each transistor's shift by its own stress duty, and characterises the shifted ce
 the kit's own netlists and BSIM-CMG model cards. Every number in its Liberty comes from its own runs.
 
 What is built so far takes DFFHQNx1_ASAP7_75t_R through sign-off fresh at tt_0p70v_25c and aged at
-tt_0p70v_125c_1e8s: kit reader, duty engine, drift law with assumed parameters, netlist writer, decks
-and runner, characterisation, Liberty writer, and the checks zero, aged, vt, drift and duty. What is
-not built yet is listed in `signoff/pending`.
+tt_0p70v_125c_1e8s: kit reader, duty engine (all six cells), drift law with assumed parameters,
+netlist writer, decks and runner, characterisation, Liberty writer, and the checks zero, aged, vt,
+drift and duty. What is not built yet is listed in `signoff/pending`.
 
 ## Set-up and use
 
@@ -28,7 +28,7 @@ line of `signoff run signoff/fuage.toml` is `SIGNOFF PASS`.
 
 | path | content |
 |---|---|
-| `build/ci/duty/CELL.csv` | stress duty of every device, its shift at each aged corner, the state table |
+| `build/ci/duty/CELL.csv` | stress duty of every device of the six cells, its shift at each aged corner, the state table |
 | `build/ci/netlists/CORNER/CELL.sp` | cell netlist for ngspice, with DELVTRAND on every device |
 | `build/ci/char/CORNER/CELL.json` | measured tables in SI units, with the hashes of their inputs |
 | `build/ci/lib/CORNER/fuage_CORNER.lib` | the library |

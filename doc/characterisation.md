@@ -119,7 +119,5 @@ its case stands in `signoff/pending`.
 |---|---|
 | latch setup and hold (DHLx1, DLLx1) | the criterion is 10% growth of the D to Q delay through the open latch, or lost data, not push-out of the delay from the opening clock edge |
 | clock gate blocked cycles (ICGx1) | a cycle that must be blocked fails on any excursion of GCLK above 10% of VDD, so a runt pulse is a failure even when the latch later settles to 0 |
-| stored-bit probability | the stored bit takes the probability of its write function: (1-SE)*Sp + SE*SI for SDFHx1 and 1-(1-Sp)*(1-SE) for the ICGx1 latch, with hand sums at an SE between 0 and 1 |
 | aged leakage, energy, capacitance and pulse width | measured on the aged netlist, and each kind compared at one point with a separately written simulation or hand calculation, well inside a factor of 2 |
-| duty check | the Sp = 0.99 hand sums are taken at an asymmetric clock duty (0.2), so that clock duty read as 1 - clock duty fails |
 | signoff histogram in the report | a separate step after `signoff run`, reading that scenario's own configuration's report and refusing one made from other Liberty files |
