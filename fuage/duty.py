@@ -174,7 +174,7 @@ def measure(bench: Bench, kind: Sequential, record: CellRecord, runner: Runner, 
             prints += [f'let node{index} = "{name}"[last]', f"print node{index}"]
         points.append(Point(waves, {kind.output: load}, stop, {
             "state": state.name(), "tstart": number(stop - 10e-12), "nodes": "\n".join(prints)}))
-    deck = bench.deck("leakage", points, f"{label}_duty",
+    deck = bench.deck("duty", points, f"{label}_duty",
                       expect={f"node{index}": len(points) for index in range(len(nets) + 1)},
                       captures=len(points), options=OPTIONS)
     result = runner.run_one(deck)
