@@ -43,8 +43,11 @@ First plan
        signoff's faults check runs it.
    * - 5
      - The n = 1/4 fault cancels out of every planned check.
-     - ``fuage check drift`` evaluates the law from the params text with a reader of its own
-       (``tests/test_drift.py``), and the planted fault ``drift_n_quarter`` is caught by it in signoff.
+     - ``fuage check drift`` evaluates the law from the params text with a reader of its own, at the
+       aged corner and at 25 C, for M13's duty as the duty file gives it, and compares it with
+       ``fuage.drift``, the duty file and the aged netlist (``tests/test_drift.py``). The planted fault
+       ``drift_n_quarter`` is caught by it in signoff, and in
+       ``test_planted_drift_faults_fail_the_check``.
    * - 6
      - The derate check could not fail.
      - Not built yet (``design:check:derate``).
@@ -62,12 +65,17 @@ First plan
        DFFHQNx1 took far more captures than its budget row (``design:budget:DFFHQNx1``).
    * - 9
      - The 7 by 7 constraint index misses 2 ps in the last interval.
-     - Constraint tables are refined with a 1 ps trigger and searched to a 0.1 ps bracket. Run ci of
-       2026-12-19 inserted a 240 ps clock slew into both setup_rising and hold_rising. The constraint
-       check is not built yet (``design:check:constraint``).
+     - Constraint tables are refined with a 1 ps trigger and searched to a 0.1 ps bracket. In the
+       committed samples of both corners (``liberty/``, fifth ci build of 2026-12-20), hold_rising gained
+       a 240 ps point on both slew axes and setup_rising kept the 7 by 7 grid, because no cell centre of
+       setup_rising missed its bilinear value by more than 1 ps. The constraint check is not built yet
+       (``design:check:constraint``).
    * - 10
      - Vt extraction and the device table read off a coarse grid.
-     - Not built yet (``design:stage:device``, ``design:check:vt``, ``design:check:device``).
+     - The Vt extractor (``fuage/device.py``) takes a ``meas when`` crossing on a 1 mV sweep, and
+       ``fuage check vt`` reads back shifts of 13, 37 and 61 mV on kit device lines
+       (``tests/test_device.py``). The device tables and their playback check are not built yet
+       (``design:stage:device``, ``design:check:device``).
    * - 11
      - The Yosys mapping check could not pass.
      - Not built yet (``design:check:mapping``).
@@ -152,3 +160,46 @@ DFFHQNx1 at TT and 25 C.
    * - 6
      - Edge midpoints cannot see bilinear error at cell centres.
      - Covered with finding 1.
+
+Review of the built checks
+--------------------------
+
+A fresh reviewer read the checks, tests and documents at 5757287 and showed four cases on a copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 30
+
+   * - #
+     - case
+     - fix
+     - test
+   * - 1
+     - A check that could not run printed ``NAME: FAIL``, so a planted fault that crashed a check was
+       counted as caught.
+     - A check that cannot run prints ``NAME: ERROR, the check could not run`` and exits 2
+       (``fuage.check.limits.could_not_run``). Each fault's ``says`` names the device or figure that
+       missed: the PFET row's wrong-way shift, M13 of DFFHQNx1, and SDFHx1's M29.
+     - ``tests/test_check_errors.py``: every check with a missing or garbled limits file or without
+       the kit exits 2 and prints no ``FAIL`` and no fault's ``says``.
+       ``tests/test_drift.py::test_check_that_cannot_run_is_an_error`` has the case's own lookup.
+   * - 2
+     - The drift check ran at the reference temperature, where the activation energy cancels, and took
+       a stated duty.
+     - The check reads M13's duty from the duty file and compares at the aged corner and at 25 C,
+       and also checks the duty file's shift and the aged netlist's ``DELVTRAND``.
+     - ``tests/test_drift.py::test_planted_drift_faults_fail_the_check`` applies
+       ``tests/faults/drift_energy_sign.patch`` to a copy; ``test_check_just_past_the_limit``.
+   * - 3
+     - The writer's pin capacitance, the greater of rise and fall, was asserted only where rise is
+       the smaller, so writing the fall value alone passed.
+     - D (rise above fall) is asserted beside CLK. The picks of the characterisation are factored out
+       and each is tested with unequal values in both orders.
+     - ``tests/test_liberty_writer.py::test_capacitance_in_ff``; ``tests/test_picks.py`` (input energy,
+       pin capacitance, nearest slew, slowest side state, the source end of a channel).
+   * - 4
+     - Statements that the code or the committed files contradict: findings 9 and 10 above, the note
+       that the scenario flow reads every cell as a flip-flop, and the pending row of the stored bit.
+     - Each now says what the files show, and the pending row left with the stored-bit rule it waited
+       for.
+     - No test; each statement was compared with the committed Liberty and the code.

@@ -1,17 +1,30 @@
+import contextlib
 import hashlib
+import os
+import shutil
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from fuage.check.drift import DUTY, compare, error_pct, main, monotone_cubic, run
+from fuage import flow
+from fuage.char.flop import Flop
+from fuage.check.drift import compare, error_pct, main, monotone_cubic, run
 from fuage.drift import DriftError, load_params, params_digest, shift
+from fuage.duty import DeviceDuty, Probabilities, cell_states, write_csv
+from fuage.kit import load_cell
+from fuage.netlist import write_cell
+from fuage.scenario import load as load_scenario
 
 ROOT = Path(__file__).parents[1]
 PARAMS = ROOT / "params" / "bti_assumed.toml"
 LIMITS = ROOT / "spec" / "limits.toml"
 
 CURVED = [[0.0, 0.0], [0.5, 0.75], [1.0, 1.0]]
+CELL = "DFFHQNx1_ASAP7_75t_R"
+FLOP = Flop(clock="CLK", data="D", output="QN", inverting=True)
 
 
 def params_text(f_ac=CURVED, k_dc="1.0", energy="0.1", n="0.16666666666666666", extra="", omit=""):
@@ -145,29 +158,107 @@ def test_negative_time(tmp_path):
 
 # the check
 
-def test_check_passes(capsys):
-    ours, independent, error = run(PARAMS, LIMITS)
-    assert ours == pytest.approx(independent, rel=1e-12)
-    assert error < 1e-9
-    assert main(PARAMS, LIMITS) == 0
+CELL_DEVICES = ["M0", "M13"]
+
+
+def flow_files(root, scale=1.0, netlist_scale=1.0, stamp=None):
+    """The duty file and aged netlist of DFFHQNx1 as the flow writes them, with M13's shift scaled."""
+    (root / "scenarios").mkdir(parents=True, exist_ok=True)
+    shutil.copy(ROOT / "scenarios" / "ci.toml", root / "scenarios" / "ci.toml")
+    shutil.copytree(ROOT / "params", root / "params", dirs_exist_ok=True)
+    shutil.copytree(ROOT / "spec", root / "spec", dirs_exist_ok=True)
+    scenario = load_scenario(root / "scenarios" / "ci.toml")
+    corner = next(entry for entry in scenario.corners if entry.stress_time > 0)
+    value = shift(load_params(PARAMS), "rvt", "pmos", 0.5, corner.corner.temp, corner.stress_time)
+    devices = [DeviceDuty(name, "pmos_rvt", "g", "VDD", [1, 0], 0.5) for name in CELL_DEVICES]
+    states = cell_states(FLOP, Probabilities(0.5, 0.5, 0.0, 0.5))[:2]
+    for device in devices:
+        device.stressed = [1, 0]
+    column = {corner.corner.name: [0.0, value * scale]}
+    with chdir(root):
+        scenario = load_scenario(Path("scenarios/ci.toml"))
+        write_csv(flow.duty_path(scenario, CELL), states, devices,
+                  [stamp or flow.stamp(flow.provenance(scenario))], column)
+        record = load_cell(CELL, "tt")
+        write_cell(record.files.netlist, CELL, {"M13": value * netlist_scale},
+                   flow.netlist_path(scenario, corner.corner.name, CELL))
+    return value
+
+
+@contextlib.contextmanager
+def chdir(path):
+    before = os.getcwd()
+    os.chdir(path)
+    try:
+        yield
+    finally:
+        os.chdir(before)
+
+
+def test_check_passes(tmp_path, monkeypatch, capsys):
+    value = flow_files(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    duty, found = run()
+    assert duty == 0.5 and len(found) == 4
+    # the files carry 9 digits
+    assert all(item.passed and item.error_pct < 1e-6 for item in found)
+    assert found[0].ours == pytest.approx(value, rel=1e-12)
+    assert {item.temperature_c for item in found} == {125.0, 25.0}
+    assert main() == 0
+    assert capsys.readouterr().out.startswith("drift: PASS, M13 of DFFHQNx1_ASAP7_75t_R (pmos_rvt) at duty 0.5")
+
+
+@pytest.mark.parametrize("scale, netlist_scale, passed", [
+    (1.0101, 1.0, False), (1.0099, 1.0, True), (0.9899, 1.0, False), (1.0, 1.0101, False), (1.0, 0.9901, True)])
+def test_check_just_past_the_limit(tmp_path, monkeypatch, capsys, scale, netlist_scale, passed):
+    flow_files(tmp_path, scale, netlist_scale)
+    monkeypatch.chdir(tmp_path)
+    assert main() == (0 if passed else 1)
     output = capsys.readouterr().out
-    assert output.startswith("drift: PASS")
-    assert f"duty {DUTY:g}" in output and "does not read the duty file yet" in output
+    assert output.startswith("drift: PASS" if passed else "drift: FAIL, M13 of DFFHQNx1_ASAP7_75t_R")
 
 
 def test_check_limit():
-    ours = run(PARAMS, LIMITS)[0]
-    assert not compare(ours, 1.01 * ours, 1.0)
-    assert compare(ours, 1.0099 * ours, 1.0)
-    assert error_pct(ours, 1.0099 * ours) == pytest.approx(0.99, rel=1e-9)
+    assert not compare(1.01, 1.0, 1.0)
+    assert compare(1.0099, 1.0, 1.0)
+    assert not compare(0.99, 1.0, 1.0)
+    assert compare(0.9901, 1.0, 1.0)
+    assert error_pct(1.0099, 1.0) == pytest.approx(0.99, rel=1e-9)
+    assert error_pct(1.0, 0.0) == float("inf")
 
 
-def test_check_missing_params(tmp_path, capsys):
-    missing = tmp_path / "bti.toml"
-    with pytest.raises(DriftError, match="cannot read"):
-        run(missing, LIMITS)
-    assert main(missing, LIMITS) == 2
+@pytest.mark.parametrize("damage", ["no duty file", "stale duty file", "no netlist", "garbled netlist",
+                                    "missing params", "shift crashes"])
+def test_check_that_cannot_run_is_an_error(tmp_path, monkeypatch, capsys, damage):
+    flow_files(tmp_path, stamp="inputs scenario=0 params=0" if damage == "stale duty file" else None)
+    monkeypatch.chdir(tmp_path)
+    netlist = next(Path("build/ci/netlists").rglob("*.sp"))
+    if damage == "no duty file":
+        next(Path("build/ci/duty").glob("*.csv")).unlink()
+    elif damage == "no netlist":
+        netlist.unlink()
+    elif damage == "garbled netlist":
+        netlist.write_text(netlist.read_text().replace("DELVTRAND=", "DELVTRAND=x"))
+    elif damage == "missing params":
+        Path("params/bti_assumed.toml").unlink()
+    elif damage == "shift crashes":
+        # the lookup of the review's case, which raises KeyError ('rvt', 'pmos')
+        def broken(params, flavour, polarity, *rest):
+            return params.mechanisms[flavour, polarity]
+        monkeypatch.setattr("fuage.check.drift.shift", broken)
+    assert main() == 2
     output = capsys.readouterr().out
     assert output.startswith("drift: ERROR, the check could not run:")
     assert "FAIL" not in output
-    assert str(missing) in output
+
+
+@pytest.mark.parametrize("patch", ["drift_energy_sign.patch", "drift_n_quarter.patch"])
+def test_planted_drift_faults_fail_the_check(tmp_path, patch):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "fuage", copy / "fuage")
+    flow_files(copy)
+    subprocess.run(["patch", "-s", "-p1", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=copy, check=True)
+    result = subprocess.run([sys.executable, "-m", "fuage.check.drift"], cwd=copy, capture_output=True, text=True,
+                            env=dict(os.environ, PYTHONPATH=str(copy)))
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert result.stdout.startswith("drift: FAIL, M13 of DFFHQNx1_ASAP7_75t_R")

@@ -159,6 +159,8 @@ def test_capacitance_in_ff(library):
     data = cell.group("pin", "D")
     assert float(data.attr("rise_capacitance")) == 0.61
     assert float(data.attr("fall_capacitance")) == 0.58
+    # the greater of the two, with rise above fall here and below it on CLK
+    assert float(data.attr("capacitance")) == 0.61
     assert cell.group("pin", "QN").attr("capacitance") is None
 
 

@@ -118,7 +118,7 @@ def input_power(bench: Bench, flop: Flop, runner: Runner, record: CellRecord, sl
                 load: float, label: str, pins: dict, leakage_power: float) -> list[dict]:
     """Energy tables of the input pins, by the shipped when states, and their capacitance."""
     groups = []
-    nearest = min(slews, key=lambda slew: abs(slew - energy.CAPACITANCE_SLEW))
+    nearest = nearest_slew(slews)
     capacitance = {pin: {"rise": [], "fall": []} for pin in (flop.clock, flop.data)}
     for pin_group in record.cell.groups("pin"):
         pin = pin_group.args[0]
@@ -152,14 +152,29 @@ def input_power(bench: Bench, flop: Flop, runner: Runner, record: CellRecord, sl
                 measured = [energy.measure(bench, flop, runner, label, pin, (clock, 0, output), slews, load, output,
                                             leakage_power)
                             for output in (0, 1)]
-                tables["rise_power"] = [max(m[slew]["rise_energy"] for m in measured) for slew in slews]
-                tables["fall_power"] = [max(m[slew]["fall_energy"] for m in measured) for slew in slews]
+                tables["rise_power"] = greatest_energy(measured, slews, "rise_energy")
+                tables["fall_power"] = greatest_energy(measured, slews, "fall_energy")
                 for m in measured:
                     capacitance[pin]["rise"].append(m[nearest])
                     capacitance[pin]["fall"].append(m[nearest])
             groups.append({"pin": pin, "related_pin": None, "when": when, "index_1": slews, "tables": tables})
 
     for pin, edges in capacitance.items():
-        pins[pin] = {f"{edge}_capacitance": max(entry[f"{edge}_capacitance"] for entry in entries)
-                     for edge, entries in edges.items()}
+        pins[pin] = pin_capacitance(edges)
     return groups
+
+
+def nearest_slew(slews: list[float]) -> float:
+    """The index slew closest to the one at which pin capacitance is taken."""
+    return min(slews, key=lambda slew: abs(slew - energy.CAPACITANCE_SLEW))
+
+
+def greatest_energy(measured: list[dict], slews: list[float], name: str) -> list[float]:
+    """Per slew, the largest energy over the output states that a pin's when leaves open."""
+    return [max(entry[slew][name] for entry in measured) for slew in slews]
+
+
+def pin_capacitance(edges: dict[str, list[dict]]) -> dict[str, float]:
+    """Per edge, the largest capacitance over the states in which the edge leaves the output alone."""
+    return {f"{edge}_capacitance": max(entry[f"{edge}_capacitance"] for entry in entries)
+            for edge, entries in edges.items()}

@@ -1,25 +1,29 @@
-"""Drift check: fuage.drift against our own reading of the BTI parameters for one device."""
+"""Drift check: one device's shift, from fuage.drift and from the flow's files, against our own reading of the law."""
 
 from __future__ import annotations
 
 import math
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
+from fuage import flow
 from fuage.check.limits import LIMITS, could_not_run, limit
 from fuage.drift import load_params, shift
+from fuage.duty import read_csv
+from fuage.scenario import load
 
-PARAMS = Path("params/bti_assumed.toml")
+SCENARIO = Path("scenarios/ci.toml")
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
 DEVICE = "M13"
 FLAVOUR = "rvt"
 POLARITY = "pmos"
 MECHANISM = "nbti"
-DUTY = 0.99
-TEMPERATURE_C = 125.0
-TIME_S = 1e8
+
+# away from the reference temperature, where the Arrhenius factor is 1 on both sides
+SECOND_TEMPERATURE_C = 25.0
 
 BOLTZMANN_EV = 8.617333262e-5
 
@@ -70,7 +74,7 @@ def monotone_cubic(xs: list[float], ys: list[float], x: float) -> float:
 
 # independent value
 
-def independent_shift(params_path: Path) -> float:
+def independent_shift(params_path: Path, duty: float, temperature_c: float, time_s: float) -> float:
     try:
         data = tomllib.loads(Path(params_path).read_text())
         reference = data["reference_temperature_c"]
@@ -79,53 +83,119 @@ def independent_shift(params_path: Path) -> float:
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
         raise DriftCheckError(f"cannot read [{FLAVOUR}.{MECHANISM}] of {params_path}: {error!r}") from None
 
-    duties = [float(duty) for duty, _ in pairs]
+    duties = [float(point) for point, _ in pairs]
     values = [float(value) for _, value in pairs]
-    f_ac = monotone_cubic(duties, values, DUTY)
-    arrhenius = math.exp(-energy / BOLTZMANN_EV * (1 / (TEMPERATURE_C + 273.15) - 1 / (reference + 273.15)))
-    return f_ac * k_dc * arrhenius * TIME_S**n
+    f_ac = monotone_cubic(duties, values, duty)
+    arrhenius = math.exp(-energy / BOLTZMANN_EV * (1 / (temperature_c + 273.15) - 1 / (reference + 273.15)))
+    return f_ac * k_dc * arrhenius * time_s**n
+
+
+# what the flow wrote
+
+def recorded(scenario, corner: str) -> tuple[float, float, float]:
+    """M13's duty and shift from the duty file, and its shift as written into the aged netlist."""
+    path = flow.duty_path(scenario, CELL)
+    if not path.exists():
+        raise DriftCheckError(f"no duty file {path}; run `fuage run {scenario.path}` first")
+    table = read_csv(path)
+    if table.comments[0] != flow.stamp(flow.provenance(scenario)):
+        raise DriftCheckError(f"{path} was made from another scenario or params file")
+    rows = [row for row in table.rows if row["device"] == DEVICE]
+    column = f"shift_v@{corner}"
+    if len(rows) != 1 or column not in rows[0]:
+        raise DriftCheckError(f"{path} has no single {DEVICE} row with {column}")
+    try:
+        duty, filed = float(rows[0]["duty"]), float(rows[0][column])
+    except ValueError:
+        raise DriftCheckError(f"{path}: the {DEVICE} row does not hold numbers") from None
+
+    netlist = flow.netlist_path(scenario, corner, CELL)
+    if not netlist.exists():
+        raise DriftCheckError(f"no aged netlist {netlist}; run `fuage run {scenario.path}` first")
+    lines = [line for line in netlist.read_text().splitlines() if line.split()[:1] == [f"N{DEVICE}"]]
+    values = [token.split("=", 1)[1] for line in lines for token in line.split()
+              if token.upper().startswith("DELVTRAND=")]
+    if len(lines) != 1 or len(values) != 1:
+        raise DriftCheckError(f"{netlist}: expected one N{DEVICE} line with one DELVTRAND")
+    try:
+        written = -float(values[0])
+    except ValueError:
+        raise DriftCheckError(f"{netlist}: DELVTRAND={values[0]} of N{DEVICE} is not a number") from None
+    return duty, filed, written
 
 
 # comparison
 
 def error_pct(ours: float, independent: float) -> float:
+    """Our value's error against the independent one, in percent of the independent one."""
     if ours == independent:
         return 0.0
-    if ours == 0:
+    if independent == 0:
         return math.inf
-    return abs(independent / ours - 1) * 100
+    return abs(ours / independent - 1) * 100
 
 
 def compare(ours: float, independent: float, allowed_pct: float) -> bool:
-    """True when the independent value is within allowed_pct of ours."""
+    """True when our value is within allowed_pct of the independent one."""
     # Round off the last bits of the division so that an error of exactly the limit always fails
-    # (1.01 x ours at 1%) instead of passing or failing by rounding.
+    # (1.01 x independent at 1%) instead of passing or failing by rounding.
     return round(error_pct(ours, independent), 9) < allowed_pct
 
 
-def run(params_path: Path = PARAMS, limits_path: Path = LIMITS) -> tuple[float, float, float]:
+@dataclass(frozen=True)
+class Comparison:
+    source: str
+    temperature_c: float
+    ours: float
+    independent: float
+    error_pct: float
+    passed: bool
+
+
+def run(scenario_path: Path = SCENARIO, limits_path: Path = LIMITS) -> tuple[float, list[Comparison]]:
+    """M13's shift from the product code and from the flow's files, against our own reading of the law."""
     allowed = limit("drift", "max_error_pct", limits_path)
     if not allowed > 0:
         raise DriftCheckError(f"{limits_path}: [drift] max_error_pct must be positive, not {allowed:g}")
-    ours = shift(load_params(params_path), FLAVOUR, POLARITY, DUTY, TEMPERATURE_C, TIME_S)
-    independent = independent_shift(params_path)
-    return ours, independent, error_pct(ours, independent)
+    scenario = load(scenario_path)
+    corners = [entry for entry in scenario.corners if entry.stress_time > 0]
+    if not corners:
+        raise DriftCheckError(f"{scenario_path} has no aged corner")
+    params = load_params(scenario.params)
+
+    found = []
+    for entry in corners:
+        name, hot, time_s = entry.corner.name, entry.corner.temp, entry.stress_time
+        duty, filed, written = recorded(scenario, name)
+        for source, temperature, ours in (
+                ("fuage.drift", hot, shift(params, FLAVOUR, POLARITY, duty, hot, time_s)),
+                (f"duty file at {name}", hot, filed),
+                (f"aged netlist at {name}", hot, written),
+                ("fuage.drift", SECOND_TEMPERATURE_C,
+                 shift(params, FLAVOUR, POLARITY, duty, SECOND_TEMPERATURE_C, time_s))):
+            independent = independent_shift(scenario.params, duty, temperature, time_s)
+            found.append(Comparison(source, temperature, ours, independent, error_pct(ours, independent),
+                                    compare(ours, independent, allowed)))
+    return duty, found
 
 
-def main(params_path: Path = PARAMS, limits_path: Path = LIMITS) -> int:
+def main(scenario_path: Path = SCENARIO, limits_path: Path = LIMITS) -> int:
     try:
-        ours, independent, percent = run(params_path, limits_path)
+        duty, found = run(scenario_path, limits_path)
         allowed = limit("drift", "max_error_pct", limits_path)
+        time_s = max(entry.stress_time for entry in load(scenario_path).corners)
     except Exception as error:
         return could_not_run("drift", error)
-    where = (f"{DEVICE} of {CELL} ({POLARITY}_{FLAVOUR}) at duty {DUTY:g}, {TEMPERATURE_C:g} C and {TIME_S:g} s"
-             f" (a stated duty; the check does not read the duty file yet)")
-    values = f"ours {ours * 1e3:.4f} mV, independent {independent * 1e3:.4f} mV, error {percent:.3g}%"
-    if not compare(ours, independent, allowed):
-        print(f"drift: FAIL, {where}: {values}, limit {allowed:g}%")
-        return 1
-    print(f"drift: PASS, {where}: {values}, within {allowed:g}%")
-    return 0
+    where = f"{DEVICE} of {CELL} ({POLARITY}_{FLAVOUR}) at duty {duty:.6g} (from the duty file) and {time_s:g} s"
+    misses = [item for item in found if not item.passed]
+    verdict = f"drift: FAIL, {where}" if misses else f"drift: PASS, {where}"
+    print(f"{verdict}, {len(found) - len(misses)} of {len(found)} shifts within {allowed:g}% of the law "
+          "read from the params text:")
+    for item in found:
+        print(f"  {item.source:<34} {item.temperature_c:5g} C  ours {item.ours * 1e3:9.4f} mV  "
+              f"independent {item.independent * 1e3:9.4f} mV  error {item.error_pct:.3g}%  "
+              f"{'ok' if item.passed else 'FAIL'}")
+    return 1 if misses else 0
 
 
 if __name__ == "__main__":

@@ -80,7 +80,7 @@ DFFHQNx1.
 |---|---|---|
 | `fuage check vt` | Vt shift read back from device lines of the kit written with 13, 37 and 61 mV | 5% |
 | `fuage check aged` | DFFHQNx1 CLK to QN with 50 mV on every device against fresh | slower by more than 10% |
-| `fuage check drift` | M13's shift from `fuage/drift.py` against the law evaluated by the check's own reader | 1% |
+| `fuage check drift` | M13 of DFFHQNx1 at its duty in the CI duty file: the shift from `fuage/drift.py` at the aged corner and at 25 C, the duty file's shift and the aged netlist's DELVTRAND, against the law evaluated by the check's own reader | 1% |
 | `fuage check duty` | named devices of all six cells against hand sums in `tests/cases/duty_expected.toml` | 1e-9 |
 
 The hand sums are taken at Sp 0.99 with a clock duty of 0.2, so that Sp read as 1 - Sp and clock
