@@ -18,8 +18,12 @@ def main(argv: list[str] | None = None) -> int:
     commands = parser.add_subparsers(dest="command", required=True)
     for name in ("run", "duty", "netlist", "characterise", "liberty"):
         commands.add_parser(name).add_argument("scenario")
+    devices = commands.add_parser("devices")
+    devices.add_argument("scenario")
+    devices.add_argument("--shift-mv", type=float, default=0.0,
+                         help="threshold shift on every device in mV, positive when |Vt| grows")
     check = commands.add_parser("check")
-    check.add_argument("name", choices=["zero", "aged", "vt", "drift", "duty"])
+    check.add_argument("name", choices=["zero", "aged", "vt", "drift", "duty", "device", "kdc"])
     arguments = parser.parse_args(argv)
     command = "fuage " + " ".join(argv)
 
@@ -42,6 +46,10 @@ def main(argv: list[str] | None = None) -> int:
         print(runner.summary())
     elif arguments.command == "liberty":
         flow.write_liberty(scenario, command)
+    elif arguments.command == "devices":
+        runner = Runner(Path("build"), flow.jobs())
+        flow.write_devices(scenario, runner, arguments.shift_mv * 1e-3)
+        print(runner.summary())
     return 0
 
 

@@ -10,8 +10,9 @@ from pathlib import Path
 
 from fuage import duty, netlist
 from fuage.char import cell as cell_char
+from fuage.device import DeviceCorner, write_corner
 from fuage.drift import load_params, params_digest, shift
-from fuage.kit import load_cell
+from fuage.kit import device_models, load_cell
 from fuage.liberty.writer import write_library
 from fuage.scenario import Scenario, ScenarioCorner
 from fuage.spice.run import Runner
@@ -174,6 +175,16 @@ def run(scenario: Scenario, command: str) -> list[Path]:
     write_reports(scenario)
     print(f"{scenario.name}: {runner.summary()}, {time.time() - started:.0f} s", flush=True)
     return libraries
+
+
+def write_devices(scenario: Scenario, runner: Runner, shift: float = 0.0) -> list[Path]:
+    written = []
+    for entry in scenario.corners:
+        model_card, osdi = device_models(entry.corner.process)
+        corner = DeviceCorner(entry.corner.name, entry.model_card, model_card, osdi, entry.corner.temp,
+                              entry.corner.vdd)
+        written += write_corner(runner, corner, scenario.build / "device" / entry.corner.name, shift)
+    return written
 
 
 def write_reports(scenario: Scenario) -> list[Path]:

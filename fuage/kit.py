@@ -118,6 +118,15 @@ def existing(path: Path, what: str) -> Path:
     return path
 
 
+def device_models(process: str) -> tuple[Path, Path]:
+    """Model card and compiled BSIM-CMG of one process corner."""
+    if process not in PROCESSES:
+        raise KitError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
+    models = environment("PDK_ROOT") / "asap7" / "models"
+    return (existing(models / "ngspice" / f"7nm_{process.upper()}.pm", f"{process} model card"),
+            existing(models / "osdi" / "bsimcmg.osdi", "BSIM-CMG OSDI model"))
+
+
 def kit_files(name: str, process: str) -> KitFiles:
     flavour = cell_flavour(name)
     if process not in PROCESSES:

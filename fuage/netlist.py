@@ -158,3 +158,12 @@ def node_names(netlist: Path, cell: str, instance: str = "xdut") -> dict[str, li
             name = device if device[0] in "Nn" else "n" + device
             names["device"] += [f"n.{instance}.{name}#di".lower(), f"n.{instance}.{name}#t".lower()]
     return names
+
+
+def bare_device(model: str, nfin: int, shift: float, length: float = 2e-08) -> str:
+    """One device line for a device sweep, with DELVTRAND = -dVt as in a written cell.
+
+    The kit draws every device at L = 20 nm.
+    """
+    return (f"NM0 drain gate source bulk {model} L={length:.9g} nfin={nfin} "
+            f"DELVTRAND={-shift if shift else 0.0:.9g}")

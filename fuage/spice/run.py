@@ -7,6 +7,7 @@ import json
 import os
 import queue
 import re
+import resource
 import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -63,6 +64,13 @@ def measurement_problems(deck: Deck, values: dict[str, list[float]]) -> list[str
             continue
         problems.append(f"{name} printed {printed} times, expected {count}")
     return problems
+
+
+def cpu_seconds() -> float:
+    """User and system CPU of this process and of every ngspice run it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def file_digest(path: Path) -> str:

@@ -1,0 +1,37 @@
+* $title
+.include "$model_card"
+.temp $temp
+
+* Newton stops at 1 pA by default, which left currents of tens of pA up to 2% apart between a
+* sweep and a fresh operating point
+.option abstol=1e-14
+
+* ngspice steps a nested dc sweep evenly, so the drain follows a piecewise-linear map of an
+* index source and one sweep covers the uneven |Vds| grid
+VX index 0 0
+BD drive 0 V = pwl(v(index), $drain_map)
+VD drain drive 0
+VG gate 0 0
+VS source 0 0
+VB bulk 0 0
+$device
+
+.control
+set noaskquit
+dc VG 0 $end $step VX 0 $last 1
+let drain_current = abs(i(VD))
+let drain_voltage = abs(v(drain))
+let column = 0
+while column <= $last
+  let drain = drain_voltage[column * $rows]
+  print drain
+  let column = column + 1
+end
+let point = 0
+while point < length(drain_current)
+  let id = drain_current[point]
+  print id
+  let point = point + 1
+end
+.endc
+.end
