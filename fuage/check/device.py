@@ -1,0 +1,129 @@
+"""Device check: Id tables played back against direct ngspice runs at points off their grid."""
+
+from __future__ import annotations
+
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from fuage.check.limits import LIMITS, could_not_run, limit
+from fuage.device import FLAVOURS, POLARITIES, DeviceCorner, device_tables, point_deck
+from fuage.kit import device_models
+from fuage.lut import DeviceTable
+from fuage.netlist import bare_device
+from fuage.spice.run import Runner, cpu_seconds
+
+PROCESS = "tt"
+CARD = "7nm_TT"
+TEMPERATURE_C = 25.0
+VDD = 0.7
+NFIN = 2
+
+# (|Vgs|, |Vds|) in V, each halfway between grid lines of both axes, the last one in the last
+# interval of both. The lowest gate voltage keeps nmos_sram at about 0.2 nA, well above the
+# 0.03 pA steps in which ngspice resolves a drain current.
+POINTS = ((0.1525, 0.0135), (0.3125, 0.045), (0.4875, 0.185), (0.6975, 0.675))
+
+
+class DeviceCheckError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Row:
+    model: str
+    vgs: float
+    vds: float
+    table: float
+    direct: float
+    fault: str | None
+
+    @property
+    def error_pct(self) -> float:
+        return abs(self.table - self.direct) / self.direct * 100
+
+
+@dataclass(frozen=True)
+class Result:
+    rows: list[Row]
+    captures: int
+    summary: str
+
+
+def playback_fault(table: float, direct: float, allowed_pct: float) -> str | None:
+    if not direct > 0:
+        return f"the direct run gave |Id| = {direct!r} A"
+    error_pct = abs(table - direct) / direct * 100
+    if error_pct > allowed_pct:
+        return f"off by {error_pct:.3f}%, more than {allowed_pct:g}%"
+    return None
+
+
+def require_off_grid(table: DeviceTable, points: tuple[tuple[float, float], ...] = POINTS) -> None:
+    """Refuse points that sit on a grid line, and a set without one in the last interval of both axes."""
+    for vgs, vds in points:
+        for name, value, axis in (("|Vgs|", vgs, table.gates), ("|Vds|", vds, table.drains)):
+            if not axis[0] < value < axis[-1]:
+                raise DeviceCheckError(f"{name} = {value:g} V is not inside the table ({table.source})")
+            if min(abs(value - line) for line in axis) < 1e-6:
+                raise DeviceCheckError(f"{name} = {value:g} V sits on a grid line of {table.source}")
+    if not any(vgs > table.gates[-2] and vds > table.drains[-2] for vgs, vds in points):
+        raise DeviceCheckError(f"no point lies in the last interval of both axes of {table.source}")
+
+
+def worst(rows: list[Row]) -> Row:
+    return max(rows, key=lambda row: row.error_pct)
+
+
+def run(build: Path = Path("build/check/device"), limits: Path = LIMITS) -> Result:
+    allowed = limit("device", "max_error_pct", limits)
+    model_card, osdi = device_models(PROCESS)
+    corner = DeviceCorner(f"{PROCESS}_{TEMPERATURE_C:g}c", CARD, model_card, osdi, TEMPERATURE_C, VDD)
+    runner = Runner(build)
+
+    devices = [(f"{polarity}_{flavour}", NFIN) for flavour in FLAVOURS for polarity in POLARITIES]
+    tables = device_tables(runner, corner, devices)
+    for table in tables.values():
+        require_off_grid(table)
+
+    decks = [point_deck(corner, bare_device(model, nfin, 0.0), list(POINTS), f"points_{model}_nfin{nfin}")
+             for model, nfin in devices]
+    rows = []
+    for (model, nfin), values in zip(devices, runner.run(decks)):
+        for (vgs, vds), direct in zip(POINTS, values["id"]):
+            value = tables[model, nfin].current(vgs, vds)
+            rows.append(Row(model, vgs, vds, value, direct, playback_fault(value, direct, allowed)))
+    captures = runner.captures_run + runner.captures_cached
+    return Result(rows, captures, runner.summary())
+
+
+def describe(row: Row) -> str:
+    verdict = f"FAIL, {row.fault}" if row.fault else "ok"
+    return (f"  {row.model:<9} nfin={NFIN}  |Vgs| {row.vgs:.4f} V  |Vds| {row.vds:.4f} V  "
+            f"table {row.table:.5e} A  direct {row.direct:.5e} A  {row.error_pct:6.3f}%  {verdict}")
+
+
+def main() -> int:
+    try:
+        allowed = limit("device", "max_error_pct")
+        result = run()
+    except Exception as error:
+        return could_not_run("device", error)
+
+    faults = [row for row in result.rows if row.fault]
+    top = worst(result.rows)
+    setting = (f"worst {top.error_pct:.3f}% ({top.model} at |Vgs| {top.vgs:g} V, |Vds| {top.vds:g} V), "
+               f"{CARD}, {TEMPERATURE_C:g} C, VDD {VDD:g} V, {result.captures} captures "
+               f"({result.summary}), {cpu_seconds():.1f} s CPU")
+    if faults:
+        print(f"device: FAIL, {len(faults)} of {len(result.rows)} table values miss direct ngspice runs by more "
+              f"than {allowed:g}% ({setting}):")
+    else:
+        print(f"device: PASS, {len(result.rows)} table values within {allowed:g}% of direct ngspice runs ({setting}):")
+    for row in result.rows:
+        print(describe(row))
+    return 1 if faults else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
