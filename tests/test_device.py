@@ -5,10 +5,13 @@ from pathlib import Path
 
 import pytest
 
+from fuage import cli, device
 from fuage.check.limits import LimitError
 from fuage.check.vt import main, run, shift_fault, shifts_mv
-from fuage.device import ThresholdError, threshold_voltages
-from fuage.netlist import write_cell
+from fuage.device import (DeviceCorner, ThresholdError, device_tables, device_thresholds, drain_axis, gate_axis,
+                          threshold_voltages, write_thresholds)
+from fuage.lut import TableError, read_table
+from fuage.netlist import bare_device, write_cell
 from fuage.spice.deck import render
 from fuage.spice.run import Runner
 
@@ -19,6 +22,7 @@ CARD = PDK / "models" / "ngspice" / "7nm_TT.pm"
 OSDI = PDK / "models" / "osdi" / "bsimcmg.osdi"
 KIT = PDK / "netlist" / "asap7sc7p5t_28_R.sp"
 INVERTER = "INVx1_ASAP7_75t_R"
+CORNER = DeviceCorner("tt_25c", "7nm_TT", CARD, OSDI, 25.0, 0.7)
 
 
 @pytest.fixture(scope="module")
@@ -34,19 +38,24 @@ def extract(runner, device_line, **options):
     return threshold_voltages(runner, CARD, OSDI, device_line, 25.0, 0.7, **options)
 
 
-def second_reading(folder, model, nfin, vds):
-    """Vt from a separate ngspice run on a 2.5 mV grid, read in log(Id) here."""
+def plain_sweep(folder, model, nfin, vds, start, end, step):
+    """|Vgs| and |Id| from a separate ngspice run whose signed voltages are set here."""
     sign = 1 if model.startswith("nmos") else -1
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(render(SWEEP, model_card=CARD, model=model, nfin=nfin, vds=sign * vds,
-                                           start=sign * 0.0005, end=sign * 0.7, step=sign * 0.0025))
+                                           start=sign * start, end=sign * end, step=sign * step))
     (folder / ".spiceinit").write_text(f"osdi {OSDI}\n")
     subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=dict(os.environ, HOME=str(folder)),
                    stdin=subprocess.DEVNULL, capture_output=True, check=True)
 
     rows = [[float(value) for value in text.split()] for text in (folder / "sweep.txt").read_text().splitlines()
             if text.strip()]
-    points = [(abs(gate), current) for gate, current in rows]
+    return [(abs(gate), current) for gate, current in rows]
+
+
+def second_reading(folder, model, nfin, vds):
+    """Vt from a separate ngspice run on a 2.5 mV grid, read in log(Id) here."""
+    points = plain_sweep(folder, model, nfin, vds, 0.0005, 0.7, 0.0025)
     target = 100e-9 * nfin
     for (low_gate, low_current), (high_gate, high_current) in zip(points, points[1:]):
         if low_current < target <= high_current:
@@ -120,3 +129,78 @@ def test_missing_limits_file(tmp_path, monkeypatch, capsys):
     output = capsys.readouterr().out
     assert output.startswith("vt: ERROR, the check could not run: no limits file")
     assert "FAIL" not in output
+
+
+# device tables
+
+def test_axes():
+    gates = gate_axis(0.7)
+    assert len(gates) == 141 and gates[0] == 0.0 and gates[-1] == 0.7 and gates[1] == 0.005
+    drains = drain_axis(0.63)
+    assert drains[0] == 0.0 and drains[-2:] == [0.6, 0.63] and drains[1] == 0.001
+    with pytest.raises(TableError, match="5 mV steps"):
+        gate_axis(0.633)
+    with pytest.raises(TableError, match="outside the"):
+        drain_axis(1.2)
+
+
+@pytest.mark.parametrize("model", ["nmos_rvt", "pmos_rvt"])
+def test_table_agrees_with_a_second_sweep(runner, tmp_path, model):
+    table = device_tables(runner, CORNER, [(model, 2)])[model, 2]
+    column = table.drains.index(0.05)
+    second = dict(plain_sweep(tmp_path, model, 2, 0.05, 0.0, 0.7, 0.005))
+    for gate in (0.2, 0.4, 0.7):
+        row = table.gates.index(gate)
+        expected = next(current for found, current in second.items() if abs(found - gate) < 1e-9)
+        assert table.currents[row][column] == pytest.approx(expected, rel=1e-3)
+    # a fully on device carries tens of microamps, whatever its polarity
+    assert 2e-5 < table.current(0.7, 0.7) < 2e-4
+
+
+def test_vt_file_agrees_with_a_second_sweep(runner, tmp_path):
+    devices = [("nmos_sram", 1), ("pmos_slvt", 4)]
+    found = device_thresholds(runner, CORNER, devices)
+    path = write_thresholds(tmp_path / "vt.csv", CORNER, found)
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# fuage constant-current Vt") and "7nm_TT" in lines[0] and "25 C" in lines[0]
+    assert lines[1] == "model,nfin,vt_v@vds=0.05,vt_v@vds=0.7"
+    for line in lines[2:]:
+        model, nfin, linear, saturated = line.split(",")
+        for vds, vt in ((0.05, linear), (0.7, saturated)):
+            assert float(vt) == pytest.approx(second_reading(tmp_path / f"{model}_{vds:g}", model, int(nfin), vds),
+                                              abs=1e-3)
+
+
+def test_shifted_table_raises_vt(runner):
+    devices = [("pmos_rvt", 1)]
+    fresh = device_thresholds(runner, CORNER, devices)[devices[0]]
+    aged = device_thresholds(runner, CORNER, devices, shift=0.03)[devices[0]]
+    for vds in fresh:
+        assert aged[vds] - fresh[vds] == pytest.approx(0.03, abs=3e-4)
+    table = device_tables(runner, CORNER, devices, shift=0.03)[devices[0]]
+    assert "threshold shift 30 mV" in table.header and "DELVTRAND=-0.03" in table.header
+
+
+def test_bare_device_writes_the_ageing_sign():
+    assert bare_device("pmos_lvt", 2, 0.013).endswith("pmos_lvt L=2e-08 nfin=2 DELVTRAND=-0.013")
+    assert bare_device("nmos_lvt", 1, 0.0).endswith("DELVTRAND=0")
+
+
+def test_fuage_devices_writes_a_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(device, "FLAVOURS", ("sram",))
+    monkeypatch.setattr(device, "FINS", (3,))
+    scenario = tmp_path / "slow.toml"
+    scenario.write_text(
+        'cells = ["DFFHQNx1_ASAP7_75t_R"]\nsignal_probability = 0.5\nclock_duty = 0.5\n'
+        'scan_enable_probability = 0.0\nscan_data_probability = 0.5\nparams = "params/bti_assumed.toml"\n'
+        '[[corner]]\nname = "ss_0p63v_100c"\nmodel_card = "7nm_SS"\nvdd = 0.63\ntemp = 100\nstress_time_s = 0\n')
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["devices", str(scenario), "--shift-mv", "20"]) == 0
+
+    folder = tmp_path / "build" / "slow" / "device" / "ss_0p63v_100c" / "shift_20mV"
+    assert sorted(path.name for path in folder.iterdir()) == ["id_nmos_sram_nfin3.csv", "id_pmos_sram_nfin3.csv",
+                                                               "vt.csv"]
+    table = read_table(folder / "id_pmos_sram_nfin3.csv")
+    assert "7nm_SS" in table.header and "100 C" in table.header and "threshold shift 20 mV" in table.header
+    assert table.gates[-1] == 0.63 and table.drains[-1] == 0.63
+    assert len((folder / "vt.csv").read_text().splitlines()) == 4

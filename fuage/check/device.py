@@ -20,9 +20,12 @@ VDD = 0.7
 NFIN = 2
 
 # (|Vgs|, |Vds|) in V, each halfway between grid lines of both axes, the last one in the last
-# interval of both. The lowest gate voltage keeps nmos_sram at about 0.2 nA, well above the
-# 0.03 pA steps in which ngspice resolves a drain current.
-POINTS = ((0.1525, 0.0135), (0.3125, 0.045), (0.4875, 0.185), (0.6975, 0.675))
+# interval of both. The subthreshold gate sits 40 to 90 mV below each flavour's Vt, where every
+# device carries a few nA. Far lower currents are left out because ngspice solves
+# them only to its 1 pA abstol.
+SUBTHRESHOLD = {"slvt": 0.0525, "lvt": 0.1125, "rvt": 0.1725, "sram": 0.2525}
+SUBTHRESHOLD_VDS = 0.0135
+POINTS = ((0.3125, 0.045), (0.4875, 0.185), (0.6975, 0.675))
 
 
 class DeviceCheckError(Exception):
@@ -46,7 +49,6 @@ class Row:
 @dataclass(frozen=True)
 class Result:
     rows: list[Row]
-    captures: int
     summary: str
 
 
@@ -59,7 +61,11 @@ def playback_fault(table: float, direct: float, allowed_pct: float) -> str | Non
     return None
 
 
-def require_off_grid(table: DeviceTable, points: tuple[tuple[float, float], ...] = POINTS) -> None:
+def points(flavour: str) -> list[tuple[float, float]]:
+    return [(SUBTHRESHOLD[flavour], SUBTHRESHOLD_VDS), *POINTS]
+
+
+def require_off_grid(table: DeviceTable, points: list[tuple[float, float]]) -> None:
     """Refuse points that sit on a grid line, and a set without one in the last interval of both axes."""
     for vgs, vds in points:
         for name, value, axis in (("|Vgs|", vgs, table.gates), ("|Vds|", vds, table.drains)):
@@ -83,23 +89,23 @@ def run(build: Path = Path("build/check/device"), limits: Path = LIMITS) -> Resu
 
     devices = [(f"{polarity}_{flavour}", NFIN) for flavour in FLAVOURS for polarity in POLARITIES]
     tables = device_tables(runner, corner, devices)
-    for table in tables.values():
-        require_off_grid(table)
+    chosen = {model: points(model.split("_", 1)[1]) for model, _ in devices}
+    for model, nfin in devices:
+        require_off_grid(tables[model, nfin], chosen[model])
 
-    decks = [point_deck(corner, bare_device(model, nfin, 0.0), list(POINTS), f"points_{model}_nfin{nfin}")
+    decks = [point_deck(corner, bare_device(model, nfin, 0.0), chosen[model], f"points_{model}_nfin{nfin}")
              for model, nfin in devices]
     rows = []
     for (model, nfin), values in zip(devices, runner.run(decks)):
-        for (vgs, vds), direct in zip(POINTS, values["id"]):
+        for (vgs, vds), direct in zip(chosen[model], values["id"]):
             value = tables[model, nfin].current(vgs, vds)
             rows.append(Row(model, vgs, vds, value, direct, playback_fault(value, direct, allowed)))
-    captures = runner.captures_run + runner.captures_cached
-    return Result(rows, captures, runner.summary())
+    return Result(rows, runner.summary())
 
 
 def describe(row: Row) -> str:
     verdict = f"FAIL, {row.fault}" if row.fault else "ok"
-    return (f"  {row.model:<9} nfin={NFIN}  |Vgs| {row.vgs:.4f} V  |Vds| {row.vds:.4f} V  "
+    return (f"  {row.model:<9}  |Vgs| {row.vgs:.4f} V  |Vds| {row.vds:.4f} V  "
             f"table {row.table:.5e} A  direct {row.direct:.5e} A  {row.error_pct:6.3f}%  {verdict}")
 
 
@@ -112,14 +118,14 @@ def main() -> int:
 
     faults = [row for row in result.rows if row.fault]
     top = worst(result.rows)
-    setting = (f"worst {top.error_pct:.3f}% ({top.model} at |Vgs| {top.vgs:g} V, |Vds| {top.vds:g} V), "
-               f"{CARD}, {TEMPERATURE_C:g} C, VDD {VDD:g} V, {result.captures} captures "
-               f"({result.summary}), {cpu_seconds():.1f} s CPU")
+    worst_case = f"worst {top.error_pct:.3f}% for {top.model} at |Vgs| {top.vgs:g} V and |Vds| {top.vds:g} V"
+    setting = (f"{CARD}, {TEMPERATURE_C:g} C, VDD {VDD:g} V, nfin {NFIN}, {result.summary}, {cpu_seconds():.1f} s CPU")
     if faults:
         print(f"device: FAIL, {len(faults)} of {len(result.rows)} table values miss direct ngspice runs by more "
-              f"than {allowed:g}% ({setting}):")
+              f"than {allowed:g}%, {worst_case} ({setting}):")
     else:
-        print(f"device: PASS, {len(result.rows)} table values within {allowed:g}% of direct ngspice runs ({setting}):")
+        print(f"device: PASS, {len(result.rows)} table values within {allowed:g}% of direct ngspice runs, "
+              f"{worst_case} ({setting}):")
     for row in result.rows:
         print(describe(row))
     return 1 if faults else 0

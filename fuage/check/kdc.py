@@ -96,10 +96,9 @@ def main() -> int:
     except Exception as error:
         return could_not_run("kdc", error)
 
-    captures = runner.captures_run + runner.captures_cached
     setting = (f"{device.polarity}_{device.flavour} {device.device} of {device.cell} through the netlist writer, "
                f"{len(TIMES)} stress times from {TIMES[0]:g} to {TIMES[-1]:g} s at duty 1, {PARAMS}, "
-               f"{PROCESS.upper()} card, {captures} captures ({runner.summary()}), {cpu_seconds():.1f} s CPU")
+               f"{PROCESS.upper()} card, {runner.summary()}, {cpu_seconds():.1f} s CPU")
     exponents = " and ".join(f"n = {row.exponent}" for row in rows)
     if any(row.faults for row in rows):
         print(f"kdc: FAIL, K_DC or n does not come back within {allowed:g}% at {exponents} ({setting}):")

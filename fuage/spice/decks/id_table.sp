@@ -2,9 +2,8 @@
 .include "$model_card"
 .temp $temp
 
-* Newton stops at 1 pA by default, which left currents of tens of pA up to 2% apart between a
-* sweep and a fresh operating point
-.option abstol=1e-14
+* The default abstol (1 pA) stays, so currents of tens of pA can be a few percent off. A tighter
+* abstol=1e-14 stalled a pmos_rvt sweep for over ten minutes in gmin and source stepping.
 
 * ngspice steps a nested dc sweep evenly, so the drain follows a piecewise-linear map of an
 * index source and one sweep covers the uneven |Vds| grid
