@@ -65,7 +65,11 @@ First plan
        check is not built yet (``design:check:constraint``).
    * - 10
      - Vt extraction and the device table read off a coarse grid.
-     - Not built yet (``design:stage:device``, ``design:check:vt``, ``design:check:device``).
+     - Vt is read by ``meas dc ... when`` on a 1 mV sweep, and ``fuage check vt`` uses shifts of 13, 37
+       and 61 mV. The device tables take a 5 mV gate step and a drain grid that is fine near zero, and
+       ``fuage check device`` plays them back against fresh operating points halfway between grid lines
+       and in the last interval of both axes (``tests/test_device_check.py``, ``tests/test_lut.py``,
+       ``doc/devices.md``).
    * - 11
      - The Yosys mapping check could not pass.
      - Not built yet (``design:check:mapping``).

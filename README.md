@@ -7,8 +7,8 @@ the kit's own netlists and BSIM-CMG model cards. Every number in its Liberty com
 
 What is built so far takes DFFHQNx1_ASAP7_75t_R through sign-off fresh at tt_0p70v_25c and aged at
 tt_0p70v_125c_1e8s: kit reader, duty engine, drift law with assumed parameters, netlist writer, decks
-and runner, characterisation, Liberty writer, and the checks zero, aged, vt, drift and duty. What is
-not built yet is listed in `signoff/pending`.
+and runner, characterisation, Liberty writer, device tables, and the checks zero, aged, vt, drift,
+duty, device and kdc. What is not built yet is listed in `signoff/pending`.
 
 ## Set-up and use
 
@@ -22,6 +22,10 @@ OpenROAD-flow-scripts under `$FLOW_HOME` (for the shipped Liberty headers and ar
 Yosys, and `signoff`, the sign-off command of this project. A library is signed off only when the last
 line of `signoff run signoff/fuage.toml` is `SIGNOFF PASS`.
 
+`fuage devices scenarios/ci.toml` writes the Id and Vt tables of single devices for each corner of
+the scenario (about a minute on two cores), and `--shift-mv` adds an ageing shift to every device
+(doc/devices.md).
+
 `FUAGE_JOBS` sets how many ngspice runs go side by side (default: one per core).
 
 ## Outputs
@@ -33,6 +37,7 @@ line of `signoff run signoff/fuage.toml` is `SIGNOFF PASS`.
 | `build/ci/char/CORNER/CELL.json` | measured tables in SI units, with the hashes of their inputs |
 | `build/ci/lib/CORNER/fuage_CORNER.lib` | the library |
 | `build/ci/report/CORNER.md` | duty and shift per device of an aged corner |
+| `build/ci/device/CORNER/*.csv` | Id over Vgs and Vds, and Vt, of every flavour, polarity and fin count (`fuage devices`) |
 | `liberty/` | committed samples, compared with the rebuilt ones by signoff |
 
 The design is described in `doc/`. The drift parameters in `params/bti_assumed.toml` are assumed
