@@ -21,8 +21,7 @@ FINS = (1, 2, 3, 4)
 GATE_STEP = 5e-3
 
 # Id bends over a few thermal voltages above Vds = 0, so the grid is fine there and coarse
-# once the device is in saturation. Linear interpolation between these points missed a dense
-# 1 mV sweep of nmos_lvt and pmos_lvt at FF and 0 C by 0.5% at worst.
+# once the device is in saturation
 DRAIN_POINTS = (0.0, 0.001, 0.002, 0.003, 0.004, 0.005, 0.006, 0.008, 0.010, 0.012, 0.015, 0.018,
                 0.022, 0.026, 0.030, 0.035, 0.040, 0.050, 0.060, 0.070, 0.080, 0.100, 0.120, 0.140,
                 0.170, 0.200, 0.250, 0.300, 0.350, 0.400, 0.450, 0.500, 0.550, 0.600, 0.650, 0.700,

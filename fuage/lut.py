@@ -59,7 +59,7 @@ def interval(axis: list[float], value: float, name: str, source: str) -> tuple[i
 
 
 def gate_interpolation(low: float, high: float, fraction: float) -> float:
-    # Id is exactly zero at Vds = 0, where a logarithm has nothing to work on
+    # a table holds an exact zero at Vgs = Vds = 0, where a logarithm has nothing to work on
     if low > 0 and high > 0:
         return math.exp(math.log(low) + (math.log(high) - math.log(low)) * fraction)
     return low + (high - low) * fraction

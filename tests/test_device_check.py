@@ -27,6 +27,11 @@ def test_worst_in_either_order():
     assert worst([large, small]) is large
 
 
+def test_a_dead_direct_run_is_the_worst():
+    dead = row("nmos_sram", 1e-9, 0.0)
+    assert dead.fault and worst([row("nmos_rvt", 1.002e-6, 1e-6), dead]) is dead
+
+
 def grid_table():
     gates = [0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7]
     drains = [0.0, 0.01, 0.02, 0.05, 0.2, 0.7]

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from fuage.check.kdc import EXPONENTS, PARAMS, fit_faults, main, run, stressed_device
+from fuage.check.kdc import (EXPONENTS, PARAMS, Row, describe, fit_faults, main, run, sign_faults,
+                             stressed_device)
 from fuage.check.limits import LimitError
 from fuage.drift import load_params
 from fuage.fit.kdc import TIMES, Fit, FitError, extracted_shifts, fit_power_law, law_shifts
@@ -75,6 +76,16 @@ def test_n_limit(factor, passes):
     faults = fit_faults(good_fit(n=0.25 * factor), K_DC, 0.25, 2.0)
     assert (not faults) == passes
     assert all(fault.startswith("n off by") for fault in faults)
+
+
+def test_shift_the_wrong_way_fails_before_the_fit():
+    shifts = law(1 / 6)
+    assert sign_faults(TIMES, shifts) == []
+    faults = sign_faults(TIMES, [-value for value in shifts])
+    # 1.86 mV x 100^(1/6) = 4.007 mV
+    assert faults == ["13 of 13 extracted shifts moved |Vt| the wrong way for ageing, "
+                      "the first at 100 s by -4.007 mV"]
+    assert "not fitted, FAIL" in describe(Row(Fraction(1, 6), K_DC, None, faults))
 
 
 def test_nan_fit_fails():

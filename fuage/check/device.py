@@ -21,8 +21,8 @@ NFIN = 2
 
 # (|Vgs|, |Vds|) in V, each halfway between grid lines of both axes, the last one in the last
 # interval of both. The subthreshold gate sits 40 to 90 mV below each flavour's Vt, where every
-# device carries a few nA. Far lower currents are left out because ngspice solves
-# them only to its 1 pA abstol.
+# device carries a few nA. Far lower currents are left out because ngspice solves them only to
+# its 1 pA abstol.
 SUBTHRESHOLD = {"slvt": 0.0525, "lvt": 0.1125, "rvt": 0.1725, "sram": 0.2525}
 SUBTHRESHOLD_VDS = 0.0135
 POINTS = ((0.3125, 0.045), (0.4875, 0.185), (0.6975, 0.675))
@@ -43,7 +43,7 @@ class Row:
 
     @property
     def error_pct(self) -> float:
-        return abs(self.table - self.direct) / self.direct * 100
+        return abs(self.table - self.direct) / self.direct * 100 if self.direct > 0 else float("inf")
 
 
 @dataclass(frozen=True)

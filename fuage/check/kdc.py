@@ -1,4 +1,4 @@
-"""kdc check: K_DC and n come back from lmfit on shifts written by the netlist writer and read by the Vt extractor."""
+"""kdc check: K_DC and n recovered by lmfit from shifts we write through the netlist writer and read back."""
 
 from __future__ import annotations
 
@@ -30,12 +30,30 @@ class KdcError(Exception):
 class Row:
     exponent: Fraction
     k_dc: float
-    fit: Fit
+    fit: Fit | None
     faults: list[str]
+
+
+@dataclass(frozen=True)
+class Result:
+    rows: list[Row]
+    device: Stressed
+    temperature_c: float
+    summary: str
 
 
 def error_pct(found: float, used: float) -> float:
     return (found - used) / used * 100
+
+
+def sign_faults(times: tuple[float, ...], shifts: list[float]) -> list[str]:
+    """A power law cannot be fitted to shifts that lowered |Vt|, and they are a result, not a crash."""
+    wrong = [(time, value) for time, value in zip(times, shifts) if not value > 0]
+    if not wrong:
+        return []
+    time, value = wrong[0]
+    return [f"{len(wrong)} of {len(shifts)} extracted shifts moved |Vt| the wrong way for ageing, "
+            f"the first at {time:g} s by {value * 1e3:+.3f} mV"]
 
 
 def fit_faults(fit: Fit, k_dc: float, n: float, allowed_pct: float) -> list[str]:
@@ -59,8 +77,7 @@ def stressed_device() -> Stressed:
     return Stressed(files, CELL, device, FLAVOUR, POLARITY, VDD)
 
 
-def run(build: Path = Path("build/check/kdc"), limits: Path = LIMITS,
-        params_path: Path = PARAMS) -> tuple[list[Row], Stressed, Runner]:
+def run(build: Path = Path("build/check/kdc"), limits: Path = LIMITS, params_path: Path = PARAMS) -> Result:
     allowed = limit("kdc", "max_error_pct", limits)
     params = load_params(params_path)
     device = stressed_device()
@@ -72,9 +89,13 @@ def run(build: Path = Path("build/check/kdc"), limits: Path = LIMITS,
         requested = law_shifts(params, device, float(exponent))
         found = extracted_shifts(runner, device, requested, params.reference_temperature_c, build,
                                  f"n{exponent.numerator}_{exponent.denominator}")
+        wrong = sign_faults(TIMES, found)
+        if wrong:
+            rows.append(Row(exponent, k_dc, None, wrong))
+            continue
         fit = fit_power_law(list(TIMES), found)
         rows.append(Row(exponent, k_dc, fit, fit_faults(fit, k_dc, float(exponent), allowed)))
-    return rows, device, runner
+    return Result(rows, device, params.reference_temperature_c, runner.summary())
 
 
 def plus_minus(error: float | None) -> str:
@@ -84,6 +105,8 @@ def plus_minus(error: float | None) -> str:
 def describe(row: Row) -> str:
     fit, n = row.fit, float(row.exponent)
     verdict = "FAIL, " + ", ".join(row.faults) if row.faults else "ok"
+    if fit is None:
+        return f"  n = {row.exponent}: K_DC {row.k_dc:.4e} V/s^n, not fitted, {verdict}"
     return (f"  n = {row.exponent}: K_DC {row.k_dc:.4e} fitted {fit.k_dc:.4e} {plus_minus(fit.k_dc_error)} V/s^n "
             f"({error_pct(fit.k_dc, row.k_dc):+.3f}%), n {n:.5f} fitted {fit.n:.5f} {plus_minus(fit.n_error)} "
             f"({error_pct(fit.n, n):+.3f}%), {verdict}")
@@ -92,13 +115,14 @@ def describe(row: Row) -> str:
 def main() -> int:
     try:
         allowed = limit("kdc", "max_error_pct")
-        rows, device, runner = run()
+        result = run()
     except Exception as error:
         return could_not_run("kdc", error)
 
+    rows, device = result.rows, result.device
     setting = (f"{device.polarity}_{device.flavour} {device.device} of {device.cell} through the netlist writer, "
                f"{len(TIMES)} stress times from {TIMES[0]:g} to {TIMES[-1]:g} s at duty 1, {PARAMS}, "
-               f"{PROCESS.upper()} card, {runner.summary()}, {cpu_seconds():.1f} s CPU")
+               f"{PROCESS.upper()} card, {result.temperature_c:g} C, {result.summary}, {cpu_seconds():.1f} s CPU")
     exponents = " and ".join(f"n = {row.exponent}" for row in rows)
     if any(row.faults for row in rows):
         print(f"kdc: FAIL, K_DC or n does not come back within {allowed:g}% at {exponents} ({setting}):")

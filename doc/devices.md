@@ -63,7 +63,7 @@ The two CI corners take about a minute on two cores (192 captures, run on 2026-1
 
 The reader interpolates log|Id| in Vgs, because the subthreshold current is exponential and a
 straight line between two points would overshoot, and Id linearly in Vds. Where one of the two
-currents is zero (the Vds = 0 column) it falls back to a straight line. A query outside the table
+currents is zero (at Vgs = Vds = 0) it falls back to a straight line. A query outside the table
 fails rather than extrapolating, and so does a file with a missing header, a short row, a value
 that is not a number or a negative current.
 
@@ -82,7 +82,7 @@ scratch. Every point lies halfway between grid lines in both axes.
 
 A table value must be within 1% of the direct run (`[device] max_error_pct`). On 2026-12-20
 `fuage check device` passed all 32 points, with the worst at 0.488% (nmos_rvt at 0.3125 V and
-0.045 V), using 40 captures and 13 s of CPU. The table always came out slightly low, because both
+0.045 V), using 40 captures and 15 s of CPU. The table always came out slightly low, because both
 interpolations cut the chord below a curve that is concave there.
 
 `fuage check kdc` shows that the drift law can be recovered from our own simulated data. For
@@ -91,7 +91,8 @@ the rvt PFET under DC stress at the reference temperature (125 C), once with n =
 n = 1/4, writes it on M1 of INVx1_ASAP7_75t_R through the netlist writer, and reads it back as the
 change of Vt at |Vds| = 0.05 V. lmfit's `PowerLawModel` then fits K_DC and n, weighted by 1/dVt so
 that every decade counts the same. Both must come back within 2% (`[kdc] max_error_pct`), and a fit
-that does not converge or gives no standard error (exactly 0 counts as none) fails.
+that does not converge or gives no standard error (exactly 0 counts as none) fails. So does a
+series in which any extracted shift lowered |Vt|, which is reported before any fit is tried.
 
 | n used | K_DC used (V/s^n) | K_DC fitted | n fitted |
 |---|---|---|---|
