@@ -100,9 +100,9 @@ series in which any extracted shift lowered |Vt|, which is reported before any f
 | 1/4 | 1.8600e-3 | 1.8602e-3 (+0.011%) | 0.24999 (-0.003%) |
 
 These come from `fuage check kdc` on 2026-12-20 (28 captures, 9 s of CPU). The shift at 10^8 s is
-40.1 mV with n = 1/6 and 186 mV with n = 1/4. Five of the n = 1/4 shifts equal n = 1/6 shifts at
-other times (for example 10^2 s against 10^3 s), so their decks are the same and the runner takes
-them from its cache.
+40.1 mV with n = 1/6 and 186 mV with n = 1/4. Four of the n = 1/4 shifts equal n = 1/6 shifts at
+other times (for example 10^2 s against 10^3 s) and the fresh run is shared, so five of the 28
+decks come from the runner's cache.
 
 ## Limits
 
