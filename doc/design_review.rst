@@ -204,3 +204,72 @@ A fresh reviewer read the checks, tests and documents at 5757287 and showed four
      - Each now says what the files show, and the pending row left with the stored-bit rule it waited
        for.
      - No test; each statement was compared with the committed Liberty and the code.
+
+Review of the constraint search and the ngspice sessions
+---------------------------------------------------------
+
+The plan for cheaper constraint tables, one ngspice session per worker and the constraint check was
+reviewed before it was built by a fresh reviewer who got only the requirements and the plan, and who
+ran probes on DFFHQNx1 at TT and 25 C. The last two rows were found while building.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30
+
+   * - #
+     - finding
+     - covered by
+   * - 1
+     - ngspice writes its errors to standard error in pipe mode, so a failed transient whose ``meas``
+       still printed 0 would pass, and an unread pipe stops the process once it fills.
+     - Standard error is merged into standard output, and any error line fails the deck and closes
+       its session (``tests/test_runner.py``: ``test_an_error_in_a_session_is_seen``,
+       ``test_a_dead_session_fails_its_deck``, ``test_missing_model_raises_and_the_next_deck_runs``).
+       No time limit was added: the project limits by count, and ngspice's own iteration limits end
+       a transient that stalls.
+   * - 2
+     - A first capture placed three times the table's RMS prediction error above the prediction,
+       a margin that the edge points inflate, costs about six captures a point.
+     - No margin: the first capture goes half a bracket above every prediction, and a wave is fixed
+       before its searches run (``tests/test_search.py::test_a_prediction_within_half_a_bracket_closes_in_two_captures``,
+       ``tests/test_predict.py::test_waves_do_not_depend_on_which_search_finishes_first``).
+   * - 3
+     - The step rule had holes: a secant between the bracket ends creeps, a secant far from the
+       threshold can rise, and a first capture that fails outright has no next point.
+     - The Illinois weight is kept and a step closes the bracket when the estimate lies within one
+       bracket of an end; a rising secant falls back to the predicted slope and no unbracketed step
+       is longer than a doubling step; a failing start steps outward
+       (``tests/test_search.py``: ``test_a_rising_secant_far_from_the_threshold_is_not_followed``,
+       ``test_a_first_capture_that_fails_outright_steps_outward``, ``test_pushout_plateau_at_limit``).
+   * - 4
+     - The check's points (30, 60) and 30 ps sit on refinement midpoints of the index.
+     - The check uses (27, 57) and (280, 280) ps, and 27 and 280 ps for pulse tables
+       (``tests/test_constraint_check.py``).
+   * - 5
+     - The check's cold searches would cost about 1,800 captures, and a table missing from the
+       Liberty would go unchecked.
+     - The check lists its tables from the shipped arcs and fails on a missing or garbled one, shares
+       its references, and stops at a bracket that already decides the comparison
+       (``tests/test_constraint_check.py``). It took 94 and 101 captures at the two corners.
+   * - 6
+     - An ``option`` command in one deck carries over to the next deck on the same session.
+     - A deck with ``option``, ``set``, ``alterparam`` or the like makes its session reload the circuit
+       (``tests/test_runner.py::test_a_capture_does_not_depend_on_what_its_session_ran_before``).
+   * - 7
+     - A deck longer than both pipe buffers (the SDFHx1 duty deck, 5,120 command lines) stalled the
+       session: the runner was still writing while ngspice waited to print.
+     - The commands are written from a thread of their own while the output is read
+       (``tests/test_runner.py::test_a_long_deck_does_not_stall``).
+   * - 8
+     - Pipe mode keeps the case of a command where a batch run lowers it, so ``dc VG`` missed the
+       source ``vg``.
+     - Commands are lowered before they are sent
+       (``tests/test_runner.py::test_commands_are_read_as_a_batch_run_reads_them``).
+   * - 9
+     - The review found the sharing of one reference by setup with a rising data edge and hold with a
+       falling one sound, because both capture a 1 with D settled at the clock edge. Built, it moved
+       hold_rising fall_constraint at tt_0p70v_125c_1e8s by up to 0.58 ps: a hold capture's D settles
+       60 ps before the edge, a setup capture's 600 ps, and the delays differ by 0.27%.
+     - Setup and hold keep references of their own, and a high pulse shares the hold reference
+       (``fuage/char/constraint.py``, ``References``). Every setup, hold and pulse value of the run of
+       2026-12-20 lies within 0.2 ps of the committed tables at the same grid point.

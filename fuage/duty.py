@@ -176,7 +176,7 @@ def measure(bench: Bench, kind: Sequential, record: CellRecord, runner: Runner, 
             "state": state.name(), "tstart": number(stop - 10e-12), "nodes": "\n".join(prints)}))
     deck = bench.deck("duty", points, f"{label}_duty",
                       expect={f"node{index}": len(points) for index in range(len(nets) + 1)},
-                      captures=len(points), options=OPTIONS)
+                      captures=len(points), options=OPTIONS, stage="duty")
     result = runner.run_one(deck)
 
     output_index = len(nets)

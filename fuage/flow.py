@@ -15,7 +15,7 @@ from fuage.drift import load_params, params_digest, shift
 from fuage.kit import device_models, load_cell
 from fuage.liberty.writer import write_library
 from fuage.scenario import Scenario, ScenarioCorner
-from fuage.spice.run import Runner
+from fuage.spice.run import Runner, cpu_seconds
 
 
 class FlowError(Exception):
@@ -129,6 +129,7 @@ def characterise(scenario: Scenario, runner: Runner) -> list[Path]:
             if not path.exists():
                 raise FlowError(f"no netlist {path}; run `fuage netlist {scenario.path}` first")
             started = runner.captures_run + runner.captures_cached
+            before = dict(runner.stages)
             result = cell_char.characterise(record, entry.corner, path, runner, jobs())
             result["inputs"] = {"netlist": digest(path), "model_card": digest(record.files.model_card),
                                 "scenario": digest(scenario.path)}
@@ -137,7 +138,10 @@ def characterise(scenario: Scenario, runner: Runner) -> list[Path]:
             out.parent.mkdir(parents=True, exist_ok=True)
             out.write_text(json.dumps(result, indent=1))
             written.append(out)
-            print(f"characterised {cell} at {entry.corner.name}: {result['captures']} captures", flush=True)
+            result["captures_by_stage"] = {stage: count - before.get(stage, 0) for stage, count in runner.stages.items()
+                                           if count != before.get(stage, 0)}
+            parts = ", ".join(f"{stage} {count}" for stage, count in sorted(result["captures_by_stage"].items()))
+            print(f"characterised {cell} at {entry.corner.name}: {result['captures']} captures ({parts})", flush=True)
     return written
 
 
@@ -180,7 +184,9 @@ def run(scenario: Scenario, command: str) -> list[Path]:
     characterise(scenario, runner)
     libraries = write_liberty(scenario, command)
     write_reports(scenario)
-    print(f"{scenario.name}: {runner.summary()}, {time.time() - started:.0f} s", flush=True)
+    runner.close()
+    print(f"{scenario.name}: {runner.summary()}, {time.time() - started:.0f} s wall, "
+          f"{cpu_seconds():.0f} s CPU in fuage and ngspice", flush=True)
     return libraries
 
 

@@ -22,7 +22,7 @@ def setting(tmp_path_factory):
 
 def search(setting, kind, edge, slew):
     record, bench, flop, runner = setting
-    capture = constraint.Capture(bench, flop, runner, f"test_{kind}_{edge}")
+    capture = constraint.Capture(bench, flop, runner, f"test_{kind}_{edge}", f"{kind}_rising")
     load = 0.72e-15
     reference = capture.reference(flop.constraint_point(bench, kind, edge, slew, slew, 300e-12, load))
 

@@ -172,3 +172,17 @@ def test_clock_gate_reaches_a_closed_state():
     assert waves["CLK"].end < waves["ENA"].points[-1][0]
     assert (waves["CLK"].level, waves["ENA"].level, waves["SE"].level) == (1, 0, 0)
     assert ready > max(wave.end for wave in waves.values())
+
+
+def test_a_bench_point_must_drive_every_input_and_load_every_output():
+    # a session keeps its circuit, so a source left unset would carry the last deck's wave
+    bench = Bench(cell="nokit", ports=["VSS", "VDD", "ENA", "SE", "CLK", "GCLK"], inputs=["ENA", "SE", "CLK"],
+                  outputs=["GCLK"], netlist=Path("nokit.sp"), model_card=Path("nokit.pm"),
+                  osdi=Path("nokit.osdi"), vdd=0.7, temp=25.0)
+    kind = ClockGate.from_cell(gate_cell())
+    waves, ready = kind.reach_state(bench, {"CLK": 1, "ENA": 0, "SE": 0}, 1, 0.72e-15)
+    from fuage.char.bench import Point
+    del waves["SE"]
+    with pytest.raises(ValueError, match="must drive ENA, SE, CLK"):
+        bench.deck("duty", [Point(waves, {"GCLK": 0.72e-15}, ready, {"state": "x", "tstart": "0", "nodes": ""})],
+                   "nokit_duty")

@@ -146,7 +146,7 @@ def test_good_run_then_cache_hit(tmp_path, models):
     assert runner.summary() == "1 captures simulated in 1 runs, 1 from cache"
 
 
-def test_nonzero_exit_raises(tmp_path, models):
+def test_missing_model_raises_and_the_next_deck_runs(tmp_path, models):
     runner = Runner(tmp_path, jobs=1)
     deck = inverter(models, label="no_model", nmodel="nmos_xvt")
 
@@ -156,10 +156,12 @@ def test_nonzero_exit_raises(tmp_path, models):
     deck_path = tmp_path / "runs" / "w00" / "no_model.sp"
     assert caught.value.deck_path == deck_path
     assert str(deck_path) in str(caught.value)
-    assert "exited with status 1" in str(caught.value)
-    assert "Unable to find definition of model nmos_xvt" in str(caught.value)
+    assert "nmos_xvt" in str(caught.value)
     assert 0 < len(caught.value.tail) <= 20
     assert not list((tmp_path / "cache").glob("*.json"))
+
+    # the failed session was closed, and a new one takes the next deck
+    assert runner.run_one(inverter(models))["load"] == [1e-15]
 
 
 def test_error_line_raises(tmp_path, models):
@@ -280,3 +282,107 @@ def test_jobs_from_environment(tmp_path, monkeypatch):
     monkeypatch.delenv("FUAGE_JOBS")
     assert Runner(tmp_path / "other").jobs == (os.cpu_count() or 1)
     assert Runner(tmp_path / "third", jobs=1).jobs == 1
+
+
+# sessions
+
+SHARED = """ASAP7 rvt inverter with its edges and load set by alter
+.include $models
+.temp 25
+VDD VDD 0 0.7
+VSS VSS 0 0
+VIN in 0 pwl(0 0 1 0)
+NM0 out in VSS VSS nmos_rvt L=2e-08 nfin=2
+NM1 out in VDD VDD pmos_rvt L=2e-08 nfin=2
+CL out 0 1f
+.control
+set noaskquit
+$commands
+.endc
+.end
+"""
+
+
+def shared(models, label, edge, load, extra=""):
+    card = models / "ngspice" / "7nm_TT.pm"
+    osdi = models / "osdi" / "bsimcmg.osdi"
+    commands = "\n".join([f"alter @vin[pwl] = [ 0 0 100p 0 {100 + edge}p 0.7 300p 0.7 {300 + edge}p 0 ]",
+                          f"alter cl {load}", *([extra] if extra else []), "tran 1p 500p",
+                          "meas tran d_fall trig v(in) val=0.35 rise=1 targ v(out) val=0.35 fall=1",
+                          "meas tran d_rise trig v(in) val=0.35 fall=1 targ v(out) val=0.35 rise=1",
+                          "destroy all"])
+    return Deck(text=SHARED.replace("$commands", commands).replace("$models", str(card)), label=label,
+                includes=[card, osdi], osdi=osdi, expect={"d_fall": 1, "d_rise": 1})
+
+
+def test_a_session_keeps_its_circuit(tmp_path, models):
+    runner = Runner(tmp_path / "kept", jobs=1)
+    runner.run_one(shared(models, "first", 20, "1f"))
+    runner.run_one(shared(models, "second", 40, "3f"))
+    logs = tmp_path / "kept" / "runs" / "w00"
+    assert "Circuit:" in (logs / "first.log").read_text()
+    assert "Circuit:" not in (logs / "second.log").read_text()
+
+
+@pytest.mark.parametrize("before", ["other edge and load", "option command", "failed deck"])
+def test_a_capture_does_not_depend_on_what_its_session_ran_before(tmp_path, models, before):
+    alone = Runner(tmp_path / "alone", jobs=1).run_one(shared(models, "b", 30, "2f"))
+
+    runner = Runner(tmp_path / "after", jobs=1)
+    if before == "other edge and load":
+        runner.run_one(shared(models, "a", 10, "5f"))
+    elif before == "option command":
+        runner.run_one(shared(models, "a", 10, "5f", extra="option reltol=0.01"))
+    else:
+        with pytest.raises(SpiceError):
+            runner.run_one(shared(models, "a", 10, "5f", extra="meas tran late trig v(in) val=0.35 rise=9 "
+                                                                "targ v(out) val=0.35 fall=1"))
+    assert runner.run_one(shared(models, "b", 30, "2f")) == alone
+
+
+def test_an_error_in_a_session_is_seen(tmp_path, models):
+    runner = Runner(tmp_path, jobs=1)
+    with pytest.raises(SpiceError, match="no such command"):
+        runner.run_one(shared(models, "typo", 20, "1f", extra="trann 1p 500p"))
+
+
+def test_a_dead_session_fails_its_deck(tmp_path, models):
+    runner = Runner(tmp_path, jobs=1)
+    with pytest.raises(SpiceError, match="ngspice ended"):
+        runner.run_one(shared(models, "quit", 20, "1f", extra="quit"))
+    assert runner.run_one(shared(models, "after", 20, "1f"))["d_fall"][0] > 0
+
+
+def test_stage_counts_and_progress(tmp_path, models, capsys, monkeypatch):
+    monkeypatch.setattr("fuage.spice.run.PROGRESS", 2)
+    runner = Runner(tmp_path, jobs=1)
+    runner.plan("delay", 4)
+    for index, edge in enumerate((10, 20, 30)):
+        deck = shared(models, f"p{index}", edge, "1f")
+        deck.stage = "delay"
+        runner.run_one(deck)
+    assert runner.stages == {"delay": 3}
+    assert "progress: 2 captures (delay 2 of about 4)" in capsys.readouterr().out
+
+
+def test_a_long_deck_does_not_stall(tmp_path, models):
+    # both pipes hold 64 kB; this deck sends and prints several times that
+    card = models / "ngspice" / "7nm_TT.pm"
+    osdi = models / "osdi" / "bsimcmg.osdi"
+    commands = ["let value_with_a_long_name = 1"] + ["print value_with_a_long_name"] * 6000
+    text = SHARED.replace("$commands", "\n".join(commands)).replace("$models", str(card))
+    deck = Deck(text=text, label="long", includes=[card, osdi], osdi=osdi,
+                expect={"value_with_a_long_name": 6000})
+    assert Runner(tmp_path, jobs=1).run_one(deck)["value_with_a_long_name"] == [1.0] * 6000
+
+
+def test_commands_are_read_as_a_batch_run_reads_them(tmp_path, models):
+    # pipe mode keeps the case of a command, so "dc VG" would miss the source vg
+    card = models / "ngspice" / "7nm_TT.pm"
+    osdi = models / "osdi" / "bsimcmg.osdi"
+    text = "\n".join(["title", f".include {card}", "VD drain 0 0.05", "VG gate 0 0",
+                      "NM0 drain gate 0 0 nmos_rvt L=2e-08 nfin=2", ".control",
+                      "dc VG 0 0.7 0.01", "let Current = abs(i(VD))", "let Last = Current[70]", "print Last",
+                      ".endc", ".end"])
+    deck = Deck(text=text, label="upper", includes=[card, osdi], osdi=osdi, expect={"last": 1})
+    assert Runner(tmp_path, jobs=1).run_one(deck)["last"][0] > 1e-6

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from fuage.char.search import SearchError, threshold
+from fuage.char.search import SearchError, Trial, hyperbola, threshold
 
 PS = 1e-12
 BRACKET = 0.1 * PS
@@ -103,3 +103,81 @@ def test_bracket_shrinks_near_zero():
     value, _ = threshold(pushout, 5e-12, 2e-12)
     assert edge <= value <= edge + 0.25 * edge
     assert value - 0.3 * value < edge
+
+
+# steps steered by push-out
+
+POLE = 8.05 * PS
+SCALE = 0.207 * PS
+ROOT = POLE + SCALE / 0.10
+
+
+def bent(offset):
+    """Push-out that climbs as 1/(x - x0) towards the point where the capture fails."""
+    return None if offset <= POLE else SCALE / (offset - POLE)
+
+
+SLOPE = -SCALE / (ROOT - POLE) ** 2
+
+
+def test_a_prediction_within_half_a_bracket_closes_in_two_captures():
+    for error in (-0.04 * PS, 0.0, 0.04 * PS):
+        found, trials = threshold(bent, ROOT + error + BRACKET / 2, 1 * PS, slope=SLOPE)
+        assert ROOT <= found <= ROOT + BRACKET
+        assert len(trials) == 2
+
+
+@pytest.mark.parametrize("error", [-1.0, -0.3, 0.3, 1.0, 3.0])
+def test_a_prediction_off_by_some_picoseconds_costs_a_few_captures(error):
+    found, trials = threshold(bent, ROOT + error * PS + BRACKET / 2, 1 * PS, slope=SLOPE)
+    assert ROOT <= found <= ROOT + BRACKET
+    assert len(trials) <= 5
+
+
+def test_two_passing_captures_on_a_hyperbola_give_its_root():
+    first, second = Trial(ROOT + 2 * PS, bent(ROOT + 2 * PS)), Trial(ROOT + 1 * PS, bent(ROOT + 1 * PS))
+    assert hyperbola(first, second, 0.10) == pytest.approx(ROOT, rel=1e-9)
+    assert hyperbola(second, first, 0.10) == pytest.approx(ROOT, rel=1e-9)
+    # a push-out at or below zero has no pole to fit
+    assert hyperbola(Trial(2 * PS, 0.0), Trial(1 * PS, 0.05), 0.10) is None
+
+
+def test_a_bracket_of_one_tenth_closes_despite_rounding():
+    # 20.315 - 20.215 ps is a hair over 0.1 ps in binary
+    def edge(offset):
+        return 0.098 if offset >= 20.3 * PS else 0.101
+    found, trials = threshold(edge, 20.315 * PS, 1 * PS, slope=-0.02 / PS)
+    assert found == pytest.approx(20.315 * PS)
+    assert len(trials) == 2
+
+
+def test_a_pulse_that_speeds_up_until_it_fails():
+    # push-out stays below zero right up to the width at which the capture fails
+    cliff = 88.069 * PS
+
+    def pulse(width):
+        return None if width < cliff else -0.09 - 0.1 * (width - cliff) / PS
+
+    found, trials = threshold(pulse, 88.279 * PS, 1 * PS, floor=1 * PS, slope=-1.47 / PS)
+    assert cliff <= found <= cliff + BRACKET
+    assert len(trials) <= 6
+
+
+def test_a_rising_secant_far_from_the_threshold_is_not_followed():
+    # far out push-out turns upward, so a secant there points the wrong way
+    def turning(offset):
+        if offset >= 25 * PS:
+            return -0.002 + 0.0001 * (offset / PS - 25)
+        return bent(offset)
+
+    found, trials = threshold(turning, 30.1 * PS, 1 * PS, slope=SLOPE)
+    assert ROOT <= found <= ROOT + BRACKET
+    assert all(0 < trial.offset < 40 * PS for trial in trials)
+
+
+def test_a_first_capture_that_fails_outright_steps_outward():
+    found, trials = threshold(bent, POLE - 3 * PS, 1 * PS, slope=SLOPE)
+    assert ROOT <= found <= ROOT + BRACKET
+    assert [trial.pushout for trial in trials[:2]] == [None, None]
+    assert trials[1].offset - trials[0].offset == pytest.approx(1 * PS)
+    assert trials[2].offset - trials[1].offset == pytest.approx(2 * PS)

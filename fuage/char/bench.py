@@ -51,9 +51,14 @@ class Bench:
 
     def deck(self, template: str, points: list["Point"], label: str,
              expect: dict[str, int] | None = None, optional: set[str] | None = None,
-             captures: int = 0, options: str | None = None) -> Deck:
+             captures: int = 0, options: str | None = None, stage: str = "") -> Deck:
         body = []
         for point in points:
+            # a session keeps its circuit between decks, so every point sets every input and load
+            if set(point.waves) != set(self.inputs) or set(point.loads) != set(self.outputs):
+                raise ValueError(f"{label}: a point must drive {', '.join(self.inputs)} and load "
+                                 f"{', '.join(self.outputs)}, not {', '.join(point.waves)} and "
+                                 f"{', '.join(point.loads)}")
             values = self.values() | point.values
             values["alters"] = point.alters()
             values["tstop"] = number(point.stop)
@@ -75,7 +80,7 @@ class Bench:
         )
         return Deck(text=text, label=label, includes=[Path(self.netlist), Path(self.model_card), Path(self.osdi)],
                     osdi=Path(self.osdi), expect=expect or {}, optional=optional or set(),
-                    captures=captures)
+                    captures=captures, stage=stage)
 
 
 class Wave:

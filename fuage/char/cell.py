@@ -59,23 +59,27 @@ def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runn
                  "tables": {"rise_power": refined.table("rise_energy"),
                             "fall_power": refined.table("fall_energy")}}]
 
+    references = constraint.References(bench, flop, runner, constraint_slews, small_load, label)
+
     def constraint_arc(arc, entry):
         kind = arc.timing_type.split("_")[0]
         edges = [name.split("_")[0] for name in arc.tables]
         refined = constraint.constraint_table(bench, flop, runner, kind, edges, constraint_slews,
-                                              small_load, jobs, label)
+                                              small_load, jobs, label, references)
         entry["index_1"], entry["index_2"] = refined.axis1, refined.axis2
         entry["tables"] = {f"{edge}_constraint": refined.table(f"{edge}_constraint") for edge in edges}
         return []
 
+    pulses = {high: constraint.PulseTables(bench, flop, runner, high, pulse_slews, small_load, jobs, label,
+                                           references) for high in (True, False)}
+
     def pulse_arc(arc, entry):
         level = parse_when(arc.when)[flop.data]
         entry["index_1"] = pulse_slews
-        entry["tables"] = {
-            "rise_constraint": constraint.pulse_width(bench, flop, runner, level, True, pulse_slews,
-                                                      small_load, jobs, label),
-            "fall_constraint": constraint.pulse_width(bench, flop, runner, level, False, pulse_slews,
-                                                      small_load, jobs, label)}
+        # the two polarities' grids run side by side
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            rise, fall = pool.map(lambda high: pulses[high].table(level), (True, False))
+        entry["tables"] = {"rise_constraint": rise, "fall_constraint": fall}
         entry["sdf_cond"] = arc.when.replace("!", "~")
         return []
 
@@ -136,17 +140,20 @@ def input_power(bench: Bench, flop: Flop, runner: Runner, record: CellRecord, sl
                 data, output = levels[flop.data], levels[flop.output]
                 switching = output != flop.out(data)
                 if not switching:
-                    rising = energy.measure(bench, flop, runner, label, pin, (0, data, output), slews, load, output,
-                                            leakage_power)
-                    tables["rise_power"] = [rising[slew]["rise_energy"] for slew in slews]
-                    capacitance[pin]["rise"].append(rising[nearest])
+                    # a clock pulse from low leaves the output alone on both edges
+                    toggled = energy.measure(bench, flop, runner, label, pin, (0, data, output), slews, load, output,
+                                             leakage_power)
+                    tables["rise_power"] = [toggled[slew]["rise_energy"] for slew in slews]
+                    tables["fall_power"] = [toggled[slew]["fall_energy"] for slew in slews]
+                    capacitance[pin]["rise"].append(toggled[nearest])
+                    capacitance[pin]["fall"].append(toggled[nearest])
                 else:
                     # this rising edge switches the output, and its energy is in the output's table
                     tables["rise_power"] = 0.0
-                falling = energy.measure(bench, flop, runner, label, pin, (1, data, output), slews, load,
-                                         flop.out(data), leakage_power)
-                tables["fall_power"] = [falling[slew]["fall_energy"] for slew in slews]
-                capacitance[pin]["fall"].append(falling[nearest])
+                    falling = energy.measure(bench, flop, runner, label, pin, (1, data, output), slews, load,
+                                             flop.out(data), leakage_power)
+                    tables["fall_power"] = [falling[slew]["fall_energy"] for slew in slews]
+                    capacitance[pin]["fall"].append(falling[nearest])
             else:
                 clock = levels[flop.clock]
                 measured = [energy.measure(bench, flop, runner, label, pin, (clock, 0, output), slews, load, output,

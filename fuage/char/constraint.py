@@ -3,20 +3,25 @@
 from __future__ import annotations
 
 import itertools
-import math
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 from fuage.char.bench import RAMP, Bench
 from fuage.char.flop import Flop
-from fuage.char.grid import Refined, refine
-from fuage.char.search import threshold
+from fuage.char.grid import Refined, midpoint_errors
+from fuage.char.predict import COLD, Prediction, Solved, solve
+from fuage.char.search import final_slope, threshold
 from fuage.spice.run import Runner
 
 PUSHOUT = 0.10
 BRACKET = 0.1e-12
+COLD_GUESS = 10e-12
 COLD_STEP = 10e-12
 WARM_STEP = 1e-12
 TRIGGER = 1e-12
+
+# an interval whose estimated midpoint miss is below this on every line is cleared without a search
+CLEAR = TRIGGER / 2
 
 SERIAL = itertools.count()
 
@@ -30,112 +35,252 @@ OPTIONS = "method=gear"
 class Capture:
     """Runs single captures and turns them into push-out against a reference."""
 
-    def __init__(self, bench: Bench, flop: Flop, runner: Runner, label: str):
-        self.bench, self.flop, self.runner, self.label = bench, flop, runner, label
+    def __init__(self, bench: Bench, flop: Flop, runner: Runner, label: str, stage: str):
+        self.bench, self.flop, self.runner, self.label, self.stage = bench, flop, runner, label, stage
 
-    def delay(self, point) -> float | None:
+    def delay(self, point, stage: str | None = None) -> float | None:
         deck = self.bench.deck("constraint", [point], f"{self.label}_{next(SERIAL):05d}",
                                expect={"final": 1, "delay": 1}, optional={"delay"}, captures=1,
-                               options=OPTIONS)
+                               options=OPTIONS, stage=stage or self.stage)
         result = self.runner.run_one(deck)
         return result["delay"][0] if result.get("delay") else None
 
     def reference(self, point) -> float:
-        delay = self.delay(point)
+        delay = self.delay(point, "references")
         if delay is None:
             raise RuntimeError(f"{self.label}: the reference capture failed, so no push-out can be taken")
         return delay
 
 
-def guess(point, known: dict, name: str):
-    """Warm start: the mean of two known neighbours that bracket the point, else the nearest."""
-    if not known:
-        return None
-    x, y = point
-    for axis in (0, 1):
-        below = [other for other in known if other[1 - axis] == point[1 - axis] and other[axis] < point[axis]]
-        above = [other for other in known if other[1 - axis] == point[1 - axis] and other[axis] > point[axis]]
-        if below and above:
-            left = max(below, key=lambda other: other[axis])
-            right = min(above, key=lambda other: other[axis])
-            return (known[left][name] + known[right][name]) / 2
-    best = min(known, key=lambda other: (math.log(other[0] / x)) ** 2 + (math.log(other[1] / y)) ** 2)
-    return known[best][name]
+class References:
+    """CLK to output delay with the data edge far away, per stimulus, captured level and clock slew.
+
+    A reference must share its capture's history up to the timed clock edge, because where that
+    history differs the delay differs too: at tt_0p70v_125c_1e8s, D settled 60 ps before the edge
+    (as in a hold capture) gave 54.007 ps and D settled 600 ps before it (as in a setup capture)
+    53.862 ps, and on a flat push-out curve that moved a hold value by 0.58 ps. So setup and hold
+    keep references of their own. A high clock pulse has the history of a hold capture and takes
+    its reference; a low pulse takes a wide low pulse.
+    """
+
+    def __init__(self, bench: Bench, flop: Flop, runner: Runner, slews: list[float], load: float, label: str):
+        self.bench, self.flop, self.slews, self.load = bench, flop, slews, load
+        self.capture = Capture(bench, flop, runner, f"{label}_reference", "references")
+        self.found: dict[tuple[str, int, float], float] = {}
+        self.locks: dict[tuple[str, int, float], threading.Lock] = {}
+        self.lock = threading.Lock()
+
+    def point(self, kind: str, level: int, clock_slew: float):
+        if kind == "low_pulse":
+            wide = 300e-12 + 2 * clock_slew * RAMP
+            return self.flop.pulse_point(self.bench, level, False, clock_slew, wide, self.load)
+        far = 200e-12 + (self.slews[-1] + clock_slew) * RAMP
+        new = level if kind == "setup" else 1 - level
+        return self.flop.constraint_point(self.bench, kind, "rise" if new else "fall", self.slews[0], clock_slew,
+                                          far, self.load)
+
+    def get(self, kind: str, level: int, clock_slew: float) -> float:
+        key = (kind, level, clock_slew)
+        with self.lock:
+            guard = self.locks.setdefault(key, threading.Lock())
+        with guard:
+            if key not in self.found:
+                self.found[key] = self.capture.reference(self.point(kind, level, clock_slew))
+            return self.found[key]
+
+
+def captured_level(kind: str, edge: str) -> int:
+    new = 1 if edge == "rise" else 0
+    return new if kind == "setup" else 1 - new
+
+
+def start(prediction: Prediction) -> tuple[float, float, float | None]:
+    """First capture, first step and slope of a search with this prediction."""
+    if prediction.kind == COLD:
+        return COLD_GUESS, COLD_STEP, None
+    # half a bracket to the passing side: a prediction within 0.05 ps closes in two captures
+    return prediction.offset + BRACKET / 2, WARM_STEP, prediction.slope
 
 
 def constraint_table(bench: Bench, flop: Flop, runner: Runner, kind: str, edges: list[str],
-                     slews: list[float], load: float, jobs: int, label: str) -> Refined:
+                     slews: list[float], load: float, jobs: int, label: str,
+                     references: References | None = None) -> Refined:
     """Setup or hold tables of the given data edges over data slew (index_1) by clock slew (index_2).
 
-    The rise and fall tables of one timing group share their index, so they are
-    refined together: a point that either table needs goes into both.
+    Each table is solved in waves, every point started from its solved neighbours. Refinement
+    then estimates the miss of each cell from the second differences of the grid, searches an
+    edge midpoint only where the estimate cannot clear the cell, and inserts the midpoints that
+    miss by more than the trigger. The rise and fall tables of one timing group share their
+    index, so a point that either needs goes into both.
     """
-    captures = {edge: Capture(bench, flop, runner, f"{label}_{kind}_{edge}") for edge in edges}
-    references: dict[tuple[str, float], float] = {}
+    references = references or References(bench, flop, runner, slews, load, label)
+    stage = f"{kind}_rising"
+    captures = {edge: Capture(bench, flop, runner, f"{label}_{kind}_{edge}", stage) for edge in edges}
 
-    def reference(edge: str, clock_slew: float) -> float:
-        key = (edge, clock_slew)
-        if key not in references:
-            far = 200e-12 + (slews[-1] + clock_slew) * RAMP
-            point = flop.constraint_point(bench, kind, edge, slews[0], clock_slew, far, load)
-            references[key] = captures[edge].reference(point)
-        return references[key]
-
-    def solve(edge: str, point, start):
+    def search(edge: str, point, prediction: Prediction) -> Solved:
         data_slew, clock_slew = point
-        ref = reference(edge, clock_slew)
+        reference = references.get(kind, captured_level(kind, edge), clock_slew)
 
         def pushout(offset: float) -> float | None:
             built = flop.constraint_point(bench, kind, edge, data_slew, clock_slew, offset, load)
             delay = captures[edge].delay(built)
-            return None if delay is None else delay / ref - 1
+            return None if delay is None else delay / reference - 1
 
-        step = COLD_STEP if start is None else WARM_STEP
-        value, _ = threshold(pushout, 10e-12 if start is None else start, step, BRACKET, PUSHOUT)
-        return value
+        guess, step, slope = start(prediction)
+        value, trials = threshold(pushout, guess, step, BRACKET, PUSHOUT, slope=slope)
+        return Solved(value, final_slope(trials, value, PUSHOUT), prediction, len(trials))
 
-    def measure(points, known):
-        rows: dict[tuple[str, float], list] = {}
-        for point in points:
+    def solve_all(points, solved, axis1, axis2):
+        runner.plan(stage, 3 * len(edges) * len([point for point in points if point not in solved[edges[0]]]))
+        with ThreadPoolExecutor(max_workers=len(edges)) as pool:
+            found = list(pool.map(lambda edge: solve(points, solved[edge], axis1, axis2,
+                                                     lambda point, prediction: search(edge, point, prediction),
+                                                     jobs), edges))
+        return dict(zip(edges, found))
+
+    # grid
+    axis1, axis2 = list(slews), list(slews)
+    solved = solve_all([(x, y) for x in axis1 for y in axis2], {edge: {} for edge in edges}, axis1, axis2)
+
+    # refinement
+    inserts = {1: [], 2: []}
+    misses = []
+    # per inserted midpoint and table: measured over estimated miss where it was searched
+    carried: dict[tuple[int, float], dict[str, float]] = {}
+    for axis, along, across in ((1, axis1, axis2), (2, axis2, axis1)):
+        for interval in range(len(along) - 1):
+            middle = (along[interval] + along[interval + 1]) / 2
+            scale = None
+            for estimate, line in candidate_lines(solved, edges, axis, along, across, interval):
+                # after one line, the others are judged by their estimates scaled as that line's came out
+                if scale is not None and estimate * scale < 0.75 * TRIGGER:
+                    break
+                point = (middle, line) if axis == 1 else (line, middle)
+                ends = [(along[interval], line), (along[interval + 1], line)]
+                if axis == 2:
+                    ends = [(line, value) for value, line in ends]
+                worst = 0.0
+                ratios = {}
+                for edge in edges:
+                    table = solved[edge]
+                    mean = (table[ends[0]].value + table[ends[1]].value) / 2
+                    guess = estimated_miss(table, axis, along, interval, line)
+                    table[point] = search(edge, point, between(table, ends, mean - guess))
+                    miss = abs(table[point].value - mean)
+                    worst = max(worst, miss)
+                    ratios[edge] = (mean - table[point].value) / guess if guess else 1.0
+                    if miss > TRIGGER:
+                        misses.append((f"{edge}_constraint", point, mean, table[point].value))
+                if worst > TRIGGER:
+                    inserts[axis].append(middle)
+                    carried[axis, middle] = ratios
+                    break
+                scale = worst / estimate if scale is None else max(scale, worst / estimate)
+
+    new1 = sorted(set(axis1) | set(inserts[1]))
+    new2 = sorted(set(axis2) | set(inserts[2]))
+    # searched edge midpoints off the new grid are not kept
+    for edge in edges:
+        solved[edge] = {point: item for point, item in solved[edge].items() if point[0] in new1 and point[1] in new2}
+
+    # an inserted line's misses change little from line to line, so each point starts from its own
+    # estimate scaled as the searched one came out
+    jobs_of_lines = []
+    for (axis, middle), ratios in carried.items():
+        along, across = (axis1, axis2) if axis == 1 else (axis2, axis1)
+        interval = along.index(max(value for value in along if value < middle))
+        for line in across:
+            point = (middle, line) if axis == 1 else (line, middle)
+            ends = [(along[interval], line), (along[interval + 1], line)]
+            if axis == 2:
+                ends = [(line, value) for value, line in ends]
             for edge in edges:
-                rows.setdefault((edge, point[1]), []).append(point)
+                if point not in solved[edge]:
+                    table = solved[edge]
+                    mean = (table[ends[0]].value + table[ends[1]].value) / 2
+                    guess = estimated_miss(table, axis, along, interval, line) * ratios[edge]
+                    jobs_of_lines.append((edge, point, between(table, ends, mean - guess)))
+    runner.plan(stage, 3 * len(jobs_of_lines))
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        for (edge, point, _), result in zip(jobs_of_lines, pool.map(lambda job: search(*job), jobs_of_lines)):
+            solved[edge][point] = result
+    solved = solve_all([(x, y) for x in new1 for y in new2], solved, new1, new2)
 
-        def row(item):
-            (edge, _), members = item
-            name = f"{edge}_constraint"
-            found = {point: values for point, values in known.items() if name in values}
-            out = {}
-            for point in sorted(members):
-                out[point] = solve(edge, point, guess(point, found | {p: {name: v} for p, v in out.items()}, name))
-            return name, out
-
-        with ThreadPoolExecutor(max_workers=jobs) as pool:
-            list(pool.map(lambda key: reference(*key), rows))
-            results = list(pool.map(row, rows.items()))
-        merged: dict = {}
-        for name, values in results:
-            for point, value in values.items():
-                merged.setdefault(point, {})[name] = value
-        return merged
-
-    return refine(slews, slews, measure, lambda _, guess, value: abs(guess - value) > TRIGGER)
+    values = {(x, y): {f"{edge}_constraint": solved[edge][(x, y)].value for edge in edges} for x in new1 for y in new2}
+    return Refined(new1, new2, values, misses)
 
 
-def pulse_width(bench: Bench, flop: Flop, runner: Runner, data_level: int, high: bool,
-                slews: list[float], load: float, jobs: int, label: str) -> list[float]:
-    """Least clock pulse (50% to 50%) that still captures within the push-out limit."""
-    capture = Capture(bench, flop, runner, f"{label}_mpw_{data_level}_{'high' if high else 'low'}")
+def between(table: dict, ends: list, offset: float) -> Prediction:
+    slopes = [table[end].slope for end in ends if table[end].slope is not None]
+    return Prediction("between", offset, sum(slopes) / len(slopes) if slopes else None)
 
-    def solve(slew: float) -> float:
-        wide = 300e-12 + 2 * slew * RAMP
-        ref = capture.reference(flop.pulse_point(bench, data_level, high, slew, wide, load))
+
+def line_values(table: dict, axis: int, along: list[float], line: float) -> list[float]:
+    return [table[(value, line) if axis == 1 else (line, value)].value for value in along]
+
+
+def estimated_miss(table: dict, axis: int, along: list[float], interval: int, line: float) -> float:
+    """Signed estimate of linear interpolation's miss at the middle of one interval of one line."""
+    return midpoint_errors(along, line_values(table, axis, along, line))[interval]
+
+
+def candidate_lines(solved: dict, edges: list[str], axis: int, along: list[float], across: list[float],
+                    interval: int) -> list[tuple[float, float]]:
+    """Grid lines on which this interval's midpoint is worth a search, with their estimates, largest first.
+
+    A line qualifies when the estimated miss of either table reaches half the trigger. The
+    second-difference estimate ran 1.2 to 2.5 times the measured miss on the DFFHQNx1 tables at
+    25 C, so a line below that is cleared with room to spare.
+    """
+    found = []
+    for line in across:
+        estimate = max(abs(estimated_miss(solved[edge], axis, along, interval, line)) for edge in edges)
+        if estimate >= CLEAR:
+            found.append((estimate, line))
+    return sorted(found, key=lambda item: (-item[0], item[1]))
+
+
+class PulseTables:
+    """Minimum pulse width of one pulse polarity for both data levels, searched as one grid.
+
+    The two levels' tables share the slew index and bend alike, so they are solved as the two
+    columns of one grid: once a slew of one level is known, the parallelogram through it
+    predicts the other level far better than extrapolation along slew does.
+    """
+
+    def __init__(self, bench: Bench, flop: Flop, runner: Runner, high: bool, slews: list[float], load: float,
+                 jobs: int, label: str, references: References | None = None):
+        self.bench, self.flop, self.runner, self.high = bench, flop, runner, high
+        self.slews, self.load, self.jobs = list(slews), load, jobs
+        self.references = references or References(bench, flop, runner, slews, load, label)
+        self.captures = {level: Capture(bench, flop, runner, f"{label}_mpw_{level}_{'high' if high else 'low'}",
+                                        "min_pulse_width") for level in (0, 1)}
+        self.lock = threading.Lock()
+        self.found: dict[int, list[float]] | None = None
+
+    def search(self, point, prediction: Prediction) -> Solved:
+        slew, level = point[0], int(point[1])
+        reference = self.references.get("hold" if self.high else "low_pulse", level, slew)
 
         def pushout(width: float) -> float | None:
-            delay = capture.delay(flop.pulse_point(bench, data_level, high, slew, width, load))
-            return None if delay is None else delay / ref - 1
+            built = self.flop.pulse_point(self.bench, level, self.high, slew, width, self.load)
+            delay = self.captures[level].delay(built)
+            return None if delay is None else delay / reference - 1
 
-        value, _ = threshold(pushout, 30e-12 + slew, COLD_STEP, BRACKET, PUSHOUT, floor=1e-12)
-        return value
+        if prediction.kind == COLD:
+            guess, step, slope = 30e-12 + slew, COLD_STEP, None
+        else:
+            guess, step, slope = start(prediction)
+        value, trials = threshold(pushout, guess, step, BRACKET, PUSHOUT, floor=1e-12, slope=slope)
+        return Solved(value, final_slope(trials, value, PUSHOUT), prediction, len(trials))
 
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(solve, slews))
+    def table(self, level: int) -> list[float]:
+        with self.lock:
+            if self.found is None:
+                self.runner.plan("min_pulse_width", 2 * 4 * len(self.slews))
+                levels = [0.0, 1.0]
+                points = [(slew, position) for slew in self.slews for position in levels]
+                solved = solve(points, {}, self.slews, levels, self.search, self.jobs)
+                self.found = {int(position): [solved[(slew, position)].value for slew in self.slews]
+                              for position in levels}
+            return self.found[level]

@@ -34,6 +34,7 @@ def point_values(bench: Bench, point, result: dict[str, float], load: float, lea
 
 def measure(bench: Bench, flop: Flop, runner: Runner, label: str, points: list[tuple[float, float]],
             leakage: float):
+    runner.plan("delay", 2 * len(points))
     jobs = []
     decks = []
     for start in range(0, len(points), CHUNK):
@@ -41,7 +42,7 @@ def measure(bench: Bench, flop: Flop, runner: Runner, label: str, points: list[t
         built = [flop.delay_point(bench, slew, load) for slew, load in chunk]
         decks.append(bench.deck("clk_to_q", built, f"{label}_{next(SERIAL):04d}",
                                 expect={name: len(chunk) for name in MEASURED},
-                                captures=2 * len(chunk)))
+                                captures=2 * len(chunk), stage="delay"))
         jobs.append((chunk, built))
     results = runner.run(decks)
 

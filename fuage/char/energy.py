@@ -38,7 +38,8 @@ def measure(bench: Bench, flop: Flop, runner: Runner, label: str, pin: str, stat
     names = ("rise_charge", "fall_charge", "rise_pin", "fall_pin", "output")
     clock, data, output = state
     deck = bench.deck("energy", points, f"{label}_{pin}_{clock}{data}{output}",
-                      expect={name: len(points) for name in names}, captures=2 * len(points))
+                      expect={name: len(points) for name in names}, captures=2 * len(points),
+                      stage="pins")
     result = runner.run_one(deck)
 
     out = {}

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 from typing import Callable
 
@@ -18,6 +19,27 @@ class GridError(Exception):
 
 def midpoints(axis: list[float]) -> list[float]:
     return [(left + right) / 2 for left, right in zip(axis, axis[1:])]
+
+
+def midpoint_errors(axis: list[float], values: list[float]) -> list[float]:
+    """Estimated miss of linear interpolation at the middle of each interval, from second differences.
+
+    For f'' constant over an interval of width h the miss is f'' h^2 / 8. f'' comes from the three
+    points on either side of the interval's middle, and the larger estimate is kept.
+    """
+    errors = []
+    for k in range(len(axis) - 1):
+        width = axis[k + 1] - axis[k]
+        estimates = []
+        for start in (k - 1, k):
+            if start < 0 or start + 2 >= len(axis):
+                continue
+            x0, x1, x2 = axis[start:start + 3]
+            y0, y1, y2 = values[start:start + 3]
+            second = 2 * ((y2 - y1) / (x2 - x1) - (y1 - y0) / (x1 - x0)) / (x2 - x0)
+            estimates.append(second * width ** 2 / 8)
+        errors.append(max(estimates, key=abs) if estimates else math.inf)
+    return errors
 
 
 def bilinear(axis1: list[float], axis2: list[float], table: np.ndarray, x: float, y: float) -> float:
@@ -54,12 +76,26 @@ def checked(measured: dict[Point, Values], asked: list[Point]) -> dict[Point, Va
     return measured
 
 
+def centre_estimate(values: dict[Point, Values], name: str, axis1: list[float], axis2: list[float],
+                    i: int, j: int) -> float:
+    """Estimated miss of bilinear interpolation at the centre of cell (i, j), from second differences.
+
+    The centre's miss is about the mean of its four edges' misses; each edge's comes from the
+    second difference along its grid line, and the larger of the two lines is taken per axis.
+    """
+    along1 = [abs(midpoint_errors(axis1, [values[(x, y)][name] for x in axis1])[i]) for y in (axis2[j], axis2[j + 1])]
+    along2 = [abs(midpoint_errors(axis2, [values[(x, y)][name] for y in axis2])[j]) for x in (axis1[i], axis1[i + 1])]
+    return max(along1) + max(along2)
+
+
 def refine(axis1: list[float], axis2: list[float], measure: Measure,
            missed: Callable[[str, float, float], bool]) -> Refined:
-    """Measure the grid and the centre of every cell, then insert points where a centre misses.
+    """Measure the grid, estimate each cell's centre miss, and insert points where a centre misses.
 
     Bilinear interpolation at a centre is the mean of the four corners, so curvature along
-    either axis and the cross term all show there. For a cell whose centre misses, the
+    either axis and the cross term all show there. A centre is measured only where the
+    second-difference estimate reaches half the trigger in some table (`missed` is asked with
+    the estimate doubled); the others are cleared. For a cell whose centre misses, the
     midpoints of its two lower edges tell which axis bends; the midpoint goes into each axis
     whose edge misses, and into both when neither does.
     """
@@ -67,10 +103,20 @@ def refine(axis1: list[float], axis2: list[float], measure: Measure,
     grid = [(x, y) for x in axis1 for y in axis2]
     values.update(checked(measure(grid, values), grid))
 
-    cells = [(i, j) for i in range(len(axis1) - 1) for j in range(len(axis2) - 1)]
+    names = sorted(next(iter(values.values())))
+    cells = []
+    for i in range(len(axis1) - 1):
+        for j in range(len(axis2) - 1):
+            for name in names:
+                corners = [values[(x, y)][name] for x in axis1[i:i + 2] for y in axis2[j:j + 2]]
+                mean = sum(corners) / 4
+                if missed(name, mean, mean - 2 * centre_estimate(values, name, axis1, axis2, i, j)):
+                    cells.append((i, j))
+                    break
     middle1, middle2 = midpoints(axis1), midpoints(axis2)
     centres = [(middle1[i], middle2[j]) for i, j in cells]
-    values.update(checked(measure(centres, values), centres))
+    if centres:
+        values.update(checked(measure(centres, values), centres))
 
     misses = []
     flagged = []

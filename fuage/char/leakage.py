@@ -63,7 +63,7 @@ def operating_point(bench: Bench, flop: Flop, when: str, start: dict[str, float]
                   nodesets="\n".join(nodesets), pin=flop.output, prints="\n".join(prints))
     expect = {"supply": 1, "output": 1} | {f"node{index}": 1 for index in range(len(checked))}
     return Deck(text=text, label=label, includes=[bench.netlist, bench.model_card, bench.osdi],
-                osdi=bench.osdi, expect=expect, captures=0)
+                osdi=bench.osdi, expect=expect, captures=0, stage="leakage")
 
 
 def flips(before: float, after: float, vdd: float) -> bool:
@@ -106,7 +106,8 @@ def characterise(bench: Bench, flop: Flop, runner: Runner, whens: list[str], loa
     nodes = [node for group in ("cell", "parasitic", "device") for node in names[group]] + [flop.output.lower()]
     points = state_points(bench, flop, whens, nodes, load)
     deck = bench.deck("leakage", points, f"{label}_states",
-                      expect={f"node{index}": len(points) for index in range(len(nodes))}, captures=len(points))
+                      expect={f"node{index}": len(points) for index in range(len(nodes))}, captures=len(points),
+                      stage="leakage")
     states = runner.run_one(deck)
 
     def one(position: int) -> float:

@@ -44,6 +44,7 @@ class Deck:
     expect: dict[str, int]
     optional: set[str] = field(default_factory=set)
     captures: int = 1
+    stage: str = ""
 
     def __post_init__(self):
         if not LABEL_PATTERN.fullmatch(self.label):

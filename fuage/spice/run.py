@@ -5,7 +5,6 @@ from __future__ import annotations
 import hashlib
 import json
 import os
-import queue
 import re
 import resource
 import subprocess
@@ -17,13 +16,21 @@ from fuage.spice.deck import Deck
 
 NGSPICE = "ngspice"
 TAIL_LINES = 20
+PROGRESS = 100
 
 MEASURE_LINE = re.compile(
     r"^[ \t]*([A-Za-z_][A-Za-z0-9_]*)[ \t]*=[ \t]*"
     r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)",
     re.MULTILINE,
 )
-ERROR_LINE = re.compile(r"^\s*error|aborted|failed!|timestep too small", re.IGNORECASE)
+ERROR_LINE = re.compile(r"^\s*error|aborted|failed!|timestep too small|no such command", re.IGNORECASE)
+
+# what pipe mode echoes of our own input: the prompt with the command, and the display of a long
+# line or of the body of a control structure
+ECHO_LINE = re.compile(r"^(ngspice \d+ -> .*|[<>] .*|[<>])$")
+
+# commands that change a session beyond the next deck; the session reloads its circuit after them
+STATEFUL = re.compile(r"^\s*(option|set|unset|alterparam|reset|source|remcirc)\b", re.IGNORECASE)
 
 
 class SpiceError(Exception):
@@ -81,12 +88,119 @@ def file_digest(path: Path) -> str:
     return digest.hexdigest()
 
 
-class Runner:
-    """Runs decks on a fixed pool of worker folders and caches their measurements.
+def split_deck(text: str) -> tuple[str, list[str]]:
+    """The circuit of a deck and the commands of its control block."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise SpiceError("a deck must hold exactly one .control block")
+    # a batch run lowers the case of its control block and pipe mode does not, so "dc VG" would
+    # miss the source vg
+    commands = [line.lower() for line in lines[starts[0] + 1:ends[0]]
+                if line.strip() and line.strip().lower() != "set noaskquit"]
+    circuit = "\n".join(lines[:starts[0]] + [".end"]) + "\n"
+    return circuit, commands
 
-    `run_one` can be called from any number of threads. At most `jobs`
-    ngspice processes run at once, each in its own folder under
-    `build_dir/runs`.
+
+class Session:
+    """One ngspice process in pipe mode, with a circuit loaded and kept across decks.
+
+    Standard error is merged into standard output, because ngspice writes its errors there and a
+    pipe that nobody reads stops the process once it fills.
+    """
+
+    def __init__(self, folder: Path):
+        self.folder = folder
+        self.process: subprocess.Popen | None = None
+        self.osdi: Path | None = None
+        self.circuit: str | None = None
+        self.marks = 0
+
+    def start(self, osdi: Path):
+        self.close()
+        (self.folder / ".spiceinit").write_text(f"osdi {osdi.resolve()}\nset num_threads=1\n")
+        # ngspice falls back to $HOME/.spiceinit, so HOME points at the run folder
+        environment = dict(os.environ, HOME=str(self.folder))
+        self.process = subprocess.Popen([NGSPICE, "-p"], cwd=self.folder, env=environment, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        errors="replace")
+        self.osdi = osdi.resolve()
+        self.circuit = None
+
+    def close(self):
+        if self.process is not None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+            try:
+                self.process.wait(timeout=5)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        self.process = None
+        self.circuit = None
+
+    def send(self, commands: list[str]) -> str:
+        """Send commands and return what ngspice printed for them, less the echo of our input."""
+        self.marks += 1
+        mark = f"FUAGE_END_{self.marks}"
+        text = "\n".join(commands + [f"echo {mark}"]) + "\n"
+        failed = []
+
+        def write():
+            try:
+                self.process.stdin.write(text)
+                self.process.stdin.flush()
+            except OSError as error:
+                failed.append(error)
+
+        # a long deck fills both pipes unless its output is read while it is written
+        writer = threading.Thread(target=write, daemon=True)
+        writer.start()
+        out = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                code = self.process.wait()
+                writer.join()
+                raise SpiceError(f"ngspice ended with status {code}", tail=out[-TAIL_LINES:])
+            line = line.rstrip("\n")
+            if line == mark:
+                writer.join()
+                if failed:
+                    raise SpiceError(f"ngspice closed its input: {failed[0]}", tail=out[-TAIL_LINES:])
+                return "\n".join(out)
+            if not ECHO_LINE.match(line):
+                out.append(line)
+
+    def run(self, deck: Deck) -> str:
+        circuit, commands = split_deck(deck.text)
+        if self.process is None or self.process.poll() is not None or self.osdi != deck.osdi.resolve():
+            self.start(deck.osdi)
+        output = ""
+        if circuit != self.circuit:
+            loading = ["remcirc"] if self.circuit is not None else []
+            base = self.folder / "circuit.sp"
+            base.write_text(circuit)
+            self.circuit = None
+            output = self.send(loading + [f"source {base.name}"]) + "\n"
+            self.circuit = circuit
+        output += self.send(commands)
+        if any(STATEFUL.match(command) for command in commands):
+            self.circuit = None
+        return output
+
+
+class Runner:
+    """Runs decks on a fixed pool of ngspice sessions and caches their measurements.
+
+    `run_one` can be called from any number of threads. At most `jobs` ngspice processes run at
+    once, each in its own folder under `build_dir/runs`, and each keeps its circuit loaded, so a
+    deck whose circuit matches the last one on its session only runs its commands. A session that
+    reports an error is closed and the deck fails.
     """
 
     def __init__(self, build_dir: Path, jobs: int | None = None):
@@ -100,13 +214,18 @@ class Runner:
         self.cache_dir = self.build_dir / "cache"
         self.cache_dir.mkdir(parents=True, exist_ok=True)
 
-        self.folders: queue.Queue[Path] = queue.Queue()
+        self.sessions = []
         for index in range(jobs):
             folder = self.build_dir / "runs" / f"w{index:02d}"
             folder.mkdir(parents=True, exist_ok=True)
-            self.folders.put(folder)
+            self.sessions.append(Session(folder))
+        self.free = list(self.sessions)
+        self.turn = threading.Condition()
 
         self.lock = threading.Lock()
+        self.stages: dict[str, int] = {}
+        self.planned: dict[str, int] = {}
+        self.reported = 0
         self.version_lock = threading.Lock()
         self.version: str | None = None
         self.captures_run = 0
@@ -150,16 +269,14 @@ class Runner:
 
         values = self.cached(deck, entry)
         if values is not None:
-            with self.lock:
-                self.hits += 1
-                self.captures_cached += deck.captures
+            self.count(deck, cached=True)
             return values
 
-        folder = self.folders.get()
+        session = self.acquire(deck)
         try:
-            values = self.simulate(deck, folder)
+            values = self.simulate(deck, session)
         finally:
-            self.folders.put(folder)
+            self.release(session)
 
         # replace, rather than rewrite, so a reader never sees half an entry
         partial = entry.with_suffix(f".{threading.get_ident()}.tmp")
@@ -167,51 +284,84 @@ class Runner:
         os.replace(partial, entry)
         return values
 
-    def simulate(self, deck: Deck, folder: Path) -> dict[str, list[float]]:
-        deck_path = folder / f"{deck.label}.sp"
-        log_path = folder / f"{deck.label}.log"
-
-        deck_path.write_text(deck.text if deck.text.endswith("\n") else deck.text + "\n")
-        (folder / ".spiceinit").write_text(f"osdi {deck.osdi.resolve()}\nset num_threads=1\n")
-
-        # spicelib's NGspiceSimulator.run cannot set the environment, and
-        # ngspice falls back to $HOME/.spiceinit, so we launch it directly
-        # with HOME pointed at the run folder.
-        environment = dict(os.environ, HOME=str(folder))
+    def acquire(self, deck: Deck) -> Session:
+        """A free session, one with the deck's circuit loaded if there is one."""
         try:
-            with open(log_path, "w") as log:
-                result = subprocess.run(
-                    [NGSPICE, "-b", deck_path.name],
-                    cwd=folder,
-                    env=environment,
-                    stdin=subprocess.DEVNULL,
-                    stdout=log,
-                    stderr=subprocess.STDOUT,
-                )
-        finally:
-            for raw in folder.glob("*.raw"):
-                raw.unlink()
+            circuit = split_deck(deck.text)[0]
+        except SpiceError:
+            circuit = None
+        with self.turn:
+            while not self.free:
+                self.turn.wait()
+            session = next((item for item in self.free if item.circuit == circuit), self.free[0])
+            self.free.remove(session)
+            return session
 
-        with self.lock:
-            self.runs += 1
-            self.captures_run += deck.captures
+    def release(self, session: Session):
+        with self.turn:
+            self.free.append(session)
+            self.turn.notify()
 
-        output = log_path.read_text(errors="replace")
+    def close(self):
+        """End every session, so that its CPU time is counted among this process's children."""
+        with self.turn:
+            for session in self.sessions:
+                session.close()
+
+    def simulate(self, deck: Deck, session: Session) -> dict[str, list[float]]:
+        deck_path = session.folder / f"{deck.label}.sp"
+        log_path = session.folder / f"{deck.label}.log"
+        deck_path.write_text(deck.text if deck.text.endswith("\n") else deck.text + "\n")
+
+        try:
+            output = session.run(deck)
+        except SpiceError as error:
+            session.close()
+            log_path.write_text("\n".join(error.tail) + "\n")
+            self.count(deck)
+            raise SpiceError(error.reason, deck_path, error.tail) from None
+        log_path.write_text(output + "\n")
+        self.count(deck)
+
         tail = output.splitlines()[-TAIL_LINES:]
-
-        if result.returncode != 0:
-            raise SpiceError(f"ngspice exited with status {result.returncode}", deck_path, tail)
-
         errors = error_lines(output)
         if errors:
+            session.close()
             raise SpiceError(f"ngspice reported {errors[0].strip()!r}", deck_path, tail)
 
         values = parse_measures(output)
         problems = measurement_problems(deck, values)
         if problems:
+            session.close()
             raise SpiceError(", ".join(problems), deck_path, tail)
-
         return values
+
+    def count(self, deck: Deck, cached: bool = False):
+        with self.lock:
+            if cached:
+                self.hits += 1
+                self.captures_cached += deck.captures
+            else:
+                self.runs += 1
+                self.captures_run += deck.captures
+            stage = deck.stage or "other"
+            self.stages[stage] = self.stages.get(stage, 0) + deck.captures
+            done = self.captures_run + self.captures_cached
+            if done - self.reported >= PROGRESS:
+                self.reported = done - done % PROGRESS
+                print(f"  progress: {self.progress()}", flush=True)
+
+    def plan(self, stage: str, captures: int):
+        """Add to the captures a stage expects, for the progress line."""
+        with self.lock:
+            self.planned[stage] = self.planned.get(stage, 0) + captures
+
+    def progress(self) -> str:
+        parts = []
+        for stage in sorted(set(self.stages) | set(self.planned)):
+            done = self.stages.get(stage, 0)
+            parts.append(f"{stage} {done}" + (f" of about {self.planned[stage]}" if stage in self.planned else ""))
+        return f"{self.captures_run + self.captures_cached} captures ({', '.join(parts)})"
 
     def run(self, decks: list[Deck]) -> list[dict[str, list[float]]]:
         with ThreadPoolExecutor(max_workers=self.jobs) as pool:

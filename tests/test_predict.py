@@ -1,0 +1,99 @@
+import random
+import time
+
+import pytest
+
+from fuage.char.grid import centre_estimate, midpoint_errors
+from fuage.char.predict import (BETWEEN, COLD, EXTRAPOLATED, NEAREST, PARALLELOGRAM, Prediction, Solved,
+                                extrapolate, predict, solve)
+
+AXIS = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+
+
+def known(function, points):
+    return {point: Solved(function(*point), -0.02, Prediction(COLD, None, None), 0) for point in points}
+
+
+def test_parallelogram_is_exact_for_a_separable_surface():
+    def surface(x, y):
+        return 3.0 + 0.02 * x ** 2 - 5.0 * y ** 0.5
+    solved = known(surface, [(40.0, 80.0), (80.0, 40.0), (40.0, 40.0)])
+    found = predict((80.0, 80.0), solved, AXIS, AXIS)
+    assert found.kind == PARALLELOGRAM
+    assert found.offset == pytest.approx(surface(80.0, 80.0), rel=1e-12)
+
+
+def test_cross_term_is_carried_from_the_cells_beyond():
+    def surface(x, y):
+        return 1.0 + 0.001 * x * y
+    corners = [(20.0, 40.0), (40.0, 20.0), (20.0, 20.0), (10.0, 40.0), (10.0, 20.0), (40.0, 10.0), (20.0, 10.0)]
+    found = predict((40.0, 40.0), known(surface, corners), AXIS, AXIS)
+    assert found.kind == PARALLELOGRAM
+    assert found.offset == pytest.approx(surface(40.0, 40.0), rel=1e-12)
+    # without the cells beyond, the plain parallelogram misses by the cross term
+    plain = predict((40.0, 40.0), known(surface, corners[:3]), AXIS, AXIS)
+    assert plain.offset == pytest.approx(surface(40.0, 40.0) - 0.001 * 20 * 20, rel=1e-12)
+
+
+def test_between_two_solved_points_is_quadratic():
+    axis = [5.0, 10.0, 20.0, 30.0, 40.0]
+    solved = known(lambda x, y: 2.0 * x ** 2 - x, [(10.0, 5.0), (30.0, 5.0), (40.0, 5.0)])
+    found = predict((20.0, 5.0), solved, axis, [5.0])
+    assert found.kind == BETWEEN
+    assert found.offset == pytest.approx(2.0 * 400 - 20, rel=1e-12)
+
+
+def test_extrapolation_carries_the_ratio_of_slopes_within_bounds():
+    # slopes 1 then 1: a straight line stays straight
+    assert extrapolate([20.0, 10.0, 5.0], [20.0, 10.0, 5.0], 40.0) == pytest.approx(40.0)
+    # slope ratio 1.5 is kept
+    assert extrapolate([20.0, 10.0, 5.0], [25.0, 10.0, 5.0], 40.0) == pytest.approx(25.0 + 1.5 * 1.5 * 20)
+    # ratios past the bounds are held at 2 and at 0.5, in both directions
+    assert extrapolate([20.0, 10.0, 5.0], [40.0, 10.0, 5.0], 40.0) == pytest.approx(40.0 + 3.0 * 2 * 20)
+    assert extrapolate([20.0, 10.0, 5.0], [12.0, 10.0, 5.0], 40.0) == pytest.approx(12.0 + 0.2 * 0.5 * 20)
+    # two points give a straight line
+    assert extrapolate([20.0, 10.0], [7.0, 5.0], 40.0) == pytest.approx(11.0)
+
+
+def test_only_adjacent_points_predict():
+    solved = known(lambda x, y: x, [(5.0, 5.0)])
+    assert predict((10.0, 5.0), solved, AXIS, AXIS).kind == NEAREST
+    assert predict((40.0, 5.0), solved, AXIS, AXIS).kind == COLD
+    solved = known(lambda x, y: x, [(5.0, 5.0), (10.0, 5.0)])
+    assert predict((20.0, 5.0), solved, AXIS, AXIS).kind == EXTRAPOLATED
+
+
+def test_waves_do_not_depend_on_which_search_finishes_first():
+    def surface(x, y):
+        return 0.1 * x - 0.05 * y + 0.0002 * x * y
+
+    def record(seed):
+        rng = random.Random(seed)
+        seen = {}
+
+        def search(point, prediction):
+            time.sleep(rng.random() * 0.002)
+            seen[point] = prediction
+            return Solved(surface(*point), -0.02, prediction, 2)
+
+        solve([(x, y) for x in AXIS for y in AXIS], {}, AXIS, AXIS, search, 4)
+        return seen
+
+    first, second = record(1), record(2)
+    assert first == second
+    assert first[(5.0, 5.0)].kind == COLD
+    assert sum(prediction.kind == PARALLELOGRAM for prediction in first.values()) == 36
+
+
+def test_midpoint_errors_are_exact_for_a_parabola():
+    axis = [5.0, 10.0, 20.0, 30.0, 60.0]
+    errors = midpoint_errors(axis, [3.0 * x ** 2 for x in axis])
+    # linear interpolation overshoots a parabola by f'' h^2 / 8
+    assert errors == pytest.approx([6.0 * (b - a) ** 2 / 8 for a, b in zip(axis, axis[1:])], rel=1e-12)
+
+
+def test_centre_estimate_adds_both_axes():
+    axis1, axis2 = [1.0, 2.0, 4.0], [10.0, 20.0, 40.0]
+    values = {(x, y): {"t": x ** 2 + 0.5 * y ** 2} for x in axis1 for y in axis2}
+    # the last cell: h1 = 2 and h2 = 20
+    assert centre_estimate(values, "t", axis1, axis2, 1, 1) == pytest.approx(2 * 4 / 8 + 1.0 * 400 / 8)

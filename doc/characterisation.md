@@ -18,6 +18,28 @@ from 0 V on every node needs no operating point, and the first clock pulse then 
 Each capture starts by writing the stored state with a fast clock pulse (10 ps edges), lets the
 output settle into its load, and only then applies the timed edges.
 
+## Runner
+
+Each worker keeps one ngspice process in pipe mode (`ngspice -p`) in its own run folder. A deck is
+split at its `.control` line. The part before it is the circuit, which the worker loads with
+`source` and keeps loaded while the next deck brings the same circuit, and the commands are sent as
+they stand, followed by an `echo` of a marker that ends the deck's output. Standard error is merged
+into standard output, because ngspice writes its errors there and a pipe that nobody reads stops the
+process once it fills. For the same reason the commands are written from a thread of their own while
+the output is read. A command of pipe mode keeps its case where a batch run lowers it, so the
+commands are lowered first (`dc VG` would otherwise miss the source `vg`).
+
+A capture must not depend on what its session ran before. Every bench point sets every input source
+and every output load, and `Bench.deck` refuses a point that does not. A deck that runs `option`,
+`set`, `alterparam` or the like leaves its session to reload the circuit before the next deck. A
+deck with an error line, a missing measurement or a session that ends is failed with its path and the
+last lines of its output, and its session is closed. `tests/test_runner.py` holds the cases: the
+same deck alone and after another with other waves, loads, an `option` command or a failure.
+
+The runner counts captures per stage (delay, pins, leakage, references, setup_rising, hold_rising,
+min_pulse_width, duty), prints a progress line every 100 captures with the captures each stage
+expects, and the flow prints each corner's count by stage.
+
 | deck | points | what one point measures |
 |---|---|---|
 | `clk_to_q.sp` | slew by load | CLK to QN cell_fall and fall_transition, then cell_rise and rise_transition on a second clock edge, and the supply charge of each edge |
@@ -41,12 +63,15 @@ such capture had not finished after ten minutes, and took 2.5 s with Gear. In th
 
 ## Delay, slew and output energy
 
-The delay grid starts from the shipped 7 by 7 index (5 to 320 ps, 0.72 to 46.08 fF). We measure the
-centre of every cell, where bilinear interpolation is the mean of the four corners, so curvature along
-either axis and the cross term all show. Where a centre misses by more than 1% in any of the four
-timing tables, the midpoints of the cell's lower edges are measured too, and the midpoint goes into
-each axis whose edge misses (into both when neither does). One pass is made, and every point of the
-new grid is then measured.
+The delay grid starts from the shipped 7 by 7 index (5 to 320 ps, 0.72 to 46.08 fF). Bilinear
+interpolation at a cell's centre is the mean of its four corners, so the centre shows curvature along
+either axis. We estimate each centre's miss from the second differences of the measured grid (the
+miss of linear interpolation at an interval's middle is f'' h^2 / 8, taken from the three grid points
+on either side and summed over both axes), and measure only the centres whose estimate reaches half
+the 1% trigger. Where a measured centre misses by more than 1% in any of the four timing tables, the
+midpoints of the cell's lower edges are measured too, and the midpoint goes into each axis whose
+edge misses (into both when neither does). One pass is made, and every point of the new grid is then
+measured.
 
 The internal energy of an output edge is the energy drawn from VDD over the edge's window, less the
 cell's mean leakage over that window. For a rising output we also subtract VDD times the charge put
@@ -58,26 +83,64 @@ into 46 fF that has not fully settled at the window's end is not charged twice.
 A setup value is t_CLK - t_D and a hold value is t_D - t_CLK, both taken between 50% crossings, so a
 data edge that may come after the clock has a negative setup and one that may come before it a
 negative hold. Each is the least offset at which the CLK to QN delay has grown by no more than 10%
-over its value with the data edge far away, and the capture still succeeds. Setup captures the new
-data level. Hold must keep the old level, so the timed output edge is the other one. The offset is found by a secant on push-out between a passing and a failing capture, with
-the Illinois weight, and by bisection while the failing end has no push-out. The search stops at a
-0.1 ps bracket and returns the passing end. Near zero the bracket shrinks to a quarter of the value
-(down to 0.01 ps), because signoff disturbs the cell 30% short of the table value and that point must
-lie outside the bracket. It starts from the mean of two bracketing neighbours
-where they are known, else from the nearest one, with a 1 ps first step (10 ps when cold).
+over its value with the data edge far away (the reference), and the capture still succeeds. Setup
+captures the new data level. Hold must keep the old level, so the timed output edge is the other
+one. Constraint captures use a 0.72 fF load on QN.
 
-Rise and fall tables of one timing group share their index, so they are refined together with a
-1 ps trigger. In the fourth ci build of 2026-12-19 hold_rising gained 240 ps on both slew axes, the
-last interval that the design review pointed at, while no centre of setup_rising missed by more than
-1 ps (its own table bends less than the shipped one there). The delay grid of the same build grew to
-9 slews (120 and 240 ps added) by 10 loads (1.08, 2.16 and 4.32 fF added).
+The search stops at a 0.1 ps bracket between a passing and a failing capture and returns the
+passing end. Near zero the bracket shrinks to a quarter of the value (down to 0.01 ps), because
+signoff disturbs the cell 30% short of the table value and that point must lie outside the bracket.
+
+A table is searched in waves, and each point starts from what its solved neighbours predict:
+
+| prediction | from | mean miss on the committed tables |
+|---|---|---|
+| parallelogram | f(a, y) + f(x, b) - f(a, b) from a solved rectangle corner, plus the cross term of the cells beyond scaled by area | 0.15 ps |
+| between | an inserted point, from its two neighbours and their second difference | |
+| extrapolated | the first row and column, the last slope carried on by the ratio of the last two slopes | 0.6 to 0.8 ps |
+| nearest | the one solved neighbour | 1.4 ps |
+| cold | nothing; first capture at 10 ps, steps of 10 ps | |
+
+A wave is every point that a solved neighbour can predict, fixed before any of its searches runs, so
+the captures (and the cache) do not depend on which search finishes first. The first capture goes
+half a bracket above the prediction, so a prediction within 0.05 ps closes in two captures. After
+that each step aims at the estimated threshold, half a bracket to its passing side, or closes the
+bracket when the estimate lies within one bracket of an end. The estimate comes from the push-out
+slope that the neighbours had at their thresholds until the search has two push-outs of its own;
+then from a hyperbola p = c / (x - x0) through two passing captures (push-out climbs ever faster as
+the capture nears failure, so a straight line through two passing captures lands far past the
+threshold), or from a secant with the Illinois weight once the captures straddle the limit. A secant
+that rises is not followed, because far from the threshold push-out flattens and can turn. Until
+there is a bracket no step is longer than the first step (1 ps), which doubles each time a step is
+cut short. A failing end without push-out means bisection.
+
+The reference is one capture per stimulus, captured level and clock slew, shared by the tables whose
+captures have the same history up to the timed clock edge. That history matters: at
+tt_0p70v_125c_1e8s the CLK to QN delay with D settled 60 ps before the edge (as in every hold capture)
+was 54.007 ps, and with D settled 600 ps before it (as in a setup capture) 53.862 ps, and on the flat
+push-out curve of hold_rising fall_constraint at a 320 ps data slew that 0.27% moved the value by
+0.58 ps (probe run on 2026-12-20). So setup and hold keep references of their own, a high clock pulse
+(whose history is a hold capture's) takes the hold reference of its level, and a low pulse takes a
+wide low pulse.
+
+Rise and fall tables of one timing group share their index and are refined together with a 1 ps
+trigger. Each interval of each axis is estimated on every grid line from the second differences, as
+for the delay grid. An interval whose estimate stays below half the trigger on every line is cleared.
+Otherwise the edge midpoint of the line with the largest estimate is searched, and the interval's
+midpoint is inserted into the axis when it misses the mean of its ends by more than 1 ps. Lines
+further down are searched only while their estimates, scaled by what the searched line measured
+against its estimate, reach three quarters of the trigger. An inserted line's points then start from
+their own estimates scaled the same way. On the DFFHQNx1 tables at 25 C the estimate ran 1.2 to 2.5
+times the measured miss.
 
 min_pulse_width is measured for each `when` of the shipped cell (D and !D) on the 1-D slew index.
 rise_constraint is the narrowest high pulse through which the new state is captured within the
 push-out limit, and fall_constraint the narrowest low pulse. A pulse narrower than its own ramps
-becomes a triangle that does not reach the rail, with its 50% crossings still the width apart.
-
-Constraint captures use a 0.72 fF load on QN.
+becomes a triangle that does not reach the rail, with its 50% crossings still the width apart. The
+two data levels of one polarity are searched as the two columns of one grid, so that the second level
+is predicted by the parallelogram through the first. A low pulse can come out faster than its
+reference right up to the width at which the capture fails, and there the search steers by the
+neighbours' slope and bisects rather than follow a secant.
 
 ## Leakage
 
@@ -100,6 +163,8 @@ Pin capacitance is the charge drawn from the input's source over one edge divide
 20 ps index slew, taken as the largest over the states in which the edge leaves the output alone.
 Input energy tables follow the shipped `when` states. When a rising clock edge in a state would
 switch the output, its energy belongs to the output's table, and the pin table holds a scalar 0.
+Where neither clock edge switches the output, one clock pulse from low gives both the rise and the
+fall energy of the state.
 
 ## Departures from the architecture
 
