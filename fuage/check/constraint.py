@@ -1,0 +1,564 @@
+"""Constraint check: setup, hold and pulse-width tables of the built Liberty against a search of our own off the grid."""
+
+from __future__ import annotations
+
+import itertools
+import math
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
+
+from fuage.char.cell import bench_for
+from fuage.char.flop import Flop
+from fuage.char.states import parse_when
+from fuage.check.limits import LIMITS, could_not_run, limit
+from fuage.flow import library_path, netlist_path
+from fuage.kit import Arc, load_cell, timing_arcs
+from fuage.liberty.reader import Group, LibertyError, read_library, unquote
+from fuage.scenario import load
+from fuage.spice.run import Runner, cpu_seconds
+
+SCENARIO = Path("scenarios/ci.toml")
+BUILD = Path("build/check/constraint")
+
+PS = 1e-12
+LOAD = 0.72e-15
+PUSHOUT = 0.10
+OPTIONS = "method=gear"
+
+# points in ps, none on a grid line of the shipped index or of its refinements
+PAIRS = ((27.0, 57.0), (280.0, 280.0))
+SLEWS = (27.0, 280.0)
+
+# brackets in ps
+REPORTED = 1.0
+FINEST = 0.1
+
+# cold start in ps
+START = 0.0
+PULSE_START = 20.0
+STEP = 8.0
+NARROWEST_PULSE = 1.0
+MOST = 16
+
+# reference capture in ps
+REFERENCE_OFFSET = 300.0
+REFERENCE_DATA_SLEW = 20.0
+
+KINDS = {"setup_rising": "setup", "hold_rising": "hold", "min_pulse_width": "pulse"}
+NAMES = ("rise_constraint", "fall_constraint")
+DATA = "constrained_pin_transition"
+CLOCK = "related_pin_transition"
+TIME_UNITS = {"1ps": 1.0, "1ns": 1000.0}
+
+
+class SearchError(Exception):
+    pass
+
+
+class OutsideTable(Exception):
+    pass
+
+
+class TableFault(Exception):
+    pass
+
+
+# interpolation
+
+def interval(axis: list[float], value: float) -> tuple[int, float]:
+    """Lower grid line and the fraction of the way to the next one."""
+    if not axis[0] <= value <= axis[-1]:
+        raise OutsideTable(f"{value:g} ps lies outside the index {axis[0]:g} to {axis[-1]:g} ps")
+    lower = next(index for index in range(len(axis) - 1) if value <= axis[index + 1])
+    return lower, (value - axis[lower]) / (axis[lower + 1] - axis[lower])
+
+
+def linear(axis: list[float], values: list[float], x: float) -> float:
+    lower, part = interval(axis, x)
+    return values[lower] + part * (values[lower + 1] - values[lower])
+
+
+def bilinear(axis1: list[float], axis2: list[float], values: list[list[float]], x: float, y: float) -> float:
+    lower, part = interval(axis1, x)
+    below = linear(axis2, values[lower], y)
+    above = linear(axis2, values[lower + 1], y)
+    return below + part * (above - below)
+
+
+@dataclass(frozen=True)
+class Lookup:
+    variables: list[str]
+    axes: list[list[float]]
+    values: list[list[float]]
+
+    def at(self, slews: dict[str, float]) -> float:
+        if len(self.axes) == 1:
+            return linear(self.axes[0], self.values[0], slews[self.variables[0]])
+        return bilinear(self.axes[0], self.axes[1], self.values,
+                        slews[self.variables[0]], slews[self.variables[1]])
+
+
+# Liberty tables
+
+@dataclass(frozen=True)
+class Table:
+    pin: str
+    related_pin: str
+    timing_type: str
+    when: str | None
+    name: str
+
+    @property
+    def kind(self) -> str:
+        return KINDS[self.timing_type]
+
+    @property
+    def title(self) -> str:
+        when = f" when {self.when}" if self.when else ""
+        return f"{self.timing_type}{when} {self.name}"
+
+
+def shipped_tables(arcs: list[Arc]) -> list[Table]:
+    return [Table(arc.pin, arc.related_pin, arc.timing_type, arc.when, name)
+            for arc in arcs if arc.timing_type in KINDS for name in arc.tables if name in NAMES]
+
+
+def numbers(args: list[str], what: str) -> list[float]:
+    items = [item.strip() for arg in args for item in unquote(arg.strip()).split(",")]
+    try:
+        found = [float(item) for item in items]
+    except ValueError:
+        raise TableFault(f"{what} {', '.join(args)} does not parse as numbers") from None
+    if not all(math.isfinite(value) for value in found):
+        raise TableFault(f"{what} {', '.join(args)} holds a value that is not finite")
+    return found
+
+
+def time_scale(library: Group) -> float:
+    unit = library.unquoted("time_unit")
+    if unit not in TIME_UNITS:
+        raise LibertyError(f"time_unit {unit!r} is not one of {', '.join(TIME_UNITS)}", library.source)
+    return TIME_UNITS[unit]
+
+
+def lookup(library: Group, table: Group) -> Lookup:
+    """Index and values of one table in ps, the index from the table itself or else from its template."""
+    scale = time_scale(library)
+    name = unquote(table.args[0]) if table.args else None
+    template = next((group for group in library.groups("lu_table_template") if group.name == name), None)
+    if template is None:
+        raise TableFault(f"template {name} is not in the library")
+
+    variables, axes = [], []
+    for number in (1, 2):
+        variable = template.unquoted(f"variable_{number}")
+        found = table.complexes(f"index_{number}") or template.complexes(f"index_{number}")
+        if variable is None and not found:
+            break
+        if variable not in (DATA, CLOCK) or variable in variables:
+            raise TableFault(f"variable_{number} {variable} is not one of {DATA} and {CLOCK}")
+        if not found:
+            raise TableFault(f"no index_{number}")
+        axis = [value * scale for value in numbers(found[0].args, f"index_{number}")]
+        if len(axis) < 2 or any(later <= earlier for earlier, later in zip(axis, axis[1:])):
+            raise TableFault(f"index_{number} does not rise strictly over two or more values")
+        variables.append(variable)
+        axes.append(axis)
+    if not axes:
+        raise TableFault(f"template {name} has no variable_1")
+
+    rows = [[value * scale for value in numbers([row], "value")]
+            for item in table.complexes("values") for row in item.args]
+    if len(axes) == 1:
+        if len(rows) != 1 or len(rows[0]) != len(axes[0]):
+            raise TableFault(f"the values do not form a row of {len(axes[0])}")
+    elif len(rows) != len(axes[0]) or any(len(row) != len(axes[1]) for row in rows):
+        raise TableFault(f"the values do not form a {len(axes[0])} by {len(axes[1])} table")
+    return Lookup(variables, axes, rows)
+
+
+def built_table(library: Group, cell: str, table: Table) -> Lookup:
+    cells = [group for group in library.groups("cell") if group.name == cell]
+    if len(cells) != 1:
+        raise TableFault(f"the Liberty holds cell {cell} {len(cells)} times")
+    pins = [group for group in cells[0].groups("pin") if table.pin in map(unquote, group.args)]
+    timings = [timing for pin in pins for timing in pin.groups("timing")
+               if timing.unquoted("related_pin") == table.related_pin
+               and timing.unquoted("timing_type") == table.timing_type
+               and timing.unquoted("when") == table.when]
+    if len(timings) != 1:
+        raise TableFault(f"pin {table.pin} has {len(timings)} timing groups of this kind, not 1")
+    groups = timings[0].groups(table.name)
+    if len(groups) != 1:
+        raise TableFault("the table is missing" if not groups else f"the table appears {len(groups)} times")
+    return lookup(library, groups[0])
+
+
+# search
+
+@dataclass(frozen=True)
+class Trial:
+    offset: float
+    pushout: float | None
+
+    def passes(self) -> bool:
+        return self.pushout is not None and self.pushout <= PUSHOUT
+
+
+@dataclass
+class Bracket:
+    failing: float
+    passing: float
+    trials: list[Trial] = field(default_factory=list)
+
+
+def crossing(near: Trial, far: Trial) -> float | None:
+    """Offset where the line through two trials in log push-out meets the limit.
+
+    Close to the failure the push-out grows about exponentially as the offset shrinks, so log
+    push-out is nearly straight there. A push-out at or below zero gives no line.
+    """
+    if near.pushout is None or far.pushout is None or near.pushout <= 0 or far.pushout <= 0:
+        return None
+    if near.pushout == far.pushout:
+        return None
+    slope = (math.log(far.pushout) - math.log(near.pushout)) / (far.offset - near.offset)
+    return near.offset + (math.log(PUSHOUT) - math.log(near.pushout)) / slope
+
+
+def next_offset(failing: Trial, passing: Trial, second: Trial | None, last: Trial, spans: list[float]) -> float:
+    span = passing.offset - failing.offset
+    middle = failing.offset + span / 2
+
+    # bisect when two steps have not halved the bracket
+    if len(spans) >= 3 and spans[-1] > spans[-3] / 2:
+        return middle
+
+    if failing.pushout is not None:
+        guess = crossing(failing, passing)
+    elif second is not None:
+        guess = crossing(passing, second)
+        # far from the failure the push-out is flat, and a long reach from there lands anywhere
+        if guess is not None and passing.offset - guess > second.offset - passing.offset:
+            guess = None
+    else:
+        guess = None
+    if guess is None:
+        return middle
+
+    # A secant on a curved push-out keeps landing on the side of the last trial, so we aim a
+    # quarter of the reported bracket past it to close the bracket from the other side.
+    guess += REPORTED / 4 if last is failing else -REPORTED / 4
+    margin = span / 16
+    return min(max(guess, failing.offset + margin), passing.offset - margin)
+
+
+def search(evaluate: Callable[[float], float | None], start: float, step: float,
+           settled: Callable[[float, float], bool], narrowest: float | None = None) -> Bracket:
+    """Bracket the least passing offset from a cold start, and narrow it until `settled` accepts it."""
+    trials: list[Trial] = []
+
+    def run(offset: float) -> Trial:
+        if len(trials) >= MOST:
+            raise SearchError(f"no settled bracket after {MOST} captures: "
+                              + ", ".join(f"{trial.offset:.2f} ps {trial.pushout}" for trial in trials))
+        trial = Trial(offset, evaluate(offset))
+        trials.append(trial)
+        return trial
+
+    # bracket
+    first = run(start)
+    failing, passing = (None, first) if first.passes() else (first, None)
+    reach = step
+    while failing is None or passing is None:
+        if passing is None:
+            trial = run(failing.offset + reach)
+        else:
+            offset = passing.offset - reach
+            if narrowest is not None and offset < narrowest:
+                if passing.offset <= narrowest:
+                    raise SearchError(f"the capture still passes at {narrowest:g} ps")
+                offset = narrowest
+            trial = run(offset)
+        if trial.passes():
+            passing = trial
+        else:
+            failing = trial
+        reach *= 2
+
+    # narrow
+    spans = [passing.offset - failing.offset]
+    while not settled(failing.offset, passing.offset):
+        above = [trial for trial in trials if trial.passes() and trial.offset > passing.offset]
+        second = min(above, key=lambda trial: trial.offset) if above else None
+        trial = run(next_offset(failing, passing, second, trials[-1], spans))
+        if trial.passes():
+            passing = trial
+        else:
+            failing = trial
+        spans.append(passing.offset - failing.offset)
+    return Bracket(failing.offset, passing.offset, trials)
+
+
+# comparison
+
+def bracket_error(low: float, high: float, liberty: float) -> float:
+    """Largest distance from the Liberty value to any value the bracket allows."""
+    return max(abs(low - liberty), abs(high - liberty))
+
+
+def decided(low: float, high: float, liberty: float, allowed: float) -> bool:
+    return bracket_error(low, high, liberty) <= allowed or low >= liberty + allowed or high < liberty - allowed
+
+
+def stop_rule(liberty: float, allowed: float) -> Callable[[float, float], bool]:
+    """A bracket of 1 ps will do once it settles the comparison, else we go on down to 0.1 ps."""
+    def settled(low: float, high: float) -> bool:
+        width = high - low
+        return width <= FINEST or (width <= REPORTED and decided(low, high, liberty, allowed))
+    return settled
+
+
+@dataclass
+class Row:
+    cell: str
+    corner: str
+    table: Table
+    point: tuple[float, ...] = ()
+    liberty: float | None = None
+    bracket: Bracket | None = None
+    fault: str | None = None
+
+    @property
+    def where(self) -> str:
+        if len(self.point) == 2:
+            place = f" at data {self.point[0]:g} ps, clock {self.point[1]:g} ps"
+        elif self.point:
+            place = f" at clock {self.point[0]:g} ps"
+        else:
+            place = ""
+        return f"{self.cell} {self.corner} {self.table.title}{place}"
+
+    @property
+    def error(self) -> float:
+        if self.fault or self.bracket is None or self.liberty is None:
+            return math.inf
+        return bracket_error(self.bracket.failing, self.bracket.passing, self.liberty)
+
+    def values(self) -> str:
+        if self.fault:
+            return self.fault
+        return (f"search {self.bracket.failing:.2f} to {self.bracket.passing:.2f} ps, "
+                f"Liberty {self.liberty:.2f} ps, error {self.error:.2f} ps")
+
+
+def misses(rows: list[Row], allowed: float) -> list[Row]:
+    return [row for row in rows if not row.error <= allowed]
+
+
+def worst(rows: list[Row]) -> Row:
+    return max(rows, key=lambda row: row.error)
+
+
+# captures
+
+SERIAL = itertools.count()
+
+
+class Captures:
+    """Our own captures of one cell at one corner, sharing a reference per captured level and clock slew."""
+
+    def __init__(self, bench, flop: Flop, runner: Runner, label: str):
+        self.bench, self.flop, self.runner, self.label = bench, flop, runner, label
+        self.references: dict[tuple[int, float], float] = {}
+        self.lock = threading.Lock()
+        self.count = 0
+
+    def delay(self, point) -> float | None:
+        deck = self.bench.deck("constraint", [point], f"{self.label}_{next(SERIAL):05d}",
+                               expect={"final": 1, "delay": 1}, optional={"delay"}, captures=1,
+                               options=OPTIONS)
+        with self.lock:
+            self.count += 1
+        result = self.runner.run_one(deck)
+        return result["delay"][0] if result.get("delay") else None
+
+    def reference(self, level: int, clock: float) -> float:
+        """CLK to output delay capturing `level`, with the data edge far ahead of the clock.
+
+        A pulse-width table shares it too. A long low pulse at 240 or 280 ps clock slew with D
+        high never finishes in ngspice-45, even with Gear, so no reference is taken from a pulse.
+        """
+        key = (level, clock)
+        if key not in self.references:
+            edge = "rise" if level else "fall"
+            point = self.flop.constraint_point(self.bench, "setup", edge, REFERENCE_DATA_SLEW * PS, clock * PS,
+                                               REFERENCE_OFFSET * PS, LOAD)
+            delay = self.delay(point)
+            if delay is None:
+                raise SearchError(f"{self.label}: the reference capture of D at {level} with a {clock:g} ps "
+                                  "clock slew failed")
+            with self.lock:
+                self.references[key] = delay
+        return self.references[key]
+
+
+@dataclass(frozen=True)
+class Probe:
+    """One table point: the capture at an offset or width in ps, and where its search starts."""
+
+    level: int
+    clock: float
+    build: Callable[[float], object]
+    start: float
+    narrowest: float | None
+
+
+def probe(captures: Captures, table: Table, point: tuple[float, ...]) -> Probe:
+    flop, bench = captures.flop, captures.bench
+    edge = table.name.split("_")[0]
+    if table.kind == "pulse":
+        slew = point[0]
+        level = parse_when(table.when).get(flop.data) if table.when else None
+        if level is None:
+            raise SearchError(f"{table.title} sets no level on {flop.data}")
+        high = edge == "rise"
+        return Probe(level, slew, lambda width: flop.pulse_point(bench, level, high, slew * PS, width * PS, LOAD),
+                     PULSE_START + slew / 4, NARROWEST_PULSE)
+
+    data, clock = point
+    new = 1 if edge == "rise" else 0
+    level = new if table.kind == "setup" else 1 - new
+    return Probe(level, clock,
+                 lambda offset: flop.constraint_point(bench, table.kind, edge, data * PS, clock * PS, offset * PS,
+                                                      LOAD),
+                 START, None)
+
+
+def measure(captures: Captures, target: Probe, liberty: float, allowed: float) -> Bracket:
+    reference = captures.reference(target.level, target.clock)
+
+    def pushout(offset: float) -> float | None:
+        delay = captures.delay(target.build(offset))
+        return None if delay is None else delay / reference - 1
+
+    return search(pushout, target.start, STEP, stop_rule(liberty, allowed), target.narrowest)
+
+
+# run
+
+@dataclass
+class Corner:
+    name: str
+    rows: list[Row]
+    captures: int
+    references: int
+    cpu: float
+
+
+def points_of(table: Table) -> list[tuple[float, ...]]:
+    return [(slew,) for slew in SLEWS] if table.kind == "pulse" else list(PAIRS)
+
+
+def slews_of(point: tuple[float, ...]) -> dict[str, float]:
+    # a pulse table indexes the clock by its own transition, under either name
+    if len(point) == 1:
+        return {DATA: point[0], CLOCK: point[0]}
+    return {DATA: point[0], CLOCK: point[1]}
+
+
+def check_cell(cell: str, entry, scenario, runner: Runner, allowed: float) -> tuple[list[Row], Captures]:
+    corner = entry.corner
+    record = load_cell(cell, corner.process)
+    netlist = netlist_path(scenario, corner.name, cell)
+    if not netlist.is_file():
+        raise FileNotFoundError(f"no netlist {netlist}")
+    library = read_library(library_path(scenario, corner.name), cells={cell})
+    time_scale(library)
+
+    tables = shipped_tables(timing_arcs(record.cell))
+    if not tables:
+        raise SearchError(f"the shipped {cell} has no setup, hold or pulse-width table")
+    flop = Flop.from_cell(record.cell)
+    captures = Captures(bench_for(record, corner, netlist), flop, runner, f"check_{corner.name}")
+
+    rows, work = [], []
+    for table in tables:
+        try:
+            found = built_table(library, cell, table)
+        except TableFault as fault:
+            rows.append(Row(cell, corner.name, table, fault=str(fault)))
+            continue
+        for point in points_of(table):
+            row = Row(cell, corner.name, table, point)
+            rows.append(row)
+            try:
+                row.liberty = found.at(slews_of(point))
+            except OutsideTable as fault:
+                row.fault = str(fault)
+                continue
+            work.append((row, probe(captures, table, point)))
+
+    def solve(item):
+        row, target = item
+        row.bracket = measure(captures, target, row.liberty, allowed)
+
+    with ThreadPoolExecutor(max_workers=runner.jobs) as pool:
+        keys = sorted({(target.level, target.clock) for _, target in work})
+        list(pool.map(lambda key: captures.reference(*key), keys))
+        list(pool.map(solve, work))
+    return rows, captures
+
+
+def run(scenario_path: Path = SCENARIO, build: Path = BUILD, limits: Path = LIMITS) -> tuple[list[Corner], str]:
+    allowed = limit("constraint", "max_error_ps", limits)
+    scenario = load(scenario_path)
+    runner = Runner(build)
+    corners = []
+    for entry in scenario.corners:
+        for cell in scenario.cells:
+            started = cpu_seconds()
+            rows, captures = check_cell(cell, entry, scenario, runner, allowed)
+            corners.append(Corner(entry.corner.name, rows, captures.count, len(captures.references),
+                                  cpu_seconds() - started))
+    return corners, runner.summary()
+
+
+def describe(row: Row, allowed: float) -> str:
+    verdict = "ok" if row.error <= allowed else "FAIL"
+    count = f", {len(row.bracket.trials)} captures" if row.bracket else ""
+    return f"  {row.where}: {row.values()}{count}, {verdict}"
+
+
+def main() -> int:
+    try:
+        allowed = limit("constraint", "max_error_ps")
+        corners, summary = run()
+    except Exception as error:
+        return could_not_run("constraint", error)
+
+    rows = [row for corner in corners for row in corner.rows]
+    missed = misses(rows, allowed)
+    cost = ", ".join(f"{corner.name} {corner.captures} captures with {corner.references} references "
+                     f"in {corner.cpu:.0f} s CPU" for corner in corners)
+    setting = f"{cost}; {summary}"
+    if missed:
+        first = worst(missed)
+        more = f", and {len(missed) - 1} more" if len(missed) > 1 else ""
+        detail = first.values() if first.fault else f"{first.values()}, more than {allowed:g} ps"
+        print(f"constraint: FAIL, {first.where}: {detail}{more} ({setting}):")
+    else:
+        top = worst(rows)
+        print(f"constraint: PASS, {len(rows)} points within {allowed:g} ps of our own search, worst "
+              f"{top.error:.2f} ps at {top.where} ({setting}):")
+    for row in rows:
+        print(describe(row, allowed))
+    return 1 if missed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
