@@ -1,0 +1,101 @@
+/*
+ * Constraint tables of DFFHQNx1_ASAP7_75t_R written by hand for the tests of fuage check constraint.
+ * Every table has corners that all differ. hold_rising rise_constraint is the setup_rising
+ * rise_constraint table transposed under a template whose variables come in the other order, and
+ * hold_rising fall_constraint carries its own index.
+ */
+library (constraint_case) {
+  delay_model : table_lookup;
+  time_unit : "1ps";
+  capacitive_load_unit (1, ff);
+  lu_table_template (case_constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("10, 30, 330");
+    index_2 ("40, 60, 300");
+  }
+  lu_table_template (case_constraint_swapped) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("40, 60, 300");
+    index_2 ("10, 30, 330");
+  }
+  lu_table_template (case_constraint_own) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("1, 2, 3");
+    index_2 ("1, 2, 3");
+  }
+  lu_table_template (case_mpw_3) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("10, 30, 330");
+  }
+  cell (DFFHQNx1_ASAP7_75t_R) {
+    pin (CLK) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "D";
+        rise_constraint (case_mpw_3) {
+          values ("2, 6, 36");
+        }
+        fall_constraint (case_mpw_3) {
+          values ("3, 7, 37");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "!D";
+        rise_constraint (case_mpw_3) {
+          values ("4, 8, 38");
+        }
+        fall_constraint (case_mpw_3) {
+          values ("5, 9, 39");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (case_constraint_swapped) {
+          values ( \
+            "1, 4, 5", \
+            "2, 8, 32", \
+            "3, 16, 64" \
+          );
+        }
+        fall_constraint (case_constraint_own) {
+          index_1 ("10, 30, 330");
+          index_2 ("40, 60, 300");
+          values ( \
+            "10, 20, 30", \
+            "40, 80, 160", \
+            "50, 320, 640" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (case_constraint_3x3) {
+          values ( \
+            "1, 2, 3", \
+            "4, 8, 16", \
+            "5, 32, 64" \
+          );
+        }
+        fall_constraint (case_constraint_3x3) {
+          values ( \
+            "-1, -2, -3", \
+            "-4, -8, -16", \
+            "-5, -32, -64" \
+          );
+        }
+      }
+    }
+  }
+}
