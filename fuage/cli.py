@@ -23,7 +23,7 @@ def main(argv: list[str] | None = None) -> int:
     devices.add_argument("--shift-mv", type=float, default=0.0,
                          help="threshold shift on every device in mV, positive when |Vt| grows")
     check = commands.add_parser("check")
-    check.add_argument("name", choices=["zero", "aged", "vt", "drift", "duty", "device", "kdc"])
+    check.add_argument("name", choices=["zero", "aged", "vt", "drift", "duty", "device", "kdc", "constraint"])
     arguments = parser.parse_args(argv)
     command = "fuage " + " ".join(argv)
 

@@ -8,7 +8,8 @@ the kit's own netlists and BSIM-CMG model cards. Every number in its Liberty com
 What is built so far takes DFFHQNx1_ASAP7_75t_R through sign-off fresh at tt_0p70v_25c and aged at
 tt_0p70v_125c_1e8s: kit reader, duty engine (all six cells), drift law with assumed parameters,
 netlist writer, decks and runner, characterisation, Liberty writer, device tables, and the checks
-zero, aged, vt, drift, duty, device and kdc. What is not built yet is listed in `signoff/pending`.
+zero, aged, vt, drift, duty, device, kdc and constraint. What is not built yet is listed in
+`signoff/pending`.
 
 ## Set-up and use
 
