@@ -79,6 +79,61 @@ becomes a triangle that does not reach the rail, with its 50% crossings still th
 
 Constraint captures use a 0.72 fF load on QN.
 
+## Constraint check
+
+`fuage check constraint` holds the setup, hold and pulse-width tables of the built Liberty to the
+2 ps of `[constraint] max_error_ps`. For every cell and corner of scenarios/ci.toml it takes the list
+of tables from the shipped cell's arcs (setup_rising and hold_rising, and min_pulse_width for each
+`when`, each with rise_constraint and fall_constraint), so a table that the build left out fails
+rather than being skipped. Each table is read at fixed points and interpolated by the check's own
+code, bilinear on the 2-D tables and linear on the pulse tables.
+
+| tables | points (ps) |
+|---|---|
+| setup_rising, hold_rising | data 27 with clock 57, data 280 with clock 280 |
+| min_pulse_width | clock 27, clock 280 |
+
+280 ps lies in the last interval of both axes whether or not refinement inserted 240 ps, and 27 and
+57 ps are not midpoints of the shipped index, so refinement can never put a grid line on them.
+
+At each point we run a search of our own against the netlist that was characterised. It shares only
+the testbench of one capture with the characterisation (`Flop.constraint_point`, `Flop.pulse_point`
+and `constraint.sp` with Gear) and uses its own runner under build/check/constraint. A capture passes
+as in the characterisation: QN must end at the captured level, and its delay from CLK may be at most
+10% over the reference. There is one reference per captured level and clock slew, taken with D
+settled 300 ps ahead of the clock, and the setup, hold and pulse tables share it. We never take a
+reference from a wide pulse, because a low pulse of 900 ps or more at 240 or 280 ps clock slew with
+D high never finishes in ngspice-45, even with Gear. In a probe of 2026-12-20 (not committed), setup
+captures 300 and 800 ps ahead and wide high and low pulses gave references within 0.01 ps of each
+other at 280 ps clock slew, and a setup capture and a wide low pulse differed by 0.03 ps at 27 ps.
+
+The search starts cold. Setup and hold start at 0 ps and a pulse at 20 ps plus a quarter of its clock
+slew, and the step of 8 ps doubles until one capture passes and one fails. The bracket is then
+narrowed by a secant on log push-out, which is nearly straight close to the failure. Each secant
+point is moved a quarter of a picosecond towards the end that the last capture did not move, so the
+next capture tends to close the bracket from the other side. We bisect when the failing end has no
+push-out or when two steps have not halved the bracket. The search stops at a 1 ps bracket once that
+bracket settles the comparison, and otherwise goes on down to 0.1 ps.
+
+The error of a point is the distance from the Liberty value to the far end of the bracket, so it is
+an upper bound and a point passes only when the whole bracket lies within 2 ps. A missing table, a
+value that does not parse or a point outside the table fails the check and is named in the verdict
+line. A missing Liberty file or netlist, or a search that finds no bracket in 16 captures, is an
+error.
+
+The figures below come from `FUAGE_JOBS=2 python3 -m fuage.check.constraint` on 2026-12-20 with an
+empty cache, against the Liberty of that day's CI build (the same text as liberty/*.lib). It passed.
+
+| corner | points | captures (references) | CPU | worst error |
+|---|---|---|---|---|
+| tt_0p70v_25c | 16 | 94 (6) | 113 s | 1.65 ps, min_pulse_width when D fall_constraint at 280 ps |
+| tt_0p70v_125c_1e8s | 16 | 101 (6) | 107 s | 1.41 ps, min_pulse_width when D fall_constraint at 280 ps |
+
+The largest setup or hold error was 1.40 ps (setup_rising fall_constraint at data 27 ps, clock 57 ps,
+25 C). The pulse tables carry the largest errors in their last interval, where no point is inserted.
+Note that these are bounds. Searched on down to a 0.1 ps bracket the same day, the 25 C pulse at
+280 ps lay about 0.75 ps from the Liberty value and the setup point about 0.4 ps.
+
 ## Leakage
 
 Leakage is the power drawn from VDD at the DC operating point of each state that the shipped cell
