@@ -184,9 +184,17 @@ def test_search_without_pushout_bisects():
     assert found.passing - found.failing <= 1.0
 
 
-def test_search_that_never_passes_is_an_error():
-    with pytest.raises(SearchError):
-        search(lambda offset: None, 0.0, 8.0, stop_rule(0.0, 2.0))
+@pytest.mark.parametrize("outcome", [None, 0.5])
+def test_search_that_never_passes_stops_short_of_a_hanging_pulse(outcome):
+    probed = []
+
+    def evaluate(offset):
+        probed.append(offset)
+        return outcome
+
+    with pytest.raises(SearchError, match="no bracket within 400 ps"):
+        search(evaluate, 20.0, 8.0, stop_rule(0.0, 2.0), 1.0)
+    assert max(probed) <= 400.0
 
 
 def test_pulse_that_passes_at_the_narrowest_width_is_an_error():

@@ -1,4 +1,4 @@
-"""Constraint check: setup, hold and pulse-width tables of the built Liberty against a search of our own off the grid."""
+"""Constraint check: setup, hold and pulse-width tables of the built Liberty against our own search off the grid."""
 
 from __future__ import annotations
 
@@ -43,6 +43,10 @@ PULSE_START = 20.0
 STEP = 8.0
 NARROWEST_PULSE = 1.0
 MOST = 16
+
+# A low pulse of 900 ps or more at 240 or 280 ps clock slew with D high never finishes in
+# ngspice-45, even with Gear, so no probe goes further out than this.
+FARTHEST = 400.0
 
 # reference capture in ps
 REFERENCE_OFFSET = 300.0
@@ -276,14 +280,17 @@ def search(evaluate: Callable[[float], float | None], start: float, step: float,
     reach = step
     while failing is None or passing is None:
         if passing is None:
-            trial = run(failing.offset + reach)
+            offset = failing.offset + reach
         else:
             offset = passing.offset - reach
             if narrowest is not None and offset < narrowest:
                 if passing.offset <= narrowest:
                     raise SearchError(f"the capture still passes at {narrowest:g} ps")
                 offset = narrowest
-            trial = run(offset)
+        if abs(offset) > FARTHEST:
+            raise SearchError(f"no bracket within {FARTHEST:g} ps: "
+                              + ", ".join(f"{trial.offset:.2f} ps {trial.pushout}" for trial in trials))
+        trial = run(offset)
         if trial.passes():
             passing = trial
         else:
@@ -390,8 +397,7 @@ class Captures:
     def reference(self, level: int, clock: float) -> float:
         """CLK to output delay capturing `level`, with the data edge far ahead of the clock.
 
-        A pulse-width table shares it too. A long low pulse at 240 or 280 ps clock slew with D
-        high never finishes in ngspice-45, even with Gear, so no reference is taken from a pulse.
+        The pulse-width tables share it, because a wide pulse can hang ngspice (FARTHEST).
         """
         key = (level, clock)
         if key not in self.references:
@@ -452,7 +458,7 @@ def measure(captures: Captures, target: Probe, liberty: float, allowed: float) -
 # run
 
 @dataclass
-class Corner:
+class CornerRun:
     name: str
     rows: list[Row]
     captures: int
@@ -478,7 +484,6 @@ def check_cell(cell: str, entry, scenario, runner: Runner, allowed: float) -> tu
     if not netlist.is_file():
         raise FileNotFoundError(f"no netlist {netlist}")
     library = read_library(library_path(scenario, corner.name), cells={cell})
-    time_scale(library)
 
     tables = shipped_tables(timing_arcs(record.cell))
     if not tables:
@@ -514,7 +519,7 @@ def check_cell(cell: str, entry, scenario, runner: Runner, allowed: float) -> tu
     return rows, captures
 
 
-def run(scenario_path: Path = SCENARIO, build: Path = BUILD, limits: Path = LIMITS) -> tuple[list[Corner], str]:
+def run(scenario_path: Path = SCENARIO, build: Path = BUILD, limits: Path = LIMITS) -> tuple[list[CornerRun], str]:
     allowed = limit("constraint", "max_error_ps", limits)
     scenario = load(scenario_path)
     runner = Runner(build)
@@ -523,7 +528,7 @@ def run(scenario_path: Path = SCENARIO, build: Path = BUILD, limits: Path = LIMI
         for cell in scenario.cells:
             started = cpu_seconds()
             rows, captures = check_cell(cell, entry, scenario, runner, allowed)
-            corners.append(Corner(entry.corner.name, rows, captures.count, len(captures.references),
+            corners.append(CornerRun(entry.corner.name, rows, captures.count, len(captures.references),
                                   cpu_seconds() - started))
     return corners, runner.summary()
 
