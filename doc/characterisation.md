@@ -118,8 +118,8 @@ bracket settles the comparison, and otherwise goes on down to 0.1 ps.
 The error of a point is the distance from the Liberty value to the far end of the bracket, so it is
 an upper bound and a point passes only when the whole bracket lies within 2 ps. A missing table, a
 value that does not parse or a point outside the table fails the check and is named in the verdict
-line. A missing Liberty file or netlist, or a search that finds no bracket in 16 captures, is an
-error.
+line. A missing Liberty file or netlist is an error, and so is a search that finds no bracket within
+16 captures or 400 ps. No probe goes further out than 400 ps, to keep clear of the hanging pulses.
 
 The figures below come from `FUAGE_JOBS=2 python3 -m fuage.check.constraint` on 2026-12-20 with an
 empty cache, against the Liberty of that day's CI build (the same text as liberty/*.lib). It passed.
