@@ -394,16 +394,19 @@ class Captures:
         result = self.runner.run_one(deck)
         return result["delay"][0] if result.get("delay") else None
 
-    def reference(self, level: int, clock: float) -> float:
-        """CLK to output delay capturing `level`, with the data edge far ahead of the clock.
+    def reference(self, kind: str, level: int, clock: float) -> float:
+        """CLK to output delay capturing `level`, with the data edge far from the clock.
 
-        The pulse-width tables share it, because a wide pulse can hang ngspice (FARTHEST).
+        A hold capture changes D 60 ps ahead of the clock edge and a setup capture long before it,
+        and the delay remembers that (0.27% at tt_0p70v_125c_1e8s), so each kind has its own. A
+        high pulse has a hold capture's history; a low pulse takes the setup one, because a wide
+        low pulse can hang ngspice (FARTHEST).
         """
-        key = (level, clock)
+        key = (kind, level, clock)
         if key not in self.references:
-            edge = "rise" if level else "fall"
-            point = self.flop.constraint_point(self.bench, "setup", edge, REFERENCE_DATA_SLEW * PS, clock * PS,
-                                               REFERENCE_OFFSET * PS, LOAD)
+            new = level if kind == "setup" else 1 - level
+            point = self.flop.constraint_point(self.bench, kind, "rise" if new else "fall", REFERENCE_DATA_SLEW * PS,
+                                               clock * PS, REFERENCE_OFFSET * PS, LOAD)
             delay = self.delay(point)
             if delay is None:
                 raise SearchError(f"{self.label}: the reference capture of D at {level} with a {clock:g} ps "
@@ -419,6 +422,7 @@ class Probe:
 
     level: int
     clock: float
+    history: str
     build: Callable[[float], object]
     start: float
     narrowest: float | None
@@ -433,20 +437,21 @@ def probe(captures: Captures, table: Table, point: tuple[float, ...]) -> Probe:
         if level is None:
             raise SearchError(f"{table.title} sets no level on {flop.data}")
         high = edge == "rise"
-        return Probe(level, slew, lambda width: flop.pulse_point(bench, level, high, slew * PS, width * PS, LOAD),
+        return Probe(level, slew, "hold" if high else "setup",
+                     lambda width: flop.pulse_point(bench, level, high, slew * PS, width * PS, LOAD),
                      PULSE_START + slew / 4, NARROWEST_PULSE)
 
     data, clock = point
     new = 1 if edge == "rise" else 0
     level = new if table.kind == "setup" else 1 - new
-    return Probe(level, clock,
+    return Probe(level, clock, table.kind,
                  lambda offset: flop.constraint_point(bench, table.kind, edge, data * PS, clock * PS, offset * PS,
                                                       LOAD),
                  START, None)
 
 
 def measure(captures: Captures, target: Probe, liberty: float, allowed: float) -> Bracket:
-    reference = captures.reference(target.level, target.clock)
+    reference = captures.reference(target.history, target.level, target.clock)
 
     def pushout(offset: float) -> float | None:
         delay = captures.delay(target.build(offset))

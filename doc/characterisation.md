@@ -163,12 +163,15 @@ At each point we run a search of our own against the netlist that was characteri
 the testbench of one capture with the characterisation (`Flop.constraint_point`, `Flop.pulse_point`
 and `constraint.sp` with Gear) and uses its own runner under build/check/constraint. A capture passes
 as in the characterisation: QN must end at the captured level, and its delay from CLK may be at most
-10% over the reference. There is one reference per captured level and clock slew, taken with D
-settled 300 ps ahead of the clock, and the setup, hold and pulse tables share it. We never take a
-reference from a wide pulse, because a low pulse of 900 ps or more at 240 or 280 ps clock slew with
-D high never finishes in ngspice-45, even with Gear. In a probe of 2026-12-20 (not committed), setup
-captures 300 and 800 ps ahead and wide high and low pulses gave references within 0.01 ps of each
-other at 280 ps clock slew, and a setup capture and a wide low pulse differed by 0.03 ps at 27 ps.
+10% over the reference. There is one reference per history, captured level and clock slew: setup
+captures take one with D settled 300 ps ahead of the clock, hold captures and high pulses one whose D
+changes 60 ps ahead of the clock edge and 300 ps after it, as in a hold capture, because the delay
+remembers that history (0.27% at tt_0p70v_125c_1e8s, see Setup, hold and pulse width). Low pulses
+take the setup reference, because a low pulse of 900 ps or more at 240 or 280 ps clock slew with D
+high never finishes in ngspice-45, even with Gear, so no reference is taken from a wide pulse. In a
+probe of 2026-12-20 (not committed), setup captures 300 and 800 ps ahead and wide high and low pulses
+gave references within 0.01 ps of each other at 280 ps clock slew at 25 C, and a setup capture and a
+wide low pulse differed by 0.03 ps at 27 ps.
 
 The search starts cold. Setup and hold start at 0 ps and a pulse at 20 ps plus a quarter of its clock
 slew, and the step of 8 ps doubles until one capture passes and one fails. The bracket is then
