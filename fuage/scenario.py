@@ -9,7 +9,7 @@ from pathlib import Path
 from fuage.kit import PROCESSES, Corner
 
 TOP_KEYS = {"cells", "duty_cells", "signal_probability", "clock_duty", "scan_enable_probability",
-            "scan_data_probability", "params", "corner"}
+            "scan_data_probability", "params", "signoff", "corner"}
 CORNER_KEYS = {"name", "model_card", "vdd", "temp", "stress_time_s"}
 MODEL_CARDS = {f"7nm_{process.upper()}": process for process in PROCESSES}
 
@@ -36,6 +36,7 @@ class Scenario:
     scan_enable_probability: float
     scan_data_probability: float
     params: Path
+    signoff: Path
     corners: list[ScenarioCorner]
 
     @property
@@ -47,6 +48,18 @@ class Scenario:
             if entry.corner.name == name:
                 return entry
         raise ScenarioError(f"{self.path}: no corner {name}")
+
+    def base(self, aged: ScenarioCorner) -> ScenarioCorner:
+        """The fresh corner with the aged corner's model card, supply and temperature."""
+        found = [entry for entry in self.corners if entry.stress_time == 0
+                 and (entry.model_card, entry.corner.vdd, entry.corner.temp)
+                 == (aged.model_card, aged.corner.vdd, aged.corner.temp)]
+        if len(found) != 1:
+            state = "no fresh corner" if not found else f"{len(found)} fresh corners"
+            raise ScenarioError(f"{self.path}: {state} at {aged.model_card}, {aged.corner.vdd:g} V, "
+                                f"{aged.corner.temp:g} C for the aged corner {aged.corner.name}; "
+                                "its derate needs exactly one such base")
+        return found[0]
 
 
 def keys(table: dict, allowed: set[str], where: str):
@@ -113,6 +126,9 @@ def load(path: str | Path) -> Scenario:
     where = str(path)
     if not isinstance(data["params"], str) or not data["params"]:
         raise ScenarioError(f"{path}: params must name the drift parameter file")
+    if not isinstance(data["signoff"], str) or not data["signoff"].endswith(".toml"):
+        raise ScenarioError(f"{path}: signoff must name the signoff configuration (a .toml file)")
     return Scenario(path.stem, path, cells, duty_cells, probability(data, "signal_probability", where),
                     probability(data, "clock_duty", where), probability(data, "scan_enable_probability", where),
-                    probability(data, "scan_data_probability", where), Path(data["params"]), corners)
+                    probability(data, "scan_data_probability", where), Path(data["params"]), Path(data["signoff"]),
+                    corners)

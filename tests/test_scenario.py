@@ -14,6 +14,7 @@ clock_duty = 0.5
 scan_enable_probability = 0.0
 scan_data_probability = 0.5
 params = "params/bti_assumed.toml"
+signoff = "signoff/fuage.toml"
 
 [[corner]]
 name = "tt_0p70v_25c"
@@ -21,6 +22,20 @@ model_card = "7nm_TT"
 vdd = 0.7
 temp = 25
 stress_time_s = 0
+
+[[corner]]
+name = "tt_0p70v_125c"
+model_card = "7nm_TT"
+vdd = 0.7
+temp = 125
+stress_time_s = 0
+
+[[corner]]
+name = "tt_0p70v_125c_1e8s"
+model_card = "7nm_TT"
+vdd = 0.7
+temp = 125
+stress_time_s = 1e8
 """
 
 
@@ -61,6 +76,7 @@ def test_written_scenario(tmp_path):
     corner = scenario.corner("tt_0p70v_25c")
     assert corner.corner == Corner("tt_0p70v_25c", "tt", 0.7, 25.0)
     assert (corner.model_card, corner.stress_time) == ("7nm_TT", 0.0)
+    assert scenario.signoff == Path("signoff/fuage.toml")
 
 
 def test_unknown_key(tmp_path):
@@ -69,7 +85,7 @@ def test_unknown_key(tmp_path):
 
 
 @pytest.mark.parametrize("key", ["clock_duty = 0.5\n", "signal_probability = 0.5\n",
-                                 'params = "params/bti_assumed.toml"\n'])
+                                 'params = "params/bti_assumed.toml"\n', 'signoff = "signoff/fuage.toml"\n'])
 def test_missing_key(tmp_path, key):
     with pytest.raises(ScenarioError, match=f"missing key {key.split()[0]}"):
         load(written(tmp_path, key))
@@ -100,3 +116,30 @@ def test_garbled_toml(tmp_path):
 def test_missing_file(tmp_path):
     with pytest.raises(ScenarioError, match="no scenario file"):
         load(tmp_path / "nokit.toml")
+
+
+def test_both_scenarios_name_their_signoff_configuration():
+    assert load(ROOT / "scenarios" / "ci.toml").signoff == Path("signoff/fuage.toml")
+    assert load(ROOT / "scenarios" / "asap7_bti.toml").signoff == Path("signoff/fuage_release.toml")
+
+
+@pytest.mark.parametrize("value", ['""', '"signoff/fuage"', "1"])
+def test_signoff_must_name_a_configuration(tmp_path, value):
+    with pytest.raises(ScenarioError, match="signoff must name the signoff configuration"):
+        load(written(tmp_path, 'signoff = "signoff/fuage.toml"', f"signoff = {value}"))
+
+
+def test_base_of_an_aged_corner(tmp_path):
+    scenario = load(written(tmp_path))
+    assert scenario.base(scenario.corner("tt_0p70v_125c_1e8s")).corner.name == "tt_0p70v_125c"
+
+
+@pytest.mark.parametrize("old, new, state", [
+    ("temp = 125\nstress_time_s = 0\n", "temp = 100\nstress_time_s = 0\n", "no fresh corner"),
+    ('name = "tt_0p70v_125c"\nmodel_card = "7nm_TT"', 'name = "tt_0p70v_125c"\nmodel_card = "7nm_SS"', "no fresh corner"),
+    ('name = "tt_0p70v_25c"\nmodel_card = "7nm_TT"\nvdd = 0.7\ntemp = 25',
+     'name = "tt_0p70v_125c_twin"\nmodel_card = "7nm_TT"\nvdd = 0.7\ntemp = 125', "2 fresh corners")])
+def test_aged_corner_without_a_single_base(tmp_path, old, new, state):
+    scenario = load(written(tmp_path, old, new))
+    with pytest.raises(ScenarioError, match=f"{state} at 7nm_TT, 0.7 V, 125 C for the aged corner tt_0p70v_125c_1e8s"):
+        scenario.base(scenario.corner("tt_0p70v_125c_1e8s"))
