@@ -8,22 +8,24 @@ import sys
 from pathlib import Path
 
 from fuage import flow
-from fuage.scenario import load
+from fuage.report.scenario import ReportError, write_reports
+from fuage.scenario import ScenarioError, load
 from fuage.spice.run import Runner
+from fuage.sta.derate import DerateError
 
 
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="fuage")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name in ("run", "duty", "netlist", "characterise", "liberty"):
+    for name in ("run", "duty", "netlist", "characterise", "liberty", "derate", "report"):
         commands.add_parser(name).add_argument("scenario")
     devices = commands.add_parser("devices")
     devices.add_argument("scenario")
     devices.add_argument("--shift-mv", type=float, default=0.0,
                          help="threshold shift on every device in mV, positive when |Vt| grows")
     check = commands.add_parser("check")
-    check.add_argument("name", choices=["zero", "aged", "vt", "drift", "duty", "device", "kdc"])
+    check.add_argument("name", choices=["zero", "aged", "vt", "drift", "duty", "device", "kdc", "derate"])
     arguments = parser.parse_args(argv)
     command = "fuage " + " ".join(argv)
 
@@ -31,7 +33,21 @@ def main(argv: list[str] | None = None) -> int:
         module = importlib.import_module(f"fuage.check.{arguments.name}")
         return module.main()
 
-    scenario = load(arguments.scenario)
+    try:
+        return stage(arguments, command)
+    except (ScenarioError, flow.FlowError, DerateError, ReportError) as error:
+        print(f"fuage {arguments.command}: {error}", file=sys.stderr)
+        return 1
+
+
+def scenario_file(argument: str) -> Path:
+    """A scenario file, or the stem of one under scenarios/ (`fuage report ci`)."""
+    path = Path(argument)
+    return path if path.suffix == ".toml" else Path("scenarios") / f"{argument}.toml"
+
+
+def stage(arguments: argparse.Namespace, command: str) -> int:
+    scenario = load(scenario_file(arguments.scenario))
     if arguments.command == "run":
         flow.run(scenario, command)
     elif arguments.command == "duty":
@@ -46,6 +62,10 @@ def main(argv: list[str] | None = None) -> int:
         print(runner.summary())
     elif arguments.command == "liberty":
         flow.write_liberty(scenario, command)
+    elif arguments.command == "derate":
+        flow.write_derates(scenario, command)
+    elif arguments.command == "report":
+        write_reports(scenario, command)
     elif arguments.command == "devices":
         runner = Runner(Path("build"), flow.jobs())
         flow.write_devices(scenario, runner, arguments.shift_mv * 1e-3)

@@ -16,6 +16,7 @@ from fuage.kit import device_models, load_cell
 from fuage.liberty.writer import write_library
 from fuage.scenario import Scenario, ScenarioCorner
 from fuage.spice.run import Runner
+from fuage.sta import derate
 
 
 class FlowError(Exception):
@@ -44,6 +45,10 @@ def library_path(scenario: Scenario, corner: str) -> Path:
 
 def duty_path(scenario: Scenario, cell: str) -> Path:
     return scenario.build / "duty" / f"{cell}.csv"
+
+
+def derate_path(scenario: Scenario, corner: str) -> Path:
+    return scenario.build / "sta" / f"{corner}.derate.tcl"
 
 
 def aged(scenario: Scenario) -> list[ScenarioCorner]:
@@ -172,6 +177,25 @@ def write_liberty(scenario: Scenario, command: str) -> list[Path]:
     return written
 
 
+def write_derates(scenario: Scenario, command: str) -> list[Path]:
+    """Derate file of every aged corner against its fresh base, with the points that speed up beside it."""
+    written = []
+    for entry in aged(scenario):
+        base = scenario.base(entry)
+        fresh, aged_library = library_path(scenario, base.corner.name), library_path(scenario, entry.corner.name)
+        for path in (fresh, aged_library):
+            if not path.exists():
+                raise FlowError(f"no library {path}; run `fuage liberty {scenario.path}` first")
+        note = derate.drift_note(aged_library)
+        if f"{scenario.params} (sha256 {params_digest(scenario.params)})" not in note:
+            raise FlowError(f"{aged_library} was made from other drift parameters ({note}); run the flow again")
+        path, faster = derate.write_derate(derate_path(scenario, entry.corner.name), fresh, aged_library,
+                                           f"`{command}`")
+        print(f"derate: {path} and {faster} ({entry.corner.name} against {base.corner.name})", flush=True)
+        written.append(path)
+    return written
+
+
 def run(scenario: Scenario, command: str) -> list[Path]:
     started = time.time()
     runner = Runner(Path("build"), jobs())
@@ -179,7 +203,7 @@ def run(scenario: Scenario, command: str) -> list[Path]:
     write_netlists(scenario)
     characterise(scenario, runner)
     libraries = write_liberty(scenario, command)
-    write_reports(scenario)
+    write_derates(scenario, command)
     print(f"{scenario.name}: {runner.summary()}, {time.time() - started:.0f} s", flush=True)
     return libraries
 
@@ -193,11 +217,3 @@ def write_devices(scenario: Scenario, runner: Runner, shift: float = 0.0) -> lis
         written += write_corner(runner, corner, scenario.build / "device" / entry.corner.name, shift)
     return written
 
-
-def write_reports(scenario: Scenario) -> list[Path]:
-    from fuage.report.duty import write_report
-    written = []
-    for entry in aged(scenario):
-        paths = {cell: duty_path(scenario, cell) for cell in scenario.duty_cells}
-        written.append(write_report(scenario.build / "report" / f"{entry.corner.name}.md", scenario, entry, paths))
-    return written
