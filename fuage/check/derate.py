@@ -387,41 +387,60 @@ def grid_point(grid: Grid, slew: str, load: str) -> tuple[float, float] | None:
     return (slews[0], loads[0]) if slews and loads else None
 
 
-def path_misses(arcs: list[Reported], fresh_tables: dict, factors: dict[str, dict[tuple[str, str], float]],
-                ports: int) -> tuple[list[str], list[str]]:
-    """Each reported cell delay against the fresh table value times its factor, and the lines to print."""
+def liberty_delay(arc: Reported, fresh_tables: dict) -> float:
+    """The fresh table value of a reported arc; its slew and load must sit on the grid."""
+    table = "cell_rise" if arc.to_edge == "rise" else "cell_fall"
+    candidates = []
+    for key, grid in fresh_tables.items():
+        if (key[0], key[1], key[2], key[6]) == (arc.cell, arc.to_pin, arc.from_pin, table) \
+                and arc.from_edge in starting_edges(key[3], key[4], table):
+            point = grid_point(grid, arc.slew, arc.load)
+            if point is None:
+                raise DerateCheckError(f"{arc}: slew {arc.slew} ps and load {arc.load} fF are not a grid point")
+            candidates.append(grid.value(*point))
+    if not candidates:
+        raise DerateCheckError(f"{arc}: the fresh library has no such table")
+    return max(candidates) if arc.path_delay == "max" else min(candidates)
+
+
+def judge_arc(arc: Reported, liberty: float, given: float, right: float, others: set[float],
+              allowed: float) -> tuple[str | None, str]:
+    """OpenSTA's delay must be Liberty times the file's factor, and that factor the one from the libraries."""
+    sense = "late" if arc.path_delay == "max" else "early"
+    hand = scaled(liberty, right)
+    # a wrong factor that prints like the right one would let a swapped edge or sense through
+    alike = sorted(value for value in others | {1.0} if value != right and scaled(liberty, value) == hand)
+    if alike:
+        raise DerateCheckError(f"{arc}: factors {right} and {alike[0]} print the same delay, so a swap cannot be seen")
+    line = f"  {arc}: Liberty {printed(liberty)} ps x {right:.9f} = {hand} ps, OpenSTA {arc.delay} ps"
+    if arc.delay != scaled(liberty, given):
+        return (f"{arc}: OpenSTA {arc.delay} ps is not Liberty {printed(liberty)} ps x the file's {sense} "
+                f"{arc.from_edge} factor {given:.9f} ({scaled(liberty, given)} ps)"), line + " FAIL"
+    if not abs(given - right) <= allowed:
+        return (f"{arc}: OpenSTA {arc.delay} ps, where Liberty {printed(liberty)} ps x the {sense} {arc.from_edge} "
+                f"factor from the libraries {right:.9f} is {hand} ps"), line + " FAIL"
+    return None, line + " ok"
+
+
+def path_misses(arcs: list[Reported], fresh_tables: dict, written: dict[str, dict[tuple[str, str], float]],
+                expected: dict[str, dict[tuple[str, str], float]], ports: int,
+                allowed: float) -> tuple[list[str], list[str]]:
+    """Every reported cell delay against its hand-scaled value, and the lines to print."""
     if len(arcs) != 4 * ports:
         raise DerateCheckError(f"OpenSTA reported {len(arcs)} cell arcs, not one on each of {4 * ports} paths")
     misses, lines = [], []
     for arc in arcs:
-        table = "cell_rise" if arc.to_edge == "rise" else "cell_fall"
-        candidates = []
-        for key, grid in fresh_tables.items():
-            if (key[0], key[1], key[2], key[6]) == (arc.cell, arc.to_pin, arc.from_pin, table) \
-                    and arc.from_edge in starting_edges(key[3], key[4], table):
-                point = grid_point(grid, arc.slew, arc.load)
-                if point is None:
-                    raise DerateCheckError(f"{arc}: slew {arc.slew} ps and load {arc.load} fF are not a grid point")
-                candidates.append(grid.value(*point))
-        if not candidates:
-            raise DerateCheckError(f"{arc}: the fresh library has no such table")
-        liberty = max(candidates) if arc.path_delay == "max" else min(candidates)
-
-        cell_factors = factors.get(arc.cell, {})
-        sense = "late" if arc.path_delay == "max" else "early"
-        right = cell_factors.get((arc.from_edge, sense), 1.0)
-        expected = scaled(liberty, right)
-        # a factor that prints like a wrong one would let a swapped edge or sense through
-        others = {value for key, value in cell_factors.items() if key != (arc.from_edge, sense)} | {1.0}
-        alike = sorted(value for value in others if value != right and scaled(liberty, value) == expected)
-        if alike:
-            raise DerateCheckError(f"{arc}: factors {right} and {alike[0]} print the same delay, so a swap "
-                                   "cannot be seen")
-        state = "ok" if arc.delay == expected else "FAIL"
-        lines.append(f"  {arc}: Liberty {printed(liberty)} ps x {right:.9f} = {expected} ps, OpenSTA {arc.delay} ps "
-                     f"{state}")
-        if arc.delay != expected:
-            misses.append(f"{arc}: OpenSTA {arc.delay} ps, Liberty x {sense} {arc.from_edge} factor {expected} ps")
+        key = (arc.from_edge, "late" if arc.path_delay == "max" else "early")
+        wanted = expected.get(arc.cell, {})
+        if key not in wanted:
+            raise DerateCheckError(f"{arc}: the libraries give no ratio for this arc")
+        # OpenSTA leaves a delay unscaled when the file sets no factor for its edge
+        given = written.get(arc.cell, {}).get(key, 1.0)
+        others = {value for other, value in wanted.items() if other != key}
+        miss, line = judge_arc(arc, liberty_delay(arc, fresh_tables), given, wanted[key], others, allowed)
+        lines.append(line)
+        if miss:
+            misses.append(miss)
     return misses, lines
 
 
@@ -456,7 +475,7 @@ def check_corner(fresh: Path, aged: Path, derate: Path, netlist: Path, top: str,
                                                                 re.MULTILINE))
     if not outputs:
         raise DerateCheckError(f"{netlist} declares no output")
-    found, path_lines = path_misses(reported_arcs(text), fresh_tables, written.factors, outputs)
+    found, path_lines = path_misses(reported_arcs(text), fresh_tables, written.factors, expected, outputs, allowed)
     return misses + found, lines + path_lines
 
 

@@ -1,0 +1,321 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from fuage import flow
+from fuage.check import derate as check
+from fuage.drift import params_digest
+from fuage.scenario import load
+from fuage.sta.derate import write_derate
+
+ROOT = Path(__file__).parents[1]
+CASES = ROOT / "tests" / "cases" / "derate"
+FRESH, AGED, NETLIST = CASES / "fresh.lib", CASES / "aged.lib", CASES / "path.v"
+DFF, INV = "DFFHQNx1_ASAP7_75t_R", "TESTINVx1"
+LIMIT = 1e-6
+
+needs_opensta = pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA is not on the PATH")
+
+
+@pytest.fixture
+def derate(tmp_path):
+    return write_derate(tmp_path / "pair.derate.tcl", FRESH, AGED, "the test")[0]
+
+
+def judged(tmp_path, derate, fresh=FRESH, aged=AGED):
+    return check.check_corner(fresh, aged, derate, NETLIST, "derate_pair", LIMIT, tmp_path / "sta")
+
+
+def copy_with(derate, tmp_path, change):
+    path = tmp_path / "copy.derate.tcl"
+    path.write_text(change(derate.read_text()))
+    assert path.read_text() != derate.read_text()
+    return path
+
+
+def factor_line(text, cell, sense, edge):
+    pattern = rf"set_timing_derate -cell_delay -{sense} -{edge} (\S+) \[get_lib_cells derate_fresh/{cell}\]"
+    return re.search(pattern, text)
+
+
+# our own reading of the libraries
+
+def test_own_reader_gives_the_hand_factors():
+    found = check.expected_factors(FRESH, AGED)
+    assert found[DFF] == {("rise", "late"): pytest.approx(87.2 / (4 / 9 * 60 + 2 / 9 * 85 + 2 / 9 * 72 + 1 / 9 * 100)),
+                          ("rise", "early"): pytest.approx(48.9778 / (4 / 9 * 48 + 2 / 9 * 55 + 2 / 9 * 52 + 1 / 9 * 58))}
+    assert found[INV][("fall", "late")] == pytest.approx(26.45 / 23)
+    assert found[INV][("rise", "early")] == pytest.approx(12 / (11 + 7 / 3))
+
+
+@pytest.mark.parametrize("slew, load, value", [
+    (20, 2, 60), (10, 1, 4 / 9 * 50 + 2 / 9 * 56 + 2 / 9 * 53 + 1 / 9 * 60),
+    (60, 6, 1 / 9 * 60 + 2 / 9 * 85 + 2 / 9 * 72 + 4 / 9 * 100), (80, 5, 86), (50, 0.5, 58.5)])
+def test_own_interpolation(slew, load, value):
+    _, tables = check.tables(FRESH)
+    grid = tables[DFF, "QN", "CLK", "rising_edge", "non_unate", "", "cell_rise"]
+    assert grid.value(slew, load) == pytest.approx(value)
+
+
+def test_own_reader_swaps_a_load_first_template(tmp_path):
+    text = FRESH.read_text().replace("variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;",
+                                     "variable_1 : total_output_net_capacitance;\n    variable_2 : input_net_transition;")
+    text = text.replace('index_1 ("5, 20, 80");\n    index_2 ("0.5, 2, 8");', 'index_1 ("0.5, 2, 8");\n    index_2 ("5, 20, 80");')
+    path = tmp_path / "fresh.lib"
+    path.write_text(text)
+    _, tables = check.tables(path)
+    grid = tables[DFF, "QN", "CLK", "rising_edge", "non_unate", "", "cell_rise"]
+    # the rows of the file are now loads, so the value at slew 80, load 0.5 is the file's 0.5 row, last entry
+    assert grid.value(80, 0.5) == 80 and grid.value(5, 8) == 64
+
+
+# the whole check on the test pair
+
+@needs_opensta
+def test_written_file_passes(tmp_path, derate):
+    misses, lines = judged(tmp_path, derate)
+    assert misses == []
+    assert any("u1 (TESTINVx1) A fall to Y rise, max: Liberty 18.0000 ps x 1.150000000 = 20.7000 ps, "
+               "OpenSTA 20.7000 ps ok" in line for line in lines)
+    assert sum(line.endswith(" ok") for line in lines) == 8
+
+
+@needs_opensta
+def test_early_and_late_swapped_fail(tmp_path, derate):
+    swapped = copy_with(derate, tmp_path, lambda text: text.replace("-early", "-EARLY").replace("-late", "-early")
+                        .replace("-EARLY", "-late"))
+    misses, _ = judged(tmp_path, swapped)
+    assert f"{DFF} -late -rise is 0.950000431; the libraries give 1.200000000" in misses
+    assert f"{DFF} -early -rise is 1.200000000; the libraries give 0.950000431" in misses
+    assert ("ff1 (DFFHQNx1_ASAP7_75t_R) CLK rise to QN rise, max: OpenSTA 57.0000 ps, where Liberty 60.0000 ps x the "
+            "late rise factor from the libraries 1.200000000 is 72.0000 ps") in misses
+
+
+@needs_opensta
+def test_rise_and_fall_swapped_fail(tmp_path, derate):
+    swapped = copy_with(derate, tmp_path, lambda text: text.replace("-rise", "-RISE").replace("-fall", "-rise")
+                        .replace("-RISE", "-fall"))
+    misses, _ = judged(tmp_path, swapped)
+    assert f"{DFF} -late -rise is missing; the libraries give 1.200000000" in misses
+    assert f"{DFF} -late -fall is 1.200000000, but no arc of {DFF} starts on a fall" in misses
+    assert f"{INV} -late -fall is 1.080000000; the libraries give 1.150000000" in misses
+    # OpenSTA then leaves the flip-flop unscaled and scales Y rise by the rise factor
+    assert any("CLK rise to QN rise, max: OpenSTA 60.0000 ps, where Liberty 60.0000 ps" in miss for miss in misses)
+    assert any("A fall to Y rise, max: OpenSTA 19.4400 ps, where Liberty 18.0000 ps" in miss for miss in misses)
+
+
+@needs_opensta
+def test_factor_clamped_to_one_fails(tmp_path, derate):
+    clamped = copy_with(derate, tmp_path, lambda text: text.replace("-early -rise 0.900000000", "-early -rise 1.000000000"))
+    misses, _ = judged(tmp_path, clamped)
+    assert misses == [f"{INV} -early -rise is 1.000000000; the libraries give 0.900000000",
+                      "u1 (TESTINVx1) A rise to Y fall, min: OpenSTA 15.0000 ps, where Liberty 15.0000 ps x the early "
+                      "rise factor from the libraries 0.900000000 is 13.5000 ps"]
+
+
+@needs_opensta
+@pytest.mark.parametrize("step, fails", [(1.02e-6, True), (-1.02e-6, True), (0.98e-6, False), (-0.98e-6, False)])
+def test_factor_just_past_the_limit(tmp_path, derate, step, fails):
+    def moved(text):
+        match = factor_line(text, INV, "late", "fall")
+        return text.replace(match.group(0), match.group(0).replace(match.group(1), f"{float(match.group(1)) + step:.9f}"))
+    misses, _ = judged(tmp_path, copy_with(derate, tmp_path, moved))
+    assert bool(misses) == fails
+    if fails:
+        assert misses[0].startswith(f"{INV} -late -fall is ")
+        assert misses[1].startswith("u1 (TESTINVx1) A fall to Y rise, max: OpenSTA 20.7000 ps, where Liberty")
+
+
+@needs_opensta
+def test_factor_set_twice_fails(tmp_path, derate):
+    doubled = copy_with(derate, tmp_path, lambda text: text + factor_line(text, INV, "late", "fall").group(0) + "\n")
+    misses, _ = judged(tmp_path, doubled)
+    assert misses == [f"{INV} -late -fall is set twice"]
+
+
+@needs_opensta
+def test_stale_library_hash_fails(tmp_path, derate):
+    stale = copy_with(derate, tmp_path, lambda text: re.sub(r"(# aged \S+ sha256 )\w{4}", r"\g<1>0000", text))
+    misses, _ = judged(tmp_path, stale)
+    assert misses == [f"the file does not name the aged library {AGED} with its present sha256"]
+
+
+@needs_opensta
+def test_missing_drift_statement_fails(tmp_path, derate):
+    bare = copy_with(derate, tmp_path, lambda text: text.replace("assumed, uncalibrated", "assumed"))
+    misses, _ = judged(tmp_path, bare)
+    assert misses == ["the file does not say that the drift parameters are assumed, uncalibrated"]
+
+
+@needs_opensta
+def test_opensta_warning_on_the_derate_file_fails(tmp_path, derate):
+    warned = copy_with(derate, tmp_path, lambda text: text + "set_timing_derate -cell_delay -late -rise 1.1 "
+                       "[get_lib_cells nokit/TESTINVx1]\n")
+    misses, _ = judged(tmp_path, warned)
+    assert "factors are scoped to nokit, not derate_fresh" in misses
+    assert any(miss.startswith(f"OpenSTA, reading {warned}: Warning") and "nokit" in miss for miss in misses)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda text: text.replace("cell_rise (delay_3x3) {", "cell_rise (delay_3x3) ", 1),
+    lambda text: text.replace('"53, 60, 85"', '"53, 60 x, 85"', 1),
+    lambda text: text.replace('"53, 60, 85", \\\n', "", 1)])
+def test_garbled_liberty_cannot_run(tmp_path, derate, damage):
+    fresh = tmp_path / "fresh.lib"
+    fresh.write_text(damage(FRESH.read_text()))
+    with pytest.raises(check.DerateCheckError):
+        check.expected_factors(fresh, AGED)
+
+
+def test_missing_liberty_cannot_run(tmp_path, derate):
+    with pytest.raises(check.DerateCheckError, match="no file"):
+        judged(tmp_path, derate, aged=tmp_path / "nokit.lib")
+
+
+@pytest.mark.parametrize("old, new, says", [("-late -rise 1.08", "-late -rise 1,08", "is not a number"),
+                                             ("[get_lib_cells derate_fresh/TESTINVx1]", "TESTINVx1", "cannot read")])
+def test_unreadable_derate_line_cannot_run(tmp_path, derate, old, new, says):
+    garbled = copy_with(derate, tmp_path, lambda text: text.replace(old, new, 1))
+    with pytest.raises(check.DerateCheckError, match=says):
+        check.read_derate(garbled)
+
+
+ARC = check.Reported("max", "u1", INV, "A", "fall", "Y", "rise", "20.0000", "2.0000", "20.7000")
+
+
+def test_arc_at_the_hand_scaled_delay():
+    assert check.judge_arc(ARC, 18.0, 1.15, 1.15, {1.08, 0.9, 1.02}, LIMIT) == (
+        None, "  u1 (TESTINVx1) A fall to Y rise, max: Liberty 18.0000 ps x 1.150000000 = 20.7000 ps, "
+              "OpenSTA 20.7000 ps ok")
+
+
+def test_arc_that_opensta_scaled_otherwise_fails():
+    miss, line = check.judge_arc(ARC, 18.0, 1.08, 1.08, {1.15}, LIMIT)
+    assert miss.endswith("is not Liberty 18.0000 ps x the file's late fall factor 1.080000000 (19.4400 ps)")
+    assert line.endswith("FAIL")
+
+
+def test_arc_with_a_wrong_factor_in_the_file_fails():
+    miss, _ = check.judge_arc(ARC, 18.0, 1.15, 1.08, {1.15}, LIMIT)
+    assert miss.endswith("the late fall factor from the libraries 1.080000000 is 19.4400 ps")
+
+
+@pytest.mark.parametrize("other", [1.15 + 2e-7, 1.15 - 2e-7])
+def test_factors_that_print_alike_cannot_run(other):
+    with pytest.raises(check.DerateCheckError, match="print the same delay, so a swap cannot be seen"):
+        check.judge_arc(ARC, 18.0, 1.15, 1.15, {other}, LIMIT)
+
+
+def test_equal_factors_are_no_hazard():
+    assert check.judge_arc(ARC, 18.0, 1.15, 1.15, {1.15}, LIMIT)[0] is None
+
+
+def test_unscaled_delay_that_prints_like_the_factor_cannot_run():
+    with pytest.raises(check.DerateCheckError, match="and 1.0 print the same delay"):
+        check.judge_arc(check.Reported("max", "u1", INV, "A", "fall", "Y", "rise", "20.0000", "2.0000", "18.0000"),
+                        18.0, 1.000001, 1.000001, set(), LIMIT)
+
+
+def test_report_without_arrival_cannot_run():
+    with pytest.raises(check.DerateCheckError, match="without its type or arrival"):
+        check.reported_arcs("Startpoint: ff1\nPath Type: max\n  58.0 58.0 ^ ff1/QN (X)\n")
+
+
+# single precision, against OpenSTA at every grid point of a committed library
+
+@needs_opensta
+def test_single_precision_matches_opensta_at_every_grid_point(tmp_path):
+    library = ROOT / "liberty" / "fuage_tt_0p70v_25c.lib"
+    name, tables = check.tables(library)
+    rise = tables[DFF, "QN", "CLK", "rising_edge", "non_unate", "", "cell_rise"]
+    fall = tables[DFF, "QN", "CLK", "rising_edge", "non_unate", "", "cell_fall"]
+    factors = {"max": 1.162878061, "min": 0.987654321}
+    lines = [f"read_liberty {library}", f"read_verilog {ROOT / check.NETLIST}", "link_design derate_path",
+             "create_clock -name clk -period 10000 [get_ports clk]", "set_output_delay 0 -clock clk [all_outputs]",
+             f"set_timing_derate -cell_delay -late -rise {factors['max']} [get_lib_cells {name}/{DFF}]",
+             f"set_timing_derate -cell_delay -early -rise {factors['min']} [get_lib_cells {name}/{DFF}]"]
+    for slew in rise.slews:
+        for load in rise.loads:
+            lines += [f"set_clock_transition {slew} [get_clocks clk]", f"set_load -pin_load {load} [all_outputs]"]
+            for delay in ("max", "min"):
+                for edge in ("rise", "fall"):
+                    lines += [f'puts "point {slew} {load} {delay} {edge}"',
+                              f"report_checks -path_delay {delay} -{edge}_to [get_ports q] -digits 4"]
+    script = tmp_path / "sweep.tcl"
+    script.write_text("\n".join(lines) + "\n")
+    output = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    blocks = output.stdout.split("point ")[1:]
+    assert len(blocks) == 4 * len(rise.slews) * len(rise.loads)
+    for block in blocks:
+        slew, load, delay, edge = block.split()[:4]
+        shown = re.search(r"(\d+\.\d+)\s+\d+\.\d+ [\^v] ff1/QN", block).group(1)
+        grid = rise if edge == "rise" else fall
+        value = grid.rows[grid.slews.index(float(slew))][grid.loads.index(float(load))]
+        assert check.scaled(value, factors[delay]) == shown, block
+
+
+# the check as CI runs it, on the test pair laid out as a scenario
+
+SCENARIO = (ROOT / "tests" / "test_scenario.py").read_text().split('SCENARIO = """', 1)[1].split('"""', 1)[0]
+
+
+@pytest.fixture
+def tree(tmp_path, monkeypatch):
+    for folder in ("params", "spec", "fuage"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    (tmp_path / "tests" / "cases").mkdir(parents=True)
+    shutil.copy(ROOT / check.NETLIST, tmp_path / check.NETLIST)
+    (tmp_path / "scenarios").mkdir()
+    (tmp_path / "scenarios" / "ci.toml").write_text(SCENARIO)
+    monkeypatch.chdir(tmp_path)
+    scenario = load(Path("scenarios/ci.toml"))
+    fresh, aged = (flow.library_path(scenario, corner) for corner in ("tt_0p70v_125c", "tt_0p70v_125c_1e8s"))
+    for path in (fresh, aged):
+        path.parent.mkdir(parents=True)
+    shutil.copy(FRESH, fresh)
+    note = "(sha256 not recorded, test case)"
+    aged.write_text(AGED.read_text().replace(note, f"(sha256 {params_digest(Path('params/bti_assumed.toml'))})"))
+    flow.write_derates(scenario, "fuage derate scenarios/ci.toml")
+    return scenario
+
+
+@needs_opensta
+def test_main_passes(tree, capsys):
+    assert check.main() == 0
+    out = capsys.readouterr().out
+    assert out.startswith("derate: PASS, every factor at tt_0p70v_125c_1e8s within 1e-06")
+    assert "CLK rise to QN fall, min: Liberty 58.0000 ps x 0.950000431 = 55.1000 ps, OpenSTA 55.1000 ps ok" in out
+
+
+@needs_opensta
+def test_main_fails_on_a_swapped_file(tree, capsys):
+    path = flow.derate_path(tree, "tt_0p70v_125c_1e8s")
+    path.write_text(path.read_text().replace("-early", "-EARLY").replace("-late", "-early").replace("-EARLY", "-late"))
+    assert check.main() == 1
+    out = capsys.readouterr().out
+    assert out.startswith(f"derate: FAIL, tt_0p70v_125c_1e8s: {DFF} -early -rise is 1.200000000; the libraries give "
+                          "0.950000431 (10 misses at tt_0p70v_125c_1e8s)")
+
+
+def test_main_without_the_derate_file_is_an_error(tree, capsys):
+    flow.derate_path(tree, "tt_0p70v_125c_1e8s").unlink()
+    assert check.main() == 2
+    out = capsys.readouterr().out
+    assert out.startswith("derate: ERROR, the check could not run: no file build/ci/sta/tt_0p70v_125c_1e8s.derate.tcl")
+    assert "FAIL" not in out
+
+
+def test_main_without_a_base_corner_is_an_error(tree, capsys):
+    Path("scenarios/ci.toml").write_text(SCENARIO.replace('name = "tt_0p70v_125c"\nmodel_card = "7nm_TT"',
+                                                          'name = "tt_0p70v_125c"\nmodel_card = "7nm_SS"'))
+    assert check.main() == 2
+    assert "no fresh corner at 7nm_TT" in capsys.readouterr().out
+
+
+def test_main_without_opensta_is_an_error(tree, capsys, monkeypatch):
+    monkeypatch.setenv("PATH", "/nokit")
+    assert check.main() == 2
+    assert "OpenSTA (sta) is not on the PATH" in capsys.readouterr().out
