@@ -18,8 +18,11 @@ def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="fuage")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name in ("run", "duty", "netlist", "characterise", "liberty", "derate", "report"):
+    for name in ("run", "duty", "netlist", "characterise", "liberty", "derate"):
         commands.add_parser(name).add_argument("scenario")
+    report = commands.add_parser("report")
+    report.add_argument("scenario")
+    report.add_argument("--note", action="append", default=[], help="a paragraph placed under each report's title")
     devices = commands.add_parser("devices")
     devices.add_argument("scenario")
     devices.add_argument("--shift-mv", type=float, default=0.0,
@@ -65,7 +68,7 @@ def stage(arguments: argparse.Namespace, command: str) -> int:
     elif arguments.command == "derate":
         flow.write_derates(scenario, command)
     elif arguments.command == "report":
-        write_reports(scenario, command)
+        write_reports(scenario, f"fuage report {arguments.scenario}", arguments.note)
     elif arguments.command == "devices":
         runner = Runner(Path("build"), flow.jobs())
         flow.write_devices(scenario, runner, arguments.shift_mv * 1e-3)

@@ -224,6 +224,26 @@ def test_report_without_arrival_cannot_run():
         check.reported_arcs("Startpoint: ff1\nPath Type: max\n  58.0 58.0 ^ ff1/QN (X)\n")
 
 
+# which edge OpenSTA files a cell-delay derate under
+
+@needs_opensta
+def test_opensta_files_cell_delay_derates_by_input_edge(tmp_path):
+    factors = {("late", "rise"): 1.1, ("late", "fall"): 1.3, ("early", "rise"): 0.9, ("early", "fall"): 0.7}
+    derate = tmp_path / "edges.derate.tcl"
+    derate.write_text("".join(f"set_timing_derate -cell_delay -{sense} -{edge} {value} "
+                              f"[get_lib_cells derate_fresh/{cell}]\n"
+                              for cell in (DFF, INV) for (sense, edge), value in factors.items()))
+    text, complaints = check.run_opensta(FRESH, derate, NETLIST, "derate_pair", 20, 2, tmp_path / "sta")
+    assert complaints == []
+    shown = {(arc.instance, arc.path_delay, arc.from_edge, arc.to_edge): arc.delay for arc in check.reported_arcs(text)}
+    # fresh delays at 20 ps, 2 fF: QN rise 60, QN fall 58, Y rise 18, Y fall 15 ps
+    assert shown == {
+        ("ff1", "max", "rise", "rise"): "66.0000", ("ff1", "max", "rise", "fall"): "63.8000",
+        ("ff1", "min", "rise", "rise"): "54.0000", ("ff1", "min", "rise", "fall"): "52.2000",
+        ("u1", "max", "fall", "rise"): "23.4000", ("u1", "max", "rise", "fall"): "16.5000",
+        ("u1", "min", "fall", "rise"): "12.6000", ("u1", "min", "rise", "fall"): "13.5000"}
+
+
 # single precision, against OpenSTA at every grid point of a committed library
 
 @needs_opensta

@@ -354,9 +354,11 @@ def write_reports(scenario: Scenario, command: str, note: list[str] | None = Non
                 f"(configuration `{signoff.configuration}`, verdict {signoff.report.get('verdict')}) and the files "
                 f"each section names. {entry.model_card}, {entry.corner.vdd:g} V, {entry.corner.temp:g} C, "
                 f"stress {entry.stress_time:g} s."]
+        for paragraph in note or []:
+            head += ["", paragraph]
         if entry.stress_time > 0:
             head += ["", f"The threshold shifts come from {scenario.params}, whose values are assumed, uncalibrated."]
-        head += ["", *note, ""] if note else [""]
+        head.append("")
         try:
             if entry.stress_time > 0:
                 duty_files = {cell: flow.duty_path(scenario, cell) for cell in scenario.duty_cells}
