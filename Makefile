@@ -2,9 +2,9 @@ PYTHON ?= python3
 PIP = $(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q
 SCENARIO ?= scenarios/ci.toml
 
-CHECKS = zero aged vt drift duty device kdc
+CHECKS = zero aged vt drift duty device kdc derate
 
-.PHONY: setup run check unit checks signoff
+.PHONY: setup run check unit checks signoff report
 
 setup:
 	$(PIP) -e '.[test]'
@@ -21,8 +21,13 @@ checks:
 signoff:
 	signoff run signoff/fuage.toml
 
+# reads signoff's report of the libraries it has just judged, so it runs after signoff
+report:
+	fuage report ci
+
 check: setup
 	$(MAKE) unit
 	fuage run scenarios/ci.toml
 	$(MAKE) checks
 	$(MAKE) signoff
+	$(MAKE) report

@@ -50,7 +50,16 @@ First plan
        ``test_planted_drift_faults_fail_the_check``.
    * - 6
      - The derate check could not fail.
-     - Not built yet (``design:check:derate``).
+     - ``fuage check derate`` reads both Liberty files with a reader of its own and compares each factor
+       of the derate file with the largest and smallest aged-over-fresh ratio to 1e-6. It then runs
+       OpenSTA on the fresh library and the derate file, and each cell delay must equal the Liberty value
+       times the factor from the libraries to the printed digit (``doc/sta.md``). Early and late swapped,
+       rise and fall swapped, and a factor clamped to 1 each fail on a copy, and a missing or garbled
+       Liberty file cannot run (``tests/test_derate_check.py``: ``test_early_and_late_swapped_fail``,
+       ``test_rise_and_fall_swapped_fail``, ``test_factor_clamped_to_one_fails``,
+       ``test_factor_just_past_the_limit``, ``test_garbled_liberty_cannot_run``,
+       ``test_missing_liberty_cannot_run``). In CI the OpenSTA run has only DFFHQNx1, so distinct rise
+       and fall factors are applied on the test pair only (``design:check:derate_edges``).
    * - 7
      - Scenario defaults and shared output paths.
      - Sp and clock duty are required and unknown keys are refused (``tests/test_scenario.py``).
@@ -84,9 +93,9 @@ First plan
 Second review of the plan
 -------------------------
 
-Five cases were found by reading the plan. Cases 2 and 4 are built. The parts of the others are not
-built yet, so each rule stands in ``doc/characterisation.md`` (Rules for parts not built yet) and each
-case in ``signoff/pending``.
+Five cases were found by reading the plan. Cases 2, 4 and 5 are built. The parts of the others are
+not built yet, so each rule stands in ``doc/characterisation.md`` (Rules for parts not built yet) and
+each case in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +127,12 @@ case in ``signoff/pending``.
    * - 5
      - The report read signoff's results before signoff had judged the library, and from another
        configuration's path.
-     - ``design:review2:report_signoff_order``
+     - ``fuage report SCENARIO`` is its own step, which ``make check`` runs after ``make signoff``. It
+       reads ``build/signoff/NAME/report.json`` of the configuration that the scenario's ``signoff`` key
+       names, and refuses a report of another configuration, one whose recorded Liberty hashes differ from
+       the files on disk, and one that did not judge every library of the scenario
+       (``tests/test_report.py``: ``test_report_of_another_configuration_is_refused``,
+       ``test_changed_library_is_refused``, ``test_library_that_signoff_did_not_judge_is_refused``).
 
 Review of the built method
 --------------------------

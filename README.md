@@ -7,15 +7,16 @@ the kit's own netlists and BSIM-CMG model cards. Every number in its Liberty com
 
 What is built so far takes DFFHQNx1_ASAP7_75t_R through sign-off fresh at tt_0p70v_25c and aged at
 tt_0p70v_125c_1e8s: kit reader, duty engine (all six cells), drift law with assumed parameters,
-netlist writer, decks and runner, characterisation, Liberty writer, device tables, and the checks
-zero, aged, vt, drift, duty, device and kdc. What is not built yet is listed in `signoff/pending`.
+netlist writer, decks and runner, characterisation, Liberty writer, OpenSTA derate files, device
+tables, the report after signoff, and the checks zero, aged, vt, drift, duty, device, kdc and derate.
+What is not built yet is listed in `signoff/pending`.
 
 ## Set-up and use
 
 Both commands install the Python package and its dependencies first.
 
     make run      # the main job: fuage run scenarios/ci.toml
-    make check    # the tests: unit tests, the CI sample, every fuage check, signoff
+    make check    # the tests: unit tests, the CI sample, every fuage check, signoff, the report
 
 The machine must provide ngspice 45 with OSDI support, the ASAP7 kit under `$PDK_ROOT/asap7`,
 OpenROAD-flow-scripts under `$FLOW_HOME` (for the shipped Liberty headers and arcs), OpenSTA (`sta`),
@@ -25,6 +26,10 @@ line of `signoff run signoff/fuage.toml` is `SIGNOFF PASS`.
 `fuage devices scenarios/ci.toml` writes the Id and Vt tables of single devices for each corner of
 the scenario (about a minute on two cores), and `--shift-mv` adds an ageing shift to every device
 (doc/devices.md).
+
+`fuage report ci` writes the report of each corner once `signoff run signoff/fuage.toml` has judged
+the libraries. It reads the signoff configuration that the scenario's `signoff` key names, and it
+refuses a signoff report of other Liberty files (doc/sta.md).
 
 `FUAGE_JOBS` sets how many ngspice runs go side by side (default: one per core).
 
@@ -36,7 +41,9 @@ the scenario (about a minute on two cores), and `--shift-mv` adds an ageing shif
 | `build/ci/netlists/CORNER/CELL.sp` | cell netlist for ngspice, with DELVTRAND on every device |
 | `build/ci/char/CORNER/CELL.json` | measured tables in SI units, with the hashes of their inputs |
 | `build/ci/lib/CORNER/fuage_CORNER.lib` | the library |
-| `build/ci/report/CORNER.md` | duty and shift per device of an aged corner |
+| `build/ci/sta/CORNER.derate.tcl` | OpenSTA cell-delay derates of an aged corner against its fresh base |
+| `build/ci/sta/CORNER.faster.csv` | every arc and table point that ageing makes faster, with both values |
+| `build/ci/report/CORNER.md` | the report of a corner, with its histograms (`fuage report ci`, after signoff) |
 | `build/ci/device/CORNER/*.csv` | Id over Vgs and Vds, and Vt, of every flavour, polarity and fin count (`fuage devices`) |
 | `liberty/` | committed samples, compared with the rebuilt ones by signoff |
 

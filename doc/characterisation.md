@@ -120,4 +120,3 @@ its case stands in `signoff/pending`.
 | latch setup and hold (DHLx1, DLLx1) | the criterion is 10% growth of the D to Q delay through the open latch, or lost data, not push-out of the delay from the opening clock edge |
 | clock gate blocked cycles (ICGx1) | a cycle that must be blocked fails on any excursion of GCLK above 10% of VDD, so a runt pulse is a failure even when the latch later settles to 0 |
 | aged leakage, energy, capacitance and pulse width | measured on the aged netlist, and each kind compared at one point with a separately written simulation or hand calculation, well inside a factor of 2 |
-| signoff histogram in the report | a separate step after `signoff run`, reading that scenario's own configuration's report and refusing one made from other Liberty files |

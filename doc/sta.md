@@ -1,0 +1,126 @@
+# Derates for OpenSTA, and the report after signoff
+
+## Derate file
+
+`fuage derate SCENARIO` (also the last stage of `fuage run`) compares each aged corner's library with
+its fresh base and writes `build/SCENARIO/sta/CORNER.derate.tcl`. The base is the one corner of the
+scenario with the same model card, VDD and temperature and a stress time of 0 (tt_0p70v_125c for
+tt_0p70v_125c_1e8s). If there is none, or more than one, the stage stops and names the aged corner.
+
+For every cell_rise and cell_fall table of the aged library we take the ratio aged over fresh at each
+of the aged table's own points. The fresh value there is read from the fresh table of the same arc,
+bilinear between its points and exact on a shared point, so the two libraries need not share an index.
+An aged point outside the fresh index is refused rather than extrapolated. Arcs are matched by cell,
+pin, related_pin, timing_type, timing_sense and when. An aged arc with no fresh partner stops the
+stage, and a fresh arc that the aged library lacks is named in a comment of the file, because no
+factor covers it.
+
+The late factor of a cell is the largest of these ratios and the early factor the smallest, and each
+is written with `set_timing_derate -cell_delay -late|-early -rise|-fall` scoped to the cell of the
+fresh library (`[get_lib_cells fuage_tt_0p70v_125c/DFFHQNx1_ASAP7_75t_R]`). A design is timed with the
+fresh library and the derate file together, and the aged library must not be read into the same
+session. When we read both, OpenSTA timed the cells with the tables of the library read last, so the
+ageing would be counted twice.
+
+A factor below 1 is written as it is. Ageing can make an arc faster (the planning probe saw M10 speed
+up DFFHQNx1's falling edge), and clamping such a factor to 1 would make the early analysis
+pessimistic in the wrong direction. Every table point that is faster aged than fresh goes to
+`CORNER.faster.csv` beside the derate file, with both values, and the report lists them.
+
+The file starts with the two libraries it was made from and their sha256, and with the aged library's
+statement that its drift parameters are assumed and uncalibrated.
+
+## Which edge -rise and -fall select
+
+OpenSTA files a cell-delay derate under the edge at the arc's input, not at its output. We found this
+from a run, not from the manual, and it changes what the factors must be. The run is
+`tests/test_derate_check.py::test_opensta_files_cell_delay_derates_by_input_edge` (OpenSTA 3.1.0,
+2026-12-20). It sets late factors 1.1 (-rise) and 1.3 (-fall) and early factors 0.9 (-rise) and 0.7
+(-fall) on the two cells of the test library pair in `tests/cases/derate`, each placed between ports
+at 20 ps and 2 fF:
+
+| arc | fresh delay (ps) | OpenSTA max (ps) | OpenSTA min (ps) | factors applied |
+|---|---|---|---|---|
+| DFFHQNx1 CLK rise to QN rise | 60 | 66.0000 | 54.0000 | -rise |
+| DFFHQNx1 CLK rise to QN fall | 58 | 63.8000 | 52.2000 | -rise |
+| TESTINVx1 A fall to Y rise | 18 | 23.4000 | 12.6000 | -fall |
+| TESTINVx1 A rise to Y fall | 15 | 16.5000 | 13.5000 | -rise |
+
+So a factor is the extreme ratio over the arcs that start on that input edge. For an edge-triggered
+arc the input edge is the clock edge of its timing_type, for a positive_unate arc it is the output
+edge, for a negative_unate arc the opposite one, and a non_unate combinational arc counts under both.
+A flip-flop such as DFFHQNx1 therefore gets only -rise factors, which cover QN rise and QN fall
+together, and no -fall line, because OpenSTA would never use one. The ratio range of each output edge
+is still given in a comment above the cell's factors and in the report.
+
+As an example, the committed samples in `liberty/` give the file below
+(`python3 -m fuage.sta.derate liberty/fuage_tt_0p70v_25c.lib liberty/fuage_tt_0p70v_125c_1e8s.lib
+build/trial/tt_0p70v_125c_1e8s.derate.tcl`, 2026-12-20). The fresh sample is at 25 C and the aged one
+at 125 C, so these ratios mix temperature with ageing and are not meaningful as derates. They only
+show the shape of the file.
+
+    # DFFHQNx1_ASAP7_75t_R, ratios by output: QN rise 1.032785 to 1.162878; QN fall 1.031041 to 1.133931
+    # late rise: DFFHQNx1_ASAP7_75t_R CLK to QN (rising_edge) cell_rise at 5 ps, 46.08 fF, fresh 239.578 ps, aged 278.6 ps
+    set_timing_derate -cell_delay -late -rise 1.162878061 [get_lib_cells fuage_tt_0p70v_25c/DFFHQNx1_ASAP7_75t_R]
+    # early rise: DFFHQNx1_ASAP7_75t_R CLK to QN (rising_edge) cell_fall at 320 ps, 0.72 fF, fresh 97.9379 ps, aged 100.978 ps
+    set_timing_derate -cell_delay -early -rise 1.031041098 [get_lib_cells fuage_tt_0p70v_25c/DFFHQNx1_ASAP7_75t_R]
+
+`python3 -m fuage.sta.derate FRESH AGED OUT.derate.tcl` writes such a file for any pair of our
+libraries, for trials outside a scenario.
+
+## The derate check
+
+`fuage check derate` judges every aged corner of `scenarios/ci.toml` in two parts, with the limit of
+`[derate]` in `spec/limits.toml`.
+
+| part | compared | passes when |
+|---|---|---|
+| factors | each factor of the file against the largest or smallest ratio computed from both Liberty files by the check's own reader, interpolation and edge rule | within 1e-6, with no factor missing, none for an edge that no arc starts on, none set twice, the two libraries named with their present sha256, and the drift statement present |
+| OpenSTA | each cell delay of `tests/cases/derate_path.v` with the fresh library and the derate file, max and min, rise and fall | equal to the fresh table value times the factor from the libraries, to the 4 printed decimals, with no warning or error while OpenSTA reads the derate file |
+
+The OpenSTA testbench is `fuage/sta/derate_path.tcl`. Every cell of the netlist sits between ports,
+with the clock transition, the input transition and the output load set to the second index point of
+the fresh delay table, so the Liberty delay is a table value and needs no interpolation. The check
+refuses a reported arc whose slew or load is not on the grid.
+
+OpenSTA keeps times in seconds as single-precision floats and converts them back to ps in single
+precision. The hand-scaled value is rounded at the same steps, because a product taken in double
+precision misses the last printed digit now and then (52.6047 ps times 1.162878061 gives 61.1728, and
+OpenSTA prints 61.1729). `test_single_precision_matches_opensta_at_every_grid_point` compares this
+rounding with OpenSTA at all 360 max and min, rise and fall delays of the committed 25 C sample.
+
+A delay that prints the same with the right factor as with another factor of the cell, or unscaled,
+could hide a swapped edge or sense. The check then says it cannot tell and exits with ERROR. Equal
+factors are no hazard, because a swap between them changes nothing. A missing tool or file, a
+garbled Liberty or derate line, or a report that does not parse is also an ERROR, never a FAIL.
+
+## The report
+
+`fuage report SCENARIO` runs after `signoff run`, and `make check` runs it after `make signoff`. It
+reads the signoff configuration named by the scenario's `signoff` key (`signoff/fuage.toml` for ci,
+`signoff/fuage_release.toml` for asap7_bti). The output folder is `build/signoff/NAME/`, where NAME is
+the configuration's `name` or its file stem. The report is refused when `report.json` is missing or
+belongs to another configuration, when a Liberty file recorded in its `inputs` is gone or has another
+sha256 now, or when a library of the scenario is not among them.
+
+It writes `build/SCENARIO/report/CORNER.md` for every corner, with its figures beside it.
+
+| section | corners | reads | figure |
+|---|---|---|---|
+| derate and the arcs that speed up | aged | `build/SCENARIO/sta/CORNER.derate.tcl`, `CORNER.faster.csv` | |
+| fitted against direct | aged | `build/SCENARIO/fit/heldout.csv` | `CORNER_heldout.png` |
+| signoff's delays and slews against ngspice | all | items of the arcs check in `report.json` with table_ps and ngspice_ps | `CORNER_signoff_arcs.png` |
+| fresh against the kit | those that signoff compared with the kit | `models/reference.CORNER.csv` | `CORNER_kit.png` |
+| stress duty and threshold shift | aged | `build/SCENARIO/duty/CELL.csv` | |
+
+Each error is ours minus the reference, in ps and in percent of the reference. Where an arcs item
+holds more than one ngspice value we take the largest, the slowest side state, and the report counts
+such items. The kit comparison shows constraints apart and in ps, because the kit's constraints are
+defined otherwise and some are near zero. Its median |error| of delays and slews must equal signoff's
+figure `kit_median_error_CORNER_plain_pct`, which confirms that the right file was read.
+
+A missing input is an error, never an empty figure. `heldout.csv` must have exactly the header
+`corner,cell,table,vector,slew_ps,load_ff,fitted_ps,direct_ps,error_ps,error_pct` and at least one row
+for each aged corner. The report takes its errors from fitted_ps and direct_ps.
+
+`reports/ci_sample/` holds a sample of the report with its figures.
