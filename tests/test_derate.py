@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from fuage import cli, flow
+from fuage.drift import params_digest
 from fuage.scenario import ScenarioError, load
 from fuage.sta.derate import (DerateError, Point, Table, compare, delay_tables, factors, faster_path, input_edges,
                               write_derate)
@@ -144,7 +145,7 @@ def test_derate_file(tmp_path):
     assert len(factor_lines) == 6
     assert f"set_timing_derate -cell_delay -early -rise 0.900000000 [get_lib_cells derate_fresh/{INV}]" in lines
     assert f"set_timing_derate -cell_delay -late -fall 1.150000000 [get_lib_cells derate_fresh/{INV}]" in lines
-    assert not any(f"-fall" in line and DFF in line for line in factor_lines)
+    assert not any("-fall" in line and DFF in line for line in factor_lines)
     assert faster == faster_path(path) == tmp_path / "sta" / "corner.faster.csv"
 
 
@@ -220,10 +221,8 @@ def tree(tmp_path, monkeypatch):
     for path in (fresh, aged):
         path.parent.mkdir(parents=True)
     shutil.copy(FRESH, fresh)
-    note = "Drift parameters params/bti_assumed.toml (sha256 not recorded, test case): assumed, uncalibrated."
-    from fuage.drift import params_digest
-    aged.write_text(AGED.read_text().replace(note, "Drift parameters params/bti_assumed.toml (sha256 "
-                                             f"{params_digest(Path('params/bti_assumed.toml'))}): assumed, uncalibrated."))
+    recorded = f"(sha256 {params_digest(Path('params/bti_assumed.toml'))})"
+    aged.write_text(AGED.read_text().replace("(sha256 not recorded, test case)", recorded))
     return scenario
 
 

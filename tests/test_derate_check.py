@@ -45,8 +45,9 @@ def factor_line(text, cell, sense, edge):
 
 def test_own_reader_gives_the_hand_factors():
     found = check.expected_factors(FRESH, AGED)
-    assert found[DFF] == {("rise", "late"): pytest.approx(87.2 / (4 / 9 * 60 + 2 / 9 * 85 + 2 / 9 * 72 + 1 / 9 * 100)),
-                          ("rise", "early"): pytest.approx(48.9778 / (4 / 9 * 48 + 2 / 9 * 55 + 2 / 9 * 52 + 1 / 9 * 58))}
+    late = 87.2 / (4 / 9 * 60 + 2 / 9 * 85 + 2 / 9 * 72 + 1 / 9 * 100)
+    early = 48.9778 / (4 / 9 * 48 + 2 / 9 * 55 + 2 / 9 * 52 + 1 / 9 * 58)
+    assert found[DFF] == {("rise", "late"): pytest.approx(late), ("rise", "early"): pytest.approx(early)}
     assert found[INV][("fall", "late")] == pytest.approx(26.45 / 23)
     assert found[INV][("rise", "early")] == pytest.approx(12 / (11 + 7 / 3))
 
@@ -61,15 +62,25 @@ def test_own_interpolation(slew, load, value):
 
 
 def test_own_reader_swaps_a_load_first_template(tmp_path):
-    text = FRESH.read_text().replace("variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;",
-                                     "variable_1 : total_output_net_capacitance;\n    variable_2 : input_net_transition;")
-    text = text.replace('index_1 ("5, 20, 80");\n    index_2 ("0.5, 2, 8");', 'index_1 ("0.5, 2, 8");\n    index_2 ("5, 20, 80");')
+    slew_first = "variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;"
+    load_first = "variable_1 : total_output_net_capacitance;\n    variable_2 : input_net_transition;"
+    text = FRESH.read_text().replace(slew_first, load_first)
+    text = text.replace('index_1 ("5, 20, 80");\n    index_2 ("0.5, 2, 8");',
+                        'index_1 ("0.5, 2, 8");\n    index_2 ("5, 20, 80");')
     path = tmp_path / "fresh.lib"
     path.write_text(text)
     _, tables = check.tables(path)
     grid = tables[DFF, "QN", "CLK", "rising_edge", "non_unate", "", "cell_rise"]
     # the rows of the file are now loads, so the value at slew 80, load 0.5 is the file's 0.5 row, last entry
     assert grid.value(80, 0.5) == 80 and grid.value(5, 8) == 64
+
+
+def test_common_point_of_the_delay_tables():
+    grids = {"a": check.Grid([5, 10, 20], [1, 2, 4], []), "b": check.Grid([5, 7, 20], [1, 2, 3, 4], [])}
+    assert check.common_point(grids) == (20, 2)
+    assert check.common_point({"a": check.Grid([5], [1], [])}) == (5, 1)
+    with pytest.raises(check.DerateCheckError, match="share no grid point"):
+        check.common_point({**grids, "c": check.Grid([6], [1], [])})
 
 
 # the whole check on the test pair
@@ -109,7 +120,8 @@ def test_rise_and_fall_swapped_fail(tmp_path, derate):
 
 @needs_opensta
 def test_factor_clamped_to_one_fails(tmp_path, derate):
-    clamped = copy_with(derate, tmp_path, lambda text: text.replace("-early -rise 0.900000000", "-early -rise 1.000000000"))
+    clamped = copy_with(derate, tmp_path,
+                        lambda text: text.replace("-early -rise 0.900000000", "-early -rise 1.000000000"))
     misses, _ = judged(tmp_path, clamped)
     assert misses == [f"{INV} -early -rise is 1.000000000; the libraries give 0.900000000",
                       "u1 (TESTINVx1) A rise to Y fall, min: OpenSTA 15.0000 ps, where Liberty 15.0000 ps x the early "
@@ -121,7 +133,8 @@ def test_factor_clamped_to_one_fails(tmp_path, derate):
 def test_factor_just_past_the_limit(tmp_path, derate, step, fails):
     def moved(text):
         match = factor_line(text, INV, "late", "fall")
-        return text.replace(match.group(0), match.group(0).replace(match.group(1), f"{float(match.group(1)) + step:.9f}"))
+        moved_line = match.group(0).replace(match.group(1), f"{float(match.group(1)) + step:.9f}")
+        return text.replace(match.group(0), moved_line)
     misses, _ = judged(tmp_path, copy_with(derate, tmp_path, moved))
     assert bool(misses) == fails
     if fails:

@@ -178,7 +178,9 @@ def test_missing_heldout_file_is_an_error(tree):
     (lambda text: text.replace("error_pct", "error_percent", 1), "the header is"),
     (lambda text: text.replace("71.42", "7l.42", 1), "'7l.42' is not a number"),
     (lambda text: text.replace(",0.450\n", "\n", 1), "does not have 10 fields"),
-    (lambda text: text.replace(AGED, "tt_0p70v_125c_1e6s"), f"holds no value at {AGED}")])
+    (lambda text: text.replace(AGED, "tt_0p70v_125c_1e6s"), f"holds no value at {AGED}"),
+    (lambda text: text.replace(",cell_rise,0,", ",cell_rise_power,0,", 1), "table 'cell_rise_power'"),
+    (lambda text: text.replace(",cell_rise,0,", ",cell_rise,first,", 1), "vector 'first' is not one we know")])
 def test_garbled_heldout_file_is_an_error(tree, change, says):
     path = Path("build/ci/fit/heldout.csv")
     path.write_text(change(path.read_text()))

@@ -24,8 +24,6 @@ SCRIPT = Path(__file__).parents[1] / "sta" / "derate_path.tcl"
 DIGITS = 4
 PICOSECOND = 1e-12
 
-SENSES = ("late", "early")
-
 
 class DerateCheckError(Exception):
     pass
@@ -46,8 +44,8 @@ class Node:
         return [child for child in self.children if child.kind == kind]
 
 
-LEXEME = re.compile(r'(?P<skip>\s+|/\*.*?\*/|\\\r?\n)|(?P<string>"[^"]*")|(?P<mark>[{}();:,])|(?P<word>[^\s{}();:,"\\]+)',
-                    re.DOTALL)
+LEXEME = re.compile(r'(?P<skip>\s+|/\*.*?\*/|\\\r?\n)|(?P<string>"[^"]*")|(?P<mark>[{}();:,])'
+                    r'|(?P<word>[^\s{}();:,"\\]+)', re.DOTALL)
 
 
 def lexemes(text: str, source: str) -> list[tuple[str, int]]:
@@ -174,7 +172,8 @@ def tables(path: Path) -> tuple[str, dict[tuple[str, str, str, str, str, str, st
                     first = floats(table.complex.get("index_1") or template.complex.get("index_1", []), where)
                     second = floats(table.complex.get("index_2") or template.complex.get("index_2", []), where)
                     rows = [floats([row], where) for row in table.complex.get("values", [])]
-                    if not first or not second or len(rows) != len(first) or {len(row) for row in rows} != {len(second)}:
+                    widths = {len(row) for row in rows}
+                    if not first or not second or len(rows) != len(first) or widths != {len(second)}:
                         raise DerateCheckError(f"{where}: the values do not fit the index")
                     order = (template.simple.get("variable_1"), template.simple.get("variable_2"))
                     if order == ("total_output_net_capacitance", "input_net_transition"):
@@ -301,7 +300,8 @@ def factor_misses(written: Written, expected: dict[str, dict[tuple[str, str], fl
 
 # OpenSTA
 
-PIN_LINE = re.compile(r"\s*(?P<numbers>(?:-?\d+\.\d+\s+){3,4})(?P<edge>[\^v])\s+(?P<pin>\S+/\S+)\s+\((?P<cell>[^)]+)\)\s*")
+PIN_LINE = re.compile(r"\s*(?P<numbers>(?:-?\d+\.\d+\s+){3,4})(?P<edge>[\^v])\s+(?P<pin>\S+/\S+)"
+                      r"\s+\((?P<cell>[^)]+)\)\s*")
 EDGE = {"^": "rise", "v": "fall"}
 
 
@@ -387,6 +387,16 @@ def grid_point(grid: Grid, slew: str, load: str) -> tuple[float, float] | None:
     return (slews[0], loads[0]) if slews and loads else None
 
 
+def common_point(fresh_tables: dict) -> tuple[float, float]:
+    """A slew and a load on the grid of every delay table, the second of each axis where there is one."""
+    slews = set.intersection(*(set(grid.slews) for grid in fresh_tables.values()))
+    loads = set.intersection(*(set(grid.loads) for grid in fresh_tables.values()))
+    if not slews or not loads:
+        raise DerateCheckError("the delay tables of the fresh library share no grid point")
+    slews, loads = sorted(slews), sorted(loads)
+    return slews[min(1, len(slews) - 1)], loads[min(1, len(loads) - 1)]
+
+
 def liberty_delay(arc: Reported, fresh_tables: dict) -> float:
     """The fresh table value of a reported arc; its slew and load must sit on the grid."""
     table = "cell_rise" if arc.to_edge == "rise" else "cell_fall"
@@ -466,8 +476,7 @@ def check_corner(fresh: Path, aged: Path, derate: Path, netlist: Path, top: str,
              for cell, values in sorted(written.factors.items()) for (edge, sense), value in sorted(values.items())
              if (edge, sense) in expected.get(cell, {})]
 
-    first = next(iter(fresh_tables.values()))
-    slew, load = first.slews[min(1, len(first.slews) - 1)], first.loads[min(1, len(first.loads) - 1)]
+    slew, load = common_point(fresh_tables)
     text, complaints = run_opensta(fresh, derate, netlist, top, slew, load, folder)
     if complaints:
         return misses + [f"OpenSTA, reading {derate}: {line}" for line in complaints], lines

@@ -264,6 +264,8 @@ def heldout_section(scenario: Scenario, entry: ScenarioCorner, folder: Path) -> 
         raise ReportError(f"{path} holds no value at {entry.corner.name}")
     errors = []
     for line, row in enumerate(rows, 2):
+        if row["table"] not in PLAIN_TABLES or not (row["vector"].isdigit() or row["vector"] == "scenario"):
+            raise ReportError(f"{path}:{line}: table {row['table']!r} or vector {row['vector']!r} is not one we know")
         fitted, direct = (number(row[key], f"{path}:{line}") for key in ("fitted_ps", "direct_ps"))
         if not direct > 0:
             raise ReportError(f"{path}:{line}: direct_ps {direct:g} is not positive")

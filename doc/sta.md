@@ -79,9 +79,9 @@ libraries, for trials outside a scenario.
 | OpenSTA | each cell delay of `tests/cases/derate_path.v` with the fresh library and the derate file, max and min, rise and fall | equal to the fresh table value times the factor from the libraries, to the 4 printed decimals, with no warning or error while OpenSTA reads the derate file |
 
 The OpenSTA testbench is `fuage/sta/derate_path.tcl`. Every cell of the netlist sits between ports,
-with the clock transition, the input transition and the output load set to the second index point of
-the fresh delay table, so the Liberty delay is a table value and needs no interpolation. The check
-refuses a reported arc whose slew or load is not on the grid.
+with the clock transition, the input transition and the output load set to the second slew and the
+second load that every delay table of the fresh library shares, so the Liberty delay is a table value
+and needs no interpolation. The check refuses a reported arc whose slew or load is not on the grid.
 
 OpenSTA keeps times in seconds as single-precision floats and converts them back to ps in single
 precision. The hand-scaled value is rounded at the same steps, because a product taken in double
