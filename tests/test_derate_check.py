@@ -32,6 +32,7 @@ def judged(tmp_path, derate, fresh=FRESH, aged=AGED):
 def copy_with(derate, tmp_path, change):
     path = tmp_path / "copy.derate.tcl"
     path.write_text(change(derate.read_text()))
+    shutil.copy(derate.with_name("pair.faster.csv"), tmp_path / "copy.faster.csv")
     assert path.read_text() != derate.read_text()
     return path
 
@@ -147,6 +148,29 @@ def test_factor_set_twice_fails(tmp_path, derate):
     doubled = copy_with(derate, tmp_path, lambda text: text + factor_line(text, INV, "late", "fall").group(0) + "\n")
     misses, _ = judged(tmp_path, doubled)
     assert misses == [f"{INV} -late -fall is set twice"]
+
+
+@needs_opensta
+def test_faster_point_left_out_fails(tmp_path, derate):
+    faster = derate.with_name("pair.faster.csv")
+    lines = faster.read_text().splitlines()
+    faster.write_text("\n".join(line for line in lines if ",40,0.5," not in line) + "\n")
+    misses, _ = judged(tmp_path, derate)
+    assert misses == ["pair.faster.csv leaves out TESTINVx1 A to Y cell_fall at 40 ps, 0.5 fF, which is faster aged"]
+
+
+@needs_opensta
+def test_point_listed_as_faster_that_is_not_fails(tmp_path, derate):
+    faster = derate.with_name("pair.faster.csv")
+    faster.write_text(faster.read_text() + "TESTINVx1,Y,A,combinational,negative_unate,,cell_rise,80,1,23,26.45,1.15\n")
+    misses, _ = judged(tmp_path, derate)
+    assert misses == ["pair.faster.csv lists TESTINVx1 A to Y cell_rise at 80 ps, 1 fF, which is not faster aged"]
+
+
+def test_missing_faster_list_cannot_run(tmp_path, derate):
+    derate.with_name("pair.faster.csv").unlink()
+    with pytest.raises(check.DerateCheckError, match="cannot read"):
+        judged(tmp_path, derate)
 
 
 @needs_opensta
@@ -339,6 +363,14 @@ def test_main_without_the_derate_file_is_an_error(tree, capsys):
     out = capsys.readouterr().out
     assert out.startswith("derate: ERROR, the check could not run: no file build/ci/sta/tt_0p70v_125c_1e8s.derate.tcl")
     assert "FAIL" not in out
+
+
+def test_main_with_a_garbled_library_is_an_error(tree, capsys):
+    path = flow.library_path(tree, "tt_0p70v_125c")
+    path.write_text(path.read_text().replace("cell_rise (delay_3x3) {", "cell_rise (delay_3x3) ", 1))
+    assert check.main() == 2
+    out = capsys.readouterr().out
+    assert out.startswith("derate: ERROR, the check could not run:") and "FAIL" not in out
 
 
 def test_main_without_a_base_corner_is_an_error(tree, capsys):

@@ -281,3 +281,11 @@ def test_worst_in_both_orders(order):
 
 def test_worst_takes_the_first_of_equals():
     assert report.worst([(1, 2.0), (2, -2.0)], lambda item: item[1]) == (1, 2.0)
+
+
+def test_committed_sample_figures_are_small():
+    figures = sorted((ROOT / "reports" / "ci_sample").glob("*.png"))
+    assert len(figures) == 4
+    assert all(path.stat().st_size < 100_000 for path in figures)
+    for page in (ROOT / "reports" / "ci_sample").glob("*.md"):
+        assert "made from stand-in inputs" in page.read_text()

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import bisect
+import csv
 import hashlib
 import re
 import shutil
@@ -16,6 +17,7 @@ import numpy
 from fuage import flow
 from fuage.check.limits import LIMITS, could_not_run, limit
 from fuage.scenario import load
+from fuage.sta.derate import faster_path
 
 SCENARIO = Path("scenarios/ci.toml")
 NETLIST = Path("tests/cases/derate_path.v")
@@ -202,24 +204,51 @@ def starting_edges(timing_type: str, sense: str, table: str) -> list[str]:
     return by_sense[sense]
 
 
-def expected_factors(fresh: Path, aged: Path) -> dict[str, dict[tuple[str, str], float]]:
-    """Per cell and input edge, the largest (late) and smallest (early) aged-over-fresh ratio."""
+def own_points(fresh: Path, aged: Path) -> list[tuple[tuple, float, float, float, float]]:
+    """(table key, slew, load, fresh, aged) at every point of every aged delay table."""
     _, before = tables(fresh)
     _, after = tables(aged)
-    ratios: dict[tuple[str, str], list[float]] = {}
+    found = []
     for key, grid in after.items():
         if key not in before:
             raise DerateCheckError(f"{aged}: {key[0]} {key[2]} to {key[1]} {key[6]} has no fresh table")
         for i, slew in enumerate(grid.slews):
             for j, load in enumerate(grid.loads):
-                ratio = grid.rows[i][j] / before[key].value(slew, load)
-                for edge in starting_edges(key[3], key[4], key[6]):
-                    ratios.setdefault((key[0], edge), []).append(ratio)
+                found.append((key, slew, load, before[key].value(slew, load), grid.rows[i][j]))
+    return found
+
+
+def expected_factors(fresh: Path, aged: Path) -> dict[str, dict[tuple[str, str], float]]:
+    """Per cell and input edge, the largest (late) and smallest (early) aged-over-fresh ratio."""
+    ratios: dict[tuple[str, str], list[float]] = {}
+    for key, _, _, before, after in own_points(fresh, aged):
+        for edge in starting_edges(key[3], key[4], key[6]):
+            ratios.setdefault((key[0], edge), []).append(after / before)
     out: dict[str, dict[tuple[str, str], float]] = {}
     for (cell, edge), values in ratios.items():
         out.setdefault(cell, {})[edge, "late"] = max(values)
         out.setdefault(cell, {})[edge, "early"] = min(values)
     return out
+
+
+def faster_misses(path: Path, fresh: Path, aged: Path) -> list[str]:
+    """The list of faster points must hold exactly the aged points below their fresh value."""
+    try:
+        lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
+    except OSError as error:
+        raise DerateCheckError(f"cannot read {path}: {error.strerror}") from None
+    rows = list(csv.DictReader(lines))
+    try:
+        listed = {(row["cell"], row["pin"], row["related_pin"], row["timing_type"], row["timing_sense"], row["when"],
+                   row["table"], float(row["slew_ps"]), float(row["load_ff"])) for row in rows}
+    except (KeyError, TypeError, ValueError):
+        raise DerateCheckError(f"{path} is not a list of table points") from None
+    faster = {(*key, slew, load) for key, slew, load, before, after in own_points(fresh, aged) if after < before}
+    misses = [f"{path.name} leaves out {point[0]} {point[2]} to {point[1]} {point[6]} at {point[7]:g} ps, "
+              f"{point[8]:g} fF, which is faster aged" for point in sorted(faster - listed)]
+    misses += [f"{path.name} lists {point[0]} {point[2]} to {point[1]} {point[6]} at {point[7]:g} ps, {point[8]:g} fF, "
+               "which is not faster aged" for point in sorted(listed - faster)]
+    return misses
 
 
 # The derate file
@@ -472,6 +501,7 @@ def check_corner(fresh: Path, aged: Path, derate: Path, netlist: Path, top: str,
     expected = expected_factors(fresh, aged)
     written = read_derate(derate)
     misses = factor_misses(written, expected, fresh, aged, fresh_name, allowed)
+    misses += faster_misses(faster_path(derate), fresh, aged)
     lines = [f"  {cell} -{sense} -{edge}: file {value:.9f}, libraries {expected[cell][edge, sense]:.9f}"
              for cell, values in sorted(written.factors.items()) for (edge, sense), value in sorted(values.items())
              if (edge, sense) in expected.get(cell, {})]

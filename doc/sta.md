@@ -70,13 +70,14 @@ libraries, for trials outside a scenario.
 
 ## The derate check
 
-`fuage check derate` judges every aged corner of `scenarios/ci.toml` in two parts, with the limit of
+`fuage check derate` judges every aged corner of `scenarios/ci.toml` in three parts, with the limit of
 `[derate]` in `spec/limits.toml`.
 
 | part | compared | passes when |
 |---|---|---|
 | factors | each factor of the file against the largest or smallest ratio computed from both Liberty files by the check's own reader, interpolation and edge rule | within 1e-6, with no factor missing, none for an edge that no arc starts on, none set twice, the two libraries named with their present sha256, and the drift statement present |
 | OpenSTA | each cell delay of `tests/cases/derate_path.v` with the fresh library and the derate file, max and min, rise and fall | equal to the fresh table value times the factor from the libraries, to the 4 printed decimals, with no warning or error while OpenSTA reads the derate file |
+| faster points | `CORNER.faster.csv` against the points whose aged value the check reads below the fresh one | the same points, none left out and none added |
 
 The OpenSTA testbench is `fuage/sta/derate_path.tcl`. Every cell of the netlist sits between ports,
 with the clock transition, the input transition and the output load set to the second slew and the
