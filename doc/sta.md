@@ -19,12 +19,13 @@ The late factor of a cell is the largest of these ratios and the early factor th
 is written with `set_timing_derate -cell_delay -late|-early -rise|-fall` scoped to the cell of the
 fresh library (`[get_lib_cells fuage_tt_0p70v_125c/DFFHQNx1_ASAP7_75t_R]`). A design is timed with the
 fresh library and the derate file together, and the aged library must not be read into the same
-session. When we read both, OpenSTA timed the cells with the tables of the library read last, so the
-ageing would be counted twice.
+session. In a trial on 2026-12-20 that read both test libraries of `tests/cases/derate` into one
+session, OpenSTA timed the cells with the tables of the library read last, so the ageing would be
+counted twice.
 
 A factor below 1 is written as it is. Ageing can make an arc faster (the planning probe saw M10 speed
-up DFFHQNx1's falling edge), and clamping such a factor to 1 would make the early analysis
-pessimistic in the wrong direction. Every table point that is faster aged than fresh goes to
+up DFFHQNx1's falling edge), and clamping such a factor to 1 would make the early (hold) analysis
+optimistic. Every table point that is faster aged than fresh goes to
 `CORNER.faster.csv` beside the derate file, with both values, and the report lists them.
 
 The file starts with the two libraries it was made from and their sha256, and with the aged library's
