@@ -2,7 +2,7 @@ PYTHON ?= python3
 PIP = $(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q
 SCENARIO ?= scenarios/ci.toml
 
-CHECKS = zero aged vt drift duty device kdc constraint derate
+CHECKS = zero aged vt drift duty device kdc constraint heldout derate
 
 .PHONY: setup run check unit checks signoff report
 

@@ -18,7 +18,7 @@ def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="fuage")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name in ("run", "duty", "netlist", "characterise", "liberty", "derate"):
+    for name in ("run", "duty", "netlist", "characterise", "fit", "liberty", "derate"):
         commands.add_parser(name).add_argument("scenario")
     report = commands.add_parser("report")
     report.add_argument("scenario")
@@ -29,7 +29,7 @@ def main(argv: list[str] | None = None) -> int:
                          help="threshold shift on every device in mV, positive when |Vt| grows")
     check = commands.add_parser("check")
     check.add_argument("name", choices=["zero", "aged", "vt", "drift", "duty", "device", "kdc", "constraint",
-                                        "derate"])
+                                        "heldout", "derate"])
     arguments = parser.parse_args(argv)
     command = "fuage " + " ".join(argv)
 
@@ -63,6 +63,10 @@ def stage(arguments: argparse.Namespace, command: str) -> int:
     elif arguments.command == "characterise":
         runner = Runner(Path("build"), flow.jobs())
         flow.characterise(scenario, runner)
+        print(runner.summary())
+    elif arguments.command == "fit":
+        runner = Runner(Path("build"), flow.jobs())
+        flow.write_fit(scenario, runner)
         print(runner.summary())
     elif arguments.command == "liberty":
         flow.write_liberty(scenario, command)

@@ -10,9 +10,11 @@ from pathlib import Path
 
 from fuage import duty, netlist
 from fuage.char import cell as cell_char
+from fuage.check.limits import limit
 from fuage.device import DeviceCorner, write_corner
 from fuage.drift import load_params, params_digest, shift
-from fuage.kit import device_models, load_cell
+from fuage.fit import heldout, sensitivity
+from fuage.kit import device_models, load_cell, templates
 from fuage.liberty.writer import write_library
 from fuage.scenario import Scenario, ScenarioCorner
 from fuage.spice.run import Runner, cpu_seconds
@@ -45,6 +47,14 @@ def library_path(scenario: Scenario, corner: str) -> Path:
 
 def duty_path(scenario: Scenario, cell: str) -> Path:
     return scenario.build / "duty" / f"{cell}.csv"
+
+
+def fit_path(scenario: Scenario, cell: str) -> Path:
+    return scenario.build / "fit" / f"{cell}.json"
+
+
+def heldout_path(scenario: Scenario) -> Path:
+    return scenario.build / "fit" / "heldout.csv"
 
 
 def derate_path(scenario: Scenario, corner: str) -> Path:
@@ -135,19 +145,100 @@ def characterise(scenario: Scenario, runner: Runner) -> list[Path]:
                 raise FlowError(f"no netlist {path}; run `fuage netlist {scenario.path}` first")
             started = runner.captures_run + runner.captures_cached
             before = dict(runner.stages)
-            result = cell_char.characterise(record, entry.corner, path, runner, jobs())
+            # an aged corner's delay and slew come from the fit, so its delay grid only carries energy
+            result = cell_char.characterise(record, entry.corner, path, runner, jobs(),
+                                            refine_delay=entry.stress_time == 0)
             result["inputs"] = {"netlist": digest(path), "model_card": digest(record.files.model_card),
                                 "scenario": digest(scenario.path)}
             result["captures"] = runner.captures_run + runner.captures_cached - started
+            result["captures_by_stage"] = {stage: count - before.get(stage, 0) for stage, count in runner.stages.items()
+                                           if count != before.get(stage, 0)}
             out = char_path(scenario, entry.corner.name, cell)
             out.parent.mkdir(parents=True, exist_ok=True)
             out.write_text(json.dumps(result, indent=1))
             written.append(out)
-            result["captures_by_stage"] = {stage: count - before.get(stage, 0) for stage, count in runner.stages.items()
-                                           if count != before.get(stage, 0)}
             parts = ", ".join(f"{stage} {count}" for stage, count in sorted(result["captures_by_stage"].items()))
             print(f"characterised {cell} at {entry.corner.name}: {result['captures']} captures ({parts})", flush=True)
     return written
+
+
+def delay_arc(result: dict) -> dict:
+    arcs = [arc for arc in result["arcs"] if arc["timing_type"] == "rising_edge"]
+    if len(arcs) != 1:
+        raise FlowError(f"{result['cell']} at {result['corner']} has {len(arcs)} rising_edge arcs; one is built")
+    return arcs[0]
+
+
+def fit_inputs(scenario: Scenario, base: ScenarioCorner, cell: str) -> dict[str, str]:
+    """What a fit is made from, by hash: its base tables, the duty file and the scenario."""
+    return {"base": digest(char_path(scenario, base.corner.name, cell)), "duty": digest(duty_path(scenario, cell)),
+            "scenario": digest(scenario.path), "params": params_digest(scenario.params)}
+
+
+def corner_shifts(scenario: Scenario, entry: ScenarioCorner, cell: str) -> dict[str, float]:
+    return shifts_for(scenario, entry, cell)[0]
+
+
+def write_fit(scenario: Scenario, runner: Runner) -> list[Path]:
+    """Sensitivities of every cell at the fresh base of the aged corners, and the held-out comparison."""
+    written, found = [], []
+    max_pct, max_ps = limit("heldout", "max_error_pct"), limit("heldout", "max_error_ps")
+    bases = {}
+    for entry in aged(scenario):
+        bases.setdefault(scenario.base(entry).corner.name, []).append(entry)
+    for base_name, entries in bases.items():
+        base = scenario.corner(base_name)
+        for cell in scenario.cells:
+            record = load_cell(cell, base.corner.process)
+            path = char_path(scenario, base_name, cell)
+            if not path.exists():
+                raise FlowError(f"no characterisation {path}; run `fuage characterise {scenario.path}` first")
+            arc = delay_arc(json.loads(path.read_text()))
+            axis1, axis2, tables = arc["index_1"], arc["index_2"], arc["tables"]
+            values = {(x, y): {table: tables[table][i][j] for table in sensitivity.TIMING}
+                      for i, x in enumerate(axis1) for j, y in enumerate(axis2)}
+            shipped = templates(record.header)["delay_template_7x7"].indices
+            slews, loads = [value * 1e-12 for value in shipped[0]], [value * 1e-15 for value in shipped[1]]
+            vectors = {entry.corner.name: corner_shifts(scenario, entry, cell) for entry in entries}
+            largest = max(max(shifts.values()) for shifts in vectors.values())
+            folder = scenario.build / "fit" / "netlists" / cell
+            started = runner.captures_run + runner.captures_cached
+            fit = sensitivity.fit_cell(record, base.corner, values, slews, loads, largest, runner, folder,
+                                       fit_inputs(scenario, base, cell))
+            compared = heldout.run(record, base.corner, fit, tables, axis1, axis2, vectors, runner, folder)
+            data = fit.to_json()
+            data["heldout"] = {}
+            for table in sensitivity.TIMING:
+                worst = heldout.worst(compared, table, max_pct, max_ps)
+                data["heldout"][table] = {"error_ps": worst.error * 1e12, "error_pct": worst.error_pct,
+                                          "passed": not heldout.misses([item for item in compared
+                                                                        if item.table == table], max_pct, max_ps)}
+            out = fit_path(scenario, cell)
+            out.parent.mkdir(parents=True, exist_ok=True)
+            out.write_text(json.dumps(data, indent=1))
+            written.append(out)
+            found += compared
+            kept = ", ".join(fit.kept)
+            print(f"fit {cell} at {base_name}: {len(fit.kept)} of {len(fit.screened)} devices kept ({kept}), "
+                  f"{runner.captures_run + runner.captures_cached - started} captures with the held-out runs",
+                  flush=True)
+    heldout.write_csv(heldout_path(scenario), found)
+    return written
+
+
+def fitted_arc(scenario: Scenario, entry: ScenarioCorner, cell: str, arc: dict) -> tuple[dict, list[str]]:
+    """The aged corner's delay arc with its delay and slew from the fit, and the tables left out."""
+    base = scenario.base(entry)
+    fit = sensitivity.read(fit_path(scenario, cell), fit_inputs(scenario, base, cell))
+    data = json.loads(fit_path(scenario, cell).read_text())
+    if set(data.get("heldout", {})) != set(sensitivity.TIMING):
+        raise FlowError(f"{fit_path(scenario, cell)} holds no held-out result of every table")
+    fresh = delay_arc(json.loads(char_path(scenario, base.corner.name, cell).read_text()))
+    aged_tables = fit.aged(fresh["tables"], fresh["index_1"], fresh["index_2"], corner_shifts(scenario, entry, cell))
+    left_out = [table for table in sensitivity.TIMING if not data["heldout"][table]["passed"]]
+    out = dict(arc, index_1=fresh["index_1"], index_2=fresh["index_2"],
+               tables={table: values for table, values in aged_tables.items() if table not in left_out})
+    return out, left_out
 
 
 def write_liberty(scenario: Scenario, command: str) -> list[Path]:
@@ -155,6 +246,7 @@ def write_liberty(scenario: Scenario, command: str) -> list[Path]:
     for entry in scenario.corners:
         results = []
         header = None
+        notes = []
         for cell in scenario.cells:
             record = load_cell(cell, entry.corner.process)
             path = char_path(scenario, entry.corner.name, cell)
@@ -164,6 +256,16 @@ def write_liberty(scenario: Scenario, command: str) -> list[Path]:
             netlist_file = netlist_path(scenario, entry.corner.name, cell)
             if result["inputs"]["netlist"] != digest(netlist_file):
                 raise FlowError(f"{path} was made from another {netlist_file}; characterise again")
+            if entry.stress_time > 0:
+                arc = delay_arc(result)
+                fitted, left_out = fitted_arc(scenario, entry, cell, arc)
+                result["arcs"] = [fitted if item is arc else item for item in result["arcs"]]
+                notes.append(f"{cell}: CLK to {arc['pin']} cell_rise, cell_fall, rise_transition and fall_transition "
+                             f"are the fitted sensitivities ({fit_path(scenario, cell)}) at this corner's shifts on "
+                             f"the {scenario.base(entry).corner.name} grid; every other table is measured on the "
+                             "aged netlist.")
+                if left_out:
+                    notes.append(f"{cell}: {', '.join(left_out)} missed the held-out bound and are left out.")
             results.append((record.cell, result))
             header = header or record.header
         comments = [f"Generated by `{command}` (fuage.liberty.writer); do not edit.",
@@ -175,7 +277,7 @@ def write_liberty(scenario: Scenario, command: str) -> list[Path]:
                          f"SE {scenario.scan_enable_probability:g}, SI {scenario.scan_data_probability:g}, "
                          f"stress {entry.stress_time:g} s at {entry.corner.temp:g} C.",
                          f"Drift parameters {scenario.params} (sha256 {params_digest(scenario.params)}): "
-                         "assumed, uncalibrated."]
+                         "assumed, uncalibrated."] + notes
         written.append(write_library(library_path(scenario, entry.corner.name), header, entry.corner, results,
                                      comments))
     return written
@@ -206,6 +308,7 @@ def run(scenario: Scenario, command: str) -> list[Path]:
     write_duty(scenario, runner)
     write_netlists(scenario)
     characterise(scenario, runner)
+    write_fit(scenario, runner)
     libraries = write_liberty(scenario, command)
     write_derates(scenario, command)
     runner.close()

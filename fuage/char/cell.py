@@ -28,7 +28,10 @@ def index_of(record: CellRecord, template: str) -> list[list[float]]:
     return templates(record.header)[template].indices
 
 
-def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runner, jobs: int) -> dict:
+def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runner, jobs: int,
+                 refine_delay: bool = True) -> dict:
+    """Every table the shipped cell has. Without `refine_delay` the delay grid stays on the shipped
+    index, which is all an aged corner needs, because its delay and slew come from the fit."""
     bench = bench_for(record, corner, netlist)
     flop = Flop.from_cell(record.cell)
     label = f"{record.name}_{corner.name}"
@@ -49,7 +52,8 @@ def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runn
 
     def delay_arc(arc, entry):
         # a flip-flop with D and CLK alone has one side state per output edge
-        states = [delay.characterise(bench, flop, runner, delay_slews, delay_loads, label, mean_leakage)]
+        states = [delay.characterise(bench, flop, runner, delay_slews, delay_loads, label, mean_leakage)
+                  if refine_delay else delay.fixed(bench, flop, runner, delay_slews, delay_loads, label, mean_leakage)]
         refined = states[0]
         entry["index_1"], entry["index_2"] = refined.axis1, refined.axis2
         entry["tables"] = worst_tables(states, delay.TIMING)

@@ -33,8 +33,9 @@ def point_values(bench: Bench, point, result: dict[str, float], load: float, lea
 
 
 def measure(bench: Bench, flop: Flop, runner: Runner, label: str, points: list[tuple[float, float]],
-            leakage: float):
-    runner.plan("delay", 2 * len(points))
+            leakage: float, stage: str = "delay"):
+    if stage == "delay":
+        runner.plan(stage, 2 * len(points))
     jobs = []
     decks = []
     for start in range(0, len(points), CHUNK):
@@ -42,7 +43,7 @@ def measure(bench: Bench, flop: Flop, runner: Runner, label: str, points: list[t
         built = [flop.delay_point(bench, slew, load) for slew, load in chunk]
         decks.append(bench.deck("clk_to_q", built, f"{label}_{next(SERIAL):04d}",
                                 expect={name: len(chunk) for name in MEASURED},
-                                captures=2 * len(chunk), stage="delay"))
+                                captures=2 * len(chunk), stage=stage))
         jobs.append((chunk, built))
     results = runner.run(decks)
 
@@ -64,3 +65,10 @@ def characterise(bench: Bench, flop: Flop, runner: Runner, slews: list[float], l
                  label: str, leakage: float) -> Refined:
     return refine(slews, loads, lambda points, known: measure(bench, flop, runner, label, points, leakage),
                   missed)
+
+
+def fixed(bench: Bench, flop: Flop, runner: Runner, slews: list[float], loads: list[float], label: str,
+          leakage: float) -> Refined:
+    """The grid as given, with no refinement."""
+    points = [(slew, load) for slew in slews for load in loads]
+    return Refined(list(slews), list(loads), measure(bench, flop, runner, label, points, leakage))
