@@ -518,7 +518,7 @@ def check_cell(cell: str, entry, scenario, runner: Runner, allowed: float) -> tu
         row.bracket = measure(captures, target, row.liberty, allowed)
 
     with ThreadPoolExecutor(max_workers=runner.jobs) as pool:
-        keys = sorted({(target.level, target.clock) for _, target in work})
+        keys = sorted({(target.history, target.level, target.clock) for _, target in work})
         list(pool.map(lambda key: captures.reference(*key), keys))
         list(pool.map(solve, work))
     return rows, captures
