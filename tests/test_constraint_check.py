@@ -216,7 +216,7 @@ def built(tmp_path, monkeypatch):
         liberty.parent.mkdir(parents=True)
         shutil.copy(CASE, liberty)
     monkeypatch.chdir(tmp_path)
-    monkeypatch.setattr(check.Captures, "reference", lambda self, level, clock: 50e-12)
+    monkeypatch.setattr(check.Captures, "reference", lambda self, kind, level, clock: 50e-12)
     return tmp_path
 
 
