@@ -18,7 +18,7 @@ from fuage.spice.run import Runner
 ROOT = Path(__file__).parents[1]
 CASE = ROOT / "tests" / "cases" / "constraint_tables.lib"
 CELL = "DFFHQNx1_ASAP7_75t_R"
-CORNERS = ("tt_0p70v_25c", "tt_0p70v_125c_1e8s")
+CORNERS = ("tt_0p70v_25c", "tt_0p70v_125c", "tt_0p70v_125c_1e8s")
 
 SETUP_RISE = Table("D", "CLK", "setup_rising", None, "rise_constraint")
 SETUP_FALL = Table("D", "CLK", "setup_rising", None, "fall_constraint")
@@ -235,8 +235,8 @@ def test_tables_that_agree_pass(built, monkeypatch, capsys):
     monkeypatch.setattr(check, "measure", agreeing())
     status, output = verdict(capsys)
     assert status == 0, output
-    assert output.startswith("constraint: PASS, 32 points within 2 ps")
-    assert len(output.splitlines()) == 33
+    assert output.startswith("constraint: PASS, 48 points within 2 ps")
+    assert len(output.splitlines()) == 49
 
 
 def test_a_miss_fails_naming_table_point_and_both_values(built, monkeypatch, capsys):
@@ -250,7 +250,7 @@ def test_a_miss_fails_naming_table_point_and_both_values(built, monkeypatch, cap
     first = output.splitlines()[0]
     assert first.startswith(f"constraint: FAIL, {CELL} tt_0p70v_25c setup_rising fall_constraint at data 280 ps, "
                             "clock 280 ps: search -52.47 to -51.57 ps, Liberty -53.67 ps, error 2.10 ps, "
-                            "more than 2 ps, and 1 more")
+                            "more than 2 ps, and 2 more")
 
 
 def edit(root, corner, old, new):
@@ -262,7 +262,7 @@ def edit(root, corner, old, new):
 
 def test_missing_table_fails(built, monkeypatch, capsys):
     monkeypatch.setattr(check, "measure", agreeing())
-    edit(built, CORNERS[1], "rise_constraint (case_constraint_swapped)", "rise_unused (case_constraint_swapped)")
+    edit(built, CORNERS[2], "rise_constraint (case_constraint_swapped)", "rise_unused (case_constraint_swapped)")
     status, output = verdict(capsys)
     assert status == 1, output
     assert output.startswith(f"constraint: FAIL, {CELL} tt_0p70v_125c_1e8s hold_rising rise_constraint: "
