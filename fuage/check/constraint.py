@@ -533,6 +533,8 @@ def run(scenario_path: Path = SCENARIO, build: Path = BUILD, limits: Path = LIMI
         for cell in scenario.cells:
             started = cpu_seconds()
             rows, captures = check_cell(cell, entry, scenario, runner, allowed)
+            # ended sessions count among this process's children, so the CPU below holds them
+            runner.close()
             corners.append(CornerRun(entry.corner.name, rows, captures.count, len(captures.references),
                                   cpu_seconds() - started))
     return corners, runner.summary()

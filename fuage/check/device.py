@@ -100,6 +100,7 @@ def run(build: Path = Path("build/check/device"), limits: Path = LIMITS) -> Resu
         for (vgs, vds), direct in zip(chosen[model], values["id"]):
             value = tables[model, nfin].current(vgs, vds)
             rows.append(Row(model, vgs, vds, value, direct, playback_fault(value, direct, allowed)))
+    runner.close()
     return Result(rows, runner.summary())
 
 

@@ -95,6 +95,7 @@ def run(build: Path = Path("build/check/kdc"), limits: Path = LIMITS, params_pat
             continue
         fit = fit_power_law(list(TIMES), found)
         rows.append(Row(exponent, k_dc, fit, fit_faults(fit, k_dc, float(exponent), allowed)))
+    runner.close()
     return Result(rows, device, params.reference_temperature_c, runner.summary())
 
 

@@ -5,11 +5,13 @@ bias temperature instability (NBTI on PFETs, PBTI on NFETs, dVt = f_AC(Sp) x K_D
 each transistor's shift by its own stress duty, and characterises the shifted cells with ngspice on
 the kit's own netlists and BSIM-CMG model cards. Every number in its Liberty comes from its own runs.
 
-What is built so far takes DFFHQNx1_ASAP7_75t_R through sign-off fresh at tt_0p70v_25c and aged at
-tt_0p70v_125c_1e8s: kit reader, duty engine (all six cells), drift law with assumed parameters,
-netlist writer, decks and runner, characterisation, Liberty writer, OpenSTA derate files, device
-tables, the report after signoff, and the checks zero, aged, vt, drift, duty, device, kdc, constraint
-and derate. What is not built yet is listed in `signoff/pending`.
+What is built so far takes DFFHQNx1_ASAP7_75t_R through sign-off fresh at tt_0p70v_25c and
+tt_0p70v_125c, and aged at tt_0p70v_125c_1e8s, where its delay and slew come from per-device
+sensitivities fitted on the fresh 125 C tables: kit reader, duty engine (all six cells), drift law
+with assumed parameters, netlist writer, decks and runner, characterisation, sensitivity fit, Liberty
+writer, OpenSTA derate files, device tables, the report after signoff, and the checks zero, aged, vt,
+drift, duty, device, kdc, constraint, heldout and derate. What is not built yet is listed in
+`signoff/pending`.
 
 ## Set-up and use
 
@@ -40,6 +42,8 @@ refuses a signoff report of other Liberty files (doc/sta.md).
 | `build/ci/duty/CELL.csv` | stress duty of every device of the six cells, its shift at each aged corner, the state table |
 | `build/ci/netlists/CORNER/CELL.sp` | cell netlist for ngspice, with DELVTRAND on every device |
 | `build/ci/char/CORNER/CELL.json` | measured tables in SI units, with the hashes of their inputs |
+| `build/ci/fit/CELL.json` | sensitivities of a cell at the fresh base corner, with the inputs' hashes and the held-out verdict per table |
+| `build/ci/fit/heldout.csv` | fitted against direct aged delay and slew at the held-out vectors and points |
 | `build/ci/lib/CORNER/fuage_CORNER.lib` | the library |
 | `build/ci/sta/CORNER.derate.tcl` | OpenSTA cell-delay derates of an aged corner against its fresh base |
 | `build/ci/sta/CORNER.faster.csv` | every arc and table point that ageing makes faster, with both values |

@@ -1,8 +1,9 @@
 # Ageing
 
-An aged corner is characterised like a fresh one, on a netlist whose every transistor carries its
-own threshold shift. This note covers how that shift is found. The parameters behind it are assumed,
-uncalibrated, and every file made from them says so.
+An aged corner is characterised on a netlist whose every transistor carries its own threshold shift,
+except for its delay and slew tables, which come from sensitivities fitted on the fresh corner at the
+same temperature (doc/sensitivity.md). This note covers how the shift is found. The parameters behind
+it are assumed, uncalibrated, and every file made from them says so.
 
 ## Drift law
 

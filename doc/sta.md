@@ -125,6 +125,6 @@ A missing input is an error, never an empty figure. `heldout.csv` must have exac
 `corner,cell,table,vector,slew_ps,load_ff,fitted_ps,direct_ps,error_ps,error_pct` and at least one row
 for each aged corner. The report takes its errors from fitted_ps and direct_ps.
 
-`reports/ci_sample/` holds a sample of the report with its figures. It was made from stand-in inputs by
-`reports/ci_sample/standin.sh`, because the fresh 125 C base and the fit stage are not built yet, and
-the sample says so under its title.
+`reports/ci_sample/` holds the report of each CI corner with its figures, written by `fuage report ci`
+after `signoff run signoff/fuage.toml` on the build of 2026-12-20 that first held the fresh 125 C
+corner and the fitted aged tables.
