@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import hashlib
 import json
-import os
 import time
 from pathlib import Path
 
@@ -17,7 +16,7 @@ from fuage.fit import heldout, sensitivity
 from fuage.kit import device_models, load_cell, templates
 from fuage.liberty.writer import write_library
 from fuage.scenario import Scenario, ScenarioCorner
-from fuage.spice.run import Runner, cpu_seconds
+from fuage.spice.run import Runner, cpu_seconds, default_jobs
 from fuage.sta import derate
 
 
@@ -30,7 +29,7 @@ def digest(path: Path) -> str:
 
 
 def jobs() -> int:
-    return int(os.environ.get("FUAGE_JOBS") or os.cpu_count() or 1)
+    return default_jobs()
 
 
 def netlist_path(scenario: Scenario, corner: str, cell: str) -> Path:

@@ -280,7 +280,7 @@ def test_jobs_from_environment(tmp_path, monkeypatch):
     assert sorted(path.name for path in (tmp_path / "runs").iterdir()) == ["w00", "w01", "w02"]
 
     monkeypatch.delenv("FUAGE_JOBS")
-    assert Runner(tmp_path / "other").jobs == (os.cpu_count() or 1)
+    assert Runner(tmp_path / "other").jobs == len(os.sched_getaffinity(0))
     assert Runner(tmp_path / "third", jobs=1).jobs == 1
 
 

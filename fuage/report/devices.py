@@ -3,7 +3,6 @@
 from __future__ import annotations
 
 import datetime
-import os
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ from fuage.device import (CURRENT_PER_FIN, FLAVOURS, LINEAR_VDS, POLARITIES, Dev
 from fuage.drift import load_params, params_digest, shift
 from fuage.kit import device_models
 from fuage.scenario import load
-from fuage.spice.run import Runner, cpu_seconds
+from fuage.spice.run import Runner, cpu_seconds, default_jobs
 
 COMMAND = "python3 -m fuage.report.devices"
 SCENARIO = Path("scenarios/ci.toml")
@@ -108,7 +107,7 @@ def aged_section(runner: Runner, params_path: Path) -> list[str]:
 
 def main() -> int:
     started = cpu_seconds()
-    jobs = int(os.environ.get("FUAGE_JOBS") or os.cpu_count() or 1)
+    jobs = default_jobs()
     runner = Runner(Path("build/report/devices"), jobs)
     scenario = load(SCENARIO)
     temperatures = sorted({entry.corner.temp for entry in scenario.corners})

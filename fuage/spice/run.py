@@ -73,6 +73,13 @@ def measurement_problems(deck: Deck, values: dict[str, list[float]]) -> list[str
     return problems
 
 
+def default_jobs() -> int:
+    """FUAGE_JOBS, else the cores this process may run on, which can be fewer than the machine has."""
+    if os.environ.get("FUAGE_JOBS"):
+        return int(os.environ["FUAGE_JOBS"])
+    return len(os.sched_getaffinity(0)) or 1
+
+
 def cpu_seconds() -> float:
     """User and system CPU of this process and of every ngspice run it has waited for."""
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -205,7 +212,7 @@ class Runner:
 
     def __init__(self, build_dir: Path, jobs: int | None = None):
         if jobs is None:
-            jobs = int(os.environ["FUAGE_JOBS"]) if os.environ.get("FUAGE_JOBS") else os.cpu_count() or 1
+            jobs = default_jobs()
         if jobs < 1:
             raise ValueError(f"jobs must be at least 1, got {jobs}")
 
