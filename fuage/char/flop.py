@@ -31,8 +31,31 @@ def output_sense(cell, state: str, state_inverse: str, inverting: bool) -> tuple
     return outputs[0].args[0], inverting
 
 
+class ClockAndData:
+    """The duty engine's view of a cell with one clock and one data input, which writes D."""
+
+    @property
+    def inputs(self) -> list[str]:
+        return [self.clock, self.data]
+
+    @property
+    def roles(self) -> dict[str, str]:
+        return {self.clock: "clock", self.data: "data"}
+
+    def written(self, levels: dict[str, int]) -> int:
+        return levels[self.data]
+
+    def state_out(self, clock: int, stored: int) -> int:
+        return self.out(stored)
+
+    def reach_state(self, bench: Bench, levels: dict[str, int], stored: int,
+                    load: float) -> tuple[dict[str, Wave], float]:
+        clock, data, ready = self.reach(bench, levels[self.clock], levels[self.data], self.out(stored), load)
+        return {self.clock: clock, self.data: data}, ready
+
+
 @dataclass
-class Flop:
+class Flop(ClockAndData):
     """A flip-flop on the rising edge of `clock` whose `output` is D or !D."""
 
     clock: str
@@ -63,28 +86,7 @@ class Flop:
         output, inverting = output_sense(cell, state, state_inverse, inverting)
         return Flop(clock=clocked_on, data=data, output=output, inverting=inverting)
 
-    # state space for the duty engine
-
     transparent = None
-
-    @property
-    def inputs(self) -> list[str]:
-        return [self.clock, self.data]
-
-    @property
-    def roles(self) -> dict[str, str]:
-        return {self.clock: "clock", self.data: "data"}
-
-    def written(self, levels: dict[str, int]) -> int:
-        return levels[self.data]
-
-    def state_out(self, clock: int, stored: int) -> int:
-        return self.out(stored)
-
-    def reach_state(self, bench: Bench, levels: dict[str, int], stored: int,
-                    load: float) -> tuple[dict[str, Wave], float]:
-        clock, data, ready = self.reach(bench, levels[self.clock], levels[self.data], self.out(stored), load)
-        return {self.clock: clock, self.data: data}, ready
 
     # state writing
 

@@ -5,7 +5,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from fuage.char.bench import FAST, RAMP, Bench, Wave
-from fuage.char.flop import GAP, PIN, CellKindError, output_sense
+from fuage.char.flop import GAP, PIN, CellKindError, ClockAndData, output_sense
 
 
 class LatchStateError(Exception):
@@ -13,7 +13,7 @@ class LatchStateError(Exception):
 
 
 @dataclass
-class Latch:
+class Latch(ClockAndData):
     """A latch that follows `data` while `enable` is at `transparent`, with `output` D or !D."""
 
     enable: str
@@ -48,27 +48,6 @@ class Latch:
         output, inverting = output_sense(cell, state, state_inverse, inverting)
         return Latch(enable=enable.lstrip("!"), data=data_in.lstrip("!"), output=output,
                      inverting=inverting, transparent=transparent)
-
-    # state space for the duty engine
-
-    @property
-    def inputs(self) -> list[str]:
-        return [self.enable, self.data]
-
-    @property
-    def roles(self) -> dict[str, str]:
-        return {self.enable: "clock", self.data: "data"}
-
-    def written(self, levels: dict[str, int]) -> int:
-        return levels[self.data]
-
-    def state_out(self, clock: int, stored: int) -> int:
-        return self.out(stored)
-
-    def reach_state(self, bench: Bench, levels: dict[str, int], stored: int,
-                    load: float) -> tuple[dict[str, Wave], float]:
-        enable, data, ready = self.reach(bench, levels[self.enable], levels[self.data], self.out(stored), load)
-        return {self.enable: enable, self.data: data}, ready
 
     # state writing
 
