@@ -17,7 +17,6 @@ FRESH, AGED, NETLIST = CASES / "fresh.lib", CASES / "aged.lib", CASES / "path.v"
 DFF, INV = "DFFHQNx1_ASAP7_75t_R", "TESTINVx1"
 LIMIT = 1e-6
 
-needs_opensta = pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA is not on the PATH")
 
 
 @pytest.fixture
@@ -86,7 +85,6 @@ def test_common_point_of_the_delay_tables():
 
 # the whole check on the test pair
 
-@needs_opensta
 def test_written_file_passes(tmp_path, derate):
     misses, lines = judged(tmp_path, derate)
     assert misses == []
@@ -95,7 +93,6 @@ def test_written_file_passes(tmp_path, derate):
     assert sum(line.endswith(" ok") for line in lines) == 8
 
 
-@needs_opensta
 def test_early_and_late_swapped_fail(tmp_path, derate):
     swapped = copy_with(derate, tmp_path, lambda text: text.replace("-early", "-EARLY").replace("-late", "-early")
                         .replace("-EARLY", "-late"))
@@ -106,7 +103,6 @@ def test_early_and_late_swapped_fail(tmp_path, derate):
             "late rise factor from the libraries 1.200000000 is 72.0000 ps") in misses
 
 
-@needs_opensta
 def test_rise_and_fall_swapped_fail(tmp_path, derate):
     swapped = copy_with(derate, tmp_path, lambda text: text.replace("-rise", "-RISE").replace("-fall", "-rise")
                         .replace("-RISE", "-fall"))
@@ -119,7 +115,6 @@ def test_rise_and_fall_swapped_fail(tmp_path, derate):
     assert any("A fall to Y rise, max: OpenSTA 19.4400 ps, where Liberty 18.0000 ps" in miss for miss in misses)
 
 
-@needs_opensta
 def test_factor_clamped_to_one_fails(tmp_path, derate):
     clamped = copy_with(derate, tmp_path,
                         lambda text: text.replace("-early -rise 0.900000000", "-early -rise 1.000000000"))
@@ -129,7 +124,6 @@ def test_factor_clamped_to_one_fails(tmp_path, derate):
                       "rise factor from the libraries 0.900000000 is 13.5000 ps"]
 
 
-@needs_opensta
 @pytest.mark.parametrize("step, fails", [(1.02e-6, True), (-1.02e-6, True), (0.98e-6, False), (-0.98e-6, False)])
 def test_factor_just_past_the_limit(tmp_path, derate, step, fails):
     def moved(text):
@@ -143,14 +137,12 @@ def test_factor_just_past_the_limit(tmp_path, derate, step, fails):
         assert misses[1].startswith("u1 (TESTINVx1) A fall to Y rise, max: OpenSTA 20.7000 ps, where Liberty")
 
 
-@needs_opensta
 def test_factor_set_twice_fails(tmp_path, derate):
     doubled = copy_with(derate, tmp_path, lambda text: text + factor_line(text, INV, "late", "fall").group(0) + "\n")
     misses, _ = judged(tmp_path, doubled)
     assert misses == [f"{INV} -late -fall is set twice"]
 
 
-@needs_opensta
 def test_faster_point_left_out_fails(tmp_path, derate):
     faster = derate.with_name("pair.faster.csv")
     lines = faster.read_text().splitlines()
@@ -159,7 +151,6 @@ def test_faster_point_left_out_fails(tmp_path, derate):
     assert misses == ["pair.faster.csv leaves out TESTINVx1 A to Y cell_fall at 40 ps, 0.5 fF, which is faster aged"]
 
 
-@needs_opensta
 def test_point_listed_as_faster_that_is_not_fails(tmp_path, derate):
     faster = derate.with_name("pair.faster.csv")
     faster.write_text(faster.read_text() + "TESTINVx1,Y,A,combinational,negative_unate,,cell_rise,80,1,23,26.45,1.15\n")
@@ -173,21 +164,18 @@ def test_missing_faster_list_cannot_run(tmp_path, derate):
         judged(tmp_path, derate)
 
 
-@needs_opensta
 def test_stale_library_hash_fails(tmp_path, derate):
     stale = copy_with(derate, tmp_path, lambda text: re.sub(r"(# aged \S+ sha256 )\w{4}", r"\g<1>0000", text))
     misses, _ = judged(tmp_path, stale)
     assert misses == [f"the file does not name the aged library {AGED} with its present sha256"]
 
 
-@needs_opensta
 def test_missing_drift_statement_fails(tmp_path, derate):
     bare = copy_with(derate, tmp_path, lambda text: text.replace("assumed, uncalibrated", "assumed"))
     misses, _ = judged(tmp_path, bare)
     assert misses == ["the file does not say that the drift parameters are assumed, uncalibrated"]
 
 
-@needs_opensta
 def test_opensta_warning_on_the_derate_file_fails(tmp_path, derate):
     warned = copy_with(derate, tmp_path, lambda text: text + "set_timing_derate -cell_delay -late -rise 1.1 "
                        "[get_lib_cells nokit/TESTINVx1]\n")
@@ -263,7 +251,6 @@ def test_report_without_arrival_cannot_run():
 
 # which edge OpenSTA files a cell-delay derate under
 
-@needs_opensta
 def test_opensta_files_cell_delay_derates_by_input_edge(tmp_path):
     factors = {("late", "rise"): 1.1, ("late", "fall"): 1.3, ("early", "rise"): 0.9, ("early", "fall"): 0.7}
     derate = tmp_path / "edges.derate.tcl"
@@ -283,7 +270,6 @@ def test_opensta_files_cell_delay_derates_by_input_edge(tmp_path):
 
 # single precision, against OpenSTA at every grid point of a committed library
 
-@needs_opensta
 def test_single_precision_matches_opensta_at_every_grid_point(tmp_path):
     library = ROOT / "liberty" / "fuage_tt_0p70v_25c.lib"
     name, tables = check.tables(library)
@@ -339,7 +325,6 @@ def tree(tmp_path, monkeypatch):
     return scenario
 
 
-@needs_opensta
 def test_main_passes(tree, capsys):
     assert check.main() == 0
     out = capsys.readouterr().out
@@ -347,7 +332,6 @@ def test_main_passes(tree, capsys):
     assert "CLK rise to QN fall, min: Liberty 58.0000 ps x 0.950000431 = 55.1000 ps, OpenSTA 55.1000 ps ok" in out
 
 
-@needs_opensta
 def test_main_fails_on_a_swapped_file(tree, capsys):
     path = flow.derate_path(tree, "tt_0p70v_125c_1e8s")
     path.write_text(path.read_text().replace("-early", "-EARLY").replace("-late", "-early").replace("-EARLY", "-late"))
