@@ -287,3 +287,69 @@ ran probes on DFFHQNx1 at TT and 25 C. The last two rows were found while buildi
      - Setup and hold keep references of their own, and a high pulse shares the hold reference
        (``fuage/char/constraint.py``, ``References``). Every setup, hold and pulse value of the run of
        2026-12-20 lies within 0.2 ps of the committed tables at the same grid point.
+
+Review of the fit, derate and report code
+-----------------------------------------
+
+A fresh reviewer read the changes of 2026-12-20 (the fit, the derate file and its check, the scenario
+report, the device tables) and named the cases below. The error case of row 4 was found while
+repairing it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 30
+
+   * - #
+     - case
+     - fix
+     - test
+   * - 1
+     - A table value of ``nan``, 0 or below in the aged library gave a ratio that no ``max`` or
+       ``min`` rejects, so the derate writer and its check would choose or pass it.
+     - The writer and the check refuse a fresh or aged value that is not a positive finite number.
+     - ``tests/test_derate.py::test_aged_value_that_is_not_positive_is_refused``;
+       ``tests/test_derate_check.py::test_own_reader_refuses_an_aged_value_that_is_not_positive``.
+   * - 2
+     - A table index of one point passed the writer's reader, and interpolation on it divides by zero.
+     - An index shorter than two points is refused.
+     - ``tests/test_derate.py::test_one_point_index_is_refused``.
+   * - 3
+     - The list of faster points wrote slew and load with ``:g``, which rounds to six digits, so a
+       grid point with more digits would be listed at a value that is not on the grid.
+     - Slew and load are written with ``repr``, which reads back exactly.
+     - ``tests/test_derate.py::test_faster_points_are_listed_with_both_values``;
+       ``tests/test_derate_check.py::test_faster_point_left_out_fails``.
+   * - 4
+     - Every OpenSTA warning after the ``source`` of the derate file was held against the file, also
+       those of the timing report that follows it.
+     - The check splits OpenSTA's output at the markers that the script prints before and after the
+       file. A complaint between them is a miss of the file; a complaint after the second means the
+       check cannot run; an error that stops OpenSTA inside the file is the file's miss.
+     - ``tests/test_derate_check.py::test_opensta_warning_on_the_derate_file_fails``,
+       ``test_opensta_error_on_the_derate_file_is_the_files_complaint``,
+       ``test_opensta_complaint_after_the_derate_file_cannot_run``.
+   * - 5
+     - The report took a derate file's libraries on their digests alone, so a file made from another
+       corner's libraries with true digests passed.
+     - The report requires the fresh library to be this corner's base and the aged one this corner's
+       own.
+     - ``tests/test_report.py::test_derate_file_from_the_wrong_corner_is_an_error``.
+   * - 6
+     - The report divided by signoff's ``ngspice_ps`` without checking its sign.
+     - A value that is not positive is an error.
+     - ``tests/test_report.py::test_signoff_value_that_is_not_positive_is_an_error``.
+   * - 7
+     - A garbled line of heldout.csv was named by its place among one corner's rows, not in the file.
+     - Lines are numbered before the corner's rows are picked.
+     - ``tests/test_report.py::test_garbled_line_is_named_by_its_place_in_the_file``.
+   * - 8
+     - doc/characterisation.md said the constraint check bisects when the failing end has no
+       push-out; the code draws a secant through two passing trials.
+     - The paragraph says what the code does.
+     - No test; the paragraph was compared with ``fuage/check/constraint.py``, ``next_offset``.
+   * - 9
+     - ``fuage.device.polarity`` was not called anywhere, and a model named ``nmosrvt`` was taken as
+       an NFET.
+     - The function is gone; a model must start with ``nmos_`` or ``pmos_`` in either case.
+     - ``tests/test_device.py::test_model_without_the_underscore_is_not_a_transistor``,
+       ``test_model_prefix_in_either_case_is_a_transistor``.

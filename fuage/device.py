@@ -43,8 +43,8 @@ def device_parts(device_line: str) -> tuple[str, str, int, list[str]]:
         raise ThresholdError(f"not a written device line (N<name> d g s b model ...): {device_line!r}")
 
     name, model, parameters = tokens[0], tokens[5], tokens[5:]
-    polarity = model.lower()[:4]
-    if polarity not in POLARITIES:
+    polarity, underscore = model.lower()[:4], model[4:5]
+    if polarity not in POLARITIES or underscore != "_":
         raise ThresholdError(f"{name}: model {model} is neither nmos_ nor pmos_")
 
     fins = [token.split("=", 1)[1] for token in tokens[6:] if token.lower().startswith("nfin=")]
@@ -57,10 +57,6 @@ def device_parts(device_line: str) -> tuple[str, str, int, list[str]]:
     if nfin < 1:
         raise ThresholdError(f"{name}: nfin={nfin}")
     return name, polarity, nfin, parameters
-
-
-def polarity(device_line: str) -> str:
-    return device_parts(device_line)[1]
 
 
 def sweep_deck(model_card: Path, osdi: Path, device_line: str, temperature_c: float,

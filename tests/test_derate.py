@@ -155,8 +155,21 @@ def test_faster_points_are_listed_with_both_values(tmp_path):
     assert len(rows) == 8
     assert all(float(row["aged_ps"]) < float(row["fresh_ps"]) for row in rows)
     row = next(row for row in rows if row["cell"] == DFF)
-    assert (row["table"], row["slew_ps"], row["load_ff"], row["aged_ps"]) == ("cell_fall", "10", "1", "48.9778")
+    assert (row["table"], row["slew_ps"], row["load_ff"], row["aged_ps"]) == ("cell_fall", "10.0", "1.0", "48.9778")
     assert float(row["fresh_ps"]) == pytest.approx(51.5556, abs=1e-4)
+
+
+@pytest.mark.parametrize("value", ["nan", "0", "-52.5"])
+def test_aged_value_that_is_not_positive_is_refused(tmp_path, value):
+    aged = edited(tmp_path, "aged.lib", 'values ("52.5, 56.16', f'values ("{value}, 56.16', AGED)
+    with pytest.raises(DerateError, match=f"aged.lib: .*cell_rise is {value}"):
+        compare(FRESH, aged)
+
+
+def test_one_point_index_is_refused(tmp_path):
+    aged = edited(tmp_path, "aged.lib", 'index_1 ("5, 10, 40, 80");\n    index_2', 'index_1 ("5");\n    index_2', AGED)
+    with pytest.raises(DerateError, match="shorter than two points"):
+        compare(FRESH, aged)
 
 
 def test_aged_arc_without_fresh_table_is_refused(tmp_path):

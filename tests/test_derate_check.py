@@ -75,6 +75,16 @@ def test_own_reader_swaps_a_load_first_template(tmp_path):
     assert grid.value(80, 0.5) == 80 and grid.value(5, 8) == 64
 
 
+@pytest.mark.parametrize("value", ["nan", "0"])
+def test_own_reader_refuses_an_aged_value_that_is_not_positive(tmp_path, value):
+    text = AGED.read_text()
+    assert 'values ("52.5, 56.16' in text
+    aged = tmp_path / "aged.lib"
+    aged.write_text(text.replace('values ("52.5, 56.16', f'values ("{value}, 56.16', 1))
+    with pytest.raises(check.DerateCheckError, match=f"ps fresh and {value} ps aged"):
+        check.own_points(FRESH, aged)
+
+
 def test_common_point_of_the_delay_tables():
     grids = {"a": check.Grid([5, 10, 20], [1, 2, 4], []), "b": check.Grid([5, 7, 20], [1, 2, 3, 4], [])}
     assert check.common_point(grids) == (20, 2)
@@ -146,7 +156,7 @@ def test_factor_set_twice_fails(tmp_path, derate):
 def test_faster_point_left_out_fails(tmp_path, derate):
     faster = derate.with_name("pair.faster.csv")
     lines = faster.read_text().splitlines()
-    faster.write_text("\n".join(line for line in lines if ",40,0.5," not in line) + "\n")
+    faster.write_text("\n".join(line for line in lines if ",40.0,0.5," not in line) + "\n")
     misses, _ = judged(tmp_path, derate)
     assert misses == ["pair.faster.csv leaves out TESTINVx1 A to Y cell_fall at 40 ps, 0.5 fF, which is faster aged"]
 
@@ -182,6 +192,24 @@ def test_opensta_warning_on_the_derate_file_fails(tmp_path, derate):
     misses, _ = judged(tmp_path, warned)
     assert "factors are scoped to nokit, not derate_fresh" in misses
     assert any(miss.startswith(f"OpenSTA, reading {warned}: Warning") and "nokit" in miss for miss in misses)
+
+
+def test_opensta_error_on_the_derate_file_is_the_files_complaint(tmp_path, derate):
+    # an error stops OpenSTA inside the file, so it is held against the file rather than being a check that
+    # cannot run; our own reader refuses such a line before OpenSTA sees it, so OpenSTA is run here directly
+    broken = copy_with(derate, tmp_path, lambda text: text + "set_timing_derate -cell_delay -late -rise abc "
+                       "[get_lib_cells derate_fresh/TESTINVx1]\n")
+    text, complaints = check.run_opensta(FRESH, broken, NETLIST, "derate_pair", 10, 1, tmp_path / "sta")
+    assert "fuage: sourced" not in text
+    assert any(line.startswith("Error") and "'abc' is not a float" in line for line in complaints)
+
+
+def test_opensta_complaint_after_the_derate_file_cannot_run(tmp_path, derate, monkeypatch):
+    script = tmp_path / "derate_path.tcl"
+    script.write_text(check.SCRIPT.read_text() + "get_pins nokit_instance/A\n")
+    monkeypatch.setattr(check, "SCRIPT", script)
+    with pytest.raises(check.DerateCheckError, match="OpenSTA complained after the derate file"):
+        judged(tmp_path, derate)
 
 
 @pytest.mark.parametrize("damage", [

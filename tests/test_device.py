@@ -104,6 +104,16 @@ def test_device_line_must_name_a_transistor_model(runner):
         extract(runner, line("res_rvt"))
 
 
+@pytest.mark.parametrize("model", ["nmosrvt", "pmos", "Pmos-slvt"])
+def test_model_without_the_underscore_is_not_a_transistor(model):
+    with pytest.raises(ThresholdError, match="neither nmos_ nor pmos_"):
+        device.device_parts(line(model))
+
+
+def test_model_prefix_in_either_case_is_a_transistor():
+    assert device.device_parts(line("PMOS_SLVT"))[:3] == ("NM0", "pmos", 3)
+
+
 # check comparison
 
 @pytest.mark.parametrize("factor, passes", [(1.0501, False), (1.0499, True), (0.9499, False), (0.9501, True)])

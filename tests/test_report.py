@@ -191,6 +191,16 @@ def test_garbled_heldout_file_is_an_error(tree, change, says):
         report.write_reports(tree, "fuage report ci")
 
 
+def test_garbled_line_is_named_by_its_place_in_the_file(tree):
+    path = Path("build/ci/fit/heldout.csv")
+    header, first, *rest = path.read_text().splitlines()
+    other = first.replace(AGED, BASE, 1)
+    # the garbled aged row is the file's third line, behind a row of another corner
+    path.write_text("\n".join([header, other, first.replace(",cell_rise,0,", ",cell_rise,first,", 1), *rest]) + "\n")
+    with pytest.raises(report.ReportError, match=r"heldout.csv:3: table 'cell_rise' or vector 'first'"):
+        report.write_reports(tree, "fuage report ci")
+
+
 def test_missing_kit_comparison_is_an_error(tree):
     Path(f"build/signoff/fuage/models/reference.{FRESH}.csv").unlink()
     with pytest.raises(report.ReportError, match=f"no file build/signoff/fuage/models/reference.{FRESH}.csv"):
@@ -229,6 +239,14 @@ def test_derate_file_of_other_libraries_is_an_error(tree):
         report.write_reports(tree, "fuage report ci")
 
 
+def test_derate_file_from_the_wrong_corner_is_an_error(tree):
+    # the 25 C library in place of this corner's 125 C base, with its own true digest
+    write_derate(flow.derate_path(tree, AGED), flow.library_path(tree, FRESH), flow.library_path(tree, AGED),
+                 "the test")
+    with pytest.raises(report.ReportError, match=f"takes its fresh library from .*{FRESH}"):
+        report.write_reports(tree, "fuage report ci")
+
+
 def test_duty_file_of_another_scenario_is_an_error(tree):
     Path("scenarios/ci.toml").write_text(Path("scenarios/ci.toml").read_text().replace("clock_duty = 0.5",
                                                                                        "clock_duty = 0.4"))
@@ -258,6 +276,19 @@ def test_slowest_side_state_in_both_orders(tree, values):
     error = next(error for error in report.arc_errors(report.read_signoff(tree), FRESH) if error.name == name)
     assert (error.ngspice_ps, error.unequal) == (52.0, True)
     assert error.error_ps == pytest.approx(62.9049 - 52.0)
+
+
+@pytest.mark.parametrize("values", [[0.0, 52.0], [52.0, -1.0]])
+def test_signoff_value_that_is_not_positive_is_an_error(tree, values):
+    name = f"DFFHQNx1_ASAP7_75t_R/{FRESH}/delay/CLK-QN/fall"
+
+    def spoiled(data):
+        for item in data["checks"]["arcs"]["items"]:
+            if item["name"] == name:
+                item["ngspice_ps"] = values
+    rewrite_report(spoiled)
+    with pytest.raises(report.ReportError, match="ngspice_ps value that is not positive"):
+        report.arc_errors(report.read_signoff(tree), FRESH)
 
 
 def test_kit_error_by_hand(tree):

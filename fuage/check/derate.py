@@ -5,6 +5,7 @@ from __future__ import annotations
 import bisect
 import csv
 import hashlib
+import math
 import re
 import shutil
 import subprocess
@@ -214,7 +215,12 @@ def own_points(fresh: Path, aged: Path) -> list[tuple[tuple, float, float, float
             raise DerateCheckError(f"{aged}: {key[0]} {key[2]} to {key[1]} {key[6]} has no fresh table")
         for i, slew in enumerate(grid.slews):
             for j, load in enumerate(grid.loads):
-                found.append((key, slew, load, before[key].value(slew, load), grid.rows[i][j]))
+                fresh_value, aged_value = before[key].value(slew, load), grid.rows[i][j]
+                # a value that is not a positive number would make a ratio that no max or min rejects
+                if not all(math.isfinite(value) and value > 0 for value in (fresh_value, aged_value)):
+                    raise DerateCheckError(f"{key[0]} {key[2]} to {key[1]} {key[6]} at {slew:g} ps, {load:g} fF is "
+                                           f"{fresh_value:g} ps fresh and {aged_value:g} ps aged")
+                found.append((key, slew, load, fresh_value, aged_value))
     return found
 
 
@@ -400,12 +406,17 @@ def run_opensta(fresh: Path, derate: Path, netlist: Path, top: str, slew: float,
     done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
     text = done.stdout + done.stderr
     (folder / "sta.log").write_text(text)
-    before, _, after = text.partition(f"fuage: sourcing {values['derate_file']}")
+    before, started, rest = text.partition(f"fuage: sourcing {values['derate_file']}")
+    during, finished, after = rest.partition(f"fuage: sourced {values['derate_file']}")
     complaints = [[line for line in part.splitlines() if line.startswith(("Warning", "Error"))]
-                  for part in (before, after)]
-    if complaints[0]:
-        raise DerateCheckError(f"OpenSTA complained before the derate file: {complaints[0][0]}")
-    if not complaints[1] and done.returncode != 0:
+                  for part in (before, during, after)]
+    # only what OpenSTA says while it reads the derate file is held against the file
+    if complaints[0] or not started:
+        raise DerateCheckError(f"OpenSTA did not reach the derate file: {(complaints[0] or [text.strip()[-300:]])[0]}")
+    if complaints[2]:
+        raise DerateCheckError(f"OpenSTA complained after the derate file: {complaints[2][0]}")
+    # an error in the file stops the script, and is then the file's fault
+    if not complaints[1] and (not finished or done.returncode != 0):
         raise DerateCheckError(f"OpenSTA exited with {done.returncode}: {text.strip()[-300:]}")
     return text, complaints[1]
 

@@ -172,6 +172,8 @@ def arc_errors(signoff: Signoff, corner: str) -> list[ArcError]:
         if not isinstance(values, list) or not values:
             raise ReportError(f"{signoff.path}: {name} has no ngspice_ps values")
         simulated = [number(value, f"{signoff.path}: {name}") for value in values]
+        if not min(simulated) > 0:
+            raise ReportError(f"{signoff.path}: {name} has an ngspice_ps value that is not positive")
         found.append(ArcError(name, number(item["table_ps"], f"{signoff.path}: {name}"), max(simulated),
                               len(set(simulated)) > 1))
     if not found:
@@ -213,7 +215,11 @@ def derate_section(scenario: Scenario, entry: ScenarioCorner) -> list[str]:
     sources = {match.group(1): (match.group(2), match.group(3)) for line in text if (match := SOURCE.fullmatch(line))}
     if set(sources) != {"fresh", "aged"}:
         raise ReportError(f"{path} does not name its two libraries")
+    expected = {"fresh": flow.library_path(scenario, scenario.base(entry).corner.name),
+                "aged": flow.library_path(scenario, entry.corner.name)}
     for role, (library, recorded) in sources.items():
+        if Path(library).resolve() != expected[role].resolve():
+            raise ReportError(f"{path} takes its {role} library from {library}, not {expected[role]}")
         if not Path(library).exists() or sha256(Path(library)) != recorded:
             raise ReportError(f"{path} was made from another {library}; run `fuage derate {scenario.path}` again")
     factors: dict[str, dict[tuple[str, str], str]] = {}
@@ -259,11 +265,13 @@ def derate_section(scenario: Scenario, entry: ScenarioCorner) -> list[str]:
 def heldout_section(scenario: Scenario, entry: ScenarioCorner, folder: Path) -> list[str]:
     path = scenario.build / "fit" / "heldout.csv"
     _, rows = read_table(path, HELDOUT_COLUMNS)
-    rows = [row for row in rows if row["corner"] == entry.corner.name]
+    # numbered before the corner is picked, so a message names the file's own line
+    numbered = [(line, row) for line, row in enumerate(rows, 2) if row["corner"] == entry.corner.name]
+    rows = [row for _, row in numbered]
     if not rows:
         raise ReportError(f"{path} holds no value at {entry.corner.name}")
     errors = []
-    for line, row in enumerate(rows, 2):
+    for line, row in numbered:
         if row["table"] not in PLAIN_TABLES or not (row["vector"].isdigit() or row["vector"] == "scenario"):
             raise ReportError(f"{path}:{line}: table {row['table']!r} or vector {row['vector']!r} is not one we know")
         fitted, direct = (number(row[key], f"{path}:{line}") for key in ("fitted_ps", "direct_ps"))

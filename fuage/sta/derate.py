@@ -5,6 +5,7 @@ from __future__ import annotations
 import argparse
 import csv
 import hashlib
+import math
 import re
 import sys
 from dataclasses import dataclass
@@ -139,8 +140,8 @@ def read_table(group: Group, templates: dict[str, Group], where: str) -> Table:
     axes = []
     for k in (1, 2):
         axis = index(group, f"index_{k}", where) or index(template, f"index_{k}", where)
-        if not axis or list(axis) != sorted(set(axis)):
-            raise DerateError(f"{where}: index_{k} is missing or not rising")
+        if not axis or len(axis) < 2 or list(axis) != sorted(set(axis)):
+            raise DerateError(f"{where}: index_{k} is missing, shorter than two points or not rising")
         axes.append(axis)
     rows = group.complexes("values")
     if len(rows) != 1:
@@ -210,9 +211,12 @@ def compare(fresh_path: Path, aged_path: Path) -> tuple[str, list[Point], list[A
                     before = fresh[arc, name].at(slew, load)
                 except DerateError as error:
                     raise DerateError(f"{arc} {name}: {error}") from None
-                if not before > 0:
+                after = table.values[i][j]
+                if not (math.isfinite(before) and before > 0):
                     raise DerateError(f"{fresh_path}: {arc} {name} is {before:g} ps at {slew:g} ps, {load:g} fF")
-                found.append(Point(arc, name, edges, slew, load, before, table.values[i][j]))
+                if not (math.isfinite(after) and after > 0):
+                    raise DerateError(f"{aged_path}: {arc} {name} is {after:g} ps at {slew:g} ps, {load:g} fF")
+                found.append(Point(arc, name, edges, slew, load, before, after))
     missing = sorted({arc for arc, name in fresh if (arc, name) not in aged}, key=str)
     return library, found, missing
 
@@ -287,7 +291,7 @@ def write_derate(path: Path, fresh_path: Path, aged_path: Path, made_by: str) ->
             if point.aged < point.fresh:
                 arc = point.arc
                 writer.writerow([arc.cell, arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense, arc.when,
-                                 point.table, f"{point.slew:g}", f"{point.load:g}", f"{point.fresh:.6g}",
+                                 point.table, repr(point.slew), repr(point.load), f"{point.fresh:.6g}",
                                  f"{point.aged:.6g}", f"{point.ratio:.6f}"])
     return path, faster
 

@@ -177,9 +177,12 @@ The search starts cold. Setup and hold start at 0 ps and a pulse at 20 ps plus a
 slew, and the step of 8 ps doubles until one capture passes and one fails. The bracket is then
 narrowed by a secant on log push-out, which is nearly straight close to the failure. Each secant
 point is moved a quarter of a picosecond towards the end that the last capture did not move, so the
-next capture tends to close the bracket from the other side. We bisect when the failing end has no
-push-out or when two steps have not halved the bracket. The search stops at a 1 ps bracket once that
-bracket settles the comparison, and otherwise goes on down to 0.1 ps.
+next capture tends to close the bracket from the other side. When the failing end has no push-out
+(the flop never captured), the secant goes through the passing end and the nearest passing trial
+beyond it, and a secant that would reach further below the passing end than those two trials lie
+apart is dropped. We bisect when there is no secant or when two steps have not halved the bracket.
+The search stops at a 1 ps bracket once that bracket settles the comparison, and otherwise goes on
+down to 0.1 ps.
 
 The error of a point is the distance from the Liberty value to the far end of the bracket, so it is
 an upper bound and a point passes only when the whole bracket lies within 2 ps. A missing table, a
