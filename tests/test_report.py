@@ -264,15 +264,18 @@ def test_signoff_arc_error_by_hand(tree):
     assert error.error_pct == pytest.approx(100 * (62.9049 / 62.81732228651338 - 1))
 
 
-@pytest.mark.parametrize("values", [[50.0, 52.0], [52.0, 50.0]])
-def test_slowest_side_state_in_both_orders(tree, values):
-    name = f"DFFHQNx1_ASAP7_75t_R/{FRESH}/delay/CLK-QN/fall"
-
-    def unequal(data):
+def set_ngspice_values(name, values):
+    def change(data):
         for item in data["checks"]["arcs"]["items"]:
             if item["name"] == name:
                 item["ngspice_ps"] = values
-    rewrite_report(unequal)
+    rewrite_report(change)
+
+
+@pytest.mark.parametrize("values", [[50.0, 52.0], [52.0, 50.0]])
+def test_slowest_side_state_in_both_orders(tree, values):
+    name = f"DFFHQNx1_ASAP7_75t_R/{FRESH}/delay/CLK-QN/fall"
+    set_ngspice_values(name, values)
     error = next(error for error in report.arc_errors(report.read_signoff(tree), FRESH) if error.name == name)
     assert (error.ngspice_ps, error.unequal) == (52.0, True)
     assert error.error_ps == pytest.approx(62.9049 - 52.0)
@@ -280,13 +283,7 @@ def test_slowest_side_state_in_both_orders(tree, values):
 
 @pytest.mark.parametrize("values", [[0.0, 52.0], [52.0, -1.0]])
 def test_signoff_value_that_is_not_positive_is_an_error(tree, values):
-    name = f"DFFHQNx1_ASAP7_75t_R/{FRESH}/delay/CLK-QN/fall"
-
-    def spoiled(data):
-        for item in data["checks"]["arcs"]["items"]:
-            if item["name"] == name:
-                item["ngspice_ps"] = values
-    rewrite_report(spoiled)
+    set_ngspice_values(f"DFFHQNx1_ASAP7_75t_R/{FRESH}/delay/CLK-QN/fall", values)
     with pytest.raises(report.ReportError, match="ngspice_ps value that is not positive"):
         report.arc_errors(report.read_signoff(tree), FRESH)
 
