@@ -8,7 +8,7 @@ from fuage.check.kdc import (EXPONENTS, PARAMS, Row, describe, fit_faults, main,
                              stressed_device)
 from fuage.check.limits import LimitError
 from fuage.drift import load_params
-from fuage.fit.kdc import TIMES, Fit, FitError, extracted_shifts, fit_power_law, law_shifts
+from fuage.fit.kdc import TIMES, Fit, FitError, extracted_shifts, fit_power_law, law_shifts, uncertainty
 from fuage.spice.run import Runner
 
 ROOT = Path(__file__).parents[1]
@@ -130,3 +130,13 @@ def test_missing_params_file(tmp_path):
 
 def test_exponents_are_those_asked_for():
     assert EXPONENTS == (Fraction(1, 6), Fraction(1, 4))
+
+
+def test_an_error_without_a_degree_of_freedom_is_no_uncertainty():
+    # lmfit has printed both 0 and rounding-sized errors for an exact two-point fit
+    assert uncertainty(2.6e-18, 0) is None
+    assert uncertainty(0.0, 0) is None
+    assert uncertainty(2.6e-18, 1) == 2.6e-18
+    assert uncertainty(0.0, 3) is None
+    assert uncertainty(float("nan"), 3) is None
+    assert uncertainty(None, 3) is None

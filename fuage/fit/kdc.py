@@ -97,11 +97,14 @@ def fit_power_law(times: list[float], shifts: list[float], max_evaluations: int 
     model = PowerLawModel()
     result = model.fit(y, model.guess(y, x=x), x=x, weights=1 / y, max_nfev=max_evaluations)
     amplitude, exponent = result.params["amplitude"], result.params["exponent"]
-    return Fit(float(amplitude.value), float(exponent.value), uncertainty(amplitude.stderr),
-               uncertainty(exponent.stderr), bool(result.success and not result.aborted),
+    free = int(result.nfree)
+    return Fit(float(amplitude.value), float(exponent.value), uncertainty(amplitude.stderr, free),
+               uncertainty(exponent.stderr, free), bool(result.success and not result.aborted),
                str(result.message), len(x))
 
 
-def uncertainty(value) -> float | None:
-    # lmfit gives a standard error of exactly 0 when there is no degree of freedom left
+def uncertainty(value, free: int) -> float | None:
+    # with no degree of freedom left lmfit still prints a standard error, of 0 or of rounding size
+    if free < 1:
+        return None
     return float(value) if value is not None and math.isfinite(value) and value > 0 else None
