@@ -4,8 +4,10 @@ import time
 import pytest
 
 from fuage.char.grid import centre_estimate, midpoint_errors
+import math
+
 from fuage.char.predict import (BETWEEN, COLD, EXTRAPOLATED, NEAREST, PARALLELOGRAM, Prediction, Solved,
-                                extrapolate, predict, solve)
+                                extrapolate, extrapolate_log, predict, solve)
 
 AXIS = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
 
@@ -53,6 +55,48 @@ def test_extrapolation_carries_the_ratio_of_slopes_within_bounds():
     assert extrapolate([20.0, 10.0, 5.0], [12.0, 10.0, 5.0], 40.0) == pytest.approx(12.0 + 0.2 * 0.5 * 20)
     # two points give a straight line
     assert extrapolate([20.0, 10.0], [7.0, 5.0], 40.0) == pytest.approx(11.0)
+
+
+def test_log_slew_parabola_is_exact_for_a_parabola_in_log_slew():
+    def width(slew):
+        return 20.0 + 3.0 * math.log(slew) + 1.5 * math.log(slew) ** 2
+    # nearest first, walking up the index and down it
+    assert extrapolate_log([40.0, 20.0, 10.0], [width(40.0), width(20.0), width(10.0)], 80.0) == \
+        pytest.approx(width(80.0), rel=1e-12)
+    assert extrapolate_log([40.0, 80.0, 160.0], [width(40.0), width(80.0), width(160.0)], 20.0) == \
+        pytest.approx(width(20.0), rel=1e-12)
+    # a fourth point is not used
+    assert extrapolate_log([40.0, 20.0, 10.0, 5.0], [width(40.0), width(20.0), width(10.0), 1e3], 80.0) == \
+        pytest.approx(width(80.0), rel=1e-12)
+    # two points give a straight line in slew
+    assert extrapolate_log([20.0, 10.0], [7.0, 5.0], 40.0) == pytest.approx(11.0)
+
+
+def test_each_axis_extrapolates_with_its_own_extrapolator():
+    def width(slew, level):
+        return 20.0 + 10.0 * level + 4.0 * math.log(slew) ** 2
+    solved = known(width, [(5.0, 0.0), (10.0, 0.0), (20.0, 0.0)])
+    levels = [0.0, 1.0]
+    logged = predict((40.0, 0.0), solved, AXIS, levels, (extrapolate_log, extrapolate))
+    assert logged.kind == EXTRAPOLATED
+    assert logged.offset == pytest.approx(width(40.0, 0.0), rel=1e-12)
+    plain = predict((40.0, 0.0), solved, AXIS, levels)
+    assert plain.offset == pytest.approx(extrapolate([20.0, 10.0, 5.0], [width(20.0, 0.0), width(10.0, 0.0),
+                                                                        width(5.0, 0.0)], 40.0), rel=1e-12)
+    assert abs(plain.offset - logged.offset) > 1.0
+
+
+def test_neighbours_predict_from_their_crossing_not_their_passing_end():
+    # each solved point keeps a passing end 0.07 above its crossing
+    def line(x, y):
+        return 0.5 * x
+    solved = {point: Solved(line(*point) + 0.07, -0.02, Prediction(COLD, None, None), 3, line(*point))
+              for point in [(10.0, 5.0), (20.0, 5.0)]}
+    found = predict((40.0, 5.0), solved, AXIS, AXIS)
+    assert found.offset == pytest.approx(line(40.0, 5.0), rel=1e-12)
+    # without a crossing the passing end is used
+    ends = {point: Solved(item.value, item.slope, item.prediction, item.captures) for point, item in solved.items()}
+    assert predict((40.0, 5.0), ends, AXIS, AXIS).offset == pytest.approx(line(40.0, 5.0) + 0.07, rel=1e-12)
 
 
 def test_only_adjacent_points_predict():

@@ -9,8 +9,8 @@ from concurrent.futures import ThreadPoolExecutor
 from fuage.char.bench import RAMP, Bench
 from fuage.char.flop import Flop
 from fuage.char.grid import Refined, midpoint_errors
-from fuage.char.predict import COLD, Prediction, Solved, solve
-from fuage.char.search import final_slope, threshold
+from fuage.char.predict import COLD, Prediction, Solved, extrapolate, extrapolate_log, solve
+from fuage.char.search import crossing, final_slope, threshold
 from fuage.spice.run import Runner
 
 PUSHOUT = 0.10
@@ -128,7 +128,8 @@ def constraint_table(bench: Bench, flop: Flop, runner: Runner, kind: str, edges:
 
         guess, step, slope = start(prediction)
         value, trials = threshold(pushout, guess, step, BRACKET, PUSHOUT, slope=slope)
-        return Solved(value, final_slope(trials, value, PUSHOUT), prediction, len(trials))
+        return Solved(value, final_slope(trials, value, PUSHOUT), prediction, len(trials),
+                      crossing(trials, value, PUSHOUT))
 
     def solve_all(points, solved, axis1, axis2):
         runner.plan(stage, 3 * len(edges) * len([point for point in points if point not in solved[edges[0]]]))
@@ -165,7 +166,7 @@ def constraint_table(bench: Bench, flop: Flop, runner: Runner, kind: str, edges:
                     table = solved[edge]
                     mean = (table[ends[0]].value + table[ends[1]].value) / 2
                     guess = estimated_miss(table, axis, along, interval, line)
-                    table[point] = search(edge, point, between(table, ends, mean - guess))
+                    table[point] = search(edge, point, between(table, ends, centre_mean(table, ends) - guess))
                     miss = abs(table[point].value - mean)
                     worst = max(worst, miss)
                     ratios[edge] = (mean - table[point].value) / guess if guess else 1.0
@@ -197,9 +198,8 @@ def constraint_table(bench: Bench, flop: Flop, runner: Runner, kind: str, edges:
             for edge in edges:
                 if point not in solved[edge]:
                     table = solved[edge]
-                    mean = (table[ends[0]].value + table[ends[1]].value) / 2
                     guess = estimated_miss(table, axis, along, interval, line) * ratios[edge]
-                    jobs_of_lines.append((edge, point, between(table, ends, mean - guess)))
+                    jobs_of_lines.append((edge, point, between(table, ends, centre_mean(table, ends) - guess)))
     runner.plan(stage, 3 * len(jobs_of_lines))
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         for (edge, point, _), result in zip(jobs_of_lines, pool.map(lambda job: search(*job), jobs_of_lines)):
@@ -208,6 +208,10 @@ def constraint_table(bench: Bench, flop: Flop, runner: Runner, kind: str, edges:
 
     values = {(x, y): {f"{edge}_constraint": solved[edge][(x, y)].value for edge in edges} for x in new1 for y in new2}
     return Refined(new1, new2, values, misses)
+
+
+def centre_mean(table: dict, ends: list) -> float:
+    return (table[ends[0]].centre + table[ends[1]].centre) / 2
 
 
 def between(table: dict, ends: list, offset: float) -> Prediction:
@@ -272,7 +276,8 @@ class PulseTables:
         else:
             guess, step, slope = start(prediction)
         value, trials = threshold(pushout, guess, step, BRACKET, PUSHOUT, floor=1e-12, slope=slope)
-        return Solved(value, final_slope(trials, value, PUSHOUT), prediction, len(trials))
+        return Solved(value, final_slope(trials, value, PUSHOUT), prediction, len(trials),
+                      crossing(trials, value, PUSHOUT))
 
     def table(self, level: int) -> list[float]:
         with self.lock:
@@ -280,7 +285,7 @@ class PulseTables:
                 self.runner.plan("min_pulse_width", 2 * 4 * len(self.slews))
                 levels = [0.0, 1.0]
                 points = [(slew, position) for slew in self.slews for position in levels]
-                solved = solve(points, {}, self.slews, levels, self.search, self.jobs)
+                solved = solve(points, {}, self.slews, levels, self.search, self.jobs, (extrapolate_log, extrapolate))
                 self.found = {int(position): [solved[(slew, position)].value for slew in self.slews]
                               for position in levels}
             return self.found[level]

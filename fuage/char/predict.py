@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 from concurrent.futures import ThreadPoolExecutor
+import math
 from dataclasses import dataclass
 from typing import Callable
 
@@ -30,6 +31,12 @@ class Solved:
     slope: float | None
     prediction: Prediction
     captures: int
+    # the threshold estimated inside the final bracket; the table keeps `value`, its passing end
+    crossing: float | None = None
+
+    @property
+    def centre(self) -> float:
+        return self.value if self.crossing is None else self.crossing
 
 
 def lines(point: Point, axis1: list[float], axis2: list[float]):
@@ -75,14 +82,30 @@ def extrapolate(positions: list[float], values: list[float], x: float) -> float:
     return values[0] + slope * (x - positions[0])
 
 
-def predict(point: Point, solved: dict[Point, Solved], axis1: list[float], axis2: list[float]) -> Prediction:
+def extrapolate_log(positions: list[float], values: list[float], x: float) -> float:
+    """Past the last of two or three solved points on a slew line of a pulse table.
+
+    Three points give a parabola in log slew. A pulse width grows by an increment that itself
+    grows with each doubling of slew up to about 80 ps and then levels off, and the slope ratio
+    of `extrapolate` overshoots that bend by up to 16 ps. Two points give a straight line.
+    """
+    if len(positions) < 3:
+        return extrapolate(positions, values, x)
+    return lagrange([math.log(value) for value in positions[:3]], values[:3], math.log(x))
+
+
+Extrapolator = Callable[[list[float], list[float], float], float]
+
+
+def predict(point: Point, solved: dict[Point, Solved], axis1: list[float], axis2: list[float],
+            extrapolators: tuple[Extrapolator, Extrapolator] = (extrapolate, extrapolate)) -> Prediction:
     """The best prediction the solved neighbours of a grid point allow."""
     found: dict[str, list[tuple[float, list[Point]]]] = {kind: [] for kind in KINDS}
 
-    for index, axis, at in lines(point, axis1, axis2):
+    for (index, axis, at), along in zip(lines(point, axis1, axis2), extrapolators):
         below = adjacent(axis, range(index - 1, -1, -1), at, solved)
         above = adjacent(axis, range(index + 1, len(axis)), at, solved)
-        values = lambda positions: [solved[at(value)].value for value in positions]
+        values = lambda positions: [solved[at(value)].centre for value in positions]
         if below and above:
             # quadratic through three solved points, the two around the point and the nearer next one
             near = [below[0], above[0]]
@@ -94,7 +117,7 @@ def predict(point: Point, solved: dict[Point, Solved], axis1: list[float], axis2
         for side in (below, above):
             if len(side) >= 2:
                 used = side[:3]
-                found[EXTRAPOLATED].append((extrapolate(used, values(used), axis[index]),
+                found[EXTRAPOLATED].append((along(used, values(used), axis[index]),
                                             [at(value) for value in used]))
             elif len(side) == 1:
                 found[NEAREST].append((values(side)[0], [at(side[0])]))
@@ -108,18 +131,18 @@ def predict(point: Point, solved: dict[Point, Solved], axis1: list[float], axis2
                 corners = [(a, y), (x, b), (a, b)]
                 if not all(corner in solved for corner in corners):
                     continue
-                value = solved[(a, y)].value + solved[(x, b)].value - solved[(a, b)].value
+                value = solved[(a, y)].centre + solved[(x, b)].centre - solved[(a, b)].centre
                 # the cross term, scaled from the solved cells beyond, as if d2f/dxdy were constant
                 mixed = []
                 if 0 <= i + 2 * di < len(axis1) and all(
                         corner in solved for corner in ((axis1[i + 2 * di], y), (axis1[i + 2 * di], b))):
                     far = axis1[i + 2 * di]
-                    cell = solved[(a, y)].value - solved[(far, y)].value - solved[(a, b)].value + solved[(far, b)].value
+                    cell = solved[(a, y)].centre - solved[(far, y)].centre - solved[(a, b)].centre + solved[(far, b)].centre
                     mixed.append(cell * (x - a) / (a - far))
                 if 0 <= j + 2 * dj < len(axis2) and all(
                         corner in solved for corner in ((x, axis2[j + 2 * dj]), (a, axis2[j + 2 * dj]))):
                     far = axis2[j + 2 * dj]
-                    cell = solved[(x, b)].value - solved[(x, far)].value - solved[(a, b)].value + solved[(a, far)].value
+                    cell = solved[(x, b)].centre - solved[(x, far)].centre - solved[(a, b)].centre + solved[(a, far)].centre
                     mixed.append(cell * (y - b) / (b - far))
                 if mixed:
                     value += sum(mixed) / len(mixed)
@@ -135,7 +158,8 @@ def predict(point: Point, solved: dict[Point, Solved], axis1: list[float], axis2
 
 
 def solve(points: list[Point], solved: dict[Point, Solved], axis1: list[float], axis2: list[float],
-          search: Callable[[Point, Prediction], Solved], jobs: int) -> dict[Point, Solved]:
+          search: Callable[[Point, Prediction], Solved], jobs: int,
+          extrapolators: tuple[Extrapolator, Extrapolator] = (extrapolate, extrapolate)) -> dict[Point, Solved]:
     """Search every point, in waves: each wave takes every point that a solved neighbour can predict.
 
     A wave is fixed before any of its points runs, so the captures, and with them the cache, do
@@ -146,7 +170,7 @@ def solve(points: list[Point], solved: dict[Point, Solved], axis1: list[float], 
     slopes = [item.slope for item in solved.values() if item.slope is not None]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         while left:
-            predictions = {point: predict(point, solved, axis1, axis2) for point in left}
+            predictions = {point: predict(point, solved, axis1, axis2, extrapolators) for point in left}
             ready = [point for point in left if predictions[point].kind != COLD] or left[:1]
             table_slope = sum(slopes) / len(slopes) if slopes else None
             jobs_of_wave = []

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 from typing import Callable
 
@@ -9,6 +10,9 @@ from typing import Callable
 # shrinks to a quarter of the value (down to FINEST) to keep that point outside it.
 NEAR_ZERO = 0.25
 FINEST = 0.01e-12
+
+# from half the limit up, push-out is taken as exponential in the offset; further out as a hyperbola
+EXPONENTIAL = 0.5
 
 class SearchError(Exception):
     pass
@@ -127,7 +131,7 @@ def root(trials: list[Trial], good: Trial | None, bad: Trial | None, limit: floa
     if good is not None and bad is not None and good.pushout is not None and bad.pushout is not None:
         # the same bend holds across the bracket, until the Illinois weight says a side has stuck
         if weight_good == weight_bad == 1.0:
-            bent = hyperbola(good, bad, limit)
+            bent = bend(good, bad, limit)
             if bent is not None and bad.offset < bent < good.offset:
                 return bent, True
         high = (bad.pushout - limit) * weight_bad
@@ -149,7 +153,7 @@ def root(trials: list[Trial], good: Trial | None, bad: Trial | None, limit: floa
     # push-out flattens and can turn, and the slope predicted from the neighbours takes over
     measured = local is not None and local < 0
     if measured and anchor.pushout < limit and other.pushout < limit:
-        bent = hyperbola(anchor, other, limit)
+        bent = bend(anchor, other, limit)
         if bent is not None:
             return bent, True
         # a pulse can come out faster than its reference right up to the width at which the
@@ -162,12 +166,23 @@ def root(trials: list[Trial], good: Trial | None, bad: Trial | None, limit: floa
     return anchor.offset + (limit - anchor.pushout) / gradient, measured
 
 
-def hyperbola(first: Trial, second: Trial, limit: float) -> float | None:
-    """Root of p = c / (x - x0) through two passing captures, or None where that shape does not fit.
+def bend(first: Trial, second: Trial, limit: float) -> float | None:
+    """Root through two captures, of the shape that push-out takes at their distance from the threshold.
 
     Push-out climbs ever faster as the data edge nears the point where the capture fails, so a
-    straight line through two passing captures lands far past the threshold.
+    straight line through two passing captures lands far past the threshold. Close in it grows by
+    a near constant factor per picosecond: on the hold_rising fall_constraint table of DFFHQNx1 at
+    25 C it grew by e^0.55 to e^0.6 per ps between push-outs of 0.05 and 0.26. Further out it can
+    flatten, and an exponential through two flat captures would step far past the threshold, so
+    there a hyperbola is taken, which stops short of it.
     """
+    if max(first.pushout, second.pushout) >= EXPONENTIAL * limit:
+        return exponential(first, second, limit)
+    return hyperbola(first, second, limit)
+
+
+def hyperbola(first: Trial, second: Trial, limit: float) -> float | None:
+    """Root of p = c / (x - x0) through two passing captures, or None where that shape does not fit."""
     if not (first.pushout > 0 and second.pushout > 0) or first.pushout == second.pushout:
         return None
     pole = (first.pushout * first.offset - second.pushout * second.offset) / (first.pushout - second.pushout)
@@ -175,6 +190,35 @@ def hyperbola(first: Trial, second: Trial, limit: float) -> float | None:
     if not (pole < min(first.offset, second.offset) and scale > 0):
         return None
     return pole + scale / limit
+
+
+def exponential(first: Trial, second: Trial, limit: float) -> float | None:
+    """Root of p = a exp(-k x) through two captures, or None where that shape does not fit."""
+    if not (first.pushout > 0 and second.pushout > 0) or first.offset == second.offset:
+        return None
+    rate = math.log(first.pushout / second.pushout) / (second.offset - first.offset)
+    if not rate > 0:
+        return None
+    return first.offset + math.log(first.pushout / limit) / rate
+
+
+def crossing(trials: list[Trial], found: float, limit: float) -> float:
+    """Where push-out crosses the limit inside the final bracket, for predicting the neighbours.
+
+    The table keeps the passing end, which lies up to a bracket above the threshold. A failed
+    capture at the failing end leaves only the bracket, and its middle is taken.
+    """
+    failing = [trial for trial in trials if trial.offset < found and not passes(trial, limit)]
+    passing = [trial for trial in trials if trial.offset == found and passes(trial, limit)]
+    if not failing or not passing:
+        return found
+    bad = max(failing, key=lambda trial: trial.offset)
+    good = passing[0]
+    if bad.pushout is None:
+        return (bad.offset + good.offset) / 2
+    if bad.pushout == good.pushout:
+        return found
+    return bad.offset + (good.offset - bad.offset) * (bad.pushout - limit) / (bad.pushout - good.pushout)
 
 
 def final_slope(trials: list[Trial], found: float, limit: float) -> float | None:

@@ -101,15 +101,38 @@ A table is searched in waves, and each point starts from what its solved neighbo
 | nearest | the one solved neighbour | 1.4 ps |
 | cold | nothing; first capture at 10 ps, steps of 10 ps | |
 
+A solved neighbour predicts from its crossing, the offset at which push-out reaches the limit,
+interpolated in push-out between the two ends of its final bracket (the middle of the bracket when
+the failing end failed outright). The table keeps the passing end, which can lie up to a bracket
+above the crossing, and that scatter would otherwise be carried into every extrapolation.
+
+The slope ratio overshoots on the pulse tables, whose width grows slowly up to 20 ps of slew, fast
+up to 80 ps, and then ever more slowly, so their slew lines are extrapolated as a parabola in log
+slew through the three nearest points. `python -m fuage.char.extrapolation` replays every line of
+the built tables both ways. On the tables of tt_0p70v_25c and tt_0p70v_125c built by d2c2d2c
+(2026-12-20) it gave:
+
+| tables | slope ratio, mean (largest) | parabola in log slew, mean (largest) |
+|---|---|---|
+| pulse | 3.14 ps (16.44 ps) | 1.96 ps (6.60 ps) |
+| setup and hold | 0.62 ps (7.95 ps) | 0.60 ps (4.36 ps) |
+
+Setup and hold keep the slope ratio, because there the two are alike.
+
 A wave is every point that a solved neighbour can predict, fixed before any of its searches runs, so
 the captures (and the cache) do not depend on which search finishes first. The first capture goes
 half a bracket above the prediction, so a prediction within 0.05 ps closes in two captures. After
 that each step aims at the estimated threshold, half a bracket to its passing side, or closes the
 bracket when the estimate lies within one bracket of an end. The estimate comes from the push-out
-slope that the neighbours had at their thresholds until the search has two push-outs of its own;
-then from a hyperbola p = c / (x - x0) through two passing captures (push-out climbs ever faster as
-the capture nears failure, so a straight line through two passing captures lands far past the
-threshold), or from a secant with the Illinois weight once the captures straddle the limit. A secant
+slope that the neighbours had at their thresholds until the search has two push-outs of its own.
+Push-out climbs ever faster as the capture nears failure, so a straight line through two passing
+captures lands far past the threshold. Close in, push-out grows by a near constant factor per
+picosecond (e^0.55 to e^0.6 per ps between push-outs of 0.05 and 0.26 at the first point of
+hold_rising fall_constraint at 25 C, read from a probe that logged the searches of the d2c2d2c build),
+so once the nearer of two captures has half the limit the estimate is the root of an exponential
+through them. Further out push-out can flatten, and there a hyperbola p = c / (x - x0) is taken,
+which stops short of the threshold rather than far past it. Once the captures straddle the limit the
+exponential through both ends is tried first, and then a secant with the Illinois weight. A secant
 that rises is not followed, because far from the threshold push-out flattens and can turn. Until
 there is a bracket no step is longer than the first step (1 ps), which doubles each time a step is
 cut short. A failing end without push-out means bisection.
