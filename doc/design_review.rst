@@ -71,7 +71,9 @@ First plan
    * - 8
      - The CI budget was counted in runs, not captures.
      - The runner counts captures and prints them per stage; ``reports/budget.md`` records the run.
-       DFFHQNx1 took far more captures than its budget row (``design:budget:DFFHQNx1``).
+       DFFHQNx1 first took far more captures than its budget row. ``fuage run scenarios/ci.toml`` on
+       0b4154d (2026-12-20) took 1,282, 1,252 and 1,183 captures at its three corners, within the
+       1,300 a corner of the budget issue, and the row ``design:budget:DFFHQNx1`` was closed.
    * - 9
      - The 7 by 7 constraint index misses 2 ps in the last interval.
      - Constraint tables are refined with a 1 ps trigger and searched to a 0.1 ps bracket. In the
@@ -152,8 +154,8 @@ DFFHQNx1 at TT and 25 C.
      - Measuring the midpoint of every interval on every grid line costs 84 points a table, which the
        capture budget has no room for.
      - Refinement now measures the 36 cell centres and, only for a centre that misses, the two edge
-       midpoints that tell which axis bends (``tests/test_grid.py``). The constraint searches still
-       overrun the budget (``design:budget:DFFHQNx1``).
+       midpoints that tell which axis bends (``tests/test_grid.py``). The constraint searches overran
+       the budget until 0b4154d (``design:budget:DFFHQNx1``, closed, see reports/budget.md).
    * - 2
      - Subtracting C VDD^2 from a rising output's energy is wrong when the output has not settled at
        the window's end (the reviewer saw -1.25 fJ into 46.08 fF).

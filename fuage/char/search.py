@@ -14,6 +14,7 @@ FINEST = 0.01e-12
 # from half the limit up, push-out is taken as exponential in the offset; further out as a hyperbola
 EXPONENTIAL = 0.5
 
+
 class SearchError(Exception):
     pass
 

@@ -12,25 +12,31 @@ is held to 6,000 captures so that `.ci/run` ends within 60 minutes on a 2-core m
 | `make check` on 0416fc6 with the new constraint search, 2026-12-20 (no cache) | two corners, duty stage | 2,790 in `fuage run` | 2,433 s in `fuage run` | 549 s for `fuage run` | 8 |
 | `.ci/run` on a clean clone of 01e3a83, HOME empty, under `taskset -c 0,1`, 2026-12-20 (no cache) | DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c, tt_0p70v_125c and tt_0p70v_125c_1e8s, the fit, the duty stage of six cells, every check | 5,002: 4,410 in `fuage run`, 592 in the checks | 4,496 s user for the whole `.ci/run`, 4,106 s of it in `fuage run` | 50 min 6 s for the whole `.ci/run`, 40 min in `fuage run` | 2 |
 
-Captures of the last run by stage:
+Captures by stage, from `fuage run scenarios/ci.toml` on d2c2d2c (before) and on 0b4154d (after), both
+on 2026-12-20. The counts do not depend on the number of workers or on the cache, because every wave
+of a table is fixed before its searches run.
 
-| stage | tt_0p70v_25c | tt_0p70v_125c | tt_0p70v_125c_1e8s |
-|---|---|---|---|
-| delay and slew | 226 | 200 | 98 (energy only; delay and slew come from the fit) |
-| setup_rising | 357 | 369 | 390 |
-| hold_rising | 402 | 386 | 392 |
-| min_pulse_width | 187 | 197 | 196 |
-| references | 54 | 54 | 54 |
-| pins | 112 | 112 | 112 |
-| leakage | 8 | 8 | 8 |
-| corner | 1,346 | 1,326 | 1,250 |
+| stage | tt_0p70v_25c before | after | tt_0p70v_125c before | after | tt_0p70v_125c_1e8s before | after |
+|---|---|---|---|---|---|---|
+| delay and slew | 226 | 226 | 200 | 200 | 98 | 98 |
+| setup_rising | 357 | 344 | 369 | 359 | 390 | 366 |
+| hold_rising | 402 | 355 | 386 | 337 | 392 | 359 |
+| min_pulse_width | 187 | 183 | 197 | 182 | 196 | 186 |
+| references | 54 | 54 | 54 | 54 | 54 | 54 |
+| pins | 112 | 112 | 112 | 112 | 112 | 112 |
+| leakage | 8 | 8 | 8 | 8 | 8 | 8 |
+| corner | 1,346 | 1,282 | 1,326 | 1,252 | 1,250 | 1,183 |
 
+At the aged corner the delay stage carries energy only, because its delay and slew come from the fit.
 Beside the corners, `fuage run` took 72 captures for the duty stage of six cells and 416 for the fit
-with its held-out runs. The checks simulated 315 (constraint), 94 (heldout), 72 (duty, whose 14
-cases share six decks), 40 (device), 24 (vt), 23 (kdc, with 5 more from its cache), 12 (zero) and
-12 (aged).
+with its held-out runs, 4,205 in all after (4,410 before).
 
-The architecture and the budget issue set 1,300 captures for a corner of DFFHQNx1. Two corners are
-above it, and the row `design:budget:DFFHQNx1` stays in `signoff/pending`. Setup and hold now take
-about 3 captures a point (8 before) and pulse widths about 7 (13 before); the constraint searches took
-2,893 captures of the 3,650 of a corner before.
+The architecture and the budget issue set 1,300 captures for a corner of DFFHQNx1, and every corner
+is now within it. Three changes brought the searches down (doc/characterisation.md): a point is
+predicted from its neighbours' crossings rather than their passing ends, the slew lines of the pulse
+tables are extrapolated as a parabola in log slew, and from half the push-out limit up the search
+steers by an exponential through two captures. A setup or hold table takes 2.8 to 3.2 captures a
+point and a pulse table 6.2 to 6.9 (read from a probe that logged every search, not committed). Every
+setup, hold and pulse value of the 0b4154d tables lies within 0.1 ps of the d2c2d2c tables at the
+same grid point (largest 0.089 ps), and within 0.1 ps of the tables of 5757287 at tt_0p70v_25c and
+tt_0p70v_125c_1e8s (largest 0.093 ps), compared by a probe that is not committed.
