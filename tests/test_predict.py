@@ -1,11 +1,10 @@
+import math
 import random
 import time
 
 import pytest
 
 from fuage.char.grid import centre_estimate, midpoint_errors
-import math
-
 from fuage.char.predict import (BETWEEN, COLD, EXTRAPOLATED, NEAREST, PARALLELOGRAM, Prediction, Solved,
                                 extrapolate, extrapolate_log, predict, solve)
 

@@ -139,6 +139,14 @@ def test_a_prediction_off_by_some_picoseconds_costs_a_few_captures(error):
     assert len(trials) <= 5
 
 
+def test_two_passing_captures_on_a_hyperbola_give_its_root():
+    first, second = Trial(ROOT + 2 * PS, bent(ROOT + 2 * PS)), Trial(ROOT + 1 * PS, bent(ROOT + 1 * PS))
+    assert hyperbola(first, second, 0.10) == pytest.approx(ROOT, rel=1e-9)
+    assert hyperbola(second, first, 0.10) == pytest.approx(ROOT, rel=1e-9)
+    # a push-out at or below zero has no pole to fit
+    assert hyperbola(Trial(2 * PS, 0.0), Trial(1 * PS, 0.05), 0.10) is None
+
+
 def growing(offset):
     """Push-out that grows by e^0.6 per ps as the data edge moves in, reaching the limit at EXP_ROOT."""
     return 0.3 * math.exp(-0.6 * (offset / PS - 10))
