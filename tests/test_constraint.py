@@ -3,6 +3,7 @@ import pytest
 from fuage.char import constraint
 from fuage.char.cell import bench_for
 from fuage.char.flop import Flop
+from fuage.char.predict import Prediction, Solved
 from fuage.char.search import threshold
 from fuage.kit import Corner, load_cell
 from fuage.netlist import write_cell
@@ -49,3 +50,34 @@ def test_setup_passes_at_its_value_and_not_30_percent_short(setting):
     assert pushout(value) <= 0.10
     short = pushout(value - 0.3 * abs(value))
     assert short is None or short > 0.10
+
+
+# refinement helpers, on a line whose thresholds are straight and whose passing ends scatter
+
+PS = 1e-12
+AXIS = [5.0, 10.0, 20.0, 40.0, 80.0, 160.0, 320.0]
+COLD = Prediction("cold", None, None)
+
+
+def scattered_line():
+    return {(x, 5.0): Solved(0.1 * x * PS + 0.09 * PS * (index % 2), -0.05 / PS, COLD, 3, 0.1 * x * PS)
+            for index, x in enumerate(AXIS)}
+
+
+def test_a_midpoint_starts_from_the_crossings_of_its_line():
+    table = scattered_line()
+    ends = [(20.0, 5.0), (40.0, 5.0)]
+    guess = constraint.estimated_miss(table, 1, AXIS, 2, 5.0, crossings=True)
+    assert guess == pytest.approx(0.0, abs=1e-18)
+    assert constraint.centre_mean(table, ends) == pytest.approx(3.0 * PS, rel=1e-12)
+    start = constraint.between(table, ends, constraint.centre_mean(table, ends) - guess)
+    assert start.offset == pytest.approx(3.0 * PS, rel=1e-12)
+    assert start.slope == pytest.approx(-0.05 / PS)
+
+
+def test_refinement_is_decided_on_the_table_values():
+    # the passing ends carry the scatter, and the Liberty interpolates them
+    table = scattered_line()
+    assert abs(constraint.estimated_miss(table, 1, AXIS, 2, 5.0)) > 0.01 * PS
+    assert constraint.line_values(table, 1, AXIS, 5.0)[1] == pytest.approx(0.1 * 10.0 * PS + 0.09 * PS)
+    assert constraint.line_values(table, 1, AXIS, 5.0, crossings=True)[1] == pytest.approx(0.1 * 10.0 * PS)

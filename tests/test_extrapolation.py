@@ -92,3 +92,18 @@ def test_a_garbled_file_fails(tmp_path):
     with pytest.raises(json.JSONDecodeError):
         summary([path])
     assert extrapolation.main([]) == 2
+
+
+def test_largest_is_the_largest_miss_and_hold_counts(tmp_path):
+    # walking up, 20, 21 and 23 ps carry a slope of 0.2 to 27 ps at 40 ps, a miss of 13; the other
+    # three misses are 0, 6.5 and 0.5 ps
+    data = {"arcs": [
+        {"timing_type": "min_pulse_width", "index_1": SLEWS,
+         "tables": {"rise_constraint": [20e-12, 21e-12, 23e-12, 40e-12]}},
+        {"timing_type": "hold_rising", "index_1": SLEWS, "index_2": SLEWS[:3], "tables": {"fall_constraint": SETUP}},
+    ]}
+    path = tmp_path / "cell.json"
+    path.write_text(json.dumps(data))
+    rows = {(kind, name): (count, largest) for kind, name, count, _, _, largest in summary([path])}
+    assert rows[("pulse", "slope ratio")] == (4, pytest.approx(13e-12))
+    assert rows[("setup and hold", "slope ratio")][0] == 4 * 2 + 3 * 4

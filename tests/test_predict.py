@@ -85,6 +85,29 @@ def test_each_axis_extrapolates_with_its_own_extrapolator():
     assert abs(plain.offset - logged.offset) > 1.0
 
 
+def test_the_second_axis_extrapolates_with_the_second_extrapolator():
+    def width(slew):
+        return 4.0 * math.log(slew) ** 2
+    solved = known(lambda x, y: width(y), [(5.0, 5.0), (5.0, 10.0), (5.0, 20.0)])
+    found = predict((5.0, 40.0), solved, [5.0], AXIS, (extrapolate, extrapolate_log))
+    assert found.kind == EXTRAPOLATED
+    assert found.offset == pytest.approx(width(40.0), rel=1e-12)
+    swapped = predict((5.0, 40.0), solved, [5.0], AXIS, (extrapolate_log, extrapolate))
+    assert abs(swapped.offset - width(40.0)) > 1.0
+
+
+def test_the_parallelogram_predicts_from_crossings():
+    def plane(x, y):
+        return 0.5 * x + 0.25 * y
+    corners = [(10.0, 10.0), (20.0, 10.0), (10.0, 20.0)]
+    # one corner keeps a passing end 0.07 above its crossing
+    solved = {point: Solved(plane(*point) + (0.07 if point == (10.0, 20.0) else 0.0), -0.02,
+                            Prediction(COLD, None, None), 3, plane(*point)) for point in corners}
+    found = predict((20.0, 20.0), solved, AXIS, AXIS)
+    assert found.kind == PARALLELOGRAM
+    assert found.offset == pytest.approx(plane(20.0, 20.0), rel=1e-12)
+
+
 def test_neighbours_predict_from_their_crossing_not_their_passing_end():
     # each solved point keeps a passing end 0.07 above its crossing
     def line(x, y):

@@ -127,12 +127,16 @@ def test_a_prediction_within_half_a_bracket_closes_in_two_captures():
         assert len(trials) == 2
 
 
-# listed miss (signoff/pending design:search:bend): at 3 ps out the second capture of this hyperbola
-# has a push-out of 0.0502, past half the limit, so the exponential steers and the search takes 7
-HYPERBOLA_3PS = pytest.mark.xfail(strict=True, reason="7 captures: the exponential steers from push-out 0.0502")
+# listed misses (signoff/pending design:search:bend): from 2 ps out a capture of this hyperbola
+# reaches half the limit, the exponential steers, and the search takes 6 to 8 captures. 4 ps below
+# the threshold it took 6 before the exponential too.
+def slow(captures):
+    return pytest.mark.xfail(strict=True, reason=f"{captures} captures")
 
 
-@pytest.mark.parametrize("error", [-1.0, -0.3, 0.3, 1.0, pytest.param(3.0, marks=HYPERBOLA_3PS)])
+@pytest.mark.parametrize("error", [-1.0, -0.3, 0.3, 1.0, 1.5,
+                                   pytest.param(2.0, marks=slow(6)), pytest.param(2.5, marks=slow(7)),
+                                   pytest.param(3.0, marks=slow(7)), pytest.param(-4.0, marks=slow(8))])
 def test_a_prediction_off_by_some_picoseconds_costs_a_few_captures(error):
     found, trials = threshold(bent, ROOT + error * PS + BRACKET / 2, 1 * PS, slope=SLOPE)
     assert ROOT <= found <= ROOT + BRACKET
@@ -188,6 +192,9 @@ def test_the_exponential_takes_over_at_half_the_limit():
     assert bend(*far, 0.10) == hyperbola(*far, 0.10)
     assert bend(*reversed(far), 0.10) == hyperbola(*reversed(far), 0.10)
     assert exponential(*near, 0.10) != hyperbola(*near, 0.10)
+    # exactly half the limit counts as near
+    edge = (Trial(ROOT + 3.0 * PS, bent(ROOT + 3.0 * PS)), Trial(ROOT + 2.0 * PS, 0.05))
+    assert bend(*edge, 0.10) == exponential(*edge, 0.10) != hyperbola(*edge, 0.10)
 
 
 def test_crossing_lies_inside_the_final_bracket():

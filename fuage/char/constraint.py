@@ -165,11 +165,11 @@ def constraint_table(bench: Bench, flop: Flop, runner: Runner, kind: str, edges:
                 for edge in edges:
                     table = solved[edge]
                     mean = (table[ends[0]].value + table[ends[1]].value) / 2
-                    guess = estimated_miss(table, axis, along, interval, line)
+                    guess = estimated_miss(table, axis, along, interval, line, crossings=True)
                     table[point] = search(edge, point, between(table, ends, centre_mean(table, ends) - guess))
                     miss = abs(table[point].value - mean)
                     worst = max(worst, miss)
-                    ratios[edge] = (mean - table[point].value) / guess if guess else 1.0
+                    ratios[edge] = (centre_mean(table, ends) - table[point].centre) / guess if guess else 1.0
                     if miss > TRIGGER:
                         misses.append((f"{edge}_constraint", point, mean, table[point].value))
                 if worst > TRIGGER:
@@ -198,7 +198,7 @@ def constraint_table(bench: Bench, flop: Flop, runner: Runner, kind: str, edges:
             for edge in edges:
                 if point not in solved[edge]:
                     table = solved[edge]
-                    guess = estimated_miss(table, axis, along, interval, line) * ratios[edge]
+                    guess = estimated_miss(table, axis, along, interval, line, crossings=True) * ratios[edge]
                     jobs_of_lines.append((edge, point, between(table, ends, centre_mean(table, ends) - guess)))
     runner.plan(stage, 3 * len(jobs_of_lines))
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
@@ -219,13 +219,18 @@ def between(table: dict, ends: list, offset: float) -> Prediction:
     return Prediction("between", offset, sum(slopes) / len(slopes) if slopes else None)
 
 
-def line_values(table: dict, axis: int, along: list[float], line: float) -> list[float]:
-    return [table[(value, line) if axis == 1 else (line, value)].value for value in along]
+def line_values(table: dict, axis: int, along: list[float], line: float, crossings: bool = False) -> list[float]:
+    points = [table[(value, line) if axis == 1 else (line, value)] for value in along]
+    return [point.centre if crossings else point.value for point in points]
 
 
-def estimated_miss(table: dict, axis: int, along: list[float], interval: int, line: float) -> float:
-    """Signed estimate of linear interpolation's miss at the middle of one interval of one line."""
-    return midpoint_errors(along, line_values(table, axis, along, line))[interval]
+def estimated_miss(table: dict, axis: int, along: list[float], interval: int, line: float,
+                   crossings: bool = False) -> float:
+    """Signed estimate of linear interpolation's miss at the middle of one interval of one line.
+
+    The table's values decide refinement; the crossings predict where a search should start.
+    """
+    return midpoint_errors(along, line_values(table, axis, along, line, crossings))[interval]
 
 
 def candidate_lines(solved: dict, edges: list[str], axis: int, along: list[float], across: list[float],

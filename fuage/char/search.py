@@ -217,8 +217,6 @@ def crossing(trials: list[Trial], found: float, limit: float) -> float:
     good = passing[0]
     if bad.pushout is None:
         return (bad.offset + good.offset) / 2
-    if bad.pushout == good.pushout:
-        return found
     return bad.offset + (good.offset - bad.offset) * (bad.pushout - limit) / (bad.pushout - good.pushout)
 
 

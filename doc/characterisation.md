@@ -153,8 +153,10 @@ Otherwise the edge midpoint of the line with the largest estimate is searched, a
 midpoint is inserted into the axis when it misses the mean of its ends by more than 1 ps. Lines
 further down are searched only while their estimates, scaled by what the searched line measured
 against its estimate, reach three quarters of the trigger. An inserted line's points then start from
-their own estimates scaled the same way. On the DFFHQNx1 tables at 25 C the estimate ran 1.2 to 2.5
-times the measured miss.
+their own estimates scaled the same way. These decisions are taken on the table values, which the
+Liberty interpolates, while a searched midpoint starts from the crossings of its line: the mean of its
+ends' crossings less the second-difference estimate made from the crossings. On the DFFHQNx1 tables
+at 25 C the estimate ran 1.2 to 2.5 times the measured miss.
 
 min_pulse_width is measured for each `when` of the shipped cell (D and !D) on the 1-D slew index.
 rise_constraint is the narrowest high pulse through which the new state is captured within the
