@@ -355,3 +355,58 @@ repairing it.
      - The function is gone; a model must start with ``nmos_`` or ``pmos_`` in either case.
      - ``tests/test_device.py::test_model_without_the_underscore_is_not_a_transistor``,
        ``test_model_prefix_in_either_case_is_a_transistor``.
+
+Review of the faster constraint searches
+----------------------------------------
+
+A fresh reviewer read the search changes of 2026-12-20 (crossings, the log-slew extrapolation of
+pulse tables, the exponential near the threshold) and ran the changed functions on a copy, with
+over 4,000 random push-out curves besides the cases below. Every search returned a passing offset
+with a failing capture within the bracket below it. No case changes a table value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 30
+
+   * - #
+     - case
+     - fix
+     - test
+   * - 1
+     - On the hyperbolic push-out of the search tests, a prediction 2, 2.5 or 3 ps out took 6, 7 and
+       7 captures where d2c2d2c took 4, and 4 ps below the threshold 8 where it took 6. Only the 3 ps
+       case had been listed.
+     - None; each is a listed miss (``design:search:bend``). On the fresh corners the change took
+       fewer captures (reports/budget.md).
+     - ``tests/test_search.py::test_a_prediction_off_by_some_picoseconds_costs_a_few_captures``,
+       strict xfails at 2, 2.5, 3 and -4 ps.
+   * - 2
+     - Predicting the parallelogram from passing ends instead of crossings left every test green.
+     - None needed in the code.
+     - ``tests/test_predict.py::test_the_parallelogram_predicts_from_crossings``.
+   * - 3
+     - Giving the second axis the first axis's extrapolator left every test green.
+     - None needed in the code.
+     - ``tests/test_predict.py::test_the_second_axis_extrapolates_with_the_second_extrapolator``.
+   * - 4
+     - A searched midpoint started from the mean of its ends' crossings less a second difference of
+       their passing ends, so the ends' scatter came back as curvature (2.955 ps where the crossings
+       gave 3.000 ps).
+     - The start and the carried scale use the crossings; the refinement decision stays on the
+       table values.
+     - ``tests/test_constraint.py::test_a_midpoint_starts_from_the_crossings_of_its_line``,
+       ``test_refinement_is_decided_on_the_table_values``.
+   * - 5
+     - The study's largest miss and its hold tables were not tested.
+     - None needed in the code.
+     - ``tests/test_extrapolation.py::test_largest_is_the_largest_miss_and_hold_counts``.
+   * - 6
+     - ``crossing`` compared the push-outs of a failing and a passing end for equality, which cannot
+       hold.
+     - The branch is gone.
+     - No test, because no input reaches the branch: a failing end has a push-out above the limit
+       or none, and a passing end one at or below it.
+
+The reviewer's weaker points: the pulse tables' pair of extrapolators is not tested through
+``PulseTables`` itself, and below half the limit a push-out as steep as e^2 per ps started 6 ps out
+takes 22 captures (d2c2d2c the same), against the e^0.6 per ps measured.
