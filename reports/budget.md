@@ -11,6 +11,7 @@ is held to 6,000 captures so that `.ci/run` ends within 60 minutes on a 2-core m
 | `make check` on 0c4e232 with the six-cell duty stage, 2026-12-20 (no cache) | two corners, duty stage | 7,276 in `fuage run` | not recorded | 1,296 s for `fuage run` | 8 |
 | `make check` on 0416fc6 with the new constraint search, 2026-12-20 (no cache) | two corners, duty stage | 2,790 in `fuage run` | 2,433 s in `fuage run` | 549 s for `fuage run` | 8 |
 | `.ci/run` on a clean clone of 01e3a83, HOME empty, under `taskset -c 0,1`, 2026-12-20 (no cache) | DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c, tt_0p70v_125c and tt_0p70v_125c_1e8s, the fit, the duty stage of six cells, every check | 5,002: 4,410 in `fuage run`, 592 in the checks | 4,496 s user for the whole `.ci/run`, 4,106 s of it in `fuage run` | 50 min 6 s for the whole `.ci/run`, 40 min in `fuage run` | 2 |
+| `.ci/run` on a clean clone of c6cac4c (ci_final8), HOME empty, under `taskset -c 0,1`, 2026-12-20 (no cache) | DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c, tt_0p70v_125c and tt_0p70v_125c_1e8s, the fit, the duty stage of six cells, every check | 4,797: 4,205 in `fuage run` (1,282, 1,252 and 1,183 at the corners), 592 in the checks | 2,874 s user for the whole `.ci/run`, 2,605 s of it in `fuage run` (fuage and ngspice) | 32 min 58 s for the whole `.ci/run`, 25 min 48 s in `fuage run` | 2 |
 
 Captures by stage, from `fuage run scenarios/ci.toml` on d2c2d2c (before) and on 0b4154d (after), both
 on 2026-12-20. The counts do not depend on the number of workers or on the cache, because every wave
@@ -29,7 +30,9 @@ of a table is fixed before its searches run.
 
 At the aged corner the delay stage carries energy only, because its delay and slew come from the fit.
 Beside the corners, `fuage run` took 72 captures for the duty stage of six cells and 416 for the fit
-with its held-out runs, 4,205 in all after (4,410 before).
+with its held-out runs, 4,205 in all after (4,410 before). In ci_final8 the checks simulated 315
+(constraint), 94 (heldout), 72 (duty, whose 14 cases share six decks), 40 (device), 24 (vt), 23
+(kdc, with 5 more from its cache), 12 (zero) and 12 (aged), as on 01e3a83.
 
 The architecture and the budget issue set 1,300 captures for a corner of DFFHQNx1, and every corner
 is now within it. Three changes brought the searches down (doc/characterisation.md): a point is
