@@ -36,7 +36,7 @@ class Scenario:
     scan_enable_probability: float
     scan_data_probability: float
     params: Path
-    signoff: Path
+    signoff: list[Path]
     corners: list[ScenarioCorner]
 
     @property
@@ -126,9 +126,11 @@ def load(path: str | Path) -> Scenario:
     where = str(path)
     if not isinstance(data["params"], str) or not data["params"]:
         raise ScenarioError(f"{path}: params must name the drift parameter file")
-    if not isinstance(data["signoff"], str) or not data["signoff"].endswith(".toml"):
-        raise ScenarioError(f"{path}: signoff must name the signoff configuration (a .toml file)")
+    configurations = data["signoff"] if isinstance(data["signoff"], list) else [data["signoff"]]
+    if (not configurations or len(set(map(str, configurations))) != len(configurations)
+            or not all(isinstance(item, str) and item.endswith(".toml") for item in configurations)):
+        raise ScenarioError(f"{path}: signoff must name the signoff configurations (.toml files, each once)")
     return Scenario(path.stem, path, cells, duty_cells, probability(data, "signal_probability", where),
                     probability(data, "clock_duty", where), probability(data, "scan_enable_probability", where),
-                    probability(data, "scan_data_probability", where), Path(data["params"]), Path(data["signoff"]),
-                    corners)
+                    probability(data, "scan_data_probability", where), Path(data["params"]),
+                    [Path(item) for item in configurations], corners)

@@ -12,7 +12,7 @@ from fuage.scenario import load
 from fuage.sta.derate import write_derate
 
 ROOT = Path(__file__).parents[1]
-FIXTURE = ROOT / "tests" / "fixtures" / "signoff" / "fuage"
+FIXTURES = ROOT / "tests" / "fixtures" / "signoff"
 JUDGED = ROOT / "tests" / "fixtures" / "signoff" / "liberty"
 FRESH, BASE, AGED = "tt_0p70v_25c", "tt_0p70v_125c", "tt_0p70v_125c_1e8s"
 FLOP = Flop(clock="CLK", data="D", output="QN", inverting=True)
@@ -31,7 +31,8 @@ def tree(tmp_path, monkeypatch):
         path = flow.library_path(scenario, corner)
         path.parent.mkdir(parents=True)
         shutil.copy(JUDGED / path.name, path)
-    shutil.copytree(FIXTURE, Path("build/signoff/fuage"))
+    for configuration in ("fuage", "fuage_aged"):
+        shutil.copytree(FIXTURES / configuration, Path("build/signoff") / configuration)
     Path("build/ci/fit").mkdir(parents=True)
     shutil.copy(ROOT / "tests" / "cases" / "report" / "heldout.csv", "build/ci/fit/heldout.csv")
     write_derate(flow.derate_path(scenario, AGED), flow.library_path(scenario, BASE),
@@ -44,14 +45,11 @@ def tree(tmp_path, monkeypatch):
     return scenario
 
 
-def signoff_report():
-    return json.loads(Path("build/signoff/fuage/report.json").read_text())
-
-
-def rewrite_report(change):
-    data = signoff_report()
+def rewrite_report(change, configuration="fuage"):
+    path = Path("build/signoff") / configuration / "report.json"
+    data = json.loads(path.read_text())
     change(data)
-    Path("build/signoff/fuage/report.json").write_text(json.dumps(data))
+    path.write_text(json.dumps(data))
 
 
 def test_reports_of_both_corners(tree):
@@ -87,7 +85,7 @@ def test_changed_library_is_refused(tree, capsys):
     with pytest.raises(report.ReportError, match=f"{library} has changed since signoff judged it"):
         report.write_reports(tree, "fuage report ci")
     assert cli.main(["report", "ci"]) == 1
-    assert "run `signoff run signoff/fuage.toml` again" in capsys.readouterr().err
+    assert "run `signoff run signoff/fuage_aged.toml` again" in capsys.readouterr().err
 
 
 def test_changed_committed_sample_is_refused(tree):
@@ -97,9 +95,35 @@ def test_changed_committed_sample_is_refused(tree):
 
 
 def test_library_that_signoff_did_not_judge_is_refused(tree):
-    rewrite_report(lambda data: data["inputs"].pop(f"build/ci/lib/{AGED}/fuage_{AGED}.lib"))
-    with pytest.raises(report.ReportError, match=f"did not judge build/ci/lib/{AGED}/fuage_{AGED}.lib"):
+    rewrite_report(lambda data: data["inputs"].pop(f"build/ci/lib/{AGED}/fuage_{AGED}.lib"), "fuage_aged")
+    with pytest.raises(report.ReportError, match=f"build/signoff/fuage/report.json, build/signoff/fuage_aged/report.json "
+                                                 f"did not judge build/ci/lib/{AGED}/fuage_{AGED}.lib; run `signoff run "
+                                                 "signoff/fuage.toml` and `signoff run signoff/fuage_aged.toml` again"):
         report.read_signoff(tree)
+
+
+def test_library_judged_by_both_configurations_is_refused(tree):
+    aged = f"build/ci/lib/{AGED}/fuage_{AGED}.lib"
+    rewrite_report(lambda data: data["inputs"].update({aged: report.sha256(Path(aged))}))
+    with pytest.raises(report.ReportError, match=f"{aged} was judged by 2 configurations"):
+        report.read_signoff(tree)
+
+
+def test_configuration_that_judged_no_library_of_the_scenario_is_refused(tree):
+    aged = f"build/ci/lib/{AGED}/fuage_{AGED}.lib"
+    rewrite_report(lambda data: data["inputs"].update({aged: report.sha256(Path(aged))}))
+    rewrite_report(lambda data: data["inputs"].pop(aged), "fuage_aged")
+    with pytest.raises(report.ReportError, match="signoff/fuage_aged.toml judged no library of scenarios/ci.toml"):
+        report.read_signoff(tree)
+
+
+def test_each_corner_takes_the_configuration_that_judged_it(tree):
+    chosen = report.read_signoff(tree)
+    assert {corner: signoff.folder.name for corner, signoff in chosen.items()} == {
+        FRESH: "fuage", BASE: "fuage", AGED: "fuage_aged"}
+    written = report.write_reports(tree, "fuage report ci")
+    assert "from signoff's report `build/signoff/fuage/report.json`" in written[0].read_text()
+    assert "from signoff's report `build/signoff/fuage_aged/report.json`" in written[2].read_text()
 
 
 def test_judged_library_that_is_gone_is_refused(tree):
@@ -108,21 +132,34 @@ def test_judged_library_that_is_gone_is_refused(tree):
         report.read_signoff(tree)
 
 
-def test_missing_signoff_report_is_refused(tree):
-    Path("build/signoff/fuage/report.json").unlink()
-    with pytest.raises(report.ReportError, match="no signoff report build/signoff/fuage/report.json; run `signoff run"):
+@pytest.mark.parametrize("configuration", ["fuage", "fuage_aged"])
+def test_missing_signoff_report_is_refused(tree, configuration):
+    Path(f"build/signoff/{configuration}/report.json").unlink()
+    with pytest.raises(report.ReportError, match=f"no signoff report build/signoff/{configuration}/report.json; run "
+                                                 f"`signoff run signoff/{configuration}.toml` first"):
         report.read_signoff(tree)
 
 
-def test_garbled_signoff_report_is_refused(tree):
-    Path("build/signoff/fuage/report.json").write_text('{"name": "fuage", ')
-    with pytest.raises(report.ReportError, match="report.json"):
+@pytest.mark.parametrize("configuration", ["fuage", "fuage_aged"])
+def test_garbled_signoff_report_is_refused(tree, configuration):
+    Path(f"build/signoff/{configuration}/report.json").write_text('{"name": "fuage", ')
+    with pytest.raises(report.ReportError, match=f"build/signoff/{configuration}/report.json"):
         report.read_signoff(tree)
 
 
-def test_report_of_another_configuration_is_refused(tree):
-    rewrite_report(lambda data: data.update(name="fuage_release"))
-    with pytest.raises(report.ReportError, match="not the report of the configuration fuage"):
+@pytest.mark.parametrize("corner, configuration", [(FRESH, "fuage"), (AGED, "fuage_aged")])
+def test_a_changed_library_is_refused_in_either_configuration(tree, corner, configuration):
+    library = flow.library_path(tree, corner)
+    library.write_text(library.read_text() + "\n")
+    with pytest.raises(report.ReportError, match=f"{library} has changed since signoff judged it .* in "
+                                                 f"build/signoff/{configuration}/report.json"):
+        report.read_signoff(tree)
+
+
+@pytest.mark.parametrize("configuration", ["fuage", "fuage_aged"])
+def test_report_of_another_configuration_is_refused(tree, configuration):
+    rewrite_report(lambda data: data.update(name="fuage_release"), configuration)
+    with pytest.raises(report.ReportError, match=f"not the report of the configuration {configuration}"):
         report.read_signoff(tree)
 
 
@@ -134,7 +171,7 @@ def test_report_without_arcs_check_is_refused(tree):
 
 def test_corner_without_arc_items_is_refused(tree):
     rewrite_report(lambda data: data["checks"]["arcs"].update(
-        items=[item for item in data["checks"]["arcs"]["items"] if f"/{AGED}/" not in item["name"]]))
+        items=[item for item in data["checks"]["arcs"]["items"] if f"/{AGED}/" not in item["name"]]), "fuage_aged")
     with pytest.raises(report.ReportError, match=f"no delay or slew comparison at {AGED}"):
         report.write_reports(tree, "fuage report ci")
 
@@ -233,8 +270,9 @@ def test_missing_derate_file_is_an_error(tree):
 
 def test_derate_file_of_other_libraries_is_an_error(tree):
     path = flow.derate_path(tree, AGED)
+    digest = report.sha256(flow.library_path(tree, AGED))
     path.write_text(path.read_text().replace("# aged build", "# aged liberty/../build", 1)
-                    .replace("sha256 c82a", "sha256 0000", 1))
+                    .replace(f"sha256 {digest[:4]}", "sha256 0000", 1))
     with pytest.raises(report.ReportError, match="was made from another"):
         report.write_reports(tree, "fuage report ci")
 
@@ -257,7 +295,7 @@ def test_duty_file_of_another_scenario_is_an_error(tree):
 # figures at one point, by hand
 
 def test_signoff_arc_error_by_hand(tree):
-    errors = {error.name: error for error in report.arc_errors(report.read_signoff(tree), FRESH)}
+    errors = {error.name: error for error in report.arc_errors(report.read_signoff(tree)[FRESH], FRESH)}
     assert len(errors) == 8
     error = errors[f"DFFHQNx1_ASAP7_75t_R/{FRESH}/delay/CLK-QN/fall"]
     assert error.error_ps == pytest.approx(62.9049 - 62.81732228651338)
@@ -276,7 +314,7 @@ def set_ngspice_values(name, values):
 def test_slowest_side_state_in_both_orders(tree, values):
     name = f"DFFHQNx1_ASAP7_75t_R/{FRESH}/delay/CLK-QN/fall"
     set_ngspice_values(name, values)
-    error = next(error for error in report.arc_errors(report.read_signoff(tree), FRESH) if error.name == name)
+    error = next(error for error in report.arc_errors(report.read_signoff(tree)[FRESH], FRESH) if error.name == name)
     assert (error.ngspice_ps, error.unequal) == (52.0, True)
     assert error.error_ps == pytest.approx(62.9049 - 52.0)
 
@@ -285,7 +323,7 @@ def test_slowest_side_state_in_both_orders(tree, values):
 def test_signoff_value_that_is_not_positive_is_an_error(tree, values):
     set_ngspice_values(f"DFFHQNx1_ASAP7_75t_R/{FRESH}/delay/CLK-QN/fall", values)
     with pytest.raises(report.ReportError, match="ngspice_ps value that is not positive"):
-        report.arc_errors(report.read_signoff(tree), FRESH)
+        report.arc_errors(report.read_signoff(tree)[FRESH], FRESH)
 
 
 def test_kit_error_by_hand(tree):

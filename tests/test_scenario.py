@@ -76,7 +76,7 @@ def test_written_scenario(tmp_path):
     corner = scenario.corner("tt_0p70v_25c")
     assert corner.corner == Corner("tt_0p70v_25c", "tt", 0.7, 25.0)
     assert (corner.model_card, corner.stress_time) == ("7nm_TT", 0.0)
-    assert scenario.signoff == Path("signoff/fuage.toml")
+    assert scenario.signoff == [Path("signoff/fuage.toml")]
 
 
 def test_unknown_key(tmp_path):
@@ -118,14 +118,21 @@ def test_missing_file(tmp_path):
         load(tmp_path / "nokit.toml")
 
 
-def test_both_scenarios_name_their_signoff_configuration():
-    assert load(ROOT / "scenarios" / "ci.toml").signoff == Path("signoff/fuage.toml")
-    assert load(ROOT / "scenarios" / "asap7_bti.toml").signoff == Path("signoff/fuage_release.toml")
+def test_both_scenarios_name_their_signoff_configurations():
+    assert load(ROOT / "scenarios" / "ci.toml").signoff == [Path("signoff/fuage.toml"), Path("signoff/fuage_aged.toml")]
+    assert load(ROOT / "scenarios" / "asap7_bti.toml").signoff == [Path("signoff/fuage_release.toml")]
 
 
-@pytest.mark.parametrize("value", ['""', '"signoff/fuage"', "1"])
+def test_signoff_as_a_list(tmp_path):
+    scenario = load(written(tmp_path, 'signoff = "signoff/fuage.toml"',
+                            'signoff = ["signoff/fuage_aged.toml", "signoff/fuage.toml"]'))
+    assert scenario.signoff == [Path("signoff/fuage_aged.toml"), Path("signoff/fuage.toml")]
+
+
+@pytest.mark.parametrize("value", ['""', '"signoff/fuage"', "1", "[]", '["signoff/fuage.toml", 1]',
+                                   '["signoff/fuage.toml", "signoff/fuage.toml"]'])
 def test_signoff_must_name_a_configuration(tmp_path, value):
-    with pytest.raises(ScenarioError, match="signoff must name the signoff configuration"):
+    with pytest.raises(ScenarioError, match="signoff must name the signoff configurations"):
         load(written(tmp_path, 'signoff = "signoff/fuage.toml"', f"signoff = {value}"))
 
 

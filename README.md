@@ -22,16 +22,18 @@ Both commands install the Python package and its dependencies first.
 
 The machine must provide ngspice 45 with OSDI support, the ASAP7 kit under `$PDK_ROOT/asap7`,
 OpenROAD-flow-scripts under `$FLOW_HOME` (for the shipped Liberty headers and arcs), OpenSTA (`sta`),
-Yosys, and `signoff`, the sign-off command of this project. A library is signed off only when the last
-line of `signoff run signoff/fuage.toml` is `SIGNOFF PASS`.
+Yosys, and `signoff`, the sign-off command of this project. The CI sample has two signoff
+configurations, `signoff/fuage.toml` for the fresh corners and `signoff/fuage_aged.toml` for the aged
+one, and `make signoff` runs both. A library is signed off only when the last line of its
+`signoff run` is `SIGNOFF PASS`.
 
 `fuage devices scenarios/ci.toml` writes the Id and Vt tables of single devices for each corner of
 the scenario (about a minute on two cores), and `--shift-mv` adds an ageing shift to every device
 (doc/devices.md).
 
-`fuage report ci` writes the report of each corner once `signoff run signoff/fuage.toml` has judged
-the libraries. It reads the signoff configuration that the scenario's `signoff` key names, and it
-refuses a signoff report of other Liberty files (doc/sta.md).
+`fuage report ci` writes the report of each corner once `make signoff` has judged the libraries. It
+reads the signoff configurations that the scenario's `signoff` key names, and it refuses a signoff
+report of other Liberty files (doc/sta.md).
 
 `FUAGE_JOBS` sets how many ngspice runs go side by side (default: one per core).
 

@@ -99,11 +99,16 @@ garbled Liberty or derate line, or a report that does not parse is also an ERROR
 ## The report
 
 `fuage report SCENARIO` runs after `signoff run`, and `make check` runs it after `make signoff`. It
-reads the signoff configuration named by the scenario's `signoff` key (`signoff/fuage.toml` for ci,
-`signoff/fuage_release.toml` for asap7_bti). The output folder is `build/signoff/NAME/`, where NAME is
-the configuration's `name` or its file stem. The report is refused when `report.json` is missing or
-belongs to another configuration, when a Liberty file recorded in its `inputs` is gone or has another
-sha256 now, or when a library of the scenario is not among them.
+reads every signoff configuration that the scenario's `signoff` key names. For ci these are
+`signoff/fuage.toml` (the fresh corners, with the planted faults) and `signoff/fuage_aged.toml` (the
+aged corner), because signoff judges every listed cell at every corner of one configuration, and the
+aged corner will hold cells that the fresh ones do not. asap7_bti names `signoff/fuage_release.toml`
+alone. Each configuration writes to `build/signoff/NAME/`, where NAME is its `name` or its file stem.
+A report is refused when a `report.json` is missing or belongs to another configuration, when a
+Liberty file recorded in its `inputs` is gone or has another sha256 now, when a library of the
+scenario was judged by none of the configurations or by more than one, or when a configuration
+judged no library of the scenario. Each corner's sections take their figures from the configuration
+that judged its library.
 
 It writes `build/SCENARIO/report/CORNER.md` for every corner, with its figures beside it.
 
