@@ -410,3 +410,70 @@ with a failing capture within the bracket below it. No case changes a table valu
 The reviewer's weaker points: the pulse tables' pair of extrapolators is not tested through
 ``PulseTables`` itself, and below half the limit a push-out as steep as e^2 per ps started 6 ps out
 takes 22 captures (d2c2d2c the same), against the e^0.6 per ps measured.
+
+Review of the CI split for the timed path
+-----------------------------------------
+
+When ICGx1 and DHLx1 were planned into the CI sample, the changed parts of the plan (the runner's own
+environment, the two signoff configurations of the CI sample, the budget, the mapping and path
+checks) went to one fresh reviewer with the requirements and the plan. The findings are numbered on
+from the first plan's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 24 8 20 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 12
+     - With ICGx1's enable tied high, OpenSTA never clocks the flip-flop.
+     - The tie enables the conditioned ``(ENA) + (!ENA * SE)`` group, which has only a falling arc, and
+       OpenSTA disables the unconditioned CLK to GCLK arc. The report falls back to the latch's own
+       CLK to Q (46.5 ps on the shipped cells against about 95 ps through the path).
+     - blocks a gate
+     - ENA and SE come from input ports with an early input delay, and the path check fails unless
+       the path passes through GCLK, QN and the latch's D.
+     - ``fuage check path`` and its tied-enable test, not built yet (``design:check:path``).
+   * - 13
+     - The CI budget does not close with the path cells.
+     - ICGx1 is about 2,200 captures from its shipped groups. With DHLx1 the sample is about 8,400
+       captures, 58 minutes at 0.41 s a capture on 2 cores.
+     - budget blown
+     - Captures simulate less (a hold capture spends half of its 327 ps writing the state), and then
+       the constraint and pulse tables of CI's 125 C base are the first cut.
+     - The capture-time study, not built yet (``design:budget:capture_time``), and the CI runs in
+       ``reports/budget.md``.
+   * - 14
+     - The derate stage has no base for the directly characterised path cells.
+     - CI builds no fresh 125 C table for DHLx1 or ICGx1, so the stage would either stop or leave them
+       out without a word.
+     - silent gap
+     - Factors for the cells with a base corner; the derate file and the report name the others and
+       the reason.
+     - Not built yet (``design:derate:cells_without_base``).
+   * - 15
+     - A fixed TERM does not stop the echo wrap.
+     - With no TERM a comment's echo came back as ``<"failed!", which the runner takes for a broken
+       run,`` and 12 tests of ``tests/test_device.py`` and ``tests/test_kdc.py`` failed on f3b0dfe. At
+       80 columns a 79-character ``meas`` line came back split, and at 20 columns even a marker.
+     - wrong result under some terminals
+     - A session runs with TERM=dumb and COLUMNS=4096, refuses a command longer than 4,032
+       characters, sends no comment line, drops each echo by matching the text it sent, and reads
+       output only between its own markers. ``.ci/run`` unsets TERM and COLUMNS.
+     - ``tests/test_runner.py``: ``test_values_do_not_depend_on_the_terminal`` (no TERM, xterm, 20
+       columns), ``test_a_300_character_command_runs_clean``,
+       ``test_comments_with_error_words_run_clean``,
+       ``test_an_error_between_the_markers_fails_with_the_deck_path``,
+       ``test_a_line_over_the_limit_is_refused``,
+       ``test_an_echo_that_does_not_come_back_as_sent_fails``, ``test_a_start_up_error_fails``.
+   * - 16
+     - CI never runs the fitter on several arcs or ``when`` groups.
+     - DFFHQNx1 has one delay arc and no ``when``, so a fit keyed by output pin alone would pass CI.
+     - untested path
+     - A unit test on synthetic two-arc tables, one of them ``when``-conditioned, with known
+       coefficients, which fails when the arcs are swapped.
+     - Not built yet (``design:fit:several_arcs``).

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from fuage.spice.deck import Deck, render
-from fuage.spice.run import Runner, SpiceError, error_lines, parse_measures
+from fuage.spice.run import LINE_LIMIT, Runner, SpiceError, echoes, error_lines, parse_measures, session_environment
 
 CASES = Path(__file__).parent / "cases"
 INVERTER = CASES / "inverter.sp"
@@ -386,3 +386,110 @@ def test_commands_are_read_as_a_batch_run_reads_them(tmp_path, models):
                       ".endc", ".end"])
     deck = Deck(text=text, label="upper", includes=[card, osdi], osdi=osdi, expect={"last": 1})
     assert Runner(tmp_path, jobs=1).run_one(deck)["last"][0] > 1e-6
+
+
+# the session's terminal
+
+@pytest.mark.parametrize("terminal", [{"TERM": None}, {"TERM": "xterm", "COLUMNS": None}, {"COLUMNS": "20"}],
+                         ids=["no TERM", "xterm", "20 columns"])
+def test_values_do_not_depend_on_the_terminal(tmp_path, models, monkeypatch, terminal):
+    reference = Runner(tmp_path / "reference", jobs=1).run_one(shared(models, "edge", 30, "2f"))
+    for name, value in terminal.items():
+        if value is None:
+            monkeypatch.delenv(name, raising=False)
+        else:
+            monkeypatch.setenv(name, value)
+    # the meas lines are 70 characters and more, so 20 columns would wrap every one of them
+    assert Runner(tmp_path / "terminal", jobs=1).run_one(shared(models, "edge", 30, "2f")) == reference
+
+
+def test_a_session_has_a_terminal_of_its_own(tmp_path, monkeypatch):
+    monkeypatch.setenv("COLUMNS", "20")
+    monkeypatch.setenv("LINES", "5")
+    monkeypatch.delenv("TERM", raising=False)
+    environment = session_environment(tmp_path)
+    assert (environment["HOME"], environment["TERM"], environment["COLUMNS"]) == (str(tmp_path), "dumb", "4096")
+    assert "LINES" not in environment
+
+
+def test_a_300_character_command_runs_clean(tmp_path, models):
+    padding = " + 0" * 70
+    deck = shared(models, "wide", 20, "1f", extra=f"let wide_sum = 1{padding}\nprint wide_sum")
+    deck.expect["wide_sum"] = 1
+    assert len(f"let wide_sum = 1{padding}") > 280
+    assert Runner(tmp_path, jobs=1).run_one(deck)["wide_sum"] == [1.0]
+
+
+def test_comments_with_error_words_run_clean(tmp_path, models):
+    comments = "\n".join(["* a meas without a crossing prints \"failed!\", which is an error for the runner",
+                          "# error: this line is a comment too", "  * an indented comment, failed!"])
+    deck = shared(models, "comments", 20, "1f", extra=comments)
+    values = Runner(tmp_path, jobs=1).run_one(deck)
+    assert values["d_fall"][0] > 0
+    assert "failed!" not in (tmp_path / "runs" / "w00" / "comments.log").read_text()
+
+
+def test_an_error_between_the_markers_fails_with_the_deck_path(tmp_path, models):
+    runner = Runner(tmp_path, jobs=1)
+    deck = shared(models, "late", 20, "1f", extra="meas tran late trig v(in) val=0.35 rise=9 targ v(out) "
+                                                  "val=0.35 fall=1")
+    with pytest.raises(SpiceError) as caught:
+        runner.run_one(deck)
+    assert caught.value.deck_path == tmp_path / "runs" / "w00" / "late.sp"
+    assert str(caught.value.deck_path) in str(caught.value)
+    assert "Error: measure" in str(caught.value)
+
+
+def test_a_line_over_the_limit_is_refused(tmp_path, models):
+    runner = Runner(tmp_path, jobs=1)
+    command = "let too_long = 1" + " + 0" * 1100
+    assert len(command) > LINE_LIMIT
+    with pytest.raises(SpiceError, match=r"a command of 4416 characters is longer than the 4032 that a session "
+                                         r"takes: 'let too_long = 1 \+ 0") as caught:
+        runner.run_one(shared(models, "too_long", 20, "1f", extra=command))
+    assert caught.value.deck_path == tmp_path / "runs" / "w00" / "too_long.sp"
+    assert runner.runs == 0
+
+
+def test_a_start_up_error_fails(tmp_path, models):
+    deck = inverter(models)
+    deck.osdi = tmp_path / "nokit.osdi"
+    deck.osdi.write_text("not a library\n")
+    with pytest.raises(SpiceError, match="while it started"):
+        Runner(tmp_path / "build", jobs=1).run_one(deck)
+
+
+def test_echoes():
+    assert echoes("echo FUAGE_BEGIN_1", "echo FUAGE_BEGIN_1", bare=True)
+    assert not echoes("echo FUAGE_BEGIN_1", "echo FUAGE_BEGIN_1", bare=False)
+    assert echoes("ngspice 12 -> tran 1p 500p", "tran 1p 500p", bare=False)
+    assert echoes(">   let j = 0", "  let j = 0", bare=False)
+    assert echoes(">>> end", "end", bare=False)
+    assert not echoes("ngspice 12 -> tran 1p 5", "tran 1p 500p", bare=False)
+    assert not echoes("<ran 1p 500p", "tran 1p 500p", bare=False)
+
+
+WRAPPING = """#!/usr/bin/env python3
+import sys
+count = 0
+for line in sys.stdin:
+    line = line.rstrip("\\n")
+    count += 1
+    echo = f"ngspice {count} -> {line}"
+    print("\\r".join(echo[start:start + 20] for start in range(0, len(echo), 20)), flush=True)
+    if line.startswith("echo "):
+        print(line[5:], flush=True)
+    if line == "quit":
+        break
+"""
+
+
+def test_an_echo_that_does_not_come_back_as_sent_fails(tmp_path, models, monkeypatch):
+    fake = tmp_path / "wrapping_ngspice"
+    fake.write_text(WRAPPING)
+    fake.chmod(0o755)
+    monkeypatch.setattr("fuage.spice.run.NGSPICE", str(fake))
+    runner = Runner(tmp_path / "build", jobs=1)
+    runner.version = "ngspice-45"
+    with pytest.raises(SpiceError, match="did not echo 'echo FUAGE_BEGIN_1' as it was sent"):
+        runner.run_one(inverter(models))

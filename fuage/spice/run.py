@@ -25,9 +25,14 @@ MEASURE_LINE = re.compile(
 )
 ERROR_LINE = re.compile(r"^\s*error|aborted|failed!|timestep too small|no such command", re.IGNORECASE)
 
-# what pipe mode echoes of our own input: the prompt with the command, and the display of a long
-# line or of the body of a control structure
-ECHO_LINE = re.compile(r"^(ngspice \d+ -> .*|[<>] .*|[<>])$")
+# Pipe mode echoes every command it reads, behind "ngspice N -> " or, inside a control structure, one
+# ">" a level, and it wraps that echo at the terminal's width. A session therefore gets a terminal of
+# its own, wide enough that no line we send is wrapped with its prompt.
+TERM = "dumb"
+COLUMNS = 4096
+LINE_LIMIT = COLUMNS - 64
+PROMPT = re.compile(r"^(?:ngspice \d+ -> |>+ )")
+COMMENT = re.compile(r"^\s*[*#]")
 
 # commands that change a session beyond the next deck; the session reloads its circuit after them
 STATEFUL = re.compile(r"^\s*(option|set|unset|alterparam|reset|source|remcirc)\b", re.IGNORECASE)
@@ -105,9 +110,32 @@ def split_deck(text: str) -> tuple[str, list[str]]:
     # a batch run lowers the case of its control block and pipe mode does not, so "dc VG" would
     # miss the source vg
     commands = [line.lower() for line in lines[starts[0] + 1:ends[0]]
-                if line.strip() and line.strip().lower() != "set noaskquit"]
+                if line.strip() and not COMMENT.match(line) and line.strip().lower() != "set noaskquit"]
     circuit = "\n".join(lines[:starts[0]] + [".end"]) + "\n"
     return circuit, commands
+
+
+def refuse_long_lines(commands: list[str]):
+    for line in commands:
+        if len(line) > LINE_LIMIT:
+            raise SpiceError(f"a command of {len(line)} characters is longer than the {LINE_LIMIT} that a session "
+                             f"takes: {line[:60]!r}")
+
+
+def session_environment(folder: Path) -> dict[str, str]:
+    """The caller's environment with HOME, TERM and COLUMNS of the session's own."""
+    environment = {name: value for name, value in os.environ.items() if name not in ("TERM", "COLUMNS", "LINES")}
+    # ngspice falls back to $HOME/.spiceinit, so HOME points at the run folder
+    environment.update(HOME=str(folder), TERM=TERM, COLUMNS=str(COLUMNS))
+    return environment
+
+
+def echoes(line: str, sent: str, bare: bool) -> bool:
+    """Whether `line` is pipe mode's echo of the command `sent`; the first of a session has no prompt."""
+    if bare and line.rstrip() == sent.rstrip():
+        return True
+    prompt = PROMPT.match(line)
+    return prompt is not None and line[prompt.end():].rstrip() == sent.rstrip()
 
 
 class Session:
@@ -123,17 +151,25 @@ class Session:
         self.osdi: Path | None = None
         self.circuit: str | None = None
         self.marks = 0
+        self.sent = 0
 
     def start(self, osdi: Path):
         self.close()
         (self.folder / ".spiceinit").write_text(f"osdi {osdi.resolve()}\nset num_threads=1\n")
-        # ngspice falls back to $HOME/.spiceinit, so HOME points at the run folder
-        environment = dict(os.environ, HOME=str(self.folder))
-        self.process = subprocess.Popen([NGSPICE, "-p"], cwd=self.folder, env=environment, text=True,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                        errors="replace")
+        self.process = subprocess.Popen([NGSPICE, "-p"], cwd=self.folder, env=session_environment(self.folder),
+                                        text=True, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, errors="replace")
         self.osdi = osdi.resolve()
         self.circuit = None
+        self.sent = 0
+
+        # what .spiceinit printed comes before the first marker
+        before: list[str] = []
+        self.send([], before)
+        errors = error_lines("\n".join(before))
+        if errors:
+            self.close()
+            raise SpiceError(f"ngspice reported {errors[0].strip()!r} while it started", tail=before[-TAIL_LINES:])
 
     def close(self):
         if self.process is not None:
@@ -150,11 +186,16 @@ class Session:
         self.process = None
         self.circuit = None
 
-    def send(self, commands: list[str]) -> str:
-        """Send commands and return what ngspice printed for them, less the echo of our input."""
+    def send(self, commands: list[str], before: list[str] | None = None) -> str:
+        """Send commands between two markers and return what ngspice printed between them, less the echo.
+
+        Lines printed ahead of the first marker go to `before` when it is given.
+        """
+        refuse_long_lines(commands)
         self.marks += 1
-        mark = f"FUAGE_END_{self.marks}"
-        text = "\n".join(commands + [f"echo {mark}"]) + "\n"
+        begin, end = f"FUAGE_BEGIN_{self.marks}", f"FUAGE_END_{self.marks}"
+        lines = [f"echo {begin}", *commands, f"echo {end}"]
+        text = "\n".join(lines) + "\n"
         failed = []
 
         def write():
@@ -167,21 +208,36 @@ class Session:
         # a long deck fills both pipes unless its output is read while it is written
         writer = threading.Thread(target=write, daemon=True)
         writer.start()
-        out = []
+        echoed, inside, out, seen = 0, False, [], []
         while True:
             line = self.process.stdout.readline()
             if not line:
                 code = self.process.wait()
                 writer.join()
-                raise SpiceError(f"ngspice ended with status {code}", tail=out[-TAIL_LINES:])
+                raise SpiceError(f"ngspice ended with status {code}", tail=seen[-TAIL_LINES:])
             line = line.rstrip("\n")
-            if line == mark:
+            seen.append(line)
+            if echoed < len(lines) and echoes(line, lines[echoed], bare=self.sent + echoed == 0):
+                echoed += 1
+            elif line == begin and echoed == 1:
+                inside = True
+            elif line == end:
                 writer.join()
+                self.sent += len(lines)
                 if failed:
-                    raise SpiceError(f"ngspice closed its input: {failed[0]}", tail=out[-TAIL_LINES:])
+                    raise SpiceError(f"ngspice closed its input: {failed[0]}", tail=seen[-TAIL_LINES:])
+                # an echo that did not come back as sent would have been read as output
+                if echoed != len(lines):
+                    raise SpiceError(f"ngspice did not echo {lines[echoed]!r} as it was sent",
+                                     tail=seen[-TAIL_LINES:])
                 return "\n".join(out)
-            if not ECHO_LINE.match(line):
+            elif inside:
                 out.append(line)
+            elif before is not None:
+                before.append(line)
+            else:
+                writer.join()
+                raise SpiceError(f"ngspice printed {line!r} ahead of the marker {begin}", tail=seen[-TAIL_LINES:])
 
     def run(self, deck: Deck) -> str:
         circuit, commands = split_deck(deck.text)
@@ -319,6 +375,10 @@ class Runner:
         deck_path = session.folder / f"{deck.label}.sp"
         log_path = session.folder / f"{deck.label}.log"
         deck_path.write_text(deck.text if deck.text.endswith("\n") else deck.text + "\n")
+        try:
+            refuse_long_lines(split_deck(deck.text)[1])
+        except SpiceError as error:
+            raise SpiceError(error.reason, deck_path) from None
 
         try:
             output = session.run(deck)
