@@ -156,18 +156,25 @@ def table_deck(corner: DeviceCorner, device_line: str, label: str) -> Deck:
         end=number(sign * corner.vdd),
         step=number(sign * GATE_STEP),
         last=len(drains) - 1,
-        rows=len(gates),
+        raw_file=Deck.raw_name(label),
     )
+    points = len(gates) * len(drains)
     return Deck(text=text, label=label, includes=[Path(corner.model_card), Path(corner.osdi)],
-                osdi=Path(corner.osdi), expect={"drain": len(drains), "id": len(gates) * len(drains)})
+                osdi=Path(corner.osdi), expect={}, raw={"drain_current": points, "drain_voltage": points})
 
 
 def read_sweep(values: dict[str, list[float]], corner: DeviceCorner, header: str, label: str) -> DeviceTable:
     gates, drains = gate_axis(corner.vdd), drain_axis(corner.vdd)
-    for wanted, found in zip(drains, values["drain"]):
-        if abs(found - wanted) > 1e-6:
-            raise TableError(f"{label}: the drain sat at {found:g} V where the grid asks for {wanted:g} V")
-    currents = values["id"]
+    voltages, currents = values["drain_voltage"], values["drain_current"]
+    if not len(voltages) == len(currents) == len(gates) * len(drains):
+        raise TableError(f"{label}: the sweep holds {len(currents)} currents and {len(voltages)} drain voltages, "
+                         f"expected {len(gates)} by {len(drains)}")
+
+    # the gate sweeps inside the index, so each column is one |Vds| point
+    for column, wanted in enumerate(drains):
+        for found in voltages[column * len(gates):(column + 1) * len(gates)]:
+            if abs(found - wanted) > 1e-6:
+                raise TableError(f"{label}: the drain sat at {found:g} V where the grid asks for {wanted:g} V")
     rows = [[currents[column * len(gates) + row] for column in range(len(drains))] for row in range(len(gates))]
     return DeviceTable(header, gates, drains, rows, label)
 

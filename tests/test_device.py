@@ -9,7 +9,7 @@ from fuage import cli, device
 from fuage.check.limits import LimitError
 from fuage.check.vt import main, run, shift_fault, shifts_mv
 from fuage.device import (DeviceCorner, ThresholdError, device_tables, device_thresholds, drain_axis, gate_axis,
-                          threshold_voltages, write_thresholds)
+                          read_sweep, threshold_voltages, write_thresholds)
 from fuage.lut import TableError, read_table
 from fuage.netlist import bare_device, write_cell
 from fuage.spice.deck import render
@@ -165,6 +165,21 @@ def test_table_agrees_with_a_second_sweep(runner, tmp_path, model):
         assert table.currents[row][column] == pytest.approx(expected, rel=1e-3)
     # a fully on device carries tens of microamps, whatever its polarity
     assert 2e-5 < table.current(0.7, 0.7) < 2e-4
+
+
+def test_sweep_with_its_drain_off_the_grid_fails():
+    gates, drains = gate_axis(0.7), drain_axis(0.7)
+    voltages = [drain for drain in drains for _ in gates]
+    currents = [1e-6] * len(voltages)
+    table = read_sweep({"drain_voltage": voltages, "drain_current": currents}, CORNER, "header", "good")
+    assert table.drains == drains and table.currents[0] == [1e-6] * len(drains)
+
+    # the last point of a column, not only its first, must sit on the grid
+    voltages[2 * len(gates) - 1] += 1e-5
+    with pytest.raises(TableError, match="the drain sat at 0.00101 V where the grid asks for 0.001 V"):
+        read_sweep({"drain_voltage": voltages, "drain_current": currents}, CORNER, "header", "off")
+    with pytest.raises(TableError, match="expected 141 by 36"):
+        read_sweep({"drain_voltage": voltages[:-1], "drain_current": currents[:-1]}, CORNER, "header", "short")
 
 
 def test_vt_file_agrees_with_a_second_sweep(runner, tmp_path):

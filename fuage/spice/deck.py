@@ -35,6 +35,10 @@ class Deck:
     since a deck can sweep a grid and print the same name once per point.
     Names in `optional` may print fewer times or not at all, which is how a
     search marks captures that are allowed to fail.
+
+    `raw` maps each vector the deck writes to its raw file `raw_file` to the
+    length the vector must have. The runner reads them back with the printed
+    values, so a deck can hand over a whole sweep without printing it.
     """
 
     text: str
@@ -45,6 +49,7 @@ class Deck:
     optional: set[str] = field(default_factory=set)
     captures: int = 1
     stage: str = ""
+    raw: dict[str, int] = field(default_factory=dict)
 
     def __post_init__(self):
         if not LABEL_PATTERN.fullmatch(self.label):
@@ -60,3 +65,17 @@ class Deck:
         self.osdi = Path(self.osdi)
         self.expect = {name.lower(): count for name, count in self.expect.items()}
         self.optional = {name.lower() for name in self.optional}
+        self.raw = {name.lower(): count for name, count in self.raw.items()}
+
+        both = sorted(set(self.raw) & set(self.expect))
+        if both:
+            raise ValueError(f"deck {self.label} both prints and writes {', '.join(both)}")
+
+    @property
+    def raw_file(self) -> str:
+        return Deck.raw_name(self.label)
+
+    @staticmethod
+    def raw_name(label: str) -> str:
+        """The raw file of a deck in its run folder, in lower case because the runner lowers every command."""
+        return f"{label.lower()}.raw"

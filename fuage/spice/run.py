@@ -13,6 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from fuage.spice.deck import Deck
+from fuage.spice.raw import RawError, read_vectors
 
 NGSPICE = "ngspice"
 TAIL_LINES = 20
@@ -76,6 +77,11 @@ def measurement_problems(deck: Deck, values: dict[str, list[float]]) -> list[str
             continue
         problems.append(f"{name} printed {printed} times, expected {count}")
     return problems
+
+
+def raw_problems(deck: Deck, values: dict[str, list[float]]) -> list[str]:
+    return [f"{name} holds {len(values.get(name, []))} points, expected {count}"
+            for name, count in deck.raw.items() if len(values.get(name, [])) != count]
 
 
 def default_jobs() -> int:
@@ -263,7 +269,8 @@ class Runner:
     `run_one` can be called from any number of threads. At most `jobs` ngspice processes run at
     once, each in its own folder under `build_dir/runs`, and each keeps its circuit loaded, so a
     deck whose circuit matches the last one on its session only runs its commands. A session that
-    reports an error is closed and the deck fails.
+    reports an error is closed and the deck fails. The vectors a deck writes to its raw file are
+    read back after the run and returned, and cached, with the printed values.
     """
 
     def __init__(self, build_dir: Path, jobs: int | None = None):
@@ -307,7 +314,10 @@ class Runner:
             return self.version
 
     def key(self, deck: Deck) -> str:
-        digest = hashlib.sha256(deck.text.encode())
+        # the raw file is named after the label, and two decks that differ only in their label
+        # must still share a cache entry
+        text = deck.text.replace(deck.raw_file, "RAW_FILE") if deck.raw else deck.text
+        digest = hashlib.sha256(text.encode())
 
         files = sorted({path.resolve() for path in [*deck.includes, deck.osdi]})
         for path in files:
@@ -325,7 +335,7 @@ class Runner:
             values = {str(name): [float(value) for value in series] for name, series in stored["values"].items()}
         except (OSError, ValueError, TypeError, KeyError, AttributeError):
             return None
-        return None if measurement_problems(deck, values) else values
+        return None if measurement_problems(deck, values) or raw_problems(deck, values) else values
 
     def run_one(self, deck: Deck) -> dict[str, list[float]]:
         entry = self.cache_dir / f"{self.key(deck)}.json"
@@ -374,12 +384,15 @@ class Runner:
     def simulate(self, deck: Deck, session: Session) -> dict[str, list[float]]:
         deck_path = session.folder / f"{deck.label}.sp"
         log_path = session.folder / f"{deck.label}.log"
+        raw_path = session.folder / deck.raw_file
         deck_path.write_text(deck.text if deck.text.endswith("\n") else deck.text + "\n")
         try:
             refuse_long_lines(split_deck(deck.text)[1])
         except SpiceError as error:
             raise SpiceError(error.reason, deck_path) from None
 
+        # a raw file left by an earlier run must never stand in for this one
+        raw_path.unlink(missing_ok=True)
         try:
             output = session.run(deck)
         except SpiceError as error:
@@ -401,6 +414,12 @@ class Runner:
         if problems:
             session.close()
             raise SpiceError(", ".join(problems), deck_path, tail)
+
+        if deck.raw:
+            try:
+                values.update(read_vectors(raw_path, deck.raw))
+            except RawError as error:
+                raise SpiceError(str(error), deck_path, tail) from None
         return values
 
     def count(self, deck: Deck, cached: bool = False):

@@ -20,17 +20,6 @@ set noaskquit
 dc VG 0 $end $step VX 0 $last 1
 let drain_current = abs(i(VD))
 let drain_voltage = abs(v(drain))
-let column = 0
-while column <= $last
-  let drain = drain_voltage[column * $rows]
-  print drain
-  let column = column + 1
-end
-let point = 0
-while point < length(drain_current)
-  let id = drain_current[point]
-  print id
-  let point = point + 1
-end
+write $raw_file drain_current drain_voltage
 .endc
 .end

@@ -15,7 +15,10 @@ drift, duty, device, kdc, constraint, heldout and derate. What is not built yet 
 
 ## Set-up and use
 
-Both commands install the Python package and its dependencies first.
+Both commands install the Python package and its dependencies first. Among them, spicelib reads
+the raw files that the device sweeps write (`fuage/spice/raw.py`). Its netlist editor is not used,
+because it cannot parse the kit's device lines with their `$X=` layout notes, so the netlist writer
+is our own.
 
     make run      # the main job: fuage run scenarios/ci.toml
     make check    # the tests: unit tests, the CI sample, every fuage check, signoff, the report
@@ -28,7 +31,7 @@ one, and `make signoff` runs both. A library is signed off only when the last li
 `signoff run` is `SIGNOFF PASS`.
 
 `fuage devices scenarios/ci.toml` writes the Id and Vt tables of single devices for each corner of
-the scenario (about a minute on two cores), and `--shift-mv` adds an ageing shift to every device
+the scenario (about 15 s on two cores), and `--shift-mv` adds an ageing shift to every device
 (doc/devices.md).
 
 `fuage report ci` writes the report of each corner once `make signoff` has judged the libraries. It

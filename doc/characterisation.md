@@ -29,6 +29,14 @@ process once it fills. For the same reason the commands are written from a threa
 the output is read. A command of pipe mode keeps its case where a batch run lowers it, so the
 commands are lowered first (`dc VG` would otherwise miss the source `vg`).
 
+Most decks print their measurements as `name = value` lines. A deck that hands over a whole sweep
+(the device tables) writes it instead with `write LABEL.raw VECTORS`, with the label in lower case
+because the command is lowered, and lists each vector with its length in `Deck.raw`. The runner
+deletes the file before the run and reads it with spicelib's `RawRead` after a clean run. A file that
+is missing, cut short or unreadable, a missing vector or one of another length fails the deck with
+its path. The vectors are cached with the printed values, and the file's name is left out of the
+cache key, so decks that differ only in their label still share an entry.
+
 A capture must not depend on what its session ran before. Every bench point sets every input source
 and every output load, and `Bench.deck` refuses a point that does not. A deck that runs `option`,
 `set`, `alterparam` or the like leaves its session to reload the circuit before the next deck. A

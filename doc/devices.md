@@ -15,10 +15,11 @@ holds magnitudes (|Vgs|, |Vds|, |Id|) whatever the polarity. A threshold shift i
 
 The Id table is one nested DC sweep. ngspice only steps a nested sweep evenly, and we want a drain
 grid that is fine near zero, so the drain is driven by a B source that maps an index source through
-a piecewise-linear table, and the deck sweeps the gate inside the index. The deck prints the drain
-voltage of every column, and the reader refuses a table whose drain sat off its grid by more than
-1 µV. A table counts as one capture in the runner, though it costs about 1.3 s of CPU, of which
-1.1 s go to printing its 5,000 values one `print` at a time.
+a piecewise-linear table, and the deck sweeps the gate inside the index. The deck writes the drain
+current and drain voltage of every point to a raw file in its run folder, which the runner reads
+with spicelib, and the reader refuses a table whose drain sat off its grid by more than 1 µV at any
+point. A table counts as one capture in the runner and costs about 0.2 s of CPU. Printing its 5,000
+values one `print` at a time, as the deck first did, took 1.1 s more and rounded them to 7 digits.
 
 | axis | points |
 |---|---|
@@ -51,7 +52,7 @@ temperature, the corner and the sweep, for example
 
     # fuage device table, pmos_rvt L=2e-08 nfin=3 DELVTRAND=0 (threshold shift 0 mV), model card 7nm_TT (...), 25 C, corner tt_0p70v_25c; rows |Vgs| 0 to 0.7 V in 5 mV steps, columns |Vds| at 36 points from 0 to 0.7 V, values |Id| in A
 
-The two CI corners take about a minute on two cores (192 captures, run on 2026-12-20).
+The two CI corners take about 15 s on two cores (192 captures, run on 2026-12-20).
 
 ## Reading a table
 
@@ -82,8 +83,11 @@ scratch. Every point lies halfway between grid lines in both axes.
 
 A table value must be within 1% of the direct run (`[device] max_error_pct`). On 2026-12-20
 `fuage check device` passed all 32 points, with the worst at 0.488% (nmos_rvt at 0.3125 V and
-0.045 V), using 40 captures and 15 s of CPU. The table always came out slightly low, because both
-interpolations cut the chord below a curve that is concave there.
+0.045 V), using 40 captures and about 3 s of CPU. The table always came out slightly low, because
+both interpolations cut the chord below a curve that is concave there. Every figure of the check is
+the same as when the tables were printed, except one table value that moved by one unit in the
+sixth printed digit (nmos_slvt at 0.3125 V, 7.18906e-06 A before and 7.18905e-06 A after), because
+the raw file holds the currents to full double precision.
 
 `fuage check kdc` shows that the drift law can be recovered from our own simulated data. For
 13 stress times from 10^2 to 10^8 s (two a decade) it takes the shift that `fuage.drift` gives for
