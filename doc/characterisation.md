@@ -22,12 +22,23 @@ output settle into its load, and only then applies the timed edges.
 
 Each worker keeps one ngspice process in pipe mode (`ngspice -p`) in its own run folder. A deck is
 split at its `.control` line. The part before it is the circuit, which the worker loads with
-`source` and keeps loaded while the next deck brings the same circuit, and the commands are sent as
-they stand, followed by an `echo` of a marker that ends the deck's output. Standard error is merged
-into standard output, because ngspice writes its errors there and a pipe that nobody reads stops the
-process once it fills. For the same reason the commands are written from a thread of their own while
-the output is read. A command of pipe mode keeps its case where a batch run lowers it, so the
-commands are lowered first (`dc VG` would otherwise miss the source `vg`).
+`source` and keeps loaded while the next deck brings the same circuit. The commands are sent without
+their comment lines (`*` or `#`), between two `echo` commands of markers that the runner numbers
+itself, and only what ngspice prints between the two markers is read for measurements and errors.
+Standard error is merged into standard output, because ngspice writes its errors there and a pipe
+that nobody reads stops the process once it fills. For the same reason the commands are written from
+a thread of their own while the output is read. A command of pipe mode keeps its case where a batch
+run lowers it, so the commands are lowered first (`dc VG` would otherwise miss the source `vg`).
+
+Pipe mode echoes every command it reads, behind a prompt (`ngspice 12 -> `), behind one `>` for each
+level of an open `while` or `if`, or bare for the first command of a session. It wraps that echo at
+the terminal's width: with no TERM the echo of a long deck comment came back as its tail behind `<`,
+and the word "failed!" in it stopped every Vt extraction, while at 80 columns a 79-character `meas`
+line came back split by a carriage return. A session therefore runs with an environment of its own
+(HOME at the run folder, TERM=dumb, COLUMNS=4096), a command longer than 4,032 characters is refused
+before it is sent, and each echo is dropped by matching it with the text that was sent. An echo that
+does not come back as sent fails the deck rather than being read as output, and so does an error
+that ngspice prints while it starts, ahead of the first marker.
 
 Most decks print their measurements as `name = value` lines. A deck that hands over a whole sweep
 (the device tables) writes it instead with `write LABEL.raw VECTORS`, with the label in lower case
