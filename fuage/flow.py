@@ -16,7 +16,7 @@ from fuage.fit import heldout, sensitivity
 from fuage.kit import device_models, load_cell, templates
 from fuage.liberty.writer import write_library
 from fuage.scenario import Scenario, ScenarioCorner
-from fuage.spice.run import Runner, cpu_seconds, default_jobs
+from fuage.spice.run import Runner, cpu_seconds, default_jobs, seconds
 from fuage.sta import derate
 
 
@@ -143,7 +143,7 @@ def characterise(scenario: Scenario, runner: Runner) -> list[Path]:
             if not path.exists():
                 raise FlowError(f"no netlist {path}; run `fuage netlist {scenario.path}` first")
             started = runner.captures_run + runner.captures_cached
-            before = dict(runner.stages)
+            before, cpu_before = dict(runner.stages), dict(runner.stage_cpu)
             # an aged corner's delay and slew come from the fit, so its delay grid only carries energy
             result = cell_char.characterise(record, entry.corner, path, runner, jobs(),
                                             refine_delay=entry.stress_time == 0)
@@ -152,11 +152,14 @@ def characterise(scenario: Scenario, runner: Runner) -> list[Path]:
             result["captures"] = runner.captures_run + runner.captures_cached - started
             result["captures_by_stage"] = {stage: count - before.get(stage, 0) for stage, count in runner.stages.items()
                                            if count != before.get(stage, 0)}
+            cpu_by_stage = {stage: runner.stage_cpu[stage] - cpu_before.get(stage, 0.0)
+                            for stage in result["captures_by_stage"]}
             out = char_path(scenario, entry.corner.name, cell)
             out.parent.mkdir(parents=True, exist_ok=True)
             out.write_text(json.dumps(result, indent=1))
             written.append(out)
-            parts = ", ".join(f"{stage} {count}" for stage, count in sorted(result["captures_by_stage"].items()))
+            parts = ", ".join(f"{stage} {count} in {seconds(cpu_by_stage[stage])}"
+                              for stage, count in sorted(result["captures_by_stage"].items()))
             print(f"characterised {cell} at {entry.corner.name}: {result['captures']} captures ({parts})", flush=True)
     return written
 
@@ -313,6 +316,8 @@ def run(scenario: Scenario, command: str) -> list[Path]:
     runner.close()
     print(f"{scenario.name}: {runner.summary()}, {time.time() - started:.0f} s wall, "
           f"{cpu_seconds():.0f} s CPU in fuage and ngspice", flush=True)
+    for line in runner.stage_lines():
+        print(f"  {line}", flush=True)
     return libraries
 
 

@@ -1,5 +1,8 @@
 import json
+import math
 import os
+import re
+import resource
 import shutil
 from pathlib import Path
 
@@ -362,7 +365,31 @@ def test_stage_counts_and_progress(tmp_path, models, capsys, monkeypatch):
         deck.stage = "delay"
         runner.run_one(deck)
     assert runner.stages == {"delay": 3}
-    assert "progress: 2 captures (delay 2 of about 4)" in capsys.readouterr().out
+    assert re.search(r"progress: 2 captures \(delay 2 of about 4 in \d+\.\d s\)", capsys.readouterr().out)
+
+
+def test_stage_cpu_agrees_with_the_children_of_the_process(tmp_path, models):
+    # a second measure of the same thing: the CPU of every ngspice process this test has waited for
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    runner = Runner(tmp_path, jobs=1)
+    for index, (edge, stage) in enumerate([(10, "delay"), (20, "setup_rising"), (30, "setup_rising")] * 2):
+        deck = shared(models, f"c{index}", edge, f"{index + 1}f")
+        deck.stage = stage
+        runner.run_one(deck)
+    runner.close()
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    children = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    measured = sum(runner.stage_cpu.values())
+    assert set(runner.stage_cpu) == {"delay", "setup_rising"}
+    assert 0 < runner.stage_cpu["delay"] < runner.stage_cpu["setup_rising"]
+    assert measured == pytest.approx(children, rel=0.25)
+    assert runner.stage_lines()[0].startswith("delay: 2 captures, ")
+
+
+def test_an_unknown_cpu_time_is_said(tmp_path):
+    runner = Runner(tmp_path, jobs=1)
+    runner.stages, runner.stage_cpu = {"delay": 2}, {"delay": math.nan}
+    assert runner.stage_lines() == ["delay: 2 captures, ngspice CPU an unknown time"]
 
 
 def test_a_long_deck_does_not_stall(tmp_path, models):

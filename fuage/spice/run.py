@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import hashlib
 import json
+import math
 import os
 import re
 import resource
@@ -98,6 +99,16 @@ def cpu_seconds() -> float:
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def process_cpu(pid: int) -> float:
+    """User and system CPU of a running process, from /proc."""
+    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def seconds(cpu: float) -> str:
+    return f"{cpu:.1f} s" if math.isfinite(cpu) else "an unknown time"
+
+
 def file_digest(path: Path) -> str:
     digest = hashlib.sha256()
     with open(path, "rb") as stream:
@@ -158,6 +169,7 @@ class Session:
         self.circuit: str | None = None
         self.marks = 0
         self.sent = 0
+        self.ended_cpu = 0.0
 
     def start(self, osdi: Path):
         self.close()
@@ -177,8 +189,20 @@ class Session:
             self.close()
             raise SpiceError(f"ngspice reported {errors[0].strip()!r} while it started", tail=before[-TAIL_LINES:])
 
+    def cpu(self) -> float:
+        """CPU seconds of every ngspice process this session has run, the live one included."""
+        live = 0.0
+        if self.process is not None and self.process.poll() is None:
+            try:
+                live = process_cpu(self.process.pid)
+            except (OSError, ValueError, IndexError):
+                # the process ended between the two looks; its last seconds are not known
+                live = math.nan
+        return self.ended_cpu + live
+
     def close(self):
         if self.process is not None:
+            self.ended_cpu = self.cpu()
             try:
                 self.process.stdin.write("quit\n")
                 self.process.stdin.close()
@@ -294,6 +318,7 @@ class Runner:
 
         self.lock = threading.Lock()
         self.stages: dict[str, int] = {}
+        self.stage_cpu: dict[str, float] = {}
         self.planned: dict[str, int] = {}
         self.reported = 0
         self.version_lock = threading.Lock()
@@ -393,15 +418,16 @@ class Runner:
 
         # a raw file left by an earlier run must never stand in for this one
         raw_path.unlink(missing_ok=True)
+        before = session.cpu()
         try:
             output = session.run(deck)
         except SpiceError as error:
             session.close()
             log_path.write_text("\n".join(error.tail) + "\n")
-            self.count(deck)
+            self.count(deck, cpu=session.cpu() - before)
             raise SpiceError(error.reason, deck_path, error.tail) from None
         log_path.write_text(output + "\n")
-        self.count(deck)
+        self.count(deck, cpu=session.cpu() - before)
 
         tail = output.splitlines()[-TAIL_LINES:]
         errors = error_lines(output)
@@ -422,7 +448,7 @@ class Runner:
                 raise SpiceError(str(error), deck_path, tail) from None
         return values
 
-    def count(self, deck: Deck, cached: bool = False):
+    def count(self, deck: Deck, cached: bool = False, cpu: float = 0.0):
         with self.lock:
             if cached:
                 self.hits += 1
@@ -432,6 +458,7 @@ class Runner:
                 self.captures_run += deck.captures
             stage = deck.stage or "other"
             self.stages[stage] = self.stages.get(stage, 0) + deck.captures
+            self.stage_cpu[stage] = self.stage_cpu.get(stage, 0.0) + cpu
             done = self.captures_run + self.captures_cached
             if done - self.reported >= PROGRESS:
                 self.reported = done - done % PROGRESS
@@ -446,7 +473,8 @@ class Runner:
         parts = []
         for stage in sorted(set(self.stages) | set(self.planned)):
             done = self.stages.get(stage, 0)
-            parts.append(f"{stage} {done}" + (f" of about {self.planned[stage]}" if stage in self.planned else ""))
+            parts.append(f"{stage} {done}" + (f" of about {self.planned[stage]}" if stage in self.planned else "")
+                         + f" in {seconds(self.stage_cpu.get(stage, 0.0))}")
         return f"{self.captures_run + self.captures_cached} captures ({', '.join(parts)})"
 
     def run(self, decks: list[Deck]) -> list[dict[str, list[float]]]:
@@ -456,3 +484,13 @@ class Runner:
     def summary(self) -> str:
         with self.lock:
             return f"{self.captures_run} captures simulated in {self.runs} runs, {self.captures_cached} from cache"
+
+    def stage_lines(self) -> list[str]:
+        """Captures and ngspice CPU of each stage, cached captures counted with no CPU."""
+        with self.lock:
+            lines = []
+            for stage in sorted(self.stages):
+                count, cpu = self.stages[stage], self.stage_cpu.get(stage, 0.0)
+                share = f", {cpu / count:.3f} s a capture" if count and math.isfinite(cpu) else ""
+                lines.append(f"{stage}: {count} captures, ngspice CPU {seconds(cpu)}{share}")
+            return lines
