@@ -9,8 +9,7 @@ TIMING = {"cell_rise": 50e-12, "cell_fall": 48e-12, "rise_transition": 20e-12, "
 
 def test_output_energy_by_hand():
     bench = SimpleNamespace(vdd=0.7)
-    point = SimpleNamespace(values={"rise_start": "1e-10", "rise_stop": "6e-10",
-                                    "fall_start": "1e-9", "fall_stop": "1.4e-9"})
+    point = SimpleNamespace(times={"rise_start": 1e-10, "rise_stop": 6e-10, "fall_start": 1e-9, "fall_stop": 1.4e-9})
     load = 10e-15
     result = TIMING | {"rise_charge": -20e-15, "fall_charge": -2e-15, "rise_begin": 0.0, "rise_end": 0.69}
     values = point_values(bench, point, result, load, leakage=200e-12)
@@ -24,7 +23,7 @@ def test_output_energy_by_hand():
 
 def test_missing_level_fails():
     bench = SimpleNamespace(vdd=0.7)
-    point = SimpleNamespace(values={"rise_start": "0", "rise_stop": "1e-10", "fall_start": "0", "fall_stop": "1e-10"})
+    point = SimpleNamespace(times={"rise_start": 0.0, "rise_stop": 1e-10, "fall_start": 0.0, "fall_stop": 1e-10})
     result = TIMING | {"rise_charge": -1e-15, "fall_charge": -1e-15}
     with pytest.raises(KeyError):
         point_values(bench, point, result, 1e-15, leakage=0.0)

@@ -2,9 +2,11 @@
 
 from __future__ import annotations
 
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from fuage.netlist import node_names
 from fuage.spice.deck import Deck, render
 
 # 10-90% slew to full ramp
@@ -12,6 +14,11 @@ RAMP = 1.0 / 0.8
 
 # fast edges for writing state, in s
 FAST = 10e-12
+
+# A capture from a stored state must start at least this long before its first input edge. Started
+# 2 ps before, hold delays moved by up to 0.05 ps against the capture that writes its own state;
+# 10 ps before, by 0.0003 ps.
+LEAD = 10e-12
 
 
 def number(value: float) -> str:
@@ -32,6 +39,7 @@ class Bench:
     step: float = 1e-12
     power_up: float = 10e-12
     options: str = ""
+    states: "States | None" = None
 
     @property
     def half(self) -> float:
@@ -52,35 +60,108 @@ class Bench:
     def deck(self, template: str, points: list["Point"], label: str,
              expect: dict[str, int] | None = None, optional: set[str] | None = None,
              captures: int = 0, options: str | None = None, stage: str = "") -> Deck:
-        body = []
+        """A deck of `template` over the points, each starting from a stored state where it can.
+
+        A deck's points share their circuit, so they start from a stored state only when the bench
+        has states and every point has the same write before its timed edges.
+        """
+        options = self.options if options is None else options
         for point in points:
             # a session keeps its circuit between decks, so every point sets every input and load
             if set(point.waves) != set(self.inputs) or set(point.loads) != set(self.outputs):
                 raise ValueError(f"{label}: a point must drive {', '.join(self.inputs)} and load "
                                  f"{', '.join(self.outputs)}, not {', '.join(point.waves)} and "
                                  f"{', '.join(point.loads)}")
-            values = self.values() | point.values
-            values["alters"] = point.alters()
-            values["tstop"] = number(point.stop)
+
+        initial, origin = {}, 0.0
+        if self.states is not None and points and all(point.origin is not None for point in points):
+            prefixes = {point.prefix() for point in points}
+            if len(prefixes) != 1:
+                raise ValueError(f"{label}: the points of a deck must share the write before their timed edges")
+            origin = points[0].origin
+            initial = self.states.voltages(self, points[0], options, label)
+
+        body = []
+        for point in points:
+            values = self.values() | point.values | {name: number(time - origin) for name, time in point.times.items()}
+            values["alters"] = point.alters(origin)
+            values["tstop"] = number(point.stop - origin)
             body.append(render(template, **values))
-        text = render(
+        return Deck(text=self.circuit(template, options, "\n".join(body), initial), label=label,
+                    includes=[Path(self.netlist), Path(self.model_card), Path(self.osdi)],
+                    osdi=Path(self.osdi), expect=expect or {}, optional=optional or set(),
+                    captures=captures, stage=stage)
+
+    def circuit(self, template: str, options: str, body: str, initial: dict[str, float]) -> str:
+        # from a stored state the supply is at its level and every node starts where the write left it
+        supply = number(self.vdd) if initial else f"pwl(0 0 {number(self.power_up)} {number(self.vdd)})"
+        return render(
             "bench",
             title=f"fuage {template} {self.cell}",
             model_card=str(Path(self.model_card).resolve()),
             netlist=str(Path(self.netlist).resolve()),
             temp=number(self.temp),
-            ramp=number(self.power_up),
-            options=self.options if options is None else options,
-            vdd=number(self.vdd),
+            supply=supply,
+            options=options,
             sources="\n".join(f"V{pin} {pin} 0 pwl(0 0 1 0)" for pin in self.inputs),
             ports=" ".join(self.ports),
             cell=self.cell,
             loads="\n".join(f"C{pin} {pin} 0 1e-15" for pin in self.outputs),
-            body="\n".join(body),
+            initial="\n".join(f".ic v({node})={value!r}" for node, value in initial.items()),
+            body=body,
         )
-        return Deck(text=text, label=label, includes=[Path(self.netlist), Path(self.model_card), Path(self.osdi)],
-                    osdi=Path(self.osdi), expect=expect or {}, optional=optional or set(),
-                    captures=captures, stage=stage)
+
+
+class StateError(Exception):
+    pass
+
+
+class States:
+    """Node voltages where a point's write leaves the cell, each write simulated once.
+
+    The state deck is the capture's own transient up to the point's origin, so a capture that
+    starts from it follows the same trajectory as one that writes its state itself. The runner
+    caches the state decks like any other.
+    """
+
+    def __init__(self, runner):
+        self.runner = runner
+        self.found: dict[str, dict[str, float]] = {}
+        self.locks: dict[str, threading.Lock] = {}
+        self.lock = threading.Lock()
+
+    def nodes(self, bench: Bench) -> list[str]:
+        names = node_names(bench.netlist, bench.cell)
+        return names["cell"] + names["parasitic"] + [pin.lower() for pin in bench.outputs]
+
+    def deck(self, bench: Bench, point: "Point", options: str, label: str) -> Deck:
+        nodes = self.nodes(bench)
+        origin = point.prefix()[0]
+        lines = [point.alters(until=origin), f"tran {number(bench.step)} {number(origin)}",
+                 "let last = length(time) - 1", "set numdgt=15"]
+        for index, node in enumerate(nodes):
+            lines += [f"let node{index} = \"{node}\"[last]", f"print node{index}"]
+        lines += ["unset numdgt", "destroy all"]
+        # a state is no capture of its own; its CPU is counted under its stage
+        return Deck(text=bench.circuit("state", options, "\n".join(lines), {}), label=f"{label}_state",
+                    includes=[Path(bench.netlist), Path(bench.model_card), Path(bench.osdi)],
+                    osdi=Path(bench.osdi), expect={f"node{index}": 1 for index in range(len(nodes))},
+                    captures=0, stage="states")
+
+    def voltages(self, bench: Bench, point: "Point", options: str, label: str) -> dict[str, float]:
+        deck = self.deck(bench, point, options, label)
+        with self.lock:
+            guard = self.locks.setdefault(deck.text, threading.Lock())
+        with guard:
+            if deck.text not in self.found:
+                values = self.runner.run_one(deck)
+                voltages = {node: values[f"node{index}"][0] for index, node in enumerate(self.nodes(bench))}
+                for pin, level in point.held.items():
+                    if abs(voltages[pin.lower()] - level * bench.vdd) > 0.1 * bench.vdd:
+                        raise StateError(f"{label}: the write left {pin} at {voltages[pin.lower()]:.3f} V, "
+                                         f"not at {level * bench.vdd:g} V")
+                self.found[deck.text] = voltages
+            return self.found[deck.text]
 
 
 class Wave:
@@ -125,18 +206,49 @@ class Wave:
             self.points += [(start, low), (start + (ramp + width) / 2, peak), (start + width + ramp, low)]
         return self
 
-    def pwl(self) -> str:
-        return " ".join(f"{number(time)} {number(level)}" for time, level in self.points)
+    def pwl(self, origin: float = 0.0, until: float | None = None) -> str:
+        """The wave from `origin` on, shifted to start there, or up to `until`."""
+        points = [(time, level) for time, level in self.points if until is None or time <= until]
+        if origin > 0:
+            before = [level for time, level in points if time <= origin]
+            after = [(time - origin, level) for time, level in points if time > origin]
+            if after and after[0][1] != before[-1]:
+                raise ValueError(f"a ramp of the wave crosses its start at {origin:.4g} s")
+            points = [(0.0, before[-1])] + after
+        return " ".join(f"{number(time)} {number(level)}" for time, level in points)
+
+    def after(self, time: float) -> float | None:
+        """The first point of the wave later than `time`."""
+        return next((point for point, _ in self.points if point > time), None)
 
 
 @dataclass
 class Point:
+    """One capture: its waves and loads, template values, and times that move with its start.
+
+    A capture can start from a stored state at `origin`, a time after its write has settled and
+    before its timed edges, with the output levels `held`. A point without an origin always writes
+    its own state.
+    """
+
     waves: dict[str, Wave]
     loads: dict[str, float]
     stop: float
     values: dict[str, str] = field(default_factory=dict)
+    times: dict[str, float] = field(default_factory=dict)
+    origin: float | None = None
+    held: dict[str, int] = field(default_factory=dict)
 
-    def alters(self) -> str:
-        lines = [f"alter @v{pin.lower()}[pwl] = [ {wave.pwl()} ]" for pin, wave in self.waves.items()]
+    def prefix(self) -> tuple:
+        """What the stored state depends on: the origin, the waves up to it, the loads and the held levels."""
+        edges = [edge for edge in (wave.after(self.origin) for wave in self.waves.values()) if edge is not None]
+        if edges and min(edges) < self.origin + LEAD - 1e-15:
+            raise ValueError(f"an input edge at {min(edges):.4g} s comes less than {LEAD:.3g} s after the origin "
+                             f"at {self.origin:.4g} s")
+        return (self.origin, tuple(sorted((pin, wave.pwl(until=self.origin)) for pin, wave in self.waves.items())),
+                tuple(sorted(self.loads.items())), tuple(sorted(self.held.items())))
+
+    def alters(self, origin: float = 0.0, until: float | None = None) -> str:
+        lines = [f"alter @v{pin.lower()}[pwl] = [ {wave.pwl(origin, until)} ]" for pin, wave in self.waves.items()]
         lines += [f"alter c{pin.lower()} {number(load)}" for pin, load in self.loads.items()]
         return "\n".join(lines)

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from fuage.char import constraint, delay, energy, leakage
-from fuage.char.bench import Bench
+from fuage.char.bench import Bench, States
 from fuage.char.flop import CellKindError, Flop
 from fuage.char.states import parse_when, slowest
 from fuage.kit import CellRecord, Corner, templates, timing_arcs, when_states
@@ -15,13 +15,14 @@ from fuage.spice.run import Runner
 PS, FF = 1e-12, 1e-15
 
 
-def bench_for(record: CellRecord, corner: Corner, netlist: Path) -> Bench:
+def bench_for(record: CellRecord, corner: Corner, netlist: Path, states: States | None = None) -> Bench:
+    """The cell's testbench; with `states`, captures start from stored states where they can."""
     directions = {pin.args[0]: pin.unquoted("direction") for pin in record.cell.groups("pin")}
     inputs = [port for port in record.ports if directions.get(port) == "input"]
     outputs = [port for port in record.ports if directions.get(port) == "output"]
     return Bench(cell=record.name, ports=record.ports, inputs=inputs, outputs=outputs,
                  netlist=Path(netlist), model_card=record.files.model_card, osdi=record.files.osdi,
-                 vdd=corner.vdd, temp=corner.temp)
+                 vdd=corner.vdd, temp=corner.temp, states=states)
 
 
 def index_of(record: CellRecord, template: str) -> list[list[float]]:
@@ -32,7 +33,7 @@ def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runn
                  refine_delay: bool = True) -> dict:
     """Every table the shipped cell has. Without `refine_delay` the delay grid stays on the shipped
     index, which is all an aged corner needs, because its delay and slew come from the fit."""
-    bench = bench_for(record, corner, netlist)
+    bench = bench_for(record, corner, netlist, States(runner))
     flop = Flop.from_cell(record.cell)
     label = f"{record.name}_{corner.name}"
 

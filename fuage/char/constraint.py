@@ -29,7 +29,10 @@ SERIAL = itertools.count()
 # trapezoidal rule, and ngspice then crawls in femtosecond steps. Gear damps it,
 # and moved CLK to QN delays by at most 0.08 ps in the step study, which is
 # below the search bracket.
-OPTIONS = "method=gear"
+# At the default 1 pA current tolerance the nodes inside stacks of off devices, which move on
+# leakage alone, took about 12 Newton iterations a time point through the quiet wait of a 25 C
+# reference; 10 pA, as in the duty stage, took 1.5 and moved no delay by 0.001 ps.
+OPTIONS = "method=gear abstol=1e-11"
 
 
 class Capture:
@@ -73,11 +76,16 @@ class References:
     def point(self, kind: str, level: int, clock_slew: float):
         if kind == "low_pulse":
             wide = 300e-12 + 2 * clock_slew * RAMP
-            return self.flop.pulse_point(self.bench, level, False, clock_slew, wide, self.load)
-        far = 200e-12 + (self.slews[-1] + clock_slew) * RAMP
-        new = level if kind == "setup" else 1 - level
-        return self.flop.constraint_point(self.bench, kind, "rise" if new else "fall", self.slews[0], clock_slew,
-                                          far, self.load)
+            point = self.flop.pulse_point(self.bench, level, False, clock_slew, wide, self.load)
+        else:
+            far = 200e-12 + (self.slews[-1] + clock_slew) * RAMP
+            new = level if kind == "setup" else 1 - level
+            point = self.flop.constraint_point(self.bench, kind, "rise" if new else "fall", self.slews[0],
+                                               clock_slew, far, self.load)
+        # A reference writes its own state. Its long quiet wait before the clock edge cost twice the
+        # Newton iterations at 25 C when it started from a stored state.
+        point.origin = None
+        return point
 
     def get(self, kind: str, level: int, clock_slew: float) -> float:
         key = (kind, level, clock_slew)

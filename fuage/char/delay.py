@@ -22,8 +22,7 @@ def point_values(bench: Bench, point, result: dict[str, float], load: float, lea
     """Delays and slews in s, internal energies in J; `leakage` is the cell's mean leakage in W."""
     timing = {name: result[name] for name in TIMING}
     for edge in ("rise", "fall"):
-        start = float(point.values[f"{edge}_start"])
-        stop = float(point.values[f"{edge}_stop"])
+        start, stop = point.times[f"{edge}_start"], point.times[f"{edge}_stop"]
         supplied = -bench.vdd * result[f"{edge}_charge"]
         # the charge that a rising output puts on its load comes from VDD and is not internal;
         # taking it from the levels at the window's ends keeps a slow heavy edge honest

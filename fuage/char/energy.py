@@ -3,7 +3,7 @@
 from __future__ import annotations
 
 from fuage.char.bench import RAMP, Bench, Point, number
-from fuage.char.flop import GAP, QUIET, Flop
+from fuage.char.flop import GAP, QUIET, STATE_ORIGIN, Flop
 from fuage.spice.run import Runner
 
 CAPACITANCE_SLEW = 20e-12
@@ -24,11 +24,11 @@ def toggle(bench: Bench, flop: Flop, pin: str, clock_level: int, data_level: int
         windows["rise" if level else "fall"] = (start, stop)
         start = stop + GAP
     stop = start
-    return Point({flop.clock: clock, flop.data: data}, {flop.output: load}, stop, {
-        "label": f"{pin} toggle", "input": pin, "pin": flop.output,
-        "rise_from": number(windows["rise"][0]), "rise_to": number(windows["rise"][1]),
-        "fall_from": number(windows["fall"][0]), "fall_to": number(windows["fall"][1]),
-        "at_end": number(stop - 1e-12)})
+    return Point({flop.clock: clock, flop.data: data}, {flop.output: load}, stop,
+                 {"label": f"{pin} toggle", "input": pin, "pin": flop.output},
+                 {"rise_from": windows["rise"][0], "rise_to": windows["rise"][1],
+                  "fall_from": windows["fall"][0], "fall_to": windows["fall"][1], "at_end": stop - 1e-12},
+                 origin=ready + STATE_ORIGIN, held={flop.output: output_level})
 
 
 def measure(bench: Bench, flop: Flop, runner: Runner, label: str, pin: str, state: tuple[int, int, int],
@@ -49,7 +49,7 @@ def measure(bench: Bench, flop: Flop, runner: Runner, label: str, pin: str, stat
             raise RuntimeError(f"{label}: {pin} toggle in state {state} left {flop.output} at {output:.3f} V")
         entry = {}
         for edge in ("rise", "fall"):
-            start, stop = float(point.values[f"{edge}_from"]), float(point.values[f"{edge}_to"])
+            start, stop = point.times[f"{edge}_from"], point.times[f"{edge}_to"]
             supplied = -bench.vdd * result[f"{edge}_charge"][index]
             entry[f"{edge}_energy"] = supplied - leakage * (stop - start)
             sign = -1 if edge == "rise" else 1

@@ -6,10 +6,15 @@ from dataclasses import dataclass
 
 import re
 
-from fuage.char.bench import FAST, RAMP, Bench, Point, Wave, number
+from fuage.char.bench import FAST, LEAD, RAMP, Bench, Point, Wave, number
 
 GAP = 20e-12
 QUIET = 60e-12
+
+# A capture from a stored state starts this long after its write has settled. Every capture of one
+# write then shares one state, and the earliest timed edge, a fast ramp centred GAP after the write,
+# still comes LEAD after the start.
+STATE_ORIGIN = GAP - FAST * RAMP / 2 - LEAD
 
 PIN = re.compile(r"\w+")
 
@@ -120,13 +125,12 @@ class Flop(ClockAndData):
         clock.ramp(rise_start + ramp / 2, 1, slew)
         rise_stop = rise_start + ramp + bench.settle(load)
 
-        values = {
-            "slew": number(slew), "load": number(load), "clock": self.clock, "pin": self.output,
-            "clock_edge": "rise",
-            "fall_start": number(fall_start), "fall_stop": number(fall_stop), "fall_quiet": number(fall_quiet),
-            "rise_start": number(rise_start), "rise_stop": number(rise_stop), "rise_quiet": number(rise_quiet),
-        }
-        return Point({self.clock: clock, self.data: data}, {self.output: load}, rise_stop + 1e-12, values)
+        values = {"slew": number(slew), "load": number(load), "clock": self.clock, "pin": self.output,
+                  "clock_edge": "rise"}
+        times = {"fall_start": fall_start, "fall_stop": fall_stop, "fall_quiet": fall_quiet,
+                 "rise_start": rise_start, "rise_stop": rise_stop, "rise_quiet": rise_quiet}
+        # a clock-to-output point writes its own state: at 25 C a stored state saved nothing on these
+        return Point({self.clock: clock, self.data: data}, {self.output: load}, rise_stop + 1e-12, values, times)
 
     # setup and hold
 
@@ -140,14 +144,14 @@ class Flop(ClockAndData):
         new = 1 if data_edge == "rise" else 0
         data_ramp, clock_ramp = data_slew * RAMP, clock_slew * RAMP
         if kind == "setup":
-            captured = new
-            clock, data, free = self.write(bench, 1 - new, load)
+            captured, written = new, 1 - new
+            clock, data, free = self.write(bench, written, load)
             base = free + GAP
             middle = base + max(offset + data_ramp / 2, clock_ramp / 2)
             data.ramp(middle - offset, new, data_slew)
         elif kind == "hold":
-            captured = 1 - new
-            clock, data, free = self.write(bench, new, load)
+            captured, written = 1 - new, new
+            clock, data, free = self.write(bench, written, load)
             data.ramp(free + GAP, captured)
             base = data.end + QUIET
             middle = base + max(clock_ramp / 2, data_ramp / 2 - offset)
@@ -155,20 +159,21 @@ class Flop(ClockAndData):
         else:
             raise ValueError(kind)
         clock.ramp(middle, 1, clock_slew)
-        return self.capture(bench, clock, data, middle - clock_ramp / 2, captured, load)
+        return self.capture(bench, clock, data, middle - clock_ramp / 2, captured, load, free, written)
 
     def capture(self, bench: Bench, clock: Wave, data: Wave, start: float, captured: int,
-                load: float, edge: str = "rise") -> Point:
+                load: float, free: float, written: int, edge: str = "rise") -> Point:
         level = self.out(captured)
         stop = max(clock.end, data.end) + bench.settle(load)
         settled = f"< {number(0.1 * bench.vdd)}" if level == 0 else f"> {number(0.9 * bench.vdd)}"
         values = {
             "label": f"capture {self.output} to {level}",
             "clock": self.clock, "pin": self.output, "clock_edge": edge,
-            "edge": "rise" if level else "fall", "start": number(start),
-            "at_end": number(stop - 1e-12), "settled": settled,
+            "edge": "rise" if level else "fall", "settled": settled,
         }
-        return Point({self.clock: clock, self.data: data}, {self.output: load}, stop, values)
+        return Point({self.clock: clock, self.data: data}, {self.output: load}, stop, values,
+                     {"start": start, "at_end": stop - 1e-12}, origin=free + STATE_ORIGIN,
+                     held={self.output: self.out(written)})
 
     # minimum pulse width
 
@@ -180,7 +185,8 @@ class Flop(ClockAndData):
         the master take it before the next rising edge.
         """
         ramp = slew * RAMP
-        clock, data, free = self.write(bench, 1 - data_level, load)
+        written = 1 - data_level
+        clock, data, free = self.write(bench, written, load)
         if high:
             data.ramp(free + GAP, data_level)
             middle = data.end + QUIET + ramp / 2
@@ -193,7 +199,7 @@ class Flop(ClockAndData):
             clock.pulse(middle, width, slew)
             # the timed edge is the one that ends the low pulse
             start = middle + width / 2
-        return self.capture(bench, clock, data, start, data_level, load)
+        return self.capture(bench, clock, data, start, data_level, load, free, written)
 
     # steady states
 

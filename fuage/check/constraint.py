@@ -11,6 +11,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
+from fuage.char.bench import States
+from fuage.char.constraint import OPTIONS
 from fuage.char.cell import bench_for
 from fuage.char.flop import Flop
 from fuage.char.states import parse_when
@@ -27,7 +29,6 @@ BUILD = Path("build/check/constraint")
 PS = 1e-12
 LOAD = 0.72e-15
 PUSHOUT = 0.10
-OPTIONS = "method=gear"
 
 # points in ps, none on a grid line of the shipped index or of its refinements
 PAIRS = ((27.0, 57.0), (280.0, 280.0))
@@ -494,7 +495,7 @@ def check_cell(cell: str, entry, scenario, runner: Runner, allowed: float) -> tu
     if not tables:
         raise SearchError(f"the shipped {cell} has no setup, hold or pulse-width table")
     flop = Flop.from_cell(record.cell)
-    captures = Captures(bench_for(record, corner, netlist), flop, runner, f"check_{corner.name}")
+    captures = Captures(bench_for(record, corner, netlist, States(runner)), flop, runner, f"check_{corner.name}")
 
     rows, work = [], []
     for table in tables:

@@ -36,7 +36,8 @@ LINE_LIMIT = COLUMNS - 64
 PROMPT = re.compile(r"^(?:ngspice \d+ -> |>+ )")
 COMMENT = re.compile(r"^\s*[*#]")
 
-# commands that change a session beyond the next deck; the session reloads its circuit after them
+# commands that change a session beyond the next deck; a `set` outlives even a reload of the
+# circuit, so the session is restarted after them
 STATEFUL = re.compile(r"^\s*(option|set|unset|alterparam|reset|source|remcirc)\b", re.IGNORECASE)
 
 
@@ -191,13 +192,13 @@ class Session:
 
     def cpu(self) -> float:
         """CPU seconds of every ngspice process this session has run, the live one included."""
-        live = 0.0
-        if self.process is not None and self.process.poll() is None:
-            try:
-                live = process_cpu(self.process.pid)
-            except (OSError, ValueError, IndexError):
-                # the process ended between the two looks; its last seconds are not known
-                live = math.nan
+        if self.process is None:
+            return self.ended_cpu
+        try:
+            live = process_cpu(self.process.pid) if self.process.poll() is None else math.nan
+        except (OSError, ValueError, IndexError):
+            live = math.nan
+        # a process that ended on its own took its last seconds with it
         return self.ended_cpu + live
 
     def close(self):
@@ -283,7 +284,7 @@ class Session:
             self.circuit = circuit
         output += self.send(commands)
         if any(STATEFUL.match(command) for command in commands):
-            self.circuit = None
+            self.close()
         return output
 
 

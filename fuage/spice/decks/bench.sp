@@ -4,12 +4,14 @@
 .temp $temp
 .option noinit $options
 
-* supplies ramp up from 0 V, because the operating point of a storage loop may not converge
-VVDD VDD 0 pwl(0 0 $ramp $vdd)
+* the supply ramps up from 0 V unless every node has a starting value, because the operating
+* point of a storage loop may not converge
+VVDD VDD 0 $supply
 VVSS VSS 0 0
 $sources
 XDUT $ports $cell
 $loads
+$initial
 
 .control
 set noaskquit
