@@ -520,3 +520,22 @@ def test_an_echo_that_does_not_come_back_as_sent_fails(tmp_path, models, monkeyp
     runner.version = "ngspice-45"
     with pytest.raises(SpiceError, match="did not echo 'echo FUAGE_BEGIN_1' as it was sent"):
         runner.run_one(inverter(models))
+
+
+def test_a_set_does_not_reach_the_next_deck(tmp_path, models):
+    card = models / "ngspice" / "7nm_TT.pm"
+    osdi = models / "osdi" / "bsimcmg.osdi"
+
+    def printing(label, extra):
+        commands = "\n".join([*extra, "let third = 1/3", "print third"])
+        return Deck(text=SHARED.replace("$commands", commands).replace("$models", str(card)), label=label,
+                    includes=[card, osdi], osdi=osdi, expect={"third": 1})
+
+    runner = Runner(tmp_path / "shared", jobs=1)
+    runner.run_one(printing("digits", ["set numdgt=15"]))
+    runner.run_one(printing("after", []))
+    alone = Runner(tmp_path / "alone", jobs=1)
+    alone.run_one(printing("after", []))
+    shared_log = (tmp_path / "shared" / "runs" / "w00" / "after.log").read_text()
+    assert "third = 3.333333e-01" in shared_log
+    assert shared_log.count("third") == (tmp_path / "alone" / "runs" / "w00" / "after.log").read_text().count("third")

@@ -102,3 +102,15 @@ def test_a_wave_is_cut_and_shifted_at_its_origin():
     assert wave.pwl(until=200e-12) == "0 0 9.5e-11 0 1.05e-10 0.7"
     with pytest.raises(ValueError, match="crosses its start"):
         wave.pwl(origin=100e-12)
+
+
+def test_references_and_clock_to_output_points_write_their_own_state(cell, tmp_path):
+    from fuage.char.constraint import References
+
+    record, netlist, flop = cell
+    bench = bench_for(record, CORNER, netlist, States(Runner(tmp_path, jobs=1)))
+    references = References(bench, flop, Runner(tmp_path, jobs=1), [5e-12, 320e-12], LOAD, "refs")
+    for kind in ("setup", "hold", "low_pulse"):
+        assert references.point(kind, 1, 40e-12).origin is None
+    assert flop.delay_point(bench, 20e-12, LOAD).origin is None
+    assert flop.constraint_point(bench, "setup", "rise", 20e-12, 40e-12, 15e-12, LOAD).origin is not None
