@@ -12,6 +12,7 @@ is held to 6,000 captures so that `.ci/run` ends within 60 minutes on a 2-core m
 | `make check` on 0416fc6 with the new constraint search, 2026-12-20 (no cache) | two corners, duty stage | 2,790 in `fuage run` | 2,433 s in `fuage run` | 549 s for `fuage run` | 8 |
 | `.ci/run` on a clean clone of 01e3a83, HOME empty, under `taskset -c 0,1`, 2026-12-20 (no cache) | DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c, tt_0p70v_125c and tt_0p70v_125c_1e8s, the fit, the duty stage of six cells, every check | 5,002: 4,410 in `fuage run`, 592 in the checks | 4,496 s user for the whole `.ci/run`, 4,106 s of it in `fuage run` | 50 min 6 s for the whole `.ci/run`, 40 min in `fuage run` | 2 |
 | `.ci/run` on a clean clone of c6cac4c (ci_final8), HOME empty, under `taskset -c 0,1`, 2026-12-20 (no cache) | DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c, tt_0p70v_125c and tt_0p70v_125c_1e8s, the fit, the duty stage of six cells, every check | 4,797: 4,205 in `fuage run` (1,282, 1,252 and 1,183 at the corners), 592 in the checks | 2,874 s user for the whole `.ci/run`, 2,605 s of it in `fuage run` (fuage and ngspice) | 32 min 58 s for the whole `.ci/run`, 25 min 48 s in `fuage run` | 2 |
+| `.ci/run` on a clean clone of 605fd45 (ci_issue15_1), HOME empty, TERM and COLUMNS unset, under `taskset -c 0,1`, 2026-12-20 (no cache), while other ngspice jobs ran on the machine's other six cores | as ci_final8 | 4,797: 4,205 in `fuage run` (1,282, 1,252 and 1,183 at the corners), 592 in the checks | 4,824 s user for the whole `.ci/run` (148% of one core on average), 4,389 s of it in `fuage run` | 55 min 6 s for the whole `.ci/run`, 43 min 39 s in `fuage run` | 2, shared |
 
 Captures by stage, from `fuage run scenarios/ci.toml` on d2c2d2c (before) and on 0b4154d (after), both
 on 2026-12-20. The counts do not depend on the number of workers or on the cache, because every wave
