@@ -15,6 +15,11 @@ RAMP = 1.0 / 0.8
 # fast edges for writing state, in s
 FAST = 10e-12
 
+# At the default 1 pA current tolerance the nodes inside stacks of off devices, which move on leakage
+# currents alone, took about 12 Newton iterations a time point through a quiet wait at 25 C; 10 pA,
+# as in the duty stage, took 1.5 and moved delays and slews by a few fs.
+CURRENT_TOLERANCE = "abstol=1e-11"
+
 # A capture from a stored state must start at least this long before its first input edge. Started
 # 2 ps before, hold delays moved by up to 0.05 ps against the capture that writes its own state;
 # 10 ps before, by 0.0003 ps.
@@ -38,7 +43,7 @@ class Bench:
     temp: float
     step: float = 1e-12
     power_up: float = 10e-12
-    options: str = ""
+    options: str = CURRENT_TOLERANCE
     states: "States | None" = None
 
     @property

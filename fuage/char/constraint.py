@@ -6,7 +6,7 @@ import itertools
 import threading
 from concurrent.futures import ThreadPoolExecutor
 
-from fuage.char.bench import RAMP, Bench
+from fuage.char.bench import CURRENT_TOLERANCE, RAMP, Bench
 from fuage.char.flop import Flop
 from fuage.char.grid import Refined, midpoint_errors
 from fuage.char.predict import COLD, Prediction, Solved, extrapolate, extrapolate_log, solve
@@ -29,10 +29,7 @@ SERIAL = itertools.count()
 # trapezoidal rule, and ngspice then crawls in femtosecond steps. Gear damps it,
 # and moved CLK to QN delays by at most 0.08 ps in the step study, which is
 # below the search bracket.
-# At the default 1 pA current tolerance the nodes inside stacks of off devices, which move on
-# leakage alone, took about 12 Newton iterations a time point through the quiet wait of a 25 C
-# reference; 10 pA, as in the duty stage, took 1.5 and moved no delay by 0.001 ps.
-OPTIONS = "method=gear abstol=1e-11"
+OPTIONS = f"method=gear {CURRENT_TOLERANCE}"
 
 
 class Capture:

@@ -105,9 +105,10 @@ def characterise(bench: Bench, flop: Flop, runner: Runner, whens: list[str], loa
     names = node_names(bench.netlist, bench.cell)
     nodes = [node for group in ("cell", "parasitic", "device") for node in names[group]] + [flop.output.lower()]
     points = state_points(bench, flop, whens, nodes, load)
+    # the default current tolerance, because these node voltages start the operating points
     deck = bench.deck("leakage", points, f"{label}_states",
                       expect={f"node{index}": len(points) for index in range(len(nodes))}, captures=len(points),
-                      stage="leakage")
+                      options="", stage="leakage")
     states = runner.run_one(deck)
 
     def one(position: int) -> float:
