@@ -18,6 +18,47 @@ from 0 V on every node needs no operating point, and the first clock pulse then 
 Each capture starts by writing the stored state with a fast clock pulse (10 ps edges), lets the
 output settle into its load, and only then applies the timed edges.
 
+## Captures from a stored state
+
+At a 1 ps largest step the write costs about as many Newton iterations as the timed part of a
+constraint capture, and every capture of a table writes the same state. Setup, hold, pulse-width and
+pin captures therefore start from a stored state. A point records its `origin`, 3.75 ps after its
+write has settled (GAP less half a fast ramp less LEAD), so that every capture of one write shares it
+and the earliest timed edge, a fast ramp centred GAP after the write, comes 10 ps (LEAD) after it. The
+state deck is the capture's own transient up to the origin, with the same options, followed by a
+print of every node of the cell instance (its nets and the inner nets of its PM_ parasitic
+subcircuits) and of the output at 15 digits. The capture deck holds the supply at its level, a `.ic`
+line for each of those nodes, and the waves and measurement times shifted by the origin. ngspice
+solves the operating point with the nodes held at their `.ic` values and releases them at time zero.
+
+The held operating point converged in four iterations on every capture we tried, 25 C included,
+where the operating point from an empty start does not converge. It follows the written trajectory:
+on 18 captures of each kind at 25 C and at the aged corner every delay agreed with the capture that
+writes its own state within 0.0002 ps, and `tests/test_stored_state.py` runs five captures both ways.
+Two shortcuts did not hold. With `uic` instead of the held operating point, setup delays near the
+threshold moved by up to 1.1 ps, and with the origin inside a fast ramp, hold delays moved by up to
+0.06 ps. `Point.prefix` refuses an edge closer than LEAD to the origin, and `Wave.pwl` refuses to cut
+inside a ramp.
+
+Every point of a deck must share one state, because the `.ic` lines belong to the circuit. A state
+is kept per written value, load and origin. The `States` store simulates each once, checks that the
+output sits within 10% of the level the write should leave, and hands the voltages to every capture
+that asks. A session reloads its circuit when the state changes (about 0.02 s of CPU). State decks
+count no captures, and the runner prints their CPU under the stage `states`. The state deck sets
+`numdgt`, and a `set` outlives a reload of the circuit, so the runner restarts a session after any
+deck that holds `set`, `unset`, `option` or the like.
+
+References and clock-to-output points keep their own write. At 25 C a reference spends most of its
+time in the long quiet wait before its clock edge, and there the stored state doubled its Newton
+iterations. On clock-to-output points the stored state saved little at small loads, and the fit
+would need a state per netlist and load.
+
+Constraint captures (setup, hold, pulse width and their references) also run with a 10 pA current
+tolerance (`abstol=1e-11`), as the duty stage does (doc/ageing.md). At the default 1 pA the nodes
+inside stacks of off devices, which move on leakage currents alone, took about 12 Newton iterations
+a time point through the quiet wait of a 25 C reference, and 10 pA took 1.5. On 53 captures of the
+three CI corners no delay moved by more than 0.006 ps.
+
 ## Runner
 
 Each worker keeps one ngspice process in pipe mode (`ngspice -p`) in its own run folder. A deck is
