@@ -477,3 +477,82 @@ from the first plan's.
      - A unit test on synthetic two-arc tables, one of them ``when``-conditioned, with known
        coefficients, which fails when the arcs are swapped.
      - Not built yet (``design:fit:several_arcs``).
+
+Review of captures from a stored state
+--------------------------------------
+
+The plan for shorter captures (start setup, hold, pulse and clock-to-output captures from the node
+voltages of a state deck instead of writing the state in every capture) went to a fresh reviewer
+with the requirements and the plan. The reviewer converted capture decks of a CI build into state
+and capture decks, ran them on this machine, and compared Newton iterations rather than CPU seconds,
+because other runs shared the cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 24 8 20 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The state deck's ``set numdgt=15`` stays in force in its session, because a reload of the
+       circuit does not reset a ``set``.
+     - After a state deck, a capture on the same session printed ``1.389531940414767e-01`` where a
+       fresh session printed ``1.389532e-01``, so decks that print node voltages (leakage, duty)
+       would depend on what their session ran before.
+     - wrong result, silent
+     - The runner restarts a session after any deck with ``set``, ``unset``, ``option`` or the like.
+     - ``tests/test_runner.py::test_a_set_does_not_reach_the_next_deck``, which fails when the
+       session is only reloaded.
+   * - 2
+     - The plan put the origin 10 ps before the first edge, but the first edge of hold, delay and
+       high-pulse captures is a fast ramp centred 20 ps after the write, which starts 13.75 ps after
+       it. The plan's origin lay inside the ramp, and its own numbers came from a distorted ramp.
+     - With the origin 4.25 ps into the ramp a hold delay moved by 0.061 ps, with the origin at the
+       ramp's start by 0.00001 ps.
+     - wrong result under some settings
+     - The origin is 3.75 ps after the write settles, 10 ps before the earliest possible edge, the
+       same for every capture of one write. A point refuses an edge closer than 10 ps to its origin,
+       and a wave refuses to be cut inside a ramp.
+     - ``tests/test_stored_state.py::test_an_edge_closer_than_lead_to_the_origin_is_refused``,
+       ``test_a_wave_is_cut_and_shifted_at_its_origin``.
+   * - 3
+     - At 25 C the stored state doubled the Newton iterations of setup references, already the
+       slowest captures.
+     - Six reference decks went from 16,899 to 20,152 iterations to 34,197 to 36,813.
+     - budget
+     - References write their own state. The cause, about 12 iterations a time point on nodes inside
+       stacks of off devices at the default 1 pA current tolerance, is removed by a 10 pA tolerance
+       on every bench transient but the leakage states.
+     - ``tests/test_stored_state.py::test_references_and_clock_to_output_points_write_their_own_state``,
+       and the CPU of the references stage in ``reports/budget.md``.
+   * - 4
+     - Clock-to-output points gained little, and the fit would need a state per netlist and load,
+       about 300 decks instead of 61.
+     - Iteration ratios of 0.93 to 1.03 at 0.72 fF.
+     - budget
+     - Clock-to-output points, and with them the fit and the held-out runs, write their own state.
+     - ``test_references_and_clock_to_output_points_write_their_own_state``.
+   * - 5
+     - Counting state decks as captures inflates the count by which CPU per capture is judged, once
+       per request on a cache hit.
+     - One state requested three times counted three captures.
+     - budget figure, silent
+     - State decks count no captures, the ``States`` store simulates each state once, and the
+       runner prints their CPU under the stage ``states``.
+     - ``tests/test_stored_state.py::test_a_stored_state_gives_the_values_of_a_written_one``
+       (no captures, one state deck a written value).
+   * - 6
+     - The plan said every capture used Gear. Clock-to-output and fit decks use the trapezoidal rule.
+     - None in the results.
+     - text
+     - doc/characterisation.md describes both, and a state deck carries its capture's options.
+     - Reading of doc/characterisation.md.
+
+Also reported as sound: the held operating point converged in four iterations on all 53 decks,
+25 C included, and held every node within 1.3e-10 V of its state; 15 digits give the same results as
+17; results were identical to 17 digits in every order of captures and sessions that was tried; a
+reload costs about 0.02 s of CPU.
