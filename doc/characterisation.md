@@ -33,9 +33,10 @@ solves the operating point with the nodes held at their `.ic` values and release
 
 The held operating point converged in four iterations on every capture we tried, 25 C included,
 where the operating point from an empty start does not converge. It follows the written trajectory:
-on 18 captures of each kind at 25 C and at the aged corner every delay agreed with the capture that
-writes its own state within 0.0002 ps, and `tests/test_stored_state.py` runs five captures both ways.
-Two shortcuts did not hold. With `uic` instead of the held operating point, setup delays near the
+on 18 hold, setup, pulse and reference captures at 25 C and at the aged corner every delay agreed
+with the capture that writes its own state within 0.0002 ps (probes of the plan's review, not
+committed), and `tests/test_stored_state.py` runs five captures both ways. Two shortcuts did not
+hold. With `uic` instead of the held operating point, setup delays near the
 threshold moved by up to 1.1 ps, and with the origin inside a fast ramp, hold delays moved by up to
 0.06 ps. `Point.prefix` refuses an edge closer than LEAD to the origin, and `Wave.pwl` refuses to cut
 inside a ramp.
@@ -53,11 +54,31 @@ time in the long quiet wait before its clock edge, and there the stored state do
 iterations. On clock-to-output points the stored state saved little at small loads, and the fit
 would need a state per netlist and load.
 
-Constraint captures (setup, hold, pulse width and their references) also run with a 10 pA current
-tolerance (`abstol=1e-11`), as the duty stage does (doc/ageing.md). At the default 1 pA the nodes
-inside stacks of off devices, which move on leakage currents alone, took about 12 Newton iterations
-a time point through the quiet wait of a 25 C reference, and 10 pA took 1.5. On 53 captures of the
-three CI corners no delay moved by more than 0.006 ps.
+Every bench transient but the leakage states also runs with a 10 pA current tolerance
+(`abstol=1e-11`), as the duty stage does (doc/ageing.md). At the default 1 pA the nodes inside stacks
+of off devices, which move on leakage currents alone, took about 12 Newton iterations a time point
+through the quiet wait of a 25 C reference (19,338 iterations in all), and 10 pA took 2,544 with the
+same delay to the printed digit. The leakage states keep 1 pA, because their node voltages start the
+operating points of the leakage stage.
+
+The study `python -m fuage.char.capture_study BEFORE AFTER` compares two sets of Liberty files table
+by table at the index points they share, and fails when a delay or slew moved by more than 0.05 ps or
+a setup, hold or pulse value by more than 0.1 ps (the search bracket). Run on the committed samples
+of f3b0dfe against the build of 07a2bcc (`fuage run scenarios/ci.toml` with 2 workers, 2026-12-20),
+it passed:
+
+| kind | points compared | largest move (ps) | where |
+|---|---|---|---|
+| delay | 468 | -0.0060 | tt_0p70v_25c cell_fall at 240 ps, 11.52 fF |
+| slew | 468 | -0.0100 | tt_0p70v_125c_1e8s fall_transition at 5 ps, 23.04 fF |
+| setup | 322 | +0.0539 | tt_0p70v_125c_1e8s fall_constraint at 80 ps, 240 ps |
+| hold | 336 | -0.0379 | tt_0p70v_125c_1e8s fall_constraint at 160 ps, 240 ps |
+| pulse | 84 | +0.0395 | tt_0p70v_25c when D fall_constraint at 160 ps |
+
+Every index point was on both sides, leakage did not move, and internal energy and pin capacitance
+moved by at most 0.40% and 0.24%. The constraint moves are of the size that two builds of f3b0dfe
+itself differ by: a build with 6 workers and the committed samples (built by CI with 2) differed by
+up to 0.0505 ps in setup and 0.0373 ps in hold, in the same column of 240 ps clock slew.
 
 ## Runner
 
