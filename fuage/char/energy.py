@@ -2,7 +2,7 @@
 
 from __future__ import annotations
 
-from fuage.char.bench import RAMP, Bench, Point, number
+from fuage.char.bench import RAMP, Bench, Point
 from fuage.char.flop import GAP, QUIET, STATE_ORIGIN, Flop
 from fuage.spice.run import Runner
 

@@ -1,8 +1,9 @@
 # Capture budget
 
 Counts come from the runner's lines at the end of each stage and of `fuage run`, and from each
-check's own line. A capture is one simulated clock or data edge with its measurement. The CI sample
-is held to 6,000 captures so that `.ci/run` ends within 60 minutes on a 2-core machine.
+check's own line. A capture is one simulated clock or data edge with its measurement. A clean
+`.ci/run` must end within 50 minutes on 2 cores, and a planned sample is costed at the all-in wall
+time a capture of the last clean run.
 
 | run | cells and corners | captures | CPU | wall time | cores |
 |---|---|---|---|---|---|
@@ -13,6 +14,7 @@ is held to 6,000 captures so that `.ci/run` ends within 60 minutes on a 2-core m
 | `.ci/run` on a clean clone of 01e3a83, HOME empty, under `taskset -c 0,1`, 2026-12-20 (no cache) | DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c, tt_0p70v_125c and tt_0p70v_125c_1e8s, the fit, the duty stage of six cells, every check | 5,002: 4,410 in `fuage run`, 592 in the checks | 4,496 s user for the whole `.ci/run`, 4,106 s of it in `fuage run` | 50 min 6 s for the whole `.ci/run`, 40 min in `fuage run` | 2 |
 | `.ci/run` on a clean clone of c6cac4c (ci_final8), HOME empty, under `taskset -c 0,1`, 2026-12-20 (no cache) | DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c, tt_0p70v_125c and tt_0p70v_125c_1e8s, the fit, the duty stage of six cells, every check | 4,797: 4,205 in `fuage run` (1,282, 1,252 and 1,183 at the corners), 592 in the checks | 2,874 s user for the whole `.ci/run`, 2,605 s of it in `fuage run` (fuage and ngspice) | 32 min 58 s for the whole `.ci/run`, 25 min 48 s in `fuage run` | 2 |
 | `.ci/run` on a clean clone of 605fd45 (ci_issue15_1), HOME empty, TERM and COLUMNS unset, under `taskset -c 0,1`, 2026-12-20 (no cache), while other ngspice jobs ran on the machine's other six cores | as ci_final8 | 4,797: 4,205 in `fuage run` (1,282, 1,252 and 1,183 at the corners), 592 in the checks | 4,824 s user for the whole `.ci/run` (148% of one core on average), 4,389 s of it in `fuage run` | 55 min 6 s for the whole `.ci/run`, 43 min 39 s in `fuage run` | 2, shared |
+| `.ci/run` on a clean clone of 6e1c9c8 (ci_issue16_1), HOME empty, TERM and COLUMNS unset, under `taskset -c 0,1`, 2026-12-20 (no cache), no other job on the machine | as ci_final8, with captures from stored states | 4,803: 4,211 in `fuage run` (1,286, 1,254 and 1,183 at the corners), 592 in the checks | 3,067 s user for the whole `.ci/run` (139% of one core on average), 2,726 s of it in `fuage run` (0.647 s a capture) | 37 min 48 s for the whole `.ci/run` (0.472 s a capture), 28 min 5 s in `fuage run` | 2 |
 
 Captures by stage, from `fuage run scenarios/ci.toml` on d2c2d2c (before) and on 0b4154d (after), both
 on 2026-12-20. The counts do not depend on the number of workers or on the cache, because every wave
@@ -44,3 +46,31 @@ point and a pulse table 6.2 to 6.9 (read from a probe that logged every search, 
 setup, hold and pulse value of the 0b4154d tables lies within 0.1 ps of the d2c2d2c tables at the
 same grid point (largest 0.089 ps), and within 0.1 ps of the tables of 5757287 at tt_0p70v_25c and
 tt_0p70v_125c_1e8s (largest 0.093 ps), compared by a probe that is not committed.
+
+## CPU by stage before and after the shorter captures
+
+`fuage run scenarios/ci.toml` on e835b00 (before: every capture writes its own state, 1 pA current
+tolerance) and on 07a2bcc (after: setup, hold, pulse and pin captures start from stored states, 10 pA
+on every bench transient but the leakage states), run side by side on 2026-12-20 with no cache, each
+with 2 workers on 2 cores of its own (`taskset -c 2,3` and `taskset -c 4,5`). The CPU is the ngspice
+CPU of each stage's decks, read from /proc by the runner. Both runs shared the machine with each
+other, so their seconds a capture are higher than in a CI run alone; the ratio is the figure.
+
+| stage | captures before | after | s a capture before | after |
+|---|---|---|---|---|
+| setup_rising | 1,069 | 1,069 | 0.952 | 0.495 |
+| hold_rising | 1,051 | 1,052 | 1.045 | 0.605 |
+| min_pulse_width | 551 | 556 | 0.992 | 0.602 |
+| references | 162 | 162 | 4.232 | 1.561 |
+| pins | 336 | 336 | 0.650 | 0.352 |
+| delay | 524 | 524 | 1.061 | 0.955 |
+| fit | 328 | 328 | 1.306 | 1.186 |
+| heldout | 88 | 88 | 1.554 | 0.985 |
+| leakage | 24 | 24 | 8.517 | 8.777 |
+| duty | 72 | 72 | 0.528 | 0.597 |
+| states | none | 0 (30 s in all) | | |
+| `fuage run` | 4,205 | 4,211 | 1.186 (4,987 s, fuage and ngspice) | 0.770 (3,243 s) |
+
+Delay, fit and held-out decks changed only by the current tolerance, leakage and duty not at all, so
+their differences show how much the two runs' conditions differed. The whole run took 35% less CPU
+a capture. The capture counts grew by six (`design:budget:capture_counts`).
