@@ -15,6 +15,7 @@ time a capture of the last clean run.
 | `.ci/run` on a clean clone of c6cac4c (ci_final8), HOME empty, under `taskset -c 0,1`, 2026-12-20 (no cache) | DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c, tt_0p70v_125c and tt_0p70v_125c_1e8s, the fit, the duty stage of six cells, every check | 4,797: 4,205 in `fuage run` (1,282, 1,252 and 1,183 at the corners), 592 in the checks | 2,874 s user for the whole `.ci/run`, 2,605 s of it in `fuage run` (fuage and ngspice) | 32 min 58 s for the whole `.ci/run`, 25 min 48 s in `fuage run` | 2 |
 | `.ci/run` on a clean clone of 605fd45 (ci_issue15_1), HOME empty, TERM and COLUMNS unset, under `taskset -c 0,1`, 2026-12-20 (no cache), while other ngspice jobs ran on the machine's other six cores | as ci_final8 | 4,797: 4,205 in `fuage run` (1,282, 1,252 and 1,183 at the corners), 592 in the checks | 4,824 s user for the whole `.ci/run` (148% of one core on average), 4,389 s of it in `fuage run` | 55 min 6 s for the whole `.ci/run`, 43 min 39 s in `fuage run` | 2, shared |
 | `.ci/run` on a clean clone of 6e1c9c8 (ci_issue16_1), HOME empty, TERM and COLUMNS unset, under `taskset -c 0,1`, 2026-12-20 (no cache), no other job on the machine | as ci_final8, with captures from stored states | 4,803: 4,211 in `fuage run` (1,286, 1,254 and 1,183 at the corners), 592 in the checks | 3,067 s user for the whole `.ci/run` (139% of one core on average), 2,726 s of it in `fuage run` (0.647 s a capture) | 37 min 48 s for the whole `.ci/run` (0.472 s a capture), 28 min 5 s in `fuage run` | 2 |
+| `fuage run scenarios/ci.toml` on f3b0dfe (today_before), 2 workers, TERM and COLUMNS unset, under `taskset -c 0,1`, 2026-12-20 right after ci_issue16_1 (no cache), no other job on the machine | as ci_final8 | 4,205 in `fuage run` | 3,582 s in `fuage run` (0.852 s a capture) | 34 min 55 s for `fuage run` | 2 |
 
 Captures by stage, from `fuage run scenarios/ci.toml` on d2c2d2c (before) and on 0b4154d (after), both
 on 2026-12-20. The counts do not depend on the number of workers or on the cache, because every wave
@@ -74,3 +75,12 @@ other, so their seconds a capture are higher than in a CI run alone; the ratio i
 Delay, fit and held-out decks changed only by the current tolerance, leakage and duty not at all, so
 their differences show how much the two runs' conditions differed. The whole run took 35% less CPU
 a capture. The capture counts grew by six (`design:budget:capture_counts`).
+
+Run alone on the same two cores, the difference is smaller. `fuage run` of f3b0dfe (today_before)
+took 0.852 s of CPU a capture and 34 min 55 s, and the same stage of ci_issue16_1 on 6e1c9c8 took
+0.647 s and 28 min 5 s, 24% less CPU a capture. The old method lost more to the other run in the
+side-by-side pair (1.186 against 0.852 s) than the new one (0.770 against 0.647 s). Note also that
+f3b0dfe alone took 0.852 s a capture here on this day, where ci_final8 took 0.62 s for the same
+method, so the machine ran about 37% slower than on ci_final8's run. Against ci_final8's 0.62 s the
+bar of the shorter-captures issue is 0.413 s, which ci_issue16_1 did not meet
+(`design:budget:capture_time`).
