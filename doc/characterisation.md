@@ -76,7 +76,9 @@ it passed:
 | pulse | 84 | +0.0395 | tt_0p70v_25c when D fall_constraint at 160 ps |
 
 Every index point was on both sides, leakage did not move, and internal energy and pin capacitance
-moved by at most 0.40% and 0.24%. The constraint moves are of the size that two builds of f3b0dfe
+moved by at most 0.40% and 0.24%. On the two CI cores `fuage run` took 0.647 s of CPU a capture
+(ci_issue16_1) against 0.852 s for f3b0dfe on the same day (today_before), and setup, hold, pulse
+and reference captures took 40% to 63% less in a side-by-side pair of runs (reports/budget.md). The constraint moves are of the size that two builds of f3b0dfe
 itself differ by: a build with 6 workers and the committed samples (built by CI with 2) differed by
 up to 0.0505 ps in setup and 0.0373 ps in hold, in the same column of 240 ps clock slew.
 
