@@ -80,7 +80,9 @@ moved by at most 0.40% and 0.24%. On the two CI cores `fuage run` took 0.647 s o
 (ci_issue16_1) against 0.852 s for f3b0dfe on the same day (today_before), and setup, hold, pulse
 and reference captures took 40% to 63% less in a side-by-side pair of runs (reports/budget.md). The constraint moves are of the size that two builds of f3b0dfe
 itself differ by: a build with 6 workers and the committed samples (built by CI with 2) differed by
-up to 0.0505 ps in setup and 0.0373 ps in hold, in the same column of 240 ps clock slew.
+up to 0.0505 ps in setup and 0.0373 ps in hold, in the same column of 240 ps clock slew. With
+captures from stored states a build of 98a2f2c with 4 workers gave Liberty files byte for byte equal
+to the committed samples, which CI builds with 2.
 
 ## Runner
 
