@@ -447,9 +447,9 @@ from the first plan's.
        the constraint and pulse tables of CI's 125 C base are the first cut.
      - The shorter captures (doc/characterisation.md, Captures from a stored state), with the
        capture study ``python -m fuage.char.capture_study`` (every table of the three CI corners
-       within its bar on 07a2bcc) and the CPU by stage in ``reports/budget.md``. The clean 2-core run
-       ci_issue16_1 took 37 min 48 s for 4,803 captures, so the sample with the path cells still does
-       not fit (``design:budget:capture_time``).
+       within its bar on 07a2bcc) and the CPU by stage in ``reports/budget.md``. The clean 2-core runs
+       ci_issue16_1 and ci_issue16_2 took 37 min 48 s and 34 min 55 s for 4,803 captures, so the
+       sample with the path cells still does not fit (``design:budget:capture_time``).
    * - 14
      - The derate stage has no base for the directly characterised path cells.
      - CI builds no fresh 125 C table for DHLx1 or ICGx1, so the stage would either stop or leave them

@@ -16,6 +16,7 @@ time a capture of the last clean run.
 | `.ci/run` on a clean clone of 605fd45 (ci_issue15_1), HOME empty, TERM and COLUMNS unset, under `taskset -c 0,1`, 2026-12-20 (no cache), while other ngspice jobs ran on the machine's other six cores | as ci_final8 | 4,797: 4,205 in `fuage run` (1,282, 1,252 and 1,183 at the corners), 592 in the checks | 4,824 s user for the whole `.ci/run` (148% of one core on average), 4,389 s of it in `fuage run` | 55 min 6 s for the whole `.ci/run`, 43 min 39 s in `fuage run` | 2, shared |
 | `.ci/run` on a clean clone of 6e1c9c8 (ci_issue16_1), HOME empty, TERM and COLUMNS unset, under `taskset -c 0,1`, 2026-12-20 (no cache), no other job on the machine | as ci_final8, with captures from stored states | 4,803: 4,211 in `fuage run` (1,286, 1,254 and 1,183 at the corners), 592 in the checks | 3,067 s user for the whole `.ci/run` (139% of one core on average), 2,726 s of it in `fuage run` (0.647 s a capture) | 37 min 48 s for the whole `.ci/run` (0.472 s a capture), 28 min 5 s in `fuage run` | 2 |
 | `fuage run scenarios/ci.toml` on f3b0dfe (today_before), 2 workers, TERM and COLUMNS unset, under `taskset -c 0,1`, 2026-12-20 right after ci_issue16_1 (no cache), no other job on the machine | as ci_final8 | 4,205 in `fuage run` | 3,582 s in `fuage run` (0.852 s a capture) | 34 min 55 s for `fuage run` | 2 |
+| `.ci/run` on a clean clone of eaba55b (ci_issue16_2), HOME empty, TERM and COLUMNS unset, under `taskset -c 0,1`, 2026-12-20 (no cache), no other job on the machine | as ci_issue16_1 | 4,803: 4,211 in `fuage run`, 592 in the checks | 2,760 s user for the whole `.ci/run` (135% of one core on average), 2,399 s of it in `fuage run` (0.570 s a capture) | 34 min 55 s for the whole `.ci/run` (0.436 s a capture), 25 min 4 s in `fuage run` | 2 |
 
 Captures by stage, from `fuage run scenarios/ci.toml` on d2c2d2c (before) and on 0b4154d (after), both
 on 2026-12-20. The counts do not depend on the number of workers or on the cache, because every wave
@@ -83,4 +84,5 @@ side-by-side pair (1.186 against 0.852 s) than the new one (0.770 against 0.647 
 f3b0dfe alone took 0.852 s a capture here on this day, where ci_final8 took 0.62 s for the same
 method, so the machine ran about 37% slower than on ci_final8's run. Against ci_final8's 0.62 s the
 bar of the shorter-captures issue is 0.413 s, which ci_issue16_1 did not meet
-(`design:budget:capture_time`).
+(`design:budget:capture_time`). ci_issue16_2, the same code an hour later, took 0.570 s, so runs of
+one commit on this machine differed by 12% within the hour.
