@@ -134,10 +134,16 @@ class States:
         self.found: dict[str, dict[str, float]] = {}
         self.locks: dict[str, threading.Lock] = {}
         self.lock = threading.Lock()
+        self.node_lists: dict[tuple, list[str]] = {}
 
     def nodes(self, bench: Bench) -> list[str]:
-        names = node_names(bench.netlist, bench.cell)
-        return names["cell"] + names["parasitic"] + [pin.lower() for pin in bench.outputs]
+        # every capture asks, so the netlist is read once per cell
+        key = (str(bench.netlist), bench.cell, tuple(bench.outputs))
+        with self.lock:
+            if key not in self.node_lists:
+                names = node_names(bench.netlist, bench.cell)
+                self.node_lists[key] = names["cell"] + names["parasitic"] + [pin.lower() for pin in bench.outputs]
+            return self.node_lists[key]
 
     def deck(self, bench: Bench, point: "Point", options: str, label: str) -> Deck:
         nodes = self.nodes(bench)
