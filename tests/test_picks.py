@@ -52,3 +52,15 @@ def test_worst_tables_in_both_orders():
 ])
 def test_source_is_the_channel_end_in_either_order(polarity, gate, drain, source, expected):
     assert gate_source(polarity, gate, drain, source) == pytest.approx(expected)
+
+
+def test_leakage_in_picks_the_one_state_that_holds():
+    from fuage.char.states import StateError, leakage_in
+
+    leakages = {"(CLK * D)": 1e-9, "(CLK * !D)": 2e-9, "(!CLK * D)": 3e-9}
+    assert leakage_in(leakages, {"CLK": 1, "D": 0, "QN": 1}) == 2e-9
+    assert leakage_in(leakages, {"CLK": 0, "D": 1}) == 3e-9
+    with pytest.raises(StateError, match="0 leakage states"):
+        leakage_in(leakages, {"CLK": 0, "D": 0})
+    with pytest.raises(StateError, match="2 leakage states"):
+        leakage_in({"(CLK)": 1e-9, "(CLK * D)": 2e-9}, {"CLK": 1, "D": 1})

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from fuage.netlist import node_names
-from fuage.spice.deck import Deck, render
+from fuage.spice.deck import Bound, Deck, render
 
 # 10-90% slew to full ramp
 RAMP = 1.0 / 0.8
@@ -24,6 +24,20 @@ CURRENT_TOLERANCE = "abstol=1e-11"
 # 2 ps before, hold delays moved by up to 0.05 ps against the capture that writes its own state;
 # 10 ps before, by 0.0003 ps.
 LEAD = 10e-12
+
+# After a write the output settles into its load with a time constant of about 150 ps at 46.08 fF.
+# 60 ps plus 12 ps a fF left QN 12 mV short of VDD there and CLK to QN 4.5 ps fast at 125 C, so a
+# write settles for about eleven time constants. The window after a timed edge needs less, but an
+# internal energy still gathered 9% more between 68 ps and 137 ps after a fast edge into 0.72 fF.
+SETTLE = (150e-12, 40e-12)
+WINDOW = (200e-12, 24e-12)
+QUIET = 60e-12
+
+# a capture must start within this of the level that its stored state settles to
+START_BOUND = 0.1e-3
+
+# a time point within this of a state's origin is the origin
+ORIGIN_SLACK = 1e-16
 
 
 def number(value: float) -> str:
@@ -45,14 +59,25 @@ class Bench:
     power_up: float = 10e-12
     options: str = CURRENT_TOLERANCE
     states: "States | None" = None
+    settle_scale: float = 1.0
+    quiet_scale: float = 1.0
 
     @property
     def half(self) -> float:
         return 0.5 * self.vdd
 
     def settle(self, load: float) -> float:
-        """Time for an output to settle into a load (F), generous on purpose."""
-        return 60e-12 + 12e-12 * load * 1e15
+        """Time from the end of a write to a settled cell, with `load` (F) on the output."""
+        return self.settle_scale * (SETTLE[0] + SETTLE[1] * load * 1e15)
+
+    def window(self, load: float) -> float:
+        """Time after a timed edge over which a capture measures, and then ends."""
+        return self.settle_scale * (WINDOW[0] + WINDOW[1] * load * 1e15)
+
+    @property
+    def quiet(self) -> float:
+        """Time from a settled data edge to the timed clock edge."""
+        return self.quiet_scale * QUIET
 
     def values(self) -> dict[str, str]:
         return {
@@ -68,9 +93,11 @@ class Bench:
         """A deck of `template` over the points, each starting from a stored state where it can.
 
         A deck's points share their circuit, so they start from a stored state only when the bench
-        has states and every point has the same write before its timed edges.
+        has states and every point has the same write before its timed edges. Every point with an
+        origin is held to the level that its stored state settles to at the start of its timed edge.
         """
         options = self.options if options is None else options
+        expect = dict(expect or {})
         for point in points:
             # a session keeps its circuit between decks, so every point sets every input and load
             if set(point.waves) != set(self.inputs) or set(point.loads) != set(self.outputs):
@@ -78,15 +105,23 @@ class Bench:
                                  f"{', '.join(self.outputs)}, not {', '.join(point.waves)} and "
                                  f"{', '.join(point.loads)}")
 
-        initial, origin = {}, 0.0
+        initial, origin, bounds, notes = {}, 0.0, [], []
         if self.states is not None and points and all(point.origin is not None for point in points):
-            prefixes = {point.prefix() for point in points}
-            if len(prefixes) != 1:
-                raise ValueError(f"{label}: the points of a deck must share the write before their timed edges")
-            origin = points[0].origin
-            initial = self.states.voltages(self, points[0], options, label)
+            found = [self.states.state(self, point, options, label) for point in points]
+            for index, (point, state) in enumerate(zip(points, found)):
+                pin = point.values["pin"]
+                level = state.settled[pin.lower()]
+                bounds.append(Bound("start_level", index, level, START_BOUND,
+                                    f"{pin} of point {index} at the start of its timed edge"))
+                notes.append(f"* point {index}: {pin} settles to {level!r} V")
+            expect["start_level"] = len(points)
+            if all(point.stored for point in points):
+                if len({point.prefix() for point in points}) != 1:
+                    raise ValueError(f"{label}: the points of a deck must share the write before their timed edges")
+                origin = points[0].origin
+                initial = found[0].voltages
 
-        body = []
+        body = notes[:]
         for point in points:
             values = self.values() | point.values | {name: number(time - origin) for name, time in point.times.items()}
             values["alters"] = point.alters(origin)
@@ -94,8 +129,8 @@ class Bench:
             body.append(render(template, **values))
         return Deck(text=self.circuit(template, options, "\n".join(body), initial), label=label,
                     includes=[Path(self.netlist), Path(self.model_card), Path(self.osdi)],
-                    osdi=Path(self.osdi), expect=expect or {}, optional=optional or set(),
-                    captures=captures, stage=stage)
+                    osdi=Path(self.osdi), expect=expect, optional=optional or set(),
+                    captures=captures, stage=stage, bounds=bounds)
 
     def circuit(self, template: str, options: str, body: str, initial: dict[str, float]) -> str:
         # from a stored state the supply is at its level and every node starts where the write left it
@@ -121,17 +156,26 @@ class StateError(Exception):
     pass
 
 
+@dataclass(frozen=True)
+class State:
+    """Node voltages at a state's origin, and each output's level a further settle later."""
+
+    voltages: dict[str, float]
+    settled: dict[str, float]
+
+
 class States:
     """Node voltages where a point's write leaves the cell, each write simulated once.
 
     The state deck is the capture's own transient up to the point's origin, so a capture that
-    starts from it follows the same trajectory as one that writes its state itself. The runner
-    caches the state decks like any other.
+    starts from it follows the same trajectory as one that writes its state itself. It then holds
+    the inputs for another settle, and each output must have moved by no more than the start bound
+    in that time. The runner caches the state decks like any other.
     """
 
     def __init__(self, runner):
         self.runner = runner
-        self.found: dict[str, dict[str, float]] = {}
+        self.found: dict[str, State] = {}
         self.locks: dict[str, threading.Lock] = {}
         self.lock = threading.Lock()
         self.node_lists: dict[tuple, list[str]] = {}
@@ -148,31 +192,52 @@ class States:
     def deck(self, bench: Bench, point: "Point", options: str, label: str) -> Deck:
         nodes = self.nodes(bench)
         origin = point.prefix()[0]
-        lines = [point.alters(until=origin), f"tran {number(bench.step)} {number(origin)}",
-                 "let last = length(time) - 1", "set numdgt=15"]
+        load = max(point.loads.values())
+        # the origin is a corner of every wave, so a time point lands on it, and its index is the number
+        # of points before it
+        lines = [point.alters(until=origin, mark=True),
+                 f"tran {number(bench.step)} {number(origin + bench.settle(load))}",
+                 "let last = length(time) - 1",
+                 f"let at = floor(length(time) * (1 - mean(time gt {number(origin - ORIGIN_SLACK)})) + 0.5)",
+                 "set numdgt=15", "let origin_time = time[at]", "print origin_time"]
         for index, node in enumerate(nodes):
-            lines += [f"let node{index} = \"{node}\"[last]", f"print node{index}"]
+            lines += [f"let node{index} = \"{node}\"[at]", f"print node{index}"]
+        bounds = []
+        for pin in bench.outputs:
+            index = nodes.index(pin.lower())
+            lines += [f"let settled_{pin.lower()} = v({pin.lower()})[last]", f"print settled_{pin.lower()}"]
+            bounds.append(Bound(f"node{index}", 0, (f"settled_{pin.lower()}", 0), START_BOUND,
+                                f"{pin} at the origin of the state, a settle before the level it settles to"))
         lines += ["unset numdgt", "destroy all"]
+        expect = ({f"node{index}": 1 for index in range(len(nodes))} | {f"settled_{pin.lower()}": 1 for pin in bench.outputs}
+                  | {"origin_time": 1})
         # a state is no capture of its own; its CPU is counted under its stage
         return Deck(text=bench.circuit("state", options, "\n".join(lines), {}), label=f"{label}_state",
                     includes=[Path(bench.netlist), Path(bench.model_card), Path(bench.osdi)],
-                    osdi=Path(bench.osdi), expect={f"node{index}": 1 for index in range(len(nodes))},
-                    captures=0, stage="states")
+                    osdi=Path(bench.osdi), expect=expect, captures=0, stage="states", bounds=bounds)
 
-    def voltages(self, bench: Bench, point: "Point", options: str, label: str) -> dict[str, float]:
+    def state(self, bench: Bench, point: "Point", options: str, label: str) -> State:
         deck = self.deck(bench, point, options, label)
         with self.lock:
             guard = self.locks.setdefault(deck.text, threading.Lock())
         with guard:
             if deck.text not in self.found:
                 values = self.runner.run_one(deck)
+                origin = point.prefix()[0]
+                if abs(values["origin_time"][0] - origin) > ORIGIN_SLACK:
+                    raise StateError(f"{label}: the state was read at {values['origin_time'][0]!r} s, "
+                                     f"not at its origin {origin!r} s")
                 voltages = {node: values[f"node{index}"][0] for index, node in enumerate(self.nodes(bench))}
+                settled = {pin.lower(): values[f"settled_{pin.lower()}"][0] for pin in bench.outputs}
                 for pin, level in point.held.items():
-                    if abs(voltages[pin.lower()] - level * bench.vdd) > 0.1 * bench.vdd:
-                        raise StateError(f"{label}: the write left {pin} at {voltages[pin.lower()]:.3f} V, "
+                    if abs(settled[pin.lower()] - level * bench.vdd) > 0.1 * bench.vdd:
+                        raise StateError(f"{label}: the write left {pin} at {settled[pin.lower()]:.3f} V, "
                                          f"not at {level * bench.vdd:g} V")
-                self.found[deck.text] = voltages
+                self.found[deck.text] = State(voltages, settled)
             return self.found[deck.text]
+
+    def voltages(self, bench: Bench, point: "Point", options: str, label: str) -> dict[str, float]:
+        return self.state(bench, point, options, label).voltages
 
 
 class Wave:
@@ -217,9 +282,11 @@ class Wave:
             self.points += [(start, low), (start + (ramp + width) / 2, peak), (start + width + ramp, low)]
         return self
 
-    def pwl(self, origin: float = 0.0, until: float | None = None) -> str:
-        """The wave from `origin` on, shifted to start there, or up to `until`."""
+    def pwl(self, origin: float = 0.0, until: float | None = None, mark: bool = False) -> str:
+        """The wave from `origin` on, shifted to start there, or up to `until`, with a corner there if `mark`."""
         points = [(time, level) for time, level in self.points if until is None or time <= until]
+        if mark and until is not None and points[-1][0] < until:
+            points.append((until, points[-1][1]))
         if origin > 0:
             before = [level for time, level in points if time <= origin]
             after = [(time - origin, level) for time, level in points if time > origin]
@@ -239,7 +306,7 @@ class Point:
 
     A capture can start from a stored state at `origin`, a time after its write has settled and
     before its timed edges, with the output levels `held`. A point without an origin always writes
-    its own state.
+    its own state, and so does one that is not `stored`, which is still held to its state's level.
     """
 
     waves: dict[str, Wave]
@@ -249,6 +316,7 @@ class Point:
     times: dict[str, float] = field(default_factory=dict)
     origin: float | None = None
     held: dict[str, int] = field(default_factory=dict)
+    stored: bool = True
 
     def prefix(self) -> tuple:
         """What the stored state depends on: the origin, the waves up to it, the loads and the held levels."""
@@ -259,7 +327,8 @@ class Point:
         return (self.origin, tuple(sorted((pin, wave.pwl(until=self.origin)) for pin, wave in self.waves.items())),
                 tuple(sorted(self.loads.items())), tuple(sorted(self.held.items())))
 
-    def alters(self, origin: float = 0.0, until: float | None = None) -> str:
-        lines = [f"alter @v{pin.lower()}[pwl] = [ {wave.pwl(origin, until)} ]" for pin, wave in self.waves.items()]
+    def alters(self, origin: float = 0.0, until: float | None = None, mark: bool = False) -> str:
+        lines = [f"alter @v{pin.lower()}[pwl] = [ {wave.pwl(origin, until, mark)} ]"
+                 for pin, wave in self.waves.items()]
         lines += [f"alter c{pin.lower()} {number(load)}" for pin, load in self.loads.items()]
         return "\n".join(lines)

@@ -5,10 +5,10 @@ from __future__ import annotations
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from fuage.char import constraint, delay, energy, leakage
+from fuage.char import constraint, delay, energy, leakage, settle
 from fuage.char.bench import Bench, States
 from fuage.char.flop import CellKindError, Flop
-from fuage.char.states import parse_when, slowest
+from fuage.char.states import leakage_in, parse_when, slowest
 from fuage.kit import CellRecord, Corner, templates, timing_arcs, when_states
 from fuage.spice.run import Runner
 
@@ -49,13 +49,16 @@ def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runn
 
     result["leakage"] = leakage.characterise(bench, flop, runner, when_states(record.cell), small_load, label,
                                              jobs, record.transistors)
-    mean_leakage = sum(result["leakage"].values()) / len(result["leakage"])
+    # an edge's energy window ends in the state that the edge leads to, and that state's leakage comes off
+    edge_leakage = {edge: leakage_in(result["leakage"], flop.after_edge(edge)) for edge in delay.EDGES}
 
     def delay_arc(arc, entry):
         # a flip-flop with D and CLK alone has one side state per output edge
-        states = [delay.characterise(bench, flop, runner, delay_slews, delay_loads, label, mean_leakage)
-                  if refine_delay else delay.fixed(bench, flop, runner, delay_slews, delay_loads, label, mean_leakage)]
+        states = [delay.characterise(bench, flop, runner, delay_slews, delay_loads, label, edge_leakage)
+                  if refine_delay else delay.fixed(bench, flop, runner, delay_slews, delay_loads, label, edge_leakage)]
         refined = states[0]
+        proof = settle.prove(bench, flop, runner, label, refined.axis1, refined.axis2, refined.values, edge_leakage)
+        result["settle"] = settle.summary(proof)
         entry["index_1"], entry["index_2"] = refined.axis1, refined.axis2
         entry["tables"] = worst_tables(states, delay.TIMING)
         entry["misses"] = len(refined.misses)
@@ -106,7 +109,7 @@ def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runn
     with ThreadPoolExecutor(max_workers=len(tasks) + 1) as pool:
         futures = [pool.submit(task, arc, entry) for task, arc, entry in tasks]
         pins = pool.submit(input_power, bench, flop, runner, record, pulse_slews, small_load, label,
-                           result["pins"], mean_leakage)
+                           result["pins"], result["leakage"])
         for future in futures:
             result["power"] += future.result()
         result["power"] += pins.result()
@@ -124,7 +127,7 @@ def worst_tables(states, names) -> dict[str, list[list[float]]]:
 
 
 def input_power(bench: Bench, flop: Flop, runner: Runner, record: CellRecord, slews: list[float],
-                load: float, label: str, pins: dict, leakage_power: float) -> list[dict]:
+                load: float, label: str, pins: dict, leakages: dict[str, float]) -> list[dict]:
     """Energy tables of the input pins, by the shipped when states, and their capacitance."""
     groups = []
     nearest = nearest_slew(slews)
@@ -147,7 +150,7 @@ def input_power(bench: Bench, flop: Flop, runner: Runner, record: CellRecord, sl
                 if not switching:
                     # a clock pulse from low leaves the output alone on both edges
                     toggled = energy.measure(bench, flop, runner, label, pin, (0, data, output), slews, load, output,
-                                             leakage_power)
+                                             leakages)
                     tables["rise_power"] = [toggled[slew]["rise_energy"] for slew in slews]
                     tables["fall_power"] = [toggled[slew]["fall_energy"] for slew in slews]
                     capacitance[pin]["rise"].append(toggled[nearest])
@@ -156,13 +159,13 @@ def input_power(bench: Bench, flop: Flop, runner: Runner, record: CellRecord, sl
                     # this rising edge switches the output, and its energy is in the output's table
                     tables["rise_power"] = 0.0
                     falling = energy.measure(bench, flop, runner, label, pin, (1, data, output), slews, load,
-                                             flop.out(data), leakage_power)
+                                             flop.out(data), leakages)
                     tables["fall_power"] = [falling[slew]["fall_energy"] for slew in slews]
                     capacitance[pin]["fall"].append(falling[nearest])
             else:
                 clock = levels[flop.clock]
                 measured = [energy.measure(bench, flop, runner, label, pin, (clock, 0, output), slews, load, output,
-                                            leakage_power)
+                                            leakages)
                             for output in (0, 1)]
                 tables["rise_power"] = greatest_energy(measured, slews, "rise_energy")
                 tables["fall_power"] = greatest_energy(measured, slews, "fall_energy")

@@ -81,7 +81,7 @@ class References:
                                                clock_slew, far, self.load)
         # A reference writes its own state. Its long quiet wait before the clock edge cost twice the
         # Newton iterations at 25 C when it started from a stored state.
-        point.origin = None
+        point.stored = False
         return point
 
     def get(self, kind: str, level: int, clock_slew: float) -> float:

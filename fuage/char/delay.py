@@ -10,47 +10,59 @@ from fuage.char.grid import Refined, refine
 from fuage.spice.run import Runner
 
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-MEASURED = TIMING + ("fall_charge", "rise_charge", "rise_begin", "rise_end")
+MEASURED = ("delay", "transition", "charge", "start_level", "end_level")
+EDGES = ("fall", "rise")
 
-# points per deck: the model card is loaded once for each
+# slews per deck: the model card is loaded once for each
 CHUNK = 6
 
 SERIAL = itertools.count()
 
 
-def point_values(bench: Bench, point, result: dict[str, float], load: float, leakage: float) -> dict[str, float]:
-    """Delays and slews in s, internal energies in J; `leakage` is the cell's mean leakage in W."""
-    timing = {name: result[name] for name in TIMING}
-    for edge in ("rise", "fall"):
-        start, stop = point.times[f"{edge}_start"], point.times[f"{edge}_stop"]
-        supplied = -bench.vdd * result[f"{edge}_charge"]
-        # the charge that a rising output puts on its load comes from VDD and is not internal;
-        # taking it from the levels at the window's ends keeps a slow heavy edge honest
-        load_energy = load * bench.vdd * (result["rise_end"] - result["rise_begin"]) if edge == "rise" else 0.0
-        timing[f"{edge}_energy"] = supplied - leakage * (stop - start) - load_energy
-    return timing
+def edge_values(bench: Bench, point, result: dict[str, float], load: float, edge: str,
+                leakage: float) -> dict[str, float]:
+    """Delay and slew in s and internal energy in J of one output edge.
+
+    `leakage` is the power (W) of the state in which the capture's window ends.
+    """
+    start, stop = point.times["start"], point.times["stop"]
+    supplied = -bench.vdd * result["charge"]
+    # the charge that a rising output puts on its load comes from VDD and is not internal;
+    # taking it from the levels at the window's ends keeps a slow heavy edge honest
+    load_energy = load * bench.vdd * (result["end_level"] - result["start_level"]) if edge == "rise" else 0.0
+    return {f"cell_{edge}": result["delay"], f"{edge}_transition": result["transition"],
+            f"{edge}_energy": supplied - leakage * (stop - start) - load_energy}
 
 
 def measure(bench: Bench, flop: Flop, runner: Runner, label: str, points: list[tuple[float, float]],
-            leakage: float, stage: str = "delay"):
+            leakage: dict[str, float] | None = None, stage: str = "delay") -> dict[tuple[float, float], dict]:
+    """Both output edges at every (slew, load) point, each a capture from the state it switches away from.
+
+    `leakage` gives per output edge the power of the state that the edge ends in; without it the
+    energies keep the leakage in.
+    """
     if stage == "delay":
         runner.plan(stage, 2 * len(points))
-    jobs = []
-    decks = []
-    for start in range(0, len(points), CHUNK):
-        chunk = points[start:start + CHUNK]
-        built = [flop.delay_point(bench, slew, load) for slew, load in chunk]
-        decks.append(bench.deck("clk_to_q", built, f"{label}_{next(SERIAL):04d}",
-                                expect={name: len(chunk) for name in MEASURED},
-                                captures=2 * len(chunk), stage=stage))
-        jobs.append((chunk, built))
+    leakage = leakage or {edge: 0.0 for edge in EDGES}
+    loads = sorted({load for _, load in points})
+    jobs, decks = [], []
+    for load in loads:
+        slews = [slew for slew, other in points if other == load]
+        for edge in EDGES:
+            for first in range(0, len(slews), CHUNK):
+                chunk = slews[first:first + CHUNK]
+                built = [flop.delay_point(bench, slew, load, edge) for slew in chunk]
+                decks.append(bench.deck("clk_to_q", built, f"{label}_{edge}_{next(SERIAL):04d}",
+                                        expect={name: len(chunk) for name in MEASURED},
+                                        captures=len(chunk), stage=stage))
+                jobs.append((load, edge, chunk, built))
     results = runner.run(decks)
 
-    values = {}
-    for (chunk, built), result in zip(jobs, results):
-        for index, ((slew, load), point) in enumerate(zip(chunk, built)):
+    values = {point: {} for point in points}
+    for (load, edge, chunk, built), result in zip(jobs, results):
+        for index, (slew, point) in enumerate(zip(chunk, built)):
             single = {name: result[name][index] for name in MEASURED}
-            values[(slew, load)] = point_values(bench, point, single, load, leakage)
+            values[(slew, load)].update(edge_values(bench, point, single, load, edge, leakage[edge]))
     return values
 
 
@@ -61,13 +73,13 @@ def missed(name: str, guess: float, measured: float) -> bool:
 
 
 def characterise(bench: Bench, flop: Flop, runner: Runner, slews: list[float], loads: list[float],
-                 label: str, leakage: float) -> Refined:
+                 label: str, leakage: dict[str, float]) -> Refined:
     return refine(slews, loads, lambda points, known: measure(bench, flop, runner, label, points, leakage),
                   missed)
 
 
 def fixed(bench: Bench, flop: Flop, runner: Runner, slews: list[float], loads: list[float], label: str,
-          leakage: float) -> Refined:
+          leakage: dict[str, float]) -> Refined:
     """The grid as given, with no refinement."""
     points = [(slew, load) for slew in slews for load in loads]
     return Refined(list(slews), list(loads), measure(bench, flop, runner, label, points, leakage))

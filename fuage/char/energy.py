@@ -3,7 +3,8 @@
 from __future__ import annotations
 
 from fuage.char.bench import RAMP, Bench, Point
-from fuage.char.flop import GAP, QUIET, STATE_ORIGIN, Flop
+from fuage.char.flop import GAP, STATE_ORIGIN, Flop
+from fuage.char.states import leakage_in
 from fuage.spice.run import Runner
 
 CAPACITANCE_SLEW = 20e-12
@@ -15,28 +16,45 @@ def toggle(bench: Bench, flop: Flop, pin: str, clock_level: int, data_level: int
     clock, data, ready = flop.reach(bench, clock_level, data_level, output_level, load)
     wave = clock if pin == flop.clock else data
     ramp = slew * RAMP
-    first = ready + QUIET
+    first = ready + bench.quiet
     windows = {}
     start = first
     for level in (1 - wave.level, wave.level):
         wave.ramp(start + ramp / 2, level, slew)
-        stop = start + ramp + bench.settle(load)
+        stop = start + ramp + bench.window(load)
         windows["rise" if level else "fall"] = (start, stop)
         start = stop + GAP
     stop = start
     return Point({flop.clock: clock, flop.data: data}, {flop.output: load}, stop,
                  {"label": f"{pin} toggle", "input": pin, "pin": flop.output},
                  {"rise_from": windows["rise"][0], "rise_to": windows["rise"][1],
-                  "fall_from": windows["fall"][0], "fall_to": windows["fall"][1], "at_end": stop - 1e-12},
+                  "fall_from": windows["fall"][0], "fall_to": windows["fall"][1], "at_end": stop - 1e-12,
+                  "guard": first},
                  origin=ready + STATE_ORIGIN, held={flop.output: output_level})
 
 
+def window_leakage(flop: Flop, leakages: dict[str, float], pin: str, state: tuple[int, int, int],
+                   final: int) -> dict[str, float]:
+    """Per input edge, the leakage of the state its window ends in.
+
+    The second edge of a toggle may switch the output, which then ends at `final`.
+    """
+    clock, data, output = state
+    levels = {flop.clock: clock, flop.data: data}
+    found = {}
+    for position, edge in enumerate(("fall", "rise") if levels[pin] else ("rise", "fall")):
+        after = dict(levels, **{pin: 1 if edge == "rise" else 0, flop.output: output if position == 0 else final})
+        found[edge] = leakage_in(leakages, after)
+    return found
+
+
 def measure(bench: Bench, flop: Flop, runner: Runner, label: str, pin: str, state: tuple[int, int, int],
-            slews: list[float], load: float, final: int, leakage: float) -> dict[float, dict[str, float]]:
+            slews: list[float], load: float, final: int, leakages: dict[str, float]) -> dict[float, dict[str, float]]:
     """Per slew: internal energy (J) and charge over swing (F) of each edge, and the output level."""
     points = [toggle(bench, flop, pin, *state, slew, load) for slew in slews]
     names = ("rise_charge", "fall_charge", "rise_pin", "fall_pin", "output")
     clock, data, output = state
+    leakage = window_leakage(flop, leakages, pin, state, final)
     deck = bench.deck("energy", points, f"{label}_{pin}_{clock}{data}{output}",
                       expect={name: len(points) for name in names}, captures=2 * len(points),
                       stage="pins")
@@ -51,7 +69,7 @@ def measure(bench: Bench, flop: Flop, runner: Runner, label: str, pin: str, stat
         for edge in ("rise", "fall"):
             start, stop = point.times[f"{edge}_from"], point.times[f"{edge}_to"]
             supplied = -bench.vdd * result[f"{edge}_charge"][index]
-            entry[f"{edge}_energy"] = supplied - leakage * (stop - start)
+            entry[f"{edge}_energy"] = supplied - leakage[edge] * (stop - start)
             sign = -1 if edge == "rise" else 1
             entry[f"{edge}_capacitance"] = sign * result[f"{edge}_pin"][index] / bench.vdd
         out[slew] = entry

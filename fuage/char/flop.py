@@ -9,7 +9,6 @@ import re
 from fuage.char.bench import FAST, LEAD, RAMP, Bench, Point, Wave, number
 
 GAP = 20e-12
-QUIET = 60e-12
 
 # A capture from a stored state starts this long after its write has settled. Every capture of one
 # write then shares one state, and the earliest timed edge, a fast ramp centred GAP after the write,
@@ -106,31 +105,30 @@ class Flop(ClockAndData):
 
     # clock to output
 
-    def delay_point(self, bench: Bench, slew: float, load: float) -> Point:
-        """Output falls, then rises, each on its own clock edge of the given slew."""
+    def delay_point(self, bench: Bench, slew: float, load: float, edge: str) -> Point:
+        """The output's `edge` on a clock edge of the given slew, from the state it switches away from."""
         ramp = slew * RAMP
-        falling = 1 - self.out(1)
-        clock, data, free = self.write(bench, 1 - falling, load)
+        level = 1 if edge == "rise" else 0
+        new = level if not self.inverting else 1 - level
+        clock, data, free = self.write(bench, 1 - new, load)
 
-        data.ramp(free + GAP, falling)
-        fall_quiet = data.end + QUIET
-        fall_start = fall_quiet + GAP
-        clock.ramp(fall_start + ramp / 2, 1, slew)
-        fall_stop = fall_start + ramp + bench.settle(load)
+        data.ramp(free + GAP, new)
+        start = data.end + bench.quiet + GAP
+        clock.ramp(start + ramp / 2, 1, slew)
+        stop = start + ramp + bench.window(load)
 
-        clock.ramp(fall_stop + ramp / 2, 0, slew)
-        data.ramp(clock.end + GAP, 1 - falling)
-        rise_quiet = data.end + QUIET
-        rise_start = rise_quiet + GAP
-        clock.ramp(rise_start + ramp / 2, 1, slew)
-        rise_stop = rise_start + ramp + bench.settle(load)
-
+        lower, upper = number(0.1 * bench.vdd), number(0.9 * bench.vdd)
         values = {"slew": number(slew), "load": number(load), "clock": self.clock, "pin": self.output,
-                  "clock_edge": "rise"}
-        times = {"fall_start": fall_start, "fall_stop": fall_stop, "fall_quiet": fall_quiet,
-                 "rise_start": rise_start, "rise_stop": rise_stop, "rise_quiet": rise_quiet}
-        # a clock-to-output point writes its own state: at 25 C a stored state saved nothing on these
-        return Point({self.clock: clock, self.data: data}, {self.output: load}, rise_stop + 1e-12, values, times)
+                  "clock_edge": "rise", "edge": edge,
+                  "first": lower if edge == "rise" else upper, "second": upper if edge == "rise" else lower}
+        return Point({self.clock: clock, self.data: data}, {self.output: load}, stop + 1e-12, values,
+                     {"start": start, "guard": start, "stop": stop}, origin=free + STATE_ORIGIN,
+                     held={self.output: 1 - level})
+
+    def after_edge(self, edge: str) -> dict[str, int]:
+        """Pin levels once a clock-to-output capture of `edge` has settled."""
+        level = 1 if edge == "rise" else 0
+        return {self.clock: 1, self.data: level if not self.inverting else 1 - level, self.output: level}
 
     # setup and hold
 
@@ -153,16 +151,19 @@ class Flop(ClockAndData):
             captured, written = 1 - new, new
             clock, data, free = self.write(bench, written, load)
             data.ramp(free + GAP, captured)
-            base = data.end + QUIET
+            base = data.end + bench.quiet
             middle = base + max(clock_ramp / 2, data_ramp / 2 - offset)
             data.ramp(middle + offset, new, data_slew)
         else:
             raise ValueError(kind)
         clock.ramp(middle, 1, clock_slew)
-        return self.capture(bench, clock, data, middle - clock_ramp / 2, captured, load, free, written)
+        # a data edge close to the clock kicks the output by up to 1 mV, so the output is held to its
+        # settled level where the earlier of the two timed edges begins
+        return self.capture(bench, clock, data, middle - clock_ramp / 2, captured, load, free, written, guard=base)
 
     def capture(self, bench: Bench, clock: Wave, data: Wave, start: float, captured: int,
-                load: float, free: float, written: int, edge: str = "rise") -> Point:
+                load: float, free: float, written: int, edge: str = "rise", guard: float | None = None) -> Point:
+        """A capture timed from the clock edge at `start`; the output is held to its settled level at `guard`."""
         level = self.out(captured)
         stop = max(clock.end, data.end) + bench.settle(load)
         settled = f"< {number(0.1 * bench.vdd)}" if level == 0 else f"> {number(0.9 * bench.vdd)}"
@@ -172,8 +173,8 @@ class Flop(ClockAndData):
             "edge": "rise" if level else "fall", "settled": settled,
         }
         return Point({self.clock: clock, self.data: data}, {self.output: load}, stop, values,
-                     {"start": start, "at_end": stop - 1e-12}, origin=free + STATE_ORIGIN,
-                     held={self.output: self.out(written)})
+                     {"start": start, "guard": start if guard is None else guard, "at_end": stop - 1e-12},
+                     origin=free + STATE_ORIGIN, held={self.output: self.out(written)})
 
     # minimum pulse width
 
@@ -189,16 +190,18 @@ class Flop(ClockAndData):
         clock, data, free = self.write(bench, written, load)
         if high:
             data.ramp(free + GAP, data_level)
-            middle = data.end + QUIET + ramp / 2
+            middle = data.end + bench.quiet + ramp / 2
             clock.pulse(middle, width, slew)
             start = middle - ramp / 2
         else:
             clock.ramp(free + GAP, 1)
-            data.ramp(clock.end + QUIET, data_level)
-            middle = data.end + QUIET + ramp / 2
+            data.ramp(clock.end + bench.quiet, data_level)
+            middle = data.end + bench.quiet + ramp / 2
             clock.pulse(middle, width, slew)
-            # the timed edge is the one that ends the low pulse
+            # the timed edge is the one that ends the low pulse, and the pulse's falling edge already
+            # moves the output by a few mV
             start = middle + width / 2
+            return self.capture(bench, clock, data, start, data_level, load, free, written, guard=middle - ramp / 2)
         return self.capture(bench, clock, data, start, data_level, load, free, written)
 
     # steady states

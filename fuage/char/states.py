@@ -39,3 +39,13 @@ def slowest(by_state: list[dict[str, float]]) -> dict[str, float]:
         if set(values) != names:
             raise StateError(f"side states measured different tables: {sorted(names)} and {sorted(values)}")
     return {name: max(values[name] for values in by_state) for name in by_state[0]}
+
+
+def leakage_in(leakages: dict[str, float], levels: dict[str, int]) -> float:
+    """Leakage of the one `when` state that the pin levels satisfy."""
+    found = [when for when in leakages
+             if all(levels.get(pin) == level for pin, level in parse_when(when).items())]
+    if len(found) != 1:
+        named = " ".join(f"{pin}={level}" for pin, level in sorted(levels.items()))
+        raise StateError(f"{len(found)} leakage states hold at {named}, not one")
+    return leakages[found[0]]

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from fuage.char import delay
+from fuage.char.bench import States
 from fuage.char.cell import bench_for
 from fuage.char.flop import Flop
 from fuage.kit import Corner, load_cell
@@ -25,11 +26,11 @@ def main(build: Path = Path("build/study")) -> int:
     netlist = write_cell(record.files.netlist, CELL, {}, build / f"{CELL}.sp")
     flop = Flop.from_cell(record.cell)
     runner = Runner(build)
-    base = bench_for(record, CORNER, netlist)
+    base = bench_for(record, CORNER, netlist, States(runner))
     measured = {}
     for name, (step, options) in SETTINGS.items():
         bench = dataclasses.replace(base, step=step, options=options)
-        measured[name] = delay.measure(bench, flop, runner, "study", POINTS, 0.0)
+        measured[name] = delay.measure(bench, flop, runner, "study", POINTS)
 
     def worst(first: str, second: str) -> float:
         return max(abs(measured[first][point][name] - measured[second][point][name])

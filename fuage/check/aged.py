@@ -5,6 +5,7 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
+from fuage.char.bench import States
 from fuage.char.cell import bench_for
 from fuage.char.flop import Flop
 from fuage.check.limits import could_not_run, limit
@@ -43,7 +44,7 @@ def run(build: Path = Path("build/check/aged")) -> tuple[list[tuple[str, int, fl
     fresh = write_cell(record.files.netlist, CELL, {}, build / "fresh" / f"{CELL}.sp")
     aged = write_cell(record.files.netlist, CELL, {device.name: shift for device in record.transistors},
                       build / "aged" / f"{CELL}.sp")
-    results = [measure(bench_for(record, CORNER, path), flop, runner, f"aged_{tag}")
+    results = [measure(bench_for(record, CORNER, path, States(runner)), flop, runner, f"aged_{tag}")
                for tag, path in (("fresh", fresh), ("aged", aged))]
     return slowdowns(*results), least
 

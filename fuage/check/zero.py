@@ -6,9 +6,9 @@ import re
 import sys
 from pathlib import Path
 
-from fuage.char.bench import Bench
+from fuage.char import delay
+from fuage.char.bench import Bench, States
 from fuage.char.cell import bench_for
-from fuage.char.delay import MEASURED
 from fuage.char.flop import Flop
 from fuage.check.limits import could_not_run, limit
 from fuage.kit import Corner, load_cell
@@ -45,10 +45,10 @@ def reference(kit_netlist: Path, cell: str, out: Path) -> Path:
 
 
 def measure(bench: Bench, flop: Flop, runner: Runner, label: str) -> dict[str, list[float]]:
-    points = [flop.delay_point(bench, slew, load) for slew, load in POINTS]
-    deck = bench.deck("clk_to_q", points, label, expect={name: len(points) for name in MEASURED},
-                      captures=2 * len(points))
-    return runner.run_one(deck)
+    """Every figure of both output edges at each point, in the order of POINTS, with the leakage in."""
+    values = delay.measure(bench, flop, runner, label, POINTS, stage="zero")
+    names = sorted(values[POINTS[0]])
+    return {name: [values[point][name] for point in POINTS] for name in names}
 
 
 def compare(written: dict[str, list[float]], kit: dict[str, list[float]], allowed: float) -> list[str]:
@@ -72,7 +72,7 @@ def run(build: Path = Path("build/check/zero"), cell: str = CELL, written: Path 
     kit = reference(record.files.netlist, cell, build / "reference" / f"{cell}.sp")
     flop = Flop.from_cell(record.cell)
     runner = Runner(build)
-    results = [measure(bench_for(record, CORNER, path), flop, runner, f"zero_{tag}")
+    results = [measure(bench_for(record, CORNER, path, States(runner)), flop, runner, f"zero_{tag}")
                for tag, path in (("written", ours), ("kit", kit))]
     return compare(results[0], results[1], allowed)
 

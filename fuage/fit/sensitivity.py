@@ -17,6 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from fuage.char import delay
+from fuage.char.bench import States
 from fuage.char.cell import bench_for
 from fuage.char.flop import Flop
 from fuage.kit import CellRecord, Corner
@@ -69,12 +70,13 @@ def measure(record: CellRecord, corner: Corner, vectors: list[dict[str, float]],
     """Delay and slew at the points for each shift vector, on a netlist written for that vector."""
     flop = Flop.from_cell(record.cell)
     runner.plan(stage, 2 * len(points) * len(vectors))
+    states = States(runner)
     out = []
     for index, shifts in enumerate(vectors):
         name = hashlib.sha256(json.dumps(sorted(shifts.items())).encode()).hexdigest()[:16]
         netlist = write_cell(record.files.netlist, record.name, shifts, folder / f"{name}.sp")
-        bench = bench_for(record, corner, netlist)
-        values = delay.measure(bench, flop, runner, f"{label}_{name}", points, 0.0, stage=stage)
+        bench = bench_for(record, corner, netlist, states)
+        values = delay.measure(bench, flop, runner, f"{label}_{name}", points, stage=stage)
         out.append({point: {table: values[point][table] for table in TIMING} for point in points})
     return out
 

@@ -27,6 +27,20 @@ def render(template: str | Path, **values) -> str:
     return Template(source).substitute({name: str(value) for name, value in values.items()})
 
 
+@dataclass(frozen=True)
+class Bound:
+    """A printed value that must lie within `tolerance` of a level, or of another printed value.
+
+    `level` is a number, or the name and index of the value that the run prints for it.
+    """
+
+    name: str
+    index: int
+    level: float | tuple[str, int]
+    tolerance: float
+    what: str
+
+
 @dataclass
 class Deck:
     """One ngspice run and the measurements it must print.
@@ -39,6 +53,9 @@ class Deck:
     `raw` maps each vector the deck writes to its raw file `raw_file` to the
     length the vector must have. The runner reads them back with the printed
     values, so a deck can hand over a whole sweep without printing it.
+
+    A run whose printed values break one of `bounds` fails like one that
+    left out a measurement.
     """
 
     text: str
@@ -50,6 +67,7 @@ class Deck:
     captures: int = 1
     stage: str = ""
     raw: dict[str, int] = field(default_factory=dict)
+    bounds: list[Bound] = field(default_factory=list)
 
     def __post_init__(self):
         if not LABEL_PATTERN.fullmatch(self.label):
@@ -66,6 +84,12 @@ class Deck:
         self.expect = {name.lower(): count for name, count in self.expect.items()}
         self.optional = {name.lower() for name in self.optional}
         self.raw = {name.lower(): count for name, count in self.raw.items()}
+
+        for bound in self.bounds:
+            names = [bound.name] + ([bound.level[0]] if isinstance(bound.level, tuple) else [])
+            missing = [name for name in names if name.lower() not in self.expect]
+            if missing:
+                raise ValueError(f"deck {self.label} bounds {', '.join(missing)}, which it does not print")
 
         both = sorted(set(self.raw) & set(self.expect))
         if both:

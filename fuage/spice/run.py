@@ -81,6 +81,21 @@ def measurement_problems(deck: Deck, values: dict[str, list[float]]) -> list[str
     return problems
 
 
+def bound_problems(deck: Deck, values: dict[str, list[float]]) -> list[str]:
+    """Printed values outside their bounds, each with both levels."""
+    problems = []
+    for bound in deck.bounds:
+        value = values[bound.name.lower()][bound.index]
+        if isinstance(bound.level, tuple):
+            level = values[bound.level[0].lower()][bound.level[1]]
+        else:
+            level = bound.level
+        if not abs(value - level) <= bound.tolerance:
+            problems.append(f"{bound.what} is at {value:.7f} V, {abs(value - level) * 1e3:.4f} mV from "
+                            f"{level:.7f} V, the level it settles to (bound {bound.tolerance * 1e3:g} mV)")
+    return problems
+
+
 def raw_problems(deck: Deck, values: dict[str, list[float]]) -> list[str]:
     return [f"{name} holds {len(values.get(name, []))} points, expected {count}"
             for name, count in deck.raw.items() if len(values.get(name, [])) != count]
@@ -361,7 +376,9 @@ class Runner:
             values = {str(name): [float(value) for value in series] for name, series in stored["values"].items()}
         except (OSError, ValueError, TypeError, KeyError, AttributeError):
             return None
-        return None if measurement_problems(deck, values) or raw_problems(deck, values) else values
+        if measurement_problems(deck, values) or raw_problems(deck, values) or bound_problems(deck, values):
+            return None
+        return values
 
     def run_one(self, deck: Deck) -> dict[str, list[float]]:
         entry = self.cache_dir / f"{self.key(deck)}.json"
@@ -447,6 +464,10 @@ class Runner:
                 values.update(read_vectors(raw_path, deck.raw))
             except RawError as error:
                 raise SpiceError(str(error), deck_path, tail) from None
+
+        problems = bound_problems(deck, values)
+        if problems:
+            raise SpiceError("; ".join(problems), deck_path, tail)
         return values
 
     def count(self, deck: Deck, cached: bool = False, cpu: float = 0.0):
