@@ -161,6 +161,9 @@ def characterise(scenario: Scenario, runner: Runner) -> list[Path]:
             parts = ", ".join(f"{stage} {count} in {seconds(cpu_by_stage[stage])}"
                               for stage, count in sorted(result["captures_by_stage"].items()))
             print(f"characterised {cell} at {entry.corner.name}: {result['captures']} captures ({parts})", flush=True)
+            for row in result.get("settle", []):
+                print(f"  settle proof at {row['load_ff']:g} fF, {row['variant']} doubled: {row['timing_ps']:+.4f} ps "
+                      f"({row['timing_at']}), {row['energy_pct']:+.3f}% ({row['energy_at']})", flush=True)
     return written
 
 
