@@ -559,3 +559,148 @@ Also reported as sound: the held operating point converged in four iterations on
 25 C included, and held every node within 1.3e-10 V of its state; 15 digits give the same results as
 17; results were identical to 17 digits in every order of captures and sessions that was tried; a
 reload costs about 0.02 s of CPU.
+
+Review of the settled start and the budget
+------------------------------------------
+
+The first rule for a settled start bound every capture's output to within 0.1 mV of the rail. That
+rule and the budget with the path cells went to one fresh reviewer with the requirements and the
+plan, who ran short ngspice probes. The findings are numbered on from the CI split's, as in the
+plan's own review table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 24 8 20 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 17
+     - Some outputs never come within 0.1 mV of the rail.
+     - DLLx1_ASAP7_75t_SL on 46.08 fF at 125 C sits about 170 uV below VDD and 270 uV above ground
+       however long it settles, so every DLLx1 capture at 125 C would fail.
+     - blocks a gate
+     - A capture is held to the level that its own stored state settles to, not to the rail.
+     - ``tests/test_stored_state.py``: ``test_a_latch_output_away_from_the_rail_passes_the_state_check``
+       (Q 176.9 uV below VDD and 275.6 uV above ground, each within 0.01 uV of its settled level),
+       ``test_a_start_just_past_the_bound_fails_by_name``, ``test_a_start_inside_the_bound_passes``,
+       ``test_a_capture_off_its_settled_level_fails_with_its_path``.
+   * - 18
+     - The output level is the wrong quantity to bound.
+     - At 11.52 fF a rise capture started 104 uV short with its delay settled to 0.016 ps, while at
+       0.72 fF a start 10 uV short still moved cell_fall by 0.10 ps when the data edge came 420 ps
+       rather than 80 ps before the clock.
+     - wrong result, and false failures
+     - The settle and quiet times are proven by doubling for every cell, corner and load that a build
+       writes, at the grid's smallest and largest slew; the level guard stays as a per-capture check.
+     - ``fuage/char/settle.py``, run in the delay stage of every build, with the figures of each load
+       in the characterisation file and the run's output (doc/characterisation.md, Settling);
+       ``tests/test_settle.py``. Finding 24 below is what doubling cannot show.
+   * - 19
+     - The settle is not in the budget.
+     - Tripling the settle inside each capture cost 76% more CPU on the delay stage.
+     - budget
+     - Clock-to-output captures, the fit's and the held-out runs start from stored states.
+     - The delay stage's CPU a capture before and after, and the CPU of the state decks, in
+       ``reports/budget.md``.
+   * - 20
+     - 50 minutes is narrower than the day-to-day spread, and the named cuts do not reach it.
+     - The same method ran at 0.852 s and 0.62 s of CPU a capture on two days.
+     - budget
+     - A cap of 5,700 captures all in, constraints searched in CI at the aged corner only, then the
+       named cuts.
+     - Not built yet (``design:budget:capture_time``).
+
+Review of settled captures from stored states
+---------------------------------------------
+
+The plan that builds the settled start (clock-to-output captures from stored states, a state check
+a further settle later, the start guard, the doubling proof, and the leakage of the state in which an
+energy window ends) went to one fresh reviewer with the requirements and the plan. The reviewer ran
+probes of DFFHQNx1 at tt_0p70v_125c, tt_0p70v_25c and on the aged netlist, with the plan's first
+times (settle 60 ps + 36 ps a fF, window 200 ps + 12 ps a fF, quiet 60 ps). The probes were not
+committed. Findings 21 and 23 had also shown in our own smoke run of the built code before the
+report came in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 24 8 20 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 21
+     - The fixed part of the settle was too short at small loads, so the state check failed states
+       whose delays were settled.
+     - With QN written low into 0.72 fF the settle was 86 ps, and QN moved 320 uV in a further
+       settle at 125 C (135 uV at 25 C), while doubling the settle moved no delay by more than
+       0.003 ps.
+     - blocks a gate
+     - The settle is 150 ps plus 40 ps a fF (179 ps at 0.72 fF, 1.99 ns at 46.08 fF).
+     - The state check of every state that a build simulates, and
+       ``tests/test_settle.py::test_a_settle_too_short_for_its_load_stops_the_stage``.
+   * - 22
+     - The start guard at the timed clock edge failed correct setup, hold and pulse captures.
+     - A data edge close to the clock, or the falling edge of a low pulse, moves QN before the timed
+       clock edge: a correct setup capture (5 ps slews, 20 ps) started 989 uV off, a low pulse of
+       40 ps 986 uV off, 57 of 180 captures at 125 C in all.
+     - blocks a gate
+     - A constraint capture is held to its level where the earlier of its data and clock edges
+       begins, a low pulse where its falling edge begins, a pin toggle before its first edge; a
+       clock-to-output capture at its clock edge, where it started within 16 uV.
+     - ``tests/test_stored_state.py::test_correct_and_failing_constraint_captures_pass_the_start_guard``.
+       A probe of ours with the reviewer's 180 cases (setup and hold at offsets from -40 to 40 ps,
+       pulses of 20 to 100 ps) passed the guard on all of them at tt_0p70v_125c, on the aged netlist
+       and at tt_0p70v_25c (not committed).
+   * - 23
+     - The window was too short for the rise energy at 46.08 fF, so the proof failed its own 0.5%.
+     - At 5 ps and 46.08 fF QN was 19 mV short of VDD at the end of the 753 ps window, and doubling
+       the window moved the rise energy by 0.46 to 0.53%. The cell's own capacitance on QN is still
+       charging then.
+     - blocks a gate
+     - The window is 200 ps plus 24 ps a fF (1.31 ns at 46.08 fF).
+     - The proof in every build, and
+       ``tests/test_settle.py::test_a_window_too_short_for_its_load_fails_the_proof``.
+   * - 24
+     - Doubling the quiet time passes, yet the delay has not settled.
+     - cell_fall at 5 ps and 0.72 fF at tt_0p70v_125c moves by 0.027 to 0.047 ps at every doubling of
+       the quiet from 60 ps to 7.68 ns, 0.276 ps in all. In a probe of ours (not committed), net 13
+       of the kit netlist, between the PFETs M16 and M17, read 0.768 V a settle after the data edge
+       and 0.672 V about 7 ns later, the largest move of any net of the cell.
+     - wrong result of about 0.28 ps
+     - None in the method: the quiet stays 60 ps, which doubling proves, and the tables hold for D
+       settled 80 ps before the clock edge (doc/characterisation.md).
+     - The listed miss ``tests/test_settle.py::test_the_quiet_is_within_the_bound_of_a_long_one``
+       (strict xfail) and the row ``design:delay:quiet_drift``.
+   * - 25
+     - In the fit and the held-out runs a state serves one or two captures, so stored states cost
+       more CPU there than they save, and state decks count no captures.
+     - Measured per netlist: design netlists 2.1 times and held-out netlists 2.9 times today's
+       CPU, about 470 s more in a CI run.
+     - budget
+     - Kept as the architecture asks. The runner prints the state decks' CPU as its own stage, and
+       reports/budget.md records it beside the captures.
+     - ``reports/budget.md``, the CI run of this change.
+   * - 26
+     - The proof was counted on the shipped grid, not the written one.
+     - The written grids have 9 loads at tt_0p70v_125c and 10 at tt_0p70v_25c, and the aged corner 7,
+       so the proof takes 208 captures, not 168.
+     - text
+     - reports/budget.md gives the proof's captures per corner from the run. The aged corner proves
+       its energy windows too.
+     - ``reports/budget.md``.
+
+Also reported as sound: with each output edge captured from a settled state, doubling the settle
+moved delay by at most 0.003 ps and slew by at most 0.002 ps at 0.72, 11.52 and 46.08 fF, 5 and
+320 ps, at both corners; cell_fall at tt_0p70v_125c, 5 ps and 46.08 fF came out at 230.950 ps; the
+bound against the settled level holds for DFFHQNx1, whose QN settles 10.4 uV above ground and
+5.1 uV below VDD at 125 C; taking out the leakage of the state in which a window ends leaves the
+fall energy at 46.08 fF within 0.09% per doubling of the window, and the shipped leakage groups of
+ICGx1, DHLx1 and SDFHx1 name every state in which their windows will end. The same change moves the
+small CLK pin energies by about 3% (0.0018 fJ on entries near -0.054 fJ).

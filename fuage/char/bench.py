@@ -61,6 +61,7 @@ class Bench:
     states: "States | None" = None
     settle_scale: float = 1.0
     quiet_scale: float = 1.0
+    settle_rule: tuple[float, float] = SETTLE
 
     @property
     def half(self) -> float:
@@ -68,7 +69,7 @@ class Bench:
 
     def settle(self, load: float) -> float:
         """Time from the end of a write to a settled cell, with `load` (F) on the output."""
-        return self.settle_scale * (SETTLE[0] + SETTLE[1] * load * 1e15)
+        return self.settle_scale * (self.settle_rule[0] + self.settle_rule[1] * load * 1e15)
 
     def window(self, load: float) -> float:
         """Time after a timed edge over which a capture measures, and then ends."""

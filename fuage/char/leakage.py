@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import dataclasses
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -26,6 +27,11 @@ WAIT = 200e-12
 VARIANTS = [(("cell",), ""), (("cell", "parasitic"), ""), (("cell", "parasitic", "device"), ""),
             (("cell",), "klu"), (("cell", "parasitic"), "klu"), (("cell", "parasitic", "device"), "klu")]
 NEAR_RAIL = 0.2
+
+# The states are reached with the first settle rule (60 ps plus 12 ps a fF), whose node voltages
+# held every state with the first variant that converged. With the captures' longer settle, no
+# variant held CLK * !D * QN at 25 C, so this stage keeps its own timing (design:leakage:operating_point).
+REACH_SETTLE = (60e-12, 12e-12)
 
 
 class LeakageError(Exception):
@@ -102,6 +108,7 @@ def hold(bench: Bench, flop: Flop, runner: Runner, when: str, names: dict[str, l
 def characterise(bench: Bench, flop: Flop, runner: Runner, whens: list[str], load: float,
                  label: str, jobs: int, transistors) -> dict[str, float]:
     """Leakage in W from VDD for each when state."""
+    bench = dataclasses.replace(bench, settle_rule=REACH_SETTLE)
     names = node_names(bench.netlist, bench.cell)
     nodes = [node for group in ("cell", "parasitic", "device") for node in names[group]] + [flop.output.lower()]
     points = state_points(bench, flop, whens, nodes, load)

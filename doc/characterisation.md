@@ -16,25 +16,29 @@ and source stepping with D and CLK low, while the same deck converges at 26 C an
 from 0 V on every node needs no operating point, and the first clock pulse then writes a known state.
 
 Each capture starts by writing the stored state with a fast clock pulse (10 ps edges), lets the
-output settle into its load, and only then applies the timed edges.
+cell settle with the output in its load, and only then applies the timed edges. Most captures take
+that settled cell from a stored state (below), so a write is simulated once for many captures.
 
 ## Captures from a stored state
 
 At a 1 ps largest step the write costs about as many Newton iterations as the timed part of a
-constraint capture, and every capture of a table writes the same state. Setup, hold, pulse-width and
-pin captures therefore start from a stored state. A point records its `origin`, 3.75 ps after its
-write has settled (GAP less half a fast ramp less LEAD), so that every capture of one write shares it
-and the earliest timed edge, a fast ramp centred GAP after the write, comes 10 ps (LEAD) after it. The
-state deck is the capture's own transient up to the origin, with the same options, followed by a
-print of every node of the cell instance (its nets and the inner nets of its PM_ parasitic
-subcircuits) and of the output at 15 digits. The capture deck holds the supply at its level, a `.ic`
-line for each of those nodes, and the waves and measurement times shifted by the origin. ngspice
-solves the operating point with the nodes held at their `.ic` values and releases them at time zero.
+constraint capture, and every capture of a table writes the same state. Setup, hold, pulse-width,
+pin and clock-to-output captures therefore start from a stored state, and so do the fit's and the
+held-out runs. A point records its `origin`, 3.75 ps after its write has settled (GAP less half a
+fast ramp less LEAD), so that every capture of one write shares it and the earliest timed edge, a
+fast ramp centred GAP after the write, comes 10 ps (LEAD) after it. The state deck is the capture's
+own transient up to the origin, with the same options, and then on for a further settle with every
+input held. It prints every node of the cell instance (its nets and the inner nets of its PM_
+parasitic subcircuits) and the output at the origin, and the output at its end, at 15 digits. The
+origin is a corner of every input wave, so that a time point lands on it, and the deck finds that
+point by counting the points before it. The capture deck holds the supply at its level, a `.ic` line
+for each of those nodes, and the waves and measurement times shifted by the origin. ngspice solves
+the operating point with the nodes held at their `.ic` values and releases them at time zero.
 
 The held operating point converged in four iterations on every capture we tried, 25 C included,
 where the operating point from an empty start does not converge. It follows the written trajectory:
 on 18 hold, setup, pulse and reference captures at 25 C and at the aged corner every delay agreed
-with the capture that writes its own state within 0.0002 ps (probes of the plan's review, not
+with the capture that writes its own state within 0.0002 ps (probes of an earlier review, not
 committed), and `tests/test_stored_state.py` runs five captures both ways. Two shortcuts did not
 hold. With `uic` instead of the held operating point, setup delays near the
 threshold moved by up to 1.1 ps, and with the origin inside a fast ramp, hold delays moved by up to
@@ -42,17 +46,23 @@ threshold moved by up to 1.1 ps, and with the origin inside a fast ramp, hold de
 inside a ramp.
 
 Every point of a deck must share one state, because the `.ic` lines belong to the circuit. A state
-is kept per written value, load and origin. The `States` store simulates each once, checks that the
-output sits within 10% of the level the write should leave, and hands the voltages to every capture
-that asks. A session reloads its circuit when the state changes (about 0.02 s of CPU). State decks
-count no captures, and the runner prints their CPU under the stage `states`. The state deck sets
-`numdgt`, and a `set` outlives a reload of the circuit, so the runner restarts a session after any
-deck that holds `set`, `unset`, `option` or the like.
+is kept per netlist, written value, load and origin. The `States` store simulates each once, checks
+it (see Settling), and hands the voltages to every capture that asks. A session reloads its circuit
+when the state changes (about 0.02 s of CPU). State decks count no captures, and the runner prints
+their CPU under the stage `states`. The state deck sets `numdgt`, and a `set` outlives a reload of
+the circuit, so the runner restarts a session after any deck that holds `set`, `unset`, `option` or
+the like.
 
-References and clock-to-output points keep their own write. At 25 C a reference spends most of its
-time in the long quiet wait before its clock edge, and there the stored state doubled its Newton
-iterations. On clock-to-output points the stored state saved little at small loads, and the fit
-would need a state per netlist and load.
+A clock-to-output capture times one output edge. Its state holds the level from which the output
+will switch (QN high for cell_fall), the capture moves D to the new value 10 ps after the origin,
+waits the quiet time, and ramps CLK with the index slew. One state per netlist, written level and
+load serves every slew, so the long settle of a heavy load is paid once. Its energy window runs from
+the start of the clock ramp to the window time after its end.
+
+References keep their own write. At 25 C a reference spends most of its time in the long quiet wait
+before its clock edge, and there the stored state doubled its Newton iterations. A reference is
+still held to the level of the state that its write reaches (`Point.stored` is false, the origin is
+kept).
 
 Every bench transient but the leakage states also runs with a 10 pA current tolerance
 (`abstol=1e-11`), as the duty stage does (doc/ageing.md). At the default 1 pA the nodes inside stacks
@@ -60,6 +70,56 @@ of off devices, which move on leakage currents alone, took about 12 Newton itera
 through the quiet wait of a 25 C reference (19,338 iterations in all), and 10 pA took 2,544 with the
 same delay to the printed digit. The leakage states keep 1 pA, because their node voltages start the
 operating points of the leakage stage.
+
+## Settling
+
+A capture's timed edges must start from a settled cell. Three times set this, and every build
+proves them.
+
+| time | after | rule | at 0.72 fF | at 46.08 fF |
+|---|---|---|---|---|
+| settle | the end of a write, up to a state's origin | 150 ps + 40 ps a fF | 179 ps | 1.99 ns |
+| window | the end of a timed edge, over which energy is taken and a capture ends | 200 ps + 24 ps a fF | 217 ps | 1.31 ns |
+| quiet | a settled data edge, up to the GAP before the timed clock ramp | 60 ps | 60 ps | 60 ps |
+
+The output settles into 46.08 fF with a time constant of about 150 ps. The first rule, 60 ps plus
+12 ps a fF for both settle and window, left QN 12 mV short of VDD there, and CLK to QN fall came out
+4.5 ps (2%) fast at tt_0p70v_125c. At small loads it is the cell's inner nodes that take the time:
+with QN written low into 0.72 fF, QN still moved 320 uV in a further settle after 86 ps. The window
+is longer than the output's 90% point because the cell's own capacitance on QN keeps charging after
+it, and at 46.08 fF a 753 ps window left the rise energy 0.5% short.
+
+Three checks hold a build to these times.
+
+- The state check. A state's output must lie within 0.1 mV (`START_BOUND`) of the level that it
+  settles to a further settle later. The bound is against that level, not the rail, because some
+  outputs never reach the rail: DLLx1_ASAP7_75t_SL's Q on 46.08 fF at 125 C settles 176.9 uV below
+  VDD and 275.6 uV above ground (`tests/test_stored_state.py`). The store also checks that the
+  settled level is within 10% of VDD of the rail that the write should leave, so a wrong write is
+  caught.
+- The start guard. Every capture measures its output where its first timed edge begins and fails,
+  with the deck's path and both levels, when that is more than 0.1 mV from the level its state
+  settles to. The first timed edge is the clock ramp of a clock-to-output capture or a high pulse,
+  the earlier of the data and clock ramps of a setup or hold capture, the falling edge of a low
+  pulse, and the first input edge of a pin toggle. A data edge close to the clock moves QN by up to
+  1 mV before the clock ramp, and the falling edge of a low pulse by up to 3.6 mV, so a guard at the
+  timed clock edge itself would fail correct setup, hold and pulse captures.
+- The settle proof (`fuage/char/settle.py`). For every cell, corner and load of the written delay
+  grid, at the grid's smallest and largest slew, both output edges are captured again with the
+  settle (and with it the window) doubled, and again with the quiet doubled. No delay or slew may
+  move by more than 0.05 ps and no internal energy by more than 0.5%, with the leakage of the longer
+  window taken out. A load that fails stops the stage with every figure. The proof costs 8 captures a
+  load (stage `settle`), and its worst figures per load go into the characterisation file and the
+  run's output.
+
+Doubling proves the quiet by that rule, but the delay has not stopped moving. cell_fall at 5 ps and
+0.72 fF at tt_0p70v_125c moves by 0.027 to 0.047 ps at every doubling of the quiet from 60 ps up to
+7.68 ns, 0.276 ps in all. Net 13 of the kit netlist, between the PFETs M16 and M17, is pushed above
+VDD by the edge (0.768 V a settle after it) and leaks back for ns. The clock-to-output tables are
+therefore for D settled 80 ps before the clock ramp begins (quiet plus GAP), and the long-quiet
+figure stands in `signoff/pending` (`design:delay:quiet_drift`).
+
+## Capture studies
 
 The study `python -m fuage.char.capture_study BEFORE AFTER` compares two sets of Liberty files table
 by table at the index points they share, and fails when a delay or slew moved by more than 0.05 ps or
@@ -121,15 +181,15 @@ deck with an error line, a missing measurement or a session that ends is failed 
 last lines of its output, and its session is closed. `tests/test_runner.py` holds the cases: the
 same deck alone and after another with other waves, loads, an `option` command or a failure.
 
-The runner counts captures per stage (delay, pins, leakage, references, setup_rising, hold_rising,
-min_pulse_width, duty), prints a progress line every 100 captures with the captures each stage
+The runner counts captures per stage (delay, settle, pins, leakage, references, setup_rising,
+hold_rising, min_pulse_width, duty), prints a progress line every 100 captures with the captures each stage
 expects, and the flow prints each corner's count by stage.
 
 | deck | points | what one point measures |
 |---|---|---|
-| `clk_to_q.sp` | slew by load | CLK to QN cell_fall and fall_transition, then cell_rise and rise_transition on a second clock edge, and the supply charge of each edge |
-| `constraint.sp` | one capture | whether QN settles to the captured level, and then its delay from CLK |
-| `energy.sp` | input slew | supply and pin charge of one input rising and falling with the output held |
+| `clk_to_q.sp` | slew, per load and output edge | CLK to QN delay and transition of one output edge, the supply charge over its window, and QN where the clock ramp begins and where the window ends |
+| `constraint.sp` | one capture | QN where the first timed edge begins, whether QN settles to the captured level, and then its delay from CLK |
+| `energy.sp` | input slew | QN before the first input edge, and the supply and pin charge of one input rising and falling with the output held |
 | `leakage.sp` | state | every node voltage at the end of a transient that reaches the state |
 | `leakage_op.sp` | state | supply current at an operating point started from those voltages |
 
@@ -159,9 +219,13 @@ edge misses (into both when neither does). One pass is made, and every point of 
 measured.
 
 The internal energy of an output edge is the energy drawn from VDD over the edge's window, less the
-cell's mean leakage over that window. For a rising output we also subtract VDD times the charge put
-on the load, C times the rise of the output over the window, rather than C VDD^2, so that an edge
-into 46 fF that has not fully settled at the window's end is not charged twice.
+leakage of the state in which the window ends over that window (for CLK to QN fall the state
+`CLK * D * !QN`, for the rise `CLK * !D * QN`, read from the leakage stage). The cell's mean leakage
+was taken before, but at 125 C the rise's end state leaks 6.66 nW against a mean of 9.61 nW, and
+over the longer windows that alone moved the rise energy at 46.08 fF by 0.4% when the window was
+doubled. For a rising output we also subtract VDD times the charge put on the load, C times the rise
+of the output over the window, rather than C VDD^2, so that an edge into 46 fF that has not fully
+settled at the window's end is not charged twice.
 
 ## Setup, hold and pulse width
 
@@ -335,7 +399,9 @@ Pin capacitance is the charge drawn from the input's source over one edge divide
 Input energy tables follow the shipped `when` states. When a rising clock edge in a state would
 switch the output, its energy belongs to the output's table, and the pin table holds a scalar 0.
 Where neither clock edge switches the output, one clock pulse from low gives both the rise and the
-fall energy of the state.
+fall energy of the state. Each edge of a toggle has a window of its own, and the leakage taken out
+of it is that of the state the edge leads to (the input at its new level, the output where the
+edge leaves it).
 
 ## Departures from the architecture
 
