@@ -54,9 +54,10 @@ def test_a_stored_state_gives_the_values_of_a_written_one(cell, tmp_path):
         if "delay" in written[name]:
             assert stored[name]["delay"][0] == pytest.approx(written[name]["delay"][0], abs=0.005e-12)
     assert sum("delay" in values for values in written.values()) >= 3
-    # setup_rise, low_pulse and hold_fall write 0, the others 1: two states, no captures of their own
+    # setup_rise, low_pulse and hold_fall write 0, the others 1: two states, each with its hold, and
+    # no captures of their own
     assert runner.stages["states"] == 0
-    assert runner.runs == len(names) + 2
+    assert runner.runs == len(names) + 2 * 2
 
 
 def test_captures_do_not_depend_on_order_or_worker(cell, tmp_path):
@@ -197,8 +198,9 @@ def test_correct_and_failing_constraint_captures_pass_the_start_guard(cell, tmp_
                         options=OPTIONS) for index, point in enumerate(points)]
     results = runner.run(decks)
     assert all(len(result["start_level"]) == 1 for result in results)
-    # the low pulse of 20 ps loses the data and the setup of 5 ps is pushed out, but neither trips the guard
-    assert sum("delay" in result for result in results) >= 4
+    # the setups and the 40 ps low pulse capture; the holds with D ahead of the clock and the narrow or
+    # slow low pulses lose the data, and none of them trips the guard
+    assert ["delay" in result for result in results] == [True, True, False, False, False, True, False]
 
 
 @pytest.mark.parametrize("level", [1, 0])

@@ -33,11 +33,14 @@ SETTLE = (150e-12, 40e-12)
 WINDOW = (200e-12, 24e-12)
 QUIET = 60e-12
 
+# A setup, hold or pulse capture only needs to show where the output ends after its last edge.
+TAIL = (60e-12, 12e-12)
+
 # a capture must start within this of the level that its stored state settles to
 START_BOUND = 0.1e-3
 
-# a time point within this of a state's origin is the origin
-ORIGIN_SLACK = 1e-16
+# largest step of a state held with nothing moving
+HOLD_STEP = 10e-12
 
 
 def number(value: float) -> str:
@@ -74,6 +77,10 @@ class Bench:
     def window(self, load: float) -> float:
         """Time after a timed edge over which a capture measures, and then ends."""
         return self.settle_scale * (WINDOW[0] + WINDOW[1] * load * 1e15)
+
+    def tail(self, load: float) -> float:
+        """Time after the last edge of a setup, hold or pulse capture."""
+        return self.settle_scale * (TAIL[0] + TAIL[1] * load * 1e15)
 
     @property
     def quiet(self) -> float:
@@ -193,27 +200,39 @@ class States:
     def deck(self, bench: Bench, point: "Point", options: str, label: str) -> Deck:
         nodes = self.nodes(bench)
         origin = point.prefix()[0]
-        load = max(point.loads.values())
-        # the origin is a corner of every wave, so a time point lands on it, and its index is the number
-        # of points before it
-        lines = [point.alters(until=origin, mark=True),
-                 f"tran {number(bench.step)} {number(origin + bench.settle(load))}",
-                 "let last = length(time) - 1",
-                 f"let at = floor(length(time) * (1 - mean(time gt {number(origin - ORIGIN_SLACK)})) + 0.5)",
-                 "set numdgt=15", "let origin_time = time[at]", "print origin_time"]
+        lines = [point.alters(until=origin), f"tran {number(bench.step)} {number(origin)}",
+                 "let last = length(time) - 1", "set numdgt=15"]
         for index, node in enumerate(nodes):
-            lines += [f"let node{index} = \"{node}\"[at]", f"print node{index}"]
-        bounds = []
-        for pin in bench.outputs:
-            index = nodes.index(pin.lower())
-            lines += [f"let settled_{pin.lower()} = v({pin.lower()})[last]", f"print settled_{pin.lower()}"]
-            bounds.append(Bound(f"node{index}", 0, (f"settled_{pin.lower()}", 0), START_BOUND,
-                                f"{pin} at the origin of the state, a settle before the level it settles to"))
+            lines += [f"let node{index} = \"{node}\"[last]", f"print node{index}"]
         lines += ["unset numdgt", "destroy all"]
-        expect = ({f"node{index}": 1 for index in range(len(nodes))} | {f"settled_{pin.lower()}": 1 for pin in bench.outputs}
-                  | {"origin_time": 1})
         # a state is no capture of its own; its CPU is counted under its stage
         return Deck(text=bench.circuit("state", options, "\n".join(lines), {}), label=f"{label}_state",
+                    includes=[Path(bench.netlist), Path(bench.model_card), Path(bench.osdi)],
+                    osdi=Path(bench.osdi), expect={f"node{index}": 1 for index in range(len(nodes))},
+                    captures=0, stage="states")
+
+    def hold(self, bench: Bench, point: "Point", voltages: dict[str, float], options: str, label: str) -> Deck:
+        """The state held for a further settle with every input at its level, from its own node voltages.
+
+        Nothing moves in it, so it takes steps of up to HOLD_STEP and costs a small share of the state.
+        """
+        origin = point.prefix()[0]
+        load = max(point.loads.values())
+        levels = {pin: number(wave.level_at(origin)) for pin, wave in point.waves.items()}
+        lines = [f"alter @v{pin.lower()}[pwl] = [ 0 {level} 1 {level} ]" for pin, level in levels.items()]
+        lines += [f"alter c{pin.lower()} {number(value)}" for pin, value in point.loads.items()]
+        lines += [f"tran {number(bench.step)} {number(bench.settle(load))} 0 {number(HOLD_STEP)}",
+                  "let last = length(time) - 1", "set numdgt=15"]
+        bounds = []
+        for pin in bench.outputs:
+            name = pin.lower()
+            lines += [f"let start_{name} = v({name})[0]", f"print start_{name}",
+                      f"let settled_{name} = v({name})[last]", f"print settled_{name}"]
+            bounds.append(Bound(f"start_{name}", 0, (f"settled_{name}", 0), START_BOUND,
+                                f"{pin} at the origin of the state, a settle before the level it settles to"))
+        lines += ["unset numdgt", "destroy all"]
+        expect = {f"{kind}_{pin.lower()}": 1 for pin in bench.outputs for kind in ("start", "settled")}
+        return Deck(text=bench.circuit("hold", options, "\n".join(lines), voltages), label=f"{label}_hold",
                     includes=[Path(bench.netlist), Path(bench.model_card), Path(bench.osdi)],
                     osdi=Path(bench.osdi), expect=expect, captures=0, stage="states", bounds=bounds)
 
@@ -224,12 +243,9 @@ class States:
         with guard:
             if deck.text not in self.found:
                 values = self.runner.run_one(deck)
-                origin = point.prefix()[0]
-                if abs(values["origin_time"][0] - origin) > ORIGIN_SLACK:
-                    raise StateError(f"{label}: the state was read at {values['origin_time'][0]!r} s, "
-                                     f"not at its origin {origin!r} s")
                 voltages = {node: values[f"node{index}"][0] for index, node in enumerate(self.nodes(bench))}
-                settled = {pin.lower(): values[f"settled_{pin.lower()}"][0] for pin in bench.outputs}
+                held = self.runner.run_one(self.hold(bench, point, voltages, options, label))
+                settled = {pin.lower(): held[f"settled_{pin.lower()}"][0] for pin in bench.outputs}
                 for pin, level in point.held.items():
                     if abs(settled[pin.lower()] - level * bench.vdd) > 0.1 * bench.vdd:
                         raise StateError(f"{label}: the write left {pin} at {settled[pin.lower()]:.3f} V, "
@@ -283,11 +299,9 @@ class Wave:
             self.points += [(start, low), (start + (ramp + width) / 2, peak), (start + width + ramp, low)]
         return self
 
-    def pwl(self, origin: float = 0.0, until: float | None = None, mark: bool = False) -> str:
-        """The wave from `origin` on, shifted to start there, or up to `until`, with a corner there if `mark`."""
+    def pwl(self, origin: float = 0.0, until: float | None = None) -> str:
+        """The wave from `origin` on, shifted to start there, or up to `until`."""
         points = [(time, level) for time, level in self.points if until is None or time <= until]
-        if mark and until is not None and points[-1][0] < until:
-            points.append((until, points[-1][1]))
         if origin > 0:
             before = [level for time, level in points if time <= origin]
             after = [(time - origin, level) for time, level in points if time > origin]
@@ -295,6 +309,14 @@ class Wave:
                 raise ValueError(f"a ramp of the wave crosses its start at {origin:.4g} s")
             points = [(0.0, before[-1])] + after
         return " ".join(f"{number(time)} {number(level)}" for time, level in points)
+
+    def level_at(self, time: float) -> float:
+        """The wave's level at `time`, which must not lie inside a ramp."""
+        before = [level for point, level in self.points if point <= time]
+        after = [level for point, level in self.points if point > time]
+        if after and after[0] != before[-1]:
+            raise ValueError(f"a ramp of the wave crosses {time:.4g} s")
+        return before[-1]
 
     def after(self, time: float) -> float | None:
         """The first point of the wave later than `time`."""
@@ -328,8 +350,7 @@ class Point:
         return (self.origin, tuple(sorted((pin, wave.pwl(until=self.origin)) for pin, wave in self.waves.items())),
                 tuple(sorted(self.loads.items())), tuple(sorted(self.held.items())))
 
-    def alters(self, origin: float = 0.0, until: float | None = None, mark: bool = False) -> str:
-        lines = [f"alter @v{pin.lower()}[pwl] = [ {wave.pwl(origin, until, mark)} ]"
-                 for pin, wave in self.waves.items()]
+    def alters(self, origin: float = 0.0, until: float | None = None) -> str:
+        lines = [f"alter @v{pin.lower()}[pwl] = [ {wave.pwl(origin, until)} ]" for pin, wave in self.waves.items()]
         lines += [f"alter c{pin.lower()} {number(load)}" for pin, load in self.loads.items()]
         return "\n".join(lines)

@@ -165,7 +165,7 @@ class Flop(ClockAndData):
                 load: float, free: float, written: int, edge: str = "rise", guard: float | None = None) -> Point:
         """A capture timed from the clock edge at `start`; the output is held to its settled level at `guard`."""
         level = self.out(captured)
-        stop = max(clock.end, data.end) + bench.settle(load)
+        stop = max(clock.end, data.end) + bench.tail(load)
         settled = f"< {number(0.1 * bench.vdd)}" if level == 0 else f"> {number(0.9 * bench.vdd)}"
         values = {
             "label": f"capture {self.output} to {level}",

@@ -2,8 +2,9 @@
 
 Counts come from the runner's lines at the end of each stage and of `fuage run`, and from each
 check's own line. A capture is one simulated clock or data edge with its measurement. A clean
-`.ci/run` must end within 50 minutes on 2 cores, and a planned sample is costed at the all-in wall
-time a capture of the last clean run.
+`.ci/run` holds at most 5,700 captures all in (`fuage run` and the checks), which is 60 minutes on 2
+cores at the slowest rate seen (0.63 s of wall time a capture). State decks count no captures, and
+the runner prints their CPU as the stage `states`.
 
 | run | cells and corners | captures | CPU | wall time | cores |
 |---|---|---|---|---|---|
