@@ -27,13 +27,13 @@ pin and clock-to-output captures therefore start from a stored state, and so do 
 held-out runs. A point records its `origin`, 3.75 ps after its write has settled (GAP less half a
 fast ramp less LEAD), so that every capture of one write shares it and the earliest timed edge, a
 fast ramp centred GAP after the write, comes 10 ps (LEAD) after it. The state deck is the capture's
-own transient up to the origin, with the same options, and then on for a further settle with every
-input held. It prints every node of the cell instance (its nets and the inner nets of its PM_
-parasitic subcircuits) and the output at the origin, and the output at its end, at 15 digits. The
-origin is a corner of every input wave, so that a time point lands on it, and the deck finds that
-point by counting the points before it. The capture deck holds the supply at its level, a `.ic` line
-for each of those nodes, and the waves and measurement times shifted by the origin. ngspice solves
-the operating point with the nodes held at their `.ic` values and releases them at time zero.
+own transient up to the origin, with the same options, followed by a print of every node of the
+cell instance (its nets and the inner nets of its PM_ parasitic subcircuits) and of the output at
+15 digits. The capture deck holds the supply at its level, a `.ic` line for each of those nodes, and
+the waves and measurement times shifted by the origin. ngspice solves the operating point with the
+nodes held at their `.ic` values and releases them at time zero. A hold deck starts the same way,
+keeps every input at its level for a further settle, and prints the output at its start and end.
+Nothing switches in it, so it takes steps of up to 10 ps and costs a small share of the state.
 
 The held operating point converged in four iterations on every capture we tried, 25 C included,
 where the operating point from an empty start does not converge. It follows the written trajectory:
@@ -81,18 +81,20 @@ proves them.
 | settle | the end of a write, up to a state's origin | 150 ps + 40 ps a fF | 179 ps | 1.99 ns |
 | window | the end of a timed edge, over which energy is taken and a capture ends | 200 ps + 24 ps a fF | 217 ps | 1.31 ns |
 | quiet | a settled data edge, up to the GAP before the timed clock ramp | 60 ps | 60 ps | 60 ps |
+| tail | the last edge of a setup, hold or pulse capture, up to where QN is read | 60 ps + 12 ps a fF | 69 ps | 613 ps |
 
 The output settles into 46.08 fF with a time constant of about 150 ps. The first rule, 60 ps plus
 12 ps a fF for both settle and window, left QN 12 mV short of VDD there, and CLK to QN fall came out
 4.5 ps (2%) fast at tt_0p70v_125c. At small loads it is the cell's inner nodes that take the time:
 with QN written low into 0.72 fF, QN still moved 320 uV in a further settle after 86 ps. The window
 is longer than the output's 90% point because the cell's own capacitance on QN keeps charging after
-it, and at 46.08 fF a 753 ps window left the rise energy 0.5% short.
+it, and at 46.08 fF a 753 ps window left the rise energy 0.5% short. The tail of a setup, hold or
+pulse capture stays as it was, because those captures only read where QN ends and its delay.
 
 Three checks hold a build to these times.
 
 - The state check. A state's output must lie within 0.1 mV (`START_BOUND`) of the level that it
-  settles to a further settle later. The bound is against that level, not the rail, because some
+  settles to a further settle later, in its hold deck. The bound is against that level, not the rail, because some
   outputs never reach the rail: DLLx1_ASAP7_75t_SL's Q on 46.08 fF at 125 C settles 176.9 uV below
   VDD and 275.6 uV above ground (`tests/test_stored_state.py`). The store also checks that the
   settled level is within 10% of VDD of the rail that the write should leave, so a wrong write is
@@ -143,6 +145,30 @@ itself differ by: a build with 6 workers and the committed samples (built by CI 
 up to 0.0505 ps in setup and 0.0373 ps in hold, in the same column of 240 ps clock slew. With
 captures from stored states a build of 98a2f2c with 4 workers gave Liberty files byte for byte equal
 to the committed samples, which CI builds with 2.
+
+The same study, run on the committed samples of 2e08837 against the build of 6552eb7 (`fuage run
+scenarios/ci.toml` with 4 workers, 2026-12-21), gives the moves of the settled start. It fails by
+design, because the tables at heavy loads were wrong.
+
+| kind | tt_0p70v_25c | tt_0p70v_125c | tt_0p70v_125c_1e8s |
+|---|---|---|---|
+| delay | +1.902 ps, cell_fall at 5 ps, 46.08 fF | +4.500 ps, the same | +6.412 ps, the same |
+| slew | -0.156 ps, fall_transition at 5 ps, 46.08 fF | -0.511 ps, the same | -0.766 ps, the same |
+| setup | +0.172 ps, rise_constraint at 80 ps, 80 ps | +0.172 ps at 40 ps, 80 ps | +0.261 ps at 40 ps, 80 ps |
+| hold | -0.009 ps | -0.019 ps | -0.051 ps |
+| pulse | +0.062 ps, when !D rise_constraint at 10 ps | +0.063 ps at 20 ps | +0.078 ps at 10 ps |
+| internal energy, largest share | 13.1%, QN fall_power at 320 ps, 46.08 fF | 20.8%, the same | 27.9%, the same |
+| pin capacitance, largest share | 1.1%, D fall_capacitance | 1.3% | 1.4% |
+
+Leakage did not move. At the fresh corners every delay and slew at 11.52 fF and below moved by at
+most 0.015 ps, and at 23.04 fF by up to 0.15 ps (25 C) and 0.46 ps (125 C). The aged corner moves at
+every load (up to 0.54 ps at 11.52 fF), because its delay comes from the fit, whose runs had the same
+unsettled start. The setup moves come from the
+states of the constraint captures, which now settle for 179 ps instead of 69 ps after their write.
+signoff's ngspice agrees: the table and signoff's run at tt_0p70v_125c, 80 ps and 46.08 fF, CLK to QN
+rise, are 278.7 and 279.7 ps (278.3 and 279.7 ps before). The kit median of tt_0p70v_25c is 4.081%
+for delays and slews both before and after, and 18.91% for constraints after against 19.06%
+before.
 
 ## Runner
 
