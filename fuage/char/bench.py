@@ -102,7 +102,8 @@ class Bench:
 
         A deck's points share their circuit, so they start from a stored state only when the bench
         has states and every point has the same write before its timed edges. Every point with an
-        origin is held to the level that its stored state settles to at the start of its timed edge.
+        origin is held to the level that its stored state settles to where its first timed edge
+        begins (its `guard` time).
         """
         options = self.options if options is None else options
         expect = dict(expect or {})
@@ -176,9 +177,9 @@ class States:
     """Node voltages where a point's write leaves the cell, each write simulated once.
 
     The state deck is the capture's own transient up to the point's origin, so a capture that
-    starts from it follows the same trajectory as one that writes its state itself. It then holds
-    the inputs for another settle, and each output must have moved by no more than the start bound
-    in that time. The runner caches the state decks like any other.
+    starts from it follows the same trajectory as one that writes its state itself. A hold deck then
+    keeps the inputs at their levels for another settle from those voltages, and each output must
+    move by no more than the start bound in that time. The runner caches both like any other deck.
     """
 
     def __init__(self, runner):
@@ -252,9 +253,6 @@ class States:
                                          f"not at {level * bench.vdd:g} V")
                 self.found[deck.text] = State(voltages, settled)
             return self.found[deck.text]
-
-    def voltages(self, bench: Bench, point: "Point", options: str, label: str) -> dict[str, float]:
-        return self.state(bench, point, options, label).voltages
 
 
 class Wave:

@@ -18,6 +18,7 @@ the runner prints their CPU as the stage `states`.
 | `.ci/run` on a clean clone of 6e1c9c8 (ci_issue16_1), HOME empty, TERM and COLUMNS unset, under `taskset -c 0,1`, 2026-12-20 (no cache), no other job on the machine | as ci_final8, with captures from stored states | 4,803: 4,211 in `fuage run` (1,286, 1,254 and 1,183 at the corners), 592 in the checks | 3,067 s user for the whole `.ci/run` (139% of one core on average), 2,726 s of it in `fuage run` (0.647 s a capture) | 37 min 48 s for the whole `.ci/run` (0.472 s a capture), 28 min 5 s in `fuage run` | 2 |
 | `fuage run scenarios/ci.toml` on f3b0dfe (today_before), 2 workers, TERM and COLUMNS unset, under `taskset -c 0,1`, 2026-12-20 right after ci_issue16_1 (no cache), no other job on the machine | as ci_final8 | 4,205 in `fuage run` | 3,582 s in `fuage run` (0.852 s a capture) | 34 min 55 s for `fuage run` | 2 |
 | `.ci/run` on a clean clone of eaba55b (ci_issue16_2), HOME empty, TERM and COLUMNS unset, under `taskset -c 0,1`, 2026-12-20 (no cache), no other job on the machine | as ci_issue16_1 | 4,803: 4,211 in `fuage run`, 592 in the checks | 2,760 s user for the whole `.ci/run` (135% of one core on average), 2,399 s of it in `fuage run` (0.570 s a capture) | 34 min 55 s for the whole `.ci/run` (0.436 s a capture), 25 min 4 s in `fuage run` | 2 |
+| `.ci/run` on a clean clone of a53890a (ci_issue23), HOME empty, TERM and COLUMNS unset, under `taskset -c 0,1`, 2026-12-21 (no cache), no other job on the machine | as ci_issue16_1, with every capture from a settled stored state and the settle proof | 5,009: 4,417 in `fuage run` (1,371, 1,318 and 1,240 at the corners, 24 of the fit's from its own cache), 592 in the checks | 4,530 s user and 208 s system for the whole `.ci/run` (146% of one core on average), 3,828 s of it in `fuage run` (0.867 s a capture, 698 s of it in state decks) | 54 min 13 s for the whole `.ci/run` (0.650 s a capture), 38 min 36 s in `fuage run`, 3 min 39 s of unit tests | 2 |
 
 Captures by stage, from `fuage run scenarios/ci.toml` on d2c2d2c (before) and on 0b4154d (after), both
 on 2026-12-20. The counts do not depend on the number of workers or on the cache, because every wave
@@ -87,3 +88,48 @@ method, so the machine ran about 37% slower than on ci_final8's run. Against ci_
 bar of the shorter-captures issue is 0.413 s, which ci_issue16_1 did not meet
 (`design:budget:capture_time`). ci_issue16_2, the same code an hour later, took 0.570 s, so runs of
 one commit on this machine differed by 12% within the hour.
+
+## CPU by stage before and after the settled start
+
+`fuage run scenarios/ci.toml` on 2e08837 (before_issue23: clock-to-output points write their own
+state and settle 60 ps plus 12 ps a fF) and on 6552eb7 (after_issue23: every capture from a settled
+stored state, the settle proof, 200 ps plus 24 ps a fF energy windows), each with no cache and 2
+workers under `taskset -c 6,7` on 2026-12-21. Other ngspice jobs of the same session ran on the
+machine's other cores during both runs, more of them during the second, so the figures of stages
+whose decks did not change (leakage 7.57 and 8.81 s a capture, duty 0.68 and 1.05 s) show how far
+the two runs' conditions differed.
+
+| stage | captures before | after | s a capture before | after |
+|---|---|---|---|---|
+| delay | 524 | 522 | 0.805 | 0.921 |
+| settle | none | 208 | | 1.203 |
+| setup_rising | 1,069 | 1,072 | 0.425 | 0.446 |
+| hold_rising | 1,052 | 1,053 | 0.516 | 0.556 |
+| min_pulse_width | 556 | 552 | 0.506 | 0.555 |
+| references | 162 | 162 | 1.301 | 1.539 |
+| pins | 336 | 336 | 0.287 | 0.492 |
+| fit | 328 | 328 | 0.953 | 1.079 |
+| heldout | 88 | 88 | 0.730 | 0.876 |
+| leakage | 24 | 24 | 7.566 | 8.805 |
+| duty | 72 | 72 | 0.682 | 1.053 |
+| states | none | none | 22.0 s in all | 702.9 s in all |
+| `fuage run` | 4,211 | 4,417 (24 from cache) | 2,697 s in 1,668 s wall | 4,065 s in 2,445 s wall |
+
+A delay capture now times one output edge from a state and runs its window of 200 ps plus 24 ps a fF
+(1.31 ns at 46.08 fF), where a point used to write, settle for 60 ps plus 12 ps a fF and time two
+edges with windows of that length. It took 14% more CPU. The pin toggles take 217 ps windows instead
+of 69 ps. The state decks cost most of the change: the write and its settle of 150 ps plus 40 ps a
+fF are paid once per netlist, written level and load, which in the fit and the held-out runs is
+nearly once per capture (192 and 88 state decks for 328 and 88 captures in the build of 6552eb7 with
+4 workers, review finding 25). Each state is then held for a further settle in a deck of its own with
+steps of up to 10 ps. The fit reuses 24 captures of its screening, which is why the run took 24 from
+its own cache.
+
+The settle proof takes 8 captures a load: 80 at tt_0p70v_25c (10 loads), 72 at tt_0p70v_125c (9)
+and 56 at tt_0p70v_125c_1e8s (7), 208 in all. By corner `fuage run` took 1,371, 1,318 and 1,240
+captures against 1,286, 1,254 and 1,183 before.
+
+In ci_issue23 the delay stage took 0.845 s of CPU a capture and the settle proof 1.175 s, and the
+state decks 698 s in all. The whole `.ci/run` took 0.650 s of wall time a capture, above the 0.63 s
+at which the 5,700-capture cap is set, so a sample at the cap would not end within 60 minutes at
+this rate (`design:budget:capture_time`).
