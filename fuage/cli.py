@@ -62,10 +62,12 @@ def stage(arguments: argparse.Namespace, command: str) -> int:
         flow.write_netlists(scenario)
     elif arguments.command == "characterise":
         runner = Runner(Path("build"), flow.jobs())
+        flow.planned(scenario, runner, exclude={"duty", "fit", "heldout"})
         flow.characterise(scenario, runner)
         print(runner.summary())
     elif arguments.command == "fit":
         runner = Runner(Path("build"), flow.jobs())
+        flow.planned(scenario, runner, only={"fit", "heldout"})
         flow.write_fit(scenario, runner)
         print(runner.summary())
     elif arguments.command == "liberty":

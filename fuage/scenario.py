@@ -10,8 +10,15 @@ from fuage.kit import PROCESSES, Corner
 
 TOP_KEYS = {"cells", "duty_cells", "signal_probability", "clock_duty", "scan_enable_probability",
             "scan_data_probability", "params", "signoff", "corner"}
-CORNER_KEYS = {"name", "model_card", "vdd", "temp", "stress_time_s"}
+CORNER_KEYS = {"name", "model_card", "vdd", "temp", "stress_time_s", "tables"}
 MODEL_CARDS = {f"7nm_{process.upper()}": process for process in PROCESSES}
+
+# Every corner writes the first five kinds, because the fit, the derates and the energies stand on
+# them. The constraint kinds can be left to the main job, and the cell is still whole without them.
+TABLE_KINDS = ("delay", "slew", "capacitance", "leakage", "energy", "setup", "hold", "min_pulse_width")
+REQUIRED_KINDS = TABLE_KINDS[:5]
+CONSTRAINT_KINDS = {"setup_rising": "setup", "setup_falling": "setup", "hold_rising": "hold",
+                    "hold_falling": "hold", "min_pulse_width": "min_pulse_width"}
 
 
 class ScenarioError(Exception):
@@ -23,6 +30,16 @@ class ScenarioCorner:
     corner: Corner
     model_card: str
     stress_time: float
+    tables: tuple[str, ...]
+
+    def writes(self, timing_type: str) -> bool:
+        """Whether this corner writes the tables of a timing group of this type."""
+        kind = CONSTRAINT_KINDS.get(timing_type)
+        return kind is None or kind in self.tables
+
+    @property
+    def left_out(self) -> list[str]:
+        return [kind for kind in TABLE_KINDS if kind not in self.tables]
 
 
 @dataclass(frozen=True)
@@ -85,6 +102,21 @@ def number(table: dict, key: str, where: str) -> float:
     return float(value)
 
 
+def table_kinds(table: dict, where: str) -> tuple[str, ...]:
+    value = table["tables"]
+    if not isinstance(value, list) or not all(isinstance(kind, str) for kind in value):
+        raise ScenarioError(f"{where}: tables must be a list of table kinds")
+    unknown = [kind for kind in value if kind not in TABLE_KINDS]
+    if unknown:
+        raise ScenarioError(f"{where}: unknown table kind {', '.join(unknown)}; the kinds are {', '.join(TABLE_KINDS)}")
+    if len(set(value)) != len(value):
+        raise ScenarioError(f"{where}: tables names a kind twice")
+    missing = [kind for kind in REQUIRED_KINDS if kind not in value]
+    if missing:
+        raise ScenarioError(f"{where}: tables must hold {', '.join(REQUIRED_KINDS)}; {', '.join(missing)} is missing")
+    return tuple(kind for kind in TABLE_KINDS if kind in value)
+
+
 def load(path: str | Path) -> Scenario:
     path = Path(path)
     try:
@@ -119,7 +151,7 @@ def load(path: str | Path) -> Scenario:
             raise ScenarioError(f"{where}: stress_time_s must not be negative")
         corner = Corner(str(table["name"]), MODEL_CARDS[card], number(table, "vdd", where),
                         number(table, "temp", where))
-        corners.append(ScenarioCorner(corner, card, stress))
+        corners.append(ScenarioCorner(corner, card, stress, table_kinds(table, where)))
     names = [entry.corner.name for entry in corners]
     if len(set(names)) != len(names) or not names:
         raise ScenarioError(f"{path}: corner names must be given and differ")

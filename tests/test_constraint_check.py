@@ -235,8 +235,19 @@ def test_tables_that_agree_pass(built, monkeypatch, capsys):
     monkeypatch.setattr(check, "measure", agreeing())
     status, output = verdict(capsys)
     assert status == 0, output
-    assert output.startswith("constraint: PASS, 48 points within 2 ps")
-    assert len(output.splitlines()) == 49
+    assert output.startswith("constraint: PASS, 16 points within 2 ps")
+    assert "no table at tt_0p70v_25c, tt_0p70v_125c, whose scenario leaves the constraint kinds out" in output
+    assert len(output.splitlines()) == 17
+
+
+def test_every_corner_that_writes_constraints_is_checked(built, monkeypatch, capsys):
+    path = built / "scenarios" / "ci.toml"
+    path.write_text(path.read_text().replace('"leakage", "energy"]\n',
+                                             '"leakage", "energy", "setup", "hold", "min_pulse_width"]\n'))
+    monkeypatch.setattr(check, "measure", agreeing())
+    status, output = verdict(capsys)
+    assert status == 0, output
+    assert output.startswith("constraint: PASS, 48 points within 2 ps") and "no table at" not in output
 
 
 def test_a_miss_fails_naming_table_point_and_both_values(built, monkeypatch, capsys):
@@ -248,9 +259,9 @@ def test_a_miss_fails_naming_table_point_and_both_values(built, monkeypatch, cap
     status, output = verdict(capsys)
     assert status == 1, output
     first = output.splitlines()[0]
-    assert first.startswith(f"constraint: FAIL, {CELL} tt_0p70v_25c setup_rising fall_constraint at data 280 ps, "
-                            "clock 280 ps: search -52.47 to -51.57 ps, Liberty -53.67 ps, error 2.10 ps, "
-                            "more than 2 ps, and 2 more")
+    assert first.startswith(f"constraint: FAIL, {CELL} tt_0p70v_125c_1e8s setup_rising fall_constraint at data "
+                            "280 ps, clock 280 ps: search -52.47 to -51.57 ps, Liberty -53.67 ps, error 2.10 ps, "
+                            "more than 2 ps (")
 
 
 def edit(root, corner, old, new):
@@ -271,17 +282,17 @@ def test_missing_table_fails(built, monkeypatch, capsys):
 
 def test_garbled_value_fails(built, monkeypatch, capsys):
     monkeypatch.setattr(check, "measure", agreeing())
-    edit(built, CORNERS[0], '"4, 8, 38"', '"4, 8,, 38"')
+    edit(built, CORNERS[2], '"4, 8, 38"', '"4, 8,, 38"')
     status, output = verdict(capsys)
     assert status == 1, output
-    assert output.startswith(f"constraint: FAIL, {CELL} tt_0p70v_25c min_pulse_width when !D rise_constraint: "
-                             "value")
+    assert output.startswith(f"constraint: FAIL, {CELL} tt_0p70v_125c_1e8s min_pulse_width when !D "
+                             "rise_constraint: value")
     assert "does not parse" in output.splitlines()[0]
 
 
 def test_point_outside_the_built_table_fails(built, monkeypatch, capsys):
     monkeypatch.setattr(check, "measure", agreeing())
-    edit(built, CORNERS[0], 'index_1 ("10, 30, 330");\n  }\n  cell', 'index_1 ("10, 30, 250");\n  }\n  cell')
+    edit(built, CORNERS[2], 'index_1 ("10, 30, 330");\n  }\n  cell', 'index_1 ("10, 30, 250");\n  }\n  cell')
     status, output = verdict(capsys)
     assert status == 1, output
     assert "min_pulse_width when D rise_constraint at clock 280 ps: 280 ps lies outside the index" in output
@@ -289,11 +300,11 @@ def test_point_outside_the_built_table_fails(built, monkeypatch, capsys):
 
 def test_missing_liberty_is_an_error(built, monkeypatch, capsys):
     monkeypatch.setattr(check, "measure", agreeing())
-    (built / "build" / "ci" / "lib" / CORNERS[1] / f"fuage_{CORNERS[1]}.lib").unlink()
+    (built / "build" / "ci" / "lib" / CORNERS[2] / f"fuage_{CORNERS[2]}.lib").unlink()
     status, output = verdict(capsys)
     assert status == 2, output
     assert output.startswith("constraint: ERROR, the check could not run:")
-    assert f"fuage_{CORNERS[1]}.lib" in output and "FAIL" not in output
+    assert f"fuage_{CORNERS[2]}.lib" in output and "FAIL" not in output
 
 
 # one real search against a separate scan
@@ -333,3 +344,12 @@ def test_setup_search_agrees_with_a_separate_scan(tmp_path):
 
     assert not captured(found.failing - 0.25)
     assert captured(found.passing + 0.25)
+
+
+def test_a_scenario_that_writes_no_constraint_table_cannot_be_checked(tmp_path):
+    text = (Path(__file__).parents[1] / "scenarios" / "ci.toml").read_text()
+    path = tmp_path / "fresh_only.toml"
+    path.write_text(text.replace(', "setup", "hold", "min_pulse_width"]', "]"))
+    assert "setup" not in path.read_text()
+    with pytest.raises(SearchError, match="no corner of .* writes setup, hold or pulse-width tables"):
+        check.run(scenario_path=path, build=tmp_path / "build")

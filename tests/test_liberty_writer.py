@@ -269,6 +269,46 @@ def test_opensta_reads_cleanly(tmp_path, record, result):
     assert re.search(r"CLK input 0\.47-0\.52", output), output
 
 
+def without_constraints(result):
+    kept = copy.deepcopy(result)
+    kept["left_out"] = ["setup_rising", "hold_rising", "min_pulse_width"]
+    kept["arcs"] = [arc for arc in kept["arcs"] if arc["timing_type"] not in kept["left_out"]]
+    return kept
+
+
+def test_a_cell_without_its_constraint_tables_is_whole_for_opensta_and_yosys(tmp_path, record, result):
+    path = write(tmp_path, record, without_constraints(result))
+    library = parse(path.read_text())
+    cell = library.groups("cell")[0]
+    assert cell.groups("ff") and timing(library, "QN", "rising_edge") is not None
+    assert {pin.args[0] for pin in cell.groups("pin")} == {"CLK", "D", "QN"}
+    types = [group.attr("timing_type") for pin in cell.groups("pin") for group in pin.groups("timing")]
+    assert types == ["rising_edge"]
+
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nreport_lib_cell fuage_tt_0p70v_25c/{CELL}\n")
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=120)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0 and "Warning" not in output and "Error" not in output, output
+    assert re.search(r"CLK -> QN\s+Reg Clk to Q", output), output
+    run = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+
+def test_a_left_out_arc_that_the_cell_does_not_have_is_refused(tmp_path, record, result):
+    kept = without_constraints(result)
+    kept["left_out"].append("setup_falling")
+    with pytest.raises(WriterError, match=r"left out \['setup_falling'\]"):
+        write(tmp_path, record, kept)
+
+
+def test_an_arc_left_out_without_a_word_is_still_missing(tmp_path, record, result):
+    kept = without_constraints(result)
+    kept["left_out"] = ["setup_rising", "min_pulse_width"]
+    with pytest.raises(WriterError, match="missing .*hold_rising"):
+        write(tmp_path, record, kept)
+
+
 def test_yosys_reads(tmp_path, record, result):
     path = write(tmp_path, record, result)
     run = subprocess.run(["yosys", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True,

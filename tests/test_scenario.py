@@ -22,6 +22,7 @@ model_card = "7nm_TT"
 vdd = 0.7
 temp = 25
 stress_time_s = 0
+tables = ["delay", "slew", "capacitance", "leakage", "energy"]
 
 [[corner]]
 name = "tt_0p70v_125c"
@@ -29,6 +30,7 @@ model_card = "7nm_TT"
 vdd = 0.7
 temp = 125
 stress_time_s = 0
+tables = ["delay", "slew", "capacitance", "leakage", "energy"]
 
 [[corner]]
 name = "tt_0p70v_125c_1e8s"
@@ -36,6 +38,7 @@ model_card = "7nm_TT"
 vdd = 0.7
 temp = 125
 stress_time_s = 1e8
+tables = ["delay", "slew", "capacitance", "leakage", "energy", "setup", "hold", "min_pulse_width"]
 """
 
 
@@ -150,3 +153,33 @@ def test_aged_corner_without_a_single_base(tmp_path, old, new, state):
     scenario = load(written(tmp_path, old, new))
     with pytest.raises(ScenarioError, match=f"{state} at 7nm_TT, 0.7 V, 125 C for the aged corner tt_0p70v_125c_1e8s"):
         scenario.base(scenario.corner("tt_0p70v_125c_1e8s"))
+
+
+# table kinds
+
+FRESH_KINDS = ("delay", "slew", "capacitance", "leakage", "energy")
+CONSTRAINTS = ("setup", "hold", "min_pulse_width")
+
+
+def test_ci_searches_constraints_at_the_aged_corner_only_and_the_main_job_everywhere():
+    ci = load(ROOT / "scenarios" / "ci.toml")
+    for entry in ci.corners:
+        wanted = FRESH_KINDS + (CONSTRAINTS if entry.stress_time > 0 else ())
+        assert entry.tables == wanted, entry.corner.name
+        assert entry.writes("setup_rising") == (entry.stress_time > 0)
+        assert entry.writes("rising_edge")
+    main = load(ROOT / "scenarios" / "asap7_bti.toml")
+    assert all(entry.tables == FRESH_KINDS + CONSTRAINTS and not entry.left_out for entry in main.corners)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('tables = ["delay", "slew", "capacitance", "leakage", "energy"]\n', "", "missing key tables"),
+    ('"leakage", "energy"]\n', '"leakage", "energy", "setup_hold"]\n', "unknown table kind setup_hold"),
+    ('"leakage", "energy"]\n', '"leakage", "energy", "hold", "hold"]\n', "names a kind twice"),
+    ('["delay", "slew", "capacitance", "leakage", "energy"]\n', '["delay", "capacitance", "leakage", "energy"]\n',
+     "slew is missing"),
+    ('["delay", "slew", "capacitance", "leakage", "energy"]\n', '"delay"\n', "must be a list"),
+])
+def test_a_garbled_table_list_is_refused(tmp_path, old, new, message):
+    with pytest.raises(ScenarioError, match=message):
+        load(written(tmp_path, old, new))

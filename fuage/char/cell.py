@@ -10,6 +10,7 @@ from fuage.char.bench import Bench, States
 from fuage.char.flop import CellKindError, Flop
 from fuage.char.states import leakage_in, parse_when, slowest
 from fuage.kit import CellRecord, Corner, templates, timing_arcs, when_states
+from fuage.scenario import CONSTRAINT_KINDS, TABLE_KINDS
 from fuage.spice.run import Runner
 
 PS, FF = 1e-12, 1e-15
@@ -30,9 +31,10 @@ def index_of(record: CellRecord, template: str) -> list[list[float]]:
 
 
 def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runner, jobs: int,
-                 refine_delay: bool = True) -> dict:
-    """Every table the shipped cell has. Without `refine_delay` the delay grid stays on the shipped
-    index, which is all an aged corner needs, because its delay and slew come from the fit."""
+                 refine_delay: bool = True, tables: tuple[str, ...] = TABLE_KINDS) -> dict:
+    """Every table the shipped cell has of the kinds in `tables`. Without `refine_delay` the delay grid
+    stays on the shipped index, which is all an aged corner needs, because its delay and slew come
+    from the fit."""
     bench = bench_for(record, corner, netlist, States(runner))
     flop = Flop.from_cell(record.cell)
     label = f"{record.name}_{corner.name}"
@@ -45,7 +47,7 @@ def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runn
     small_load = delay_loads[0]
 
     result = {"cell": record.name, "corner": corner.name, "area": record.cell.attr("area"),
-              "arcs": [], "power": [], "pins": {}, "leakage": {}}
+              "arcs": [], "power": [], "pins": {}, "leakage": {}, "left_out": []}
 
     result["leakage"] = leakage.characterise(bench, flop, runner, when_states(record.cell), small_load, label,
                                              jobs, record.transistors)
@@ -93,6 +95,11 @@ def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runn
 
     tasks = []
     for arc in timing_arcs(record.cell):
+        kind = CONSTRAINT_KINDS.get(arc.timing_type)
+        if kind is not None and kind not in tables:
+            if arc.timing_type not in result["left_out"]:
+                result["left_out"].append(arc.timing_type)
+            continue
         entry = {"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
                  "timing_sense": arc.timing_sense, "when": arc.when, "sdf_cond": None}
         if arc.timing_type == "rising_edge":

@@ -137,7 +137,6 @@ def constraint_table(bench: Bench, flop: Flop, runner: Runner, kind: str, edges:
                       crossing(trials, value, PUSHOUT))
 
     def solve_all(points, solved, axis1, axis2):
-        runner.plan(stage, 3 * len(edges) * len([point for point in points if point not in solved[edges[0]]]))
         with ThreadPoolExecutor(max_workers=len(edges)) as pool:
             found = list(pool.map(lambda edge: solve(points, solved[edge], axis1, axis2,
                                                      lambda point, prediction: search(edge, point, prediction),
@@ -205,7 +204,6 @@ def constraint_table(bench: Bench, flop: Flop, runner: Runner, kind: str, edges:
                     table = solved[edge]
                     guess = estimated_miss(table, axis, along, interval, line, crossings=True) * ratios[edge]
                     jobs_of_lines.append((edge, point, between(table, ends, centre_mean(table, ends) - guess)))
-    runner.plan(stage, 3 * len(jobs_of_lines))
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         for (edge, point, _), result in zip(jobs_of_lines, pool.map(lambda job: search(*job), jobs_of_lines)):
             solved[edge][point] = result
@@ -292,7 +290,6 @@ class PulseTables:
     def table(self, level: int) -> list[float]:
         with self.lock:
             if self.found is None:
-                self.runner.plan("min_pulse_width", 2 * 4 * len(self.slews))
                 levels = [0.0, 1.0]
                 points = [(slew, position) for slew in self.slews for position in levels]
                 solved = solve(points, {}, self.slews, levels, self.search, self.jobs, (extrapolate_log, extrapolate))

@@ -41,8 +41,6 @@ def measure(bench: Bench, flop: Flop, runner: Runner, label: str, points: list[t
     `leakage` gives per output edge the power of the state that the edge ends in; without it the
     energies keep the leakage in.
     """
-    if stage == "delay":
-        runner.plan(stage, 2 * len(points))
     leakage = leakage or {edge: 0.0 for edge in EDGES}
     loads = sorted({load for _, load in points})
     jobs, decks = [], []

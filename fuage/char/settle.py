@@ -75,7 +75,6 @@ def prove(bench: Bench, flop: Flop, runner: Runner, label: str, slews: list[floa
           nominal: dict, leakage: dict[str, float]) -> list[Move]:
     """Every load at the smallest and largest slew, with the settle and the quiet time doubled in turn."""
     points = [(slew, load) for load in loads for slew in (min(slews), max(slews))]
-    runner.plan("settle", 2 * len(VARIANTS) * len(points))
     doubled = {variant: delay.measure(dataclasses.replace(bench, **scales), flop, runner, f"{label}_{variant}", points,
                                       leakage, stage="settle")
                for variant, scales in VARIANTS.items()}

@@ -491,9 +491,9 @@ def check_cell(cell: str, entry, scenario, runner: Runner, allowed: float) -> tu
         raise FileNotFoundError(f"no netlist {netlist}")
     library = read_library(library_path(scenario, corner.name), cells={cell})
 
-    tables = shipped_tables(timing_arcs(record.cell))
+    tables = [table for table in shipped_tables(timing_arcs(record.cell)) if entry.writes(table.timing_type)]
     if not tables:
-        raise SearchError(f"the shipped {cell} has no setup, hold or pulse-width table")
+        raise SearchError(f"{corner.name} writes no setup, hold or pulse-width table of {cell}")
     flop = Flop.from_cell(record.cell)
     captures = Captures(bench_for(record, corner, netlist, States(runner)), flop, runner, f"check_{corner.name}")
 
@@ -530,7 +530,12 @@ def run(scenario_path: Path = SCENARIO, build: Path = BUILD, limits: Path = LIMI
     scenario = load(scenario_path)
     runner = Runner(build)
     corners = []
-    for entry in scenario.corners:
+    # a corner whose scenario leaves every constraint kind out has no table to check
+    checked = [entry for entry in scenario.corners
+               if any(entry.writes(timing_type) for timing_type in KINDS)]
+    if not checked:
+        raise SearchError(f"no corner of {scenario_path} writes setup, hold or pulse-width tables")
+    for entry in checked:
         for cell in scenario.cells:
             started = cpu_seconds()
             rows, captures = check_cell(cell, entry, scenario, runner, allowed)
@@ -538,6 +543,9 @@ def run(scenario_path: Path = SCENARIO, build: Path = BUILD, limits: Path = LIMI
             runner.close()
             corners.append(CornerRun(entry.corner.name, rows, captures.count, len(captures.references),
                                   cpu_seconds() - started))
+    unchecked = [entry.corner.name for entry in scenario.corners if entry not in checked]
+    if unchecked:
+        return corners, f"{runner.summary()}; no table at {', '.join(unchecked)}, whose scenario leaves the constraint kinds out"
     return corners, runner.summary()
 
 

@@ -69,7 +69,6 @@ def measure(record: CellRecord, corner: Corner, vectors: list[dict[str, float]],
             runner: Runner, folder: Path, label: str, stage: str) -> list[dict[Point, dict[str, float]]]:
     """Delay and slew at the points for each shift vector, on a netlist written for that vector."""
     flop = Flop.from_cell(record.cell)
-    runner.plan(stage, 2 * len(points) * len(vectors))
     states = States(runner)
     out = []
     for index, shifts in enumerate(vectors):

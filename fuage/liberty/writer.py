@@ -200,12 +200,21 @@ class CellWriter:
         return lines
 
     def check_arcs(self):
-        """Every shipped timing, power and leakage group must have come back measured, and nothing else."""
+        """Every shipped timing, power and leakage group must have come back measured, and nothing else.
+
+        Timing groups of the types that the characterisation names as left out are not written.
+        """
         pins = self.skeleton.groups("pin")
+        left_out = set(self.result.get("left_out", []))
+        shipped_types = {timing.attr("timing_type") for pin in pins for timing in pin.groups("timing")}
+        if not left_out <= shipped_types:
+            raise WriterError(f"{self.result['cell']}: left out {sorted(left_out - shipped_types)}, which the shipped "
+                              "cell does not have")
         pairs = [
             ("arcs",
              [(pin.args[0], timing.unquoted("related_pin"), timing.attr("timing_type"),
-               timing.unquoted("when") or "") for pin in pins for timing in pin.groups("timing")],
+               timing.unquoted("when") or "") for pin in pins for timing in pin.groups("timing")
+              if timing.attr("timing_type") not in left_out],
              [(arc["pin"], arc["related_pin"], arc["timing_type"], arc.get("when") or "")
               for arc in self.result["arcs"]]),
             ("internal power",

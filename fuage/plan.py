@@ -1,0 +1,132 @@
+"""Captures a scenario run will take, per stage, from the captures a point that each search took before."""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from fuage.duty import Probabilities, cell_states, sequential
+from fuage.kit import CellRecord, load_cell, templates, timing_arcs, when_states
+from fuage.scenario import CONSTRAINT_KINDS, Scenario
+
+# captures all in for a clean .ci/run: 60 minutes on 2 cores at 0.63 s a capture
+CAP = 5700
+
+# Captures a point, read off ci_issue23 (reports/budget.md). A refined delay grid measured 226 and
+# 198 captures for the 98 of the shipped index, a searched setup or hold point 3.4 to 3.7 captures
+# with its refinement, a pulse point 6.4 to 6.7. A refined grid had 9 and 10 loads for the
+# shipped 7.
+DELAY_REFINED = 2.15
+LOADS_REFINED = 9.5 / 7
+SETUP_POINT = 3.6
+HOLD_POINT = 3.6
+PULSE_POINT = 6.6
+REFERENCES = 54
+SETTLE_LOAD = 8
+
+# the fit screens every device, keeps about half and shifts each kept one at two sizes, then four
+# combined vectors, each at five points; the held-out runs take ten vectors and each aged corner's
+# own at four points
+FIT_KEPT = 0.5
+FIT_COMBINED = 4
+FIT_POINTS = 5
+HELDOUT_VECTORS = 10
+HELDOUT_POINTS = 4
+
+# the checks' own captures, as ci_issue23 counted them; the constraint check per cell and corner
+# that writes constraint tables, the held-out check per fitted cell
+CHECKS = {"zero": 12, "aged": 12, "vt": 24, "kdc": 23, "device": 40}
+CONSTRAINT_CHECK = 105
+HELDOUT_CHECK = 94
+
+
+@dataclass
+class Plan:
+    stages: dict[str, int]
+    checks: dict[str, int]
+
+    @property
+    def run(self) -> int:
+        return sum(self.stages.values())
+
+    @property
+    def total(self) -> int:
+        return self.run + sum(self.checks.values())
+
+    def line(self) -> str:
+        return (f"planned: {self.run:,} captures in fuage run and about {sum(self.checks.values()):,} in the checks, "
+                f"{self.total:,} of the {CAP:,} cap")
+
+
+def add(stages: dict[str, int], stage: str, captures: float):
+    stages[stage] = stages.get(stage, 0) + round(captures)
+
+
+def pin_toggles(record: CellRecord, clock: str) -> int:
+    """Toggles of the pin stage: one per clock `when`, one per output level for each other input's."""
+    count = 0
+    for pin in record.cell.groups("pin"):
+        if pin.unquoted("direction") != "input":
+            continue
+        whens = {power.unquoted("when") for power in pin.groups("internal_power")}
+        count += len(whens) * (1 if pin.args[0] == clock else 2)
+    return count
+
+
+def corner_stages(record: CellRecord, fresh: bool, writes) -> dict[str, int]:
+    """One cell at one corner: its delay grid refined when fresh, every constraint kind it writes."""
+    shipped = templates(record.header)
+    slews, loads = (len(index) for index in shipped["delay_template_7x7"].indices)
+    constraint = len(shipped["constraint_template_7x7"].indices[0])
+    pulse = len(shipped["mpw_constraint_template_7x7"].indices[0])
+    stages: dict[str, int] = {}
+    add(stages, "delay", 2 * slews * loads * (DELAY_REFINED if fresh else 1))
+    add(stages, "settle", SETTLE_LOAD * loads * (LOADS_REFINED if fresh else 1))
+    add(stages, "leakage", len(when_states(record.cell)))
+    clock = sequential(record.cell).clock
+    add(stages, "pins", 2 * pulse * pin_toggles(record, clock))
+    searched = False
+    for arc in timing_arcs(record.cell):
+        kind = CONSTRAINT_KINDS.get(arc.timing_type)
+        if kind is None or not writes(arc.timing_type):
+            continue
+        searched = True
+        tables = len([name for name in arc.tables if name.endswith("_constraint")])
+        if kind == "setup":
+            add(stages, "setup_rising", tables * constraint * constraint * SETUP_POINT)
+        elif kind == "hold":
+            add(stages, "hold_rising", tables * constraint * constraint * HOLD_POINT)
+        else:
+            add(stages, "min_pulse_width", tables * pulse * PULSE_POINT)
+    if searched:
+        add(stages, "references", REFERENCES)
+    return stages
+
+
+def plan(scenario: Scenario) -> Plan:
+    stages: dict[str, int] = {}
+    probabilities = Probabilities(scenario.signal_probability, scenario.clock_duty,
+                                  scenario.scan_enable_probability, scenario.scan_data_probability)
+    duty_corner = next((entry for entry in scenario.corners if entry.stress_time > 0), scenario.corners[0])
+    for cell in scenario.duty_cells:
+        record = load_cell(cell, duty_corner.corner.process)
+        add(stages, "duty", len(cell_states(sequential(record.cell), probabilities)))
+
+    checks = dict(CHECKS)
+    checks["duty"] = stages["duty"]
+    aged = [entry for entry in scenario.corners if entry.stress_time > 0]
+    for entry in scenario.corners:
+        for cell in scenario.cells:
+            record = load_cell(cell, entry.corner.process)
+            for stage, count in corner_stages(record, entry.stress_time == 0, entry.writes).items():
+                add(stages, stage, count)
+            if any(entry.writes(timing_type) for timing_type in CONSTRAINT_KINDS):
+                checks["constraint"] = checks.get("constraint", 0) + CONSTRAINT_CHECK
+
+    if aged:
+        for cell in scenario.cells:
+            devices = len(load_cell(cell, aged[0].corner.process).transistors)
+            kept = round(devices * FIT_KEPT)
+            add(stages, "fit", 2 * (devices + (2 * kept + FIT_COMBINED) * FIT_POINTS))
+            add(stages, "heldout", 2 * HELDOUT_POINTS * (HELDOUT_VECTORS + len(aged)))
+            checks["heldout"] = checks.get("heldout", 0) + HELDOUT_CHECK
+    return Plan(stages, checks)

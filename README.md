@@ -23,6 +23,15 @@ is our own.
     make run      # the main job: fuage run scenarios/ci.toml
     make check    # the tests: unit tests, the CI sample, every fuage check, signoff, the report
 
+The CI sample (`scenarios/ci.toml`) names per corner the table kinds that it writes, so that a clean
+`.ci/run` stays within its budget of 5,700 captures. At the fresh corners tt_0p70v_25c and
+tt_0p70v_125c it writes delay, slew, pin capacitance, leakage and energy, and leaves out the
+setup_rising, hold_rising and min_pulse_width groups, which it searches at tt_0p70v_125c_1e8s only.
+The Liberty of a fresh corner says so in its header, and signoff notes the missing setup and hold
+there. The main scenario (`scenarios/asap7_bti.toml`) writes every table kind at every corner.
+`fuage run` prints its planned captures by stage at the start and its count against the cap at the
+end.
+
 The machine must provide ngspice 45 with OSDI support, the ASAP7 kit under `$PDK_ROOT/asap7`,
 OpenROAD-flow-scripts under `$FLOW_HOME` (for the shipped Liberty headers and arcs), OpenSTA (`sta`),
 Yosys, and `signoff`, the sign-off command of this project. The CI sample has two signoff
