@@ -133,3 +133,32 @@ In ci_issue23 the delay stage took 0.845 s of CPU a capture and the settle proof
 state decks 698 s in all. The whole `.ci/run` took 0.650 s of wall time a capture, above the 0.63 s
 at which the 5,700-capture cap is set, so a sample at the cap would not end within 60 minutes at
 this rate (`design:budget:capture_time`).
+
+## The CI sample within the cap
+
+From 7e80405 on, the CI sample searches setup, hold and pulse-width tables at tt_0p70v_125c_1e8s
+only, and writes delay, slew, pin capacitance, leakage and energy at the two fresh corners. `fuage
+run` plans every stage before it starts (`fuage/plan.py`) and prints the plan and, at its end, its
+count against the cap. The planned count of the sample, by cell:
+
+| part | stages | planned captures |
+|---|---|---|
+| DFFHQNx1_ASAP7_75t_R at tt_0p70v_25c and tt_0p70v_125c | delay 211 and settle 76 each, pins 112 and leakage 8 each | 814 |
+| DFFHQNx1_ASAP7_75t_R at tt_0p70v_125c_1e8s | delay 98, settle 56, pins 112, leakage 8, setup_rising 353, hold_rising 353, min_pulse_width 184, references 54 | 1,218 |
+| DFFHQNx1_ASAP7_75t_R fit on tt_0p70v_125c | fit 328, heldout 88 | 416 |
+| duty stage of the six cells | duty 72 | 72 |
+| `fuage run` | | 2,520 |
+| the checks | constraint 105, heldout 94, duty 72, device 40, vt 24, kdc 23, zero 12, aged 12 | 382 |
+| all in | | 2,902 of 5,700 |
+
+Each stage's first estimate, which the progress line prints from the first line on, against its
+count in the build of 7e80405 (`fuage run scenarios/ci.toml` with 6 workers, 2026-12-21): delay 520
+and 522, settle 208 and 208, pins 336 and 336, leakage 24 and 24, duty 72 and 72, setup_rising 353
+and 366 (3.6% short), hold_rising 353 and 360, min_pulse_width 184 and 186, references 54 and 54, fit
+328 and 328, heldout 88 and 88; `fuage run` 2,520 and 2,544. By corner it took 426, 390 and 1,240
+captures, against 1,371, 1,318 and 1,240 in ci_issue23. Before, the first estimates of ci_issue23
+were those of the stage's first table only (delay 98 against 522, min_pulse_width 112 against 552,
+setup_rising 294 against 1,072).
+
+With DHLx1 and ICGx1 the sample is planned at about 6,800 captures (`design:budget:capture_time`).
+
