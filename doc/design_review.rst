@@ -612,7 +612,10 @@ plan's own review table.
      - budget
      - A cap of 5,700 captures all in, constraints searched in CI at the aged corner only, then the
        named cuts.
-     - Not built yet (``design:budget:capture_time``).
+     - Constraints are searched at tt_0p70v_125c_1e8s only (``scenarios/ci.toml``,
+       ``tests/test_scenario.py::test_ci_searches_constraints_at_the_aged_corner_only_and_the_main_job_everywhere``),
+       and ``fuage run`` plans and prints its captures against the cap (``tests/test_plan.py``). The
+       named cuts wait for the path cells (``design:budget:capture_time``).
 
 Review of settled captures from stored states
 ---------------------------------------------

@@ -77,7 +77,8 @@ other, so their seconds a capture are higher than in a CI run alone; the ratio i
 
 Delay, fit and held-out decks changed only by the current tolerance, leakage and duty not at all, so
 their differences show how much the two runs' conditions differed. The whole run took 35% less CPU
-a capture. The capture counts grew by six (`design:budget:capture_counts`).
+a capture. The capture counts grew by six (`design:budget:capture_counts`, a row since retired,
+because a search's count moves with values at the hundredth of a ps).
 
 Run alone on the same two cores, the difference is smaller. `fuage run` of f3b0dfe (today_before)
 took 0.852 s of CPU a capture and 34 min 55 s, and the same stage of ci_issue16_1 on 6e1c9c8 took
