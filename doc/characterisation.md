@@ -114,6 +114,15 @@ Three checks hold a build to these times.
   load (stage `settle`), and its worst figures per load go into the characterisation file and the
   run's output.
 
+In ci_issue23 the proof passed at every load of DFFHQNx1. Each load's largest move, as a size, ranged over
+the loads as follows:
+
+| corner | loads | settle doubled: delay or slew, energy | quiet doubled: delay or slew, energy |
+|---|---|---|---|
+| tt_0p70v_25c | 10, 0.72 to 46.08 fF | 0.0024 to 0.0035 ps, 0.12 to 0.13% | 0.0096 to 0.0117 ps, 0.13 to 0.14% |
+| tt_0p70v_125c | 9 | 0.0025 to 0.0044 ps, 0.10 to 0.17% | 0.031 to 0.036 ps, 0.16 to 0.17% |
+| tt_0p70v_125c_1e8s | 7 | 0.0031 to 0.0050 ps, 0.13 to 0.19% | 0.034 to 0.038 ps, 0.18 to 0.19% |
+
 Doubling proves the quiet by that rule, but the delay has not stopped moving. cell_fall at 5 ps and
 0.72 fF at tt_0p70v_125c moves by 0.027 to 0.047 ps at every doubling of the quiet from 60 ps up to
 7.68 ns, 0.276 ps in all. Net 13 of the kit netlist, between the PFETs M16 and M17, is pushed above

@@ -19,6 +19,7 @@ the runner prints their CPU as the stage `states`.
 | `fuage run scenarios/ci.toml` on f3b0dfe (today_before), 2 workers, TERM and COLUMNS unset, under `taskset -c 0,1`, 2026-12-20 right after ci_issue16_1 (no cache), no other job on the machine | as ci_final8 | 4,205 in `fuage run` | 3,582 s in `fuage run` (0.852 s a capture) | 34 min 55 s for `fuage run` | 2 |
 | `.ci/run` on a clean clone of eaba55b (ci_issue16_2), HOME empty, TERM and COLUMNS unset, under `taskset -c 0,1`, 2026-12-20 (no cache), no other job on the machine | as ci_issue16_1 | 4,803: 4,211 in `fuage run`, 592 in the checks | 2,760 s user for the whole `.ci/run` (135% of one core on average), 2,399 s of it in `fuage run` (0.570 s a capture) | 34 min 55 s for the whole `.ci/run` (0.436 s a capture), 25 min 4 s in `fuage run` | 2 |
 | `.ci/run` on a clean clone of a53890a (ci_issue23), HOME empty, TERM and COLUMNS unset, under `taskset -c 0,1`, 2026-12-21 (no cache), no other job on the machine | as ci_issue16_1, with every capture from a settled stored state and the settle proof | 5,009: 4,417 in `fuage run` (1,371, 1,318 and 1,240 at the corners, 24 of the fit's from its own cache), 592 in the checks | 4,530 s user and 208 s system for the whole `.ci/run` (146% of one core on average), 3,828 s of it in `fuage run` (0.867 s a capture, 698 s of it in state decks) | 54 min 13 s for the whole `.ci/run` (0.650 s a capture), 38 min 36 s in `fuage run`, 3 min 39 s of unit tests | 2 |
+| `.ci/run` on a clean clone of c8fe24a (ci_issue24), HOME empty, TERM and COLUMNS unset, under `taskset -c 0,1`, 2026-12-21 (no cache), no other job on the machine | DFFHQNx1_ASAP7_75t_R with constraints searched at tt_0p70v_125c_1e8s only, the fit, the duty stage of six cells, every check | 2,928: 2,544 in `fuage run` (426, 390 and 1,240 at the corners, 24 of the fit's from its own cache, 2,520 planned), 384 in the checks (382 planned) | 3,768 s user and 188 s system for the whole `.ci/run` (132% of one core on average), 3,180 s of it in `fuage run` (1.250 s a capture, 754 s of it in state decks) | 49 min 51 s for the whole `.ci/run` (1.022 s a capture), 35 min 5 s in `fuage run`, 4 min 14 s of unit tests | 2 |
 
 Captures by stage, from `fuage run scenarios/ci.toml` on d2c2d2c (before) and on 0b4154d (after), both
 on 2026-12-20. The counts do not depend on the number of workers or on the cache, because every wave
@@ -162,4 +163,14 @@ were those of the stage's first table only (delay 98 against 522, min_pulse_widt
 setup_rising 294 against 1,072).
 
 With DHLx1 and ICGx1 the sample is planned at about 6,800 captures (`design:budget:capture_time`).
+
+ci_issue24 counted each stage of `fuage run` as the build of 7e80405 did, and every first estimate
+was the same plan (2,520 against 2,544). The checks simulated 384 captures: constraint 107 at
+tt_0p70v_125c_1e8s only, heldout 94, duty 72 (as the duty stage), device 40, vt 24, kdc 23 (5 more
+from its cache), zero 12 and aged 12, against 382 planned. Its ngspice CPU a capture ran 8 to 20%
+above ci_issue23's in every stage, also in the leakage (9.03 against 8.39 s) and duty (1.05 against 0.92 s) stages, whose decks did not
+change, so the machine ran slower than an hour before. All in, the run took 1.022 s of wall time a
+capture: the state decks (754 s of CPU), the unit tests, signoff and the checks' references do not
+shrink with the sample, so the 0.63 s a capture at which the cap is set does not hold for a sample
+this small (`design:budget:capture_time`).
 
