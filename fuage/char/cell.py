@@ -8,6 +8,7 @@ from pathlib import Path
 from fuage.char import constraint, delay, energy, leakage, settle
 from fuage.char.bench import Bench, States
 from fuage.char.flop import CellKindError, Flop
+from fuage.char.latch import Latch
 from fuage.char.states import leakage_in, parse_when, slowest
 from fuage.kit import CellRecord, Corner, templates, timing_arcs, when_states
 from fuage.scenario import CONSTRAINT_KINDS, TABLE_KINDS
@@ -36,7 +37,7 @@ def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runn
     stays on the shipped index, which is all an aged corner needs, because its delay and slew come
     from the fit."""
     bench = bench_for(record, corner, netlist, States(runner))
-    flop = Flop.from_cell(record.cell)
+    flop = storage(record.cell)
     label = f"{record.name}_{corner.name}"
 
     shipped = templates(record.header)
@@ -47,7 +48,7 @@ def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runn
     small_load = delay_loads[0]
 
     result = {"cell": record.name, "corner": corner.name, "area": record.cell.attr("area"),
-              "arcs": [], "power": [], "pins": {}, "leakage": {}, "left_out": []}
+              "arcs": [], "power": [], "pins": {}, "leakage": {}, "left_out": [], "settle": []}
 
     result["leakage"] = leakage.characterise(bench, flop, runner, when_states(record.cell), small_load, label,
                                              jobs, record.transistors)
@@ -55,12 +56,15 @@ def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runn
     edge_leakage = {edge: leakage_in(result["leakage"], flop.after_edge(edge)) for edge in delay.EDGES}
 
     def delay_arc(arc, entry):
-        # a flip-flop with D and CLK alone has one side state per output edge
-        states = [delay.characterise(bench, flop, runner, delay_slews, delay_loads, label, edge_leakage)
-                  if refine_delay else delay.fixed(bench, flop, runner, delay_slews, delay_loads, label, edge_leakage)]
+        # a flip-flop or latch with D and CLK alone has one side state per output edge
+        through = arc.timing_type == "combinational"
+        name = f"{label}_through" if through else label
+        measure = delay.characterise if refine_delay else delay.fixed
+        states = [measure(bench, flop, runner, delay_slews, delay_loads, name, edge_leakage, through=through)]
         refined = states[0]
-        proof = settle.prove(bench, flop, runner, label, refined.axis1, refined.axis2, refined.values, edge_leakage)
-        result["settle"] = settle.summary(proof)
+        proof = settle.prove(bench, flop, runner, name, refined.axis1, refined.axis2, refined.values, edge_leakage,
+                             through=through)
+        result["settle"] += [dict(row, arc=f"{arc.related_pin} to {arc.pin}") for row in settle.summary(proof)]
         entry["index_1"], entry["index_2"] = refined.axis1, refined.axis2
         entry["tables"] = worst_tables(states, delay.TIMING)
         entry["misses"] = len(refined.misses)
@@ -75,7 +79,7 @@ def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runn
         kind = arc.timing_type.split("_")[0]
         edges = [name.split("_")[0] for name in arc.tables]
         refined = constraint.constraint_table(bench, flop, runner, kind, edges, constraint_slews,
-                                              small_load, jobs, label, references)
+                                              small_load, jobs, label, references, stage=arc.timing_type)
         entry["index_1"], entry["index_2"] = refined.axis1, refined.axis2
         entry["tables"] = {f"{edge}_constraint": refined.table(f"{edge}_constraint") for edge in edges}
         return []
@@ -86,10 +90,12 @@ def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runn
     def pulse_arc(arc, entry):
         level = parse_when(arc.when)[flop.data]
         entry["index_1"] = pulse_slews
-        # the two polarities' grids run side by side
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            rise, fall = pool.map(lambda high: pulses[high].table(level), (True, False))
-        entry["tables"] = {"rise_constraint": rise, "fall_constraint": fall}
+        # rise_constraint is the high pulse and fall_constraint the low one; a latch has only its open pulse
+        highs = {"rise_constraint": True, "fall_constraint": False}
+        names = [name for name in arc.tables if name in highs]
+        with ThreadPoolExecutor(max_workers=len(names)) as pool:
+            found = pool.map(lambda name: pulses[highs[name]].table(level), names)
+            entry["tables"] = dict(zip(names, found))
         entry["sdf_cond"] = arc.when.replace("!", "~")
         return []
 
@@ -102,9 +108,9 @@ def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runn
             continue
         entry = {"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
                  "timing_sense": arc.timing_sense, "when": arc.when, "sdf_cond": None}
-        if arc.timing_type == "rising_edge":
+        if arc.timing_type == "rising_edge" or (arc.timing_type == "combinational" and isinstance(flop, Latch)):
             tasks.append((delay_arc, arc, entry))
-        elif arc.timing_type in ("setup_rising", "hold_rising"):
+        elif arc.timing_type in constraint_types(flop):
             tasks.append((constraint_arc, arc, entry))
         elif arc.timing_type == "min_pulse_width":
             tasks.append((pulse_arc, arc, entry))
@@ -121,6 +127,22 @@ def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runn
             result["power"] += future.result()
         result["power"] += pins.result()
     return result
+
+
+def storage(cell) -> Flop | Latch:
+    """The cell's flip-flop or latch."""
+    if cell.groups("ff"):
+        return Flop.from_cell(cell)
+    if cell.groups("latch"):
+        return Latch.from_cell(cell)
+    raise CellKindError(f"{cell.args[0]} has no ff or latch group")
+
+
+def constraint_types(flop: Flop | Latch) -> tuple[str, str]:
+    """Setup and hold are timed to the rising clock of a flip-flop and to the closing edge of a latch."""
+    if isinstance(flop, Latch):
+        return ("setup_falling", "hold_falling") if flop.transparent else ("setup_rising", "hold_rising")
+    return ("setup_rising", "hold_rising")
 
 
 def worst_tables(states, names) -> dict[str, list[list[float]]]:

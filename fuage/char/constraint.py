@@ -14,6 +14,8 @@ from fuage.char.search import crossing, final_slope, threshold
 from fuage.spice.run import Runner
 
 PUSHOUT = 0.10
+# a held latch output fails once it strays this share of VDD from its level
+EXCURSION = 0.10
 BRACKET = 0.1e-12
 COLD_GUESS = 10e-12
 COLD_STEP = 10e-12
@@ -45,11 +47,24 @@ class Capture:
         result = self.runner.run_one(deck)
         return result["delay"][0] if result.get("delay") else None
 
+    def excursion(self, point) -> float:
+        """How far the held output strayed, as push-out: the limit where it reaches EXCURSION of VDD."""
+        deck = self.bench.deck("excursion", [point], f"{self.label}_{next(SERIAL):05d}",
+                               expect={"final": 1, "peak": 1}, captures=1, options=OPTIONS, stage=self.stage)
+        result = self.runner.run_one(deck)
+        return excursion_pushout(result["peak"][0], int(point.values["held"]), self.bench.vdd)
+
     def reference(self, point) -> float:
         delay = self.delay(point, "references")
         if delay is None:
             raise RuntimeError(f"{self.label}: the reference capture failed, so no push-out can be taken")
         return delay
+
+
+def excursion_pushout(peak: float, held: int, vdd: float) -> float:
+    """Push-out equivalent of a held output's furthest excursion: PUSHOUT at EXCURSION of VDD."""
+    strayed = peak if held == 0 else vdd - peak
+    return PUSHOUT * max(strayed, 0.0) / (EXCURSION * vdd)
 
 
 class References:
@@ -70,27 +85,24 @@ class References:
         self.locks: dict[tuple[str, int, float], threading.Lock] = {}
         self.lock = threading.Lock()
 
-    def point(self, kind: str, level: int, clock_slew: float):
-        if kind == "low_pulse":
-            wide = 300e-12 + 2 * clock_slew * RAMP
-            point = self.flop.pulse_point(self.bench, level, False, clock_slew, wide, self.load)
+    def point(self, kind: str, level: int, slew: float):
+        if kind in ("low_pulse", "high_pulse"):
+            wide = 300e-12 + 2 * slew * RAMP
+            point = self.flop.pulse_point(self.bench, level, kind == "high_pulse", slew, wide, self.load)
         else:
-            far = 200e-12 + (self.slews[-1] + clock_slew) * RAMP
-            new = level if kind == "setup" else 1 - level
-            point = self.flop.constraint_point(self.bench, kind, "rise" if new else "fall", self.slews[0],
-                                               clock_slew, far, self.load)
+            point = self.flop.reference_point(self.bench, kind, level, slew, self.slews, self.load)
         # A reference writes its own state. Its long quiet wait before the clock edge cost twice the
         # Newton iterations at 25 C when it started from a stored state.
         point.stored = False
         return point
 
-    def get(self, kind: str, level: int, clock_slew: float) -> float:
-        key = (kind, level, clock_slew)
+    def get(self, kind: str, level: int, slew: float) -> float:
+        key = (kind, level, slew)
         with self.lock:
             guard = self.locks.setdefault(key, threading.Lock())
         with guard:
             if key not in self.found:
-                self.found[key] = self.capture.reference(self.point(kind, level, clock_slew))
+                self.found[key] = self.capture.reference(self.point(kind, level, slew))
             return self.found[key]
 
 
@@ -109,7 +121,7 @@ def start(prediction: Prediction) -> tuple[float, float, float | None]:
 
 def constraint_table(bench: Bench, flop: Flop, runner: Runner, kind: str, edges: list[str],
                      slews: list[float], load: float, jobs: int, label: str,
-                     references: References | None = None) -> Refined:
+                     references: References | None = None, stage: str | None = None) -> Refined:
     """Setup or hold tables of the given data edges over data slew (index_1) by clock slew (index_2).
 
     Each table is solved in waves, every point started from its solved neighbours. Refinement
@@ -119,17 +131,23 @@ def constraint_table(bench: Bench, flop: Flop, runner: Runner, kind: str, edges:
     index, so a point that either needs goes into both.
     """
     references = references or References(bench, flop, runner, slews, load, label)
-    stage = f"{kind}_rising"
+    stage = stage or f"{kind}_rising"
     captures = {edge: Capture(bench, flop, runner, f"{label}_{kind}_{edge}", stage) for edge in edges}
+    held = flop.criterion(kind) == "excursion"
 
     def search(edge: str, point, prediction: Prediction) -> Solved:
         data_slew, clock_slew = point
-        reference = references.get(kind, captured_level(kind, edge), clock_slew)
+        if held:
+            def pushout(offset: float) -> float | None:
+                built = flop.constraint_point(bench, kind, edge, data_slew, clock_slew, offset, load)
+                return captures[edge].excursion(built)
+        else:
+            reference = references.get(kind, captured_level(kind, edge), flop.reference_slew(data_slew, clock_slew))
 
-        def pushout(offset: float) -> float | None:
-            built = flop.constraint_point(bench, kind, edge, data_slew, clock_slew, offset, load)
-            delay = captures[edge].delay(built)
-            return None if delay is None else delay / reference - 1
+            def pushout(offset: float) -> float | None:
+                built = flop.constraint_point(bench, kind, edge, data_slew, clock_slew, offset, load)
+                delay = captures[edge].delay(built)
+                return None if delay is None else delay / reference - 1
 
         guess, step, slope = start(prediction)
         value, trials = threshold(pushout, guess, step, BRACKET, PUSHOUT, slope=slope)
@@ -272,7 +290,7 @@ class PulseTables:
 
     def search(self, point, prediction: Prediction) -> Solved:
         slew, level = point[0], int(point[1])
-        reference = self.references.get("hold" if self.high else "low_pulse", level, slew)
+        reference = self.references.get(self.flop.pulse_reference(self.high), level, slew)
 
         def pushout(width: float) -> float | None:
             built = self.flop.pulse_point(self.bench, level, self.high, slew, width, self.load)

@@ -35,12 +35,14 @@ def edge_values(bench: Bench, point, result: dict[str, float], load: float, edge
 
 
 def measure(bench: Bench, flop: Flop, runner: Runner, label: str, points: list[tuple[float, float]],
-            leakage: dict[str, float] | None = None, stage: str = "delay") -> dict[tuple[float, float], dict]:
+            leakage: dict[str, float] | None = None, stage: str = "delay",
+            through: bool = False) -> dict[tuple[float, float], dict]:
     """Both output edges at every (slew, load) point, each a capture from the state it switches away from.
 
     `leakage` gives per output edge the power of the state that the edge ends in; without it the
-    energies keep the leakage in.
+    energies keep the leakage in. With `through` the timed edge is the data edge of an open latch.
     """
+    make = flop.through_point if through else flop.delay_point
     leakage = leakage or {edge: 0.0 for edge in EDGES}
     loads = sorted({load for _, load in points})
     jobs, decks = [], []
@@ -49,7 +51,7 @@ def measure(bench: Bench, flop: Flop, runner: Runner, label: str, points: list[t
         for edge in EDGES:
             for first in range(0, len(slews), CHUNK):
                 chunk = slews[first:first + CHUNK]
-                built = [flop.delay_point(bench, slew, load, edge) for slew in chunk]
+                built = [make(bench, slew, load, edge) for slew in chunk]
                 decks.append(bench.deck("clk_to_q", built, f"{label}_{edge}_{next(SERIAL):04d}",
                                         expect={name: len(chunk) for name in MEASURED},
                                         captures=len(chunk), stage=stage))
@@ -71,13 +73,13 @@ def missed(name: str, guess: float, measured: float) -> bool:
 
 
 def characterise(bench: Bench, flop: Flop, runner: Runner, slews: list[float], loads: list[float],
-                 label: str, leakage: dict[str, float]) -> Refined:
-    return refine(slews, loads, lambda points, known: measure(bench, flop, runner, label, points, leakage),
-                  missed)
+                 label: str, leakage: dict[str, float], through: bool = False) -> Refined:
+    return refine(slews, loads, lambda points, known: measure(bench, flop, runner, label, points, leakage,
+                                                              through=through), missed)
 
 
 def fixed(bench: Bench, flop: Flop, runner: Runner, slews: list[float], loads: list[float], label: str,
-          leakage: dict[str, float]) -> Refined:
+          leakage: dict[str, float], through: bool = False) -> Refined:
     """The grid as given, with no refinement."""
     points = [(slew, load) for slew in slews for load in loads]
-    return Refined(list(slews), list(loads), measure(bench, flop, runner, label, points, leakage))
+    return Refined(list(slews), list(loads), measure(bench, flop, runner, label, points, leakage, through=through))

@@ -57,6 +57,80 @@ class ClockAndData:
         clock, data, ready = self.reach(bench, levels[self.clock], levels[self.data], self.out(stored), load)
         return {self.clock: clock, self.data: data}, ready
 
+    # clock to output
+
+    def delay_point(self, bench: Bench, slew: float, load: float, edge: str) -> Point:
+        """The output's `edge` on a clock edge of the given slew, from the state it switches away from."""
+        ramp = slew * RAMP
+        level = 1 if edge == "rise" else 0
+        new = level if not self.inverting else 1 - level
+        clock, data, free = self.write(bench, 1 - new, load)
+
+        data.ramp(free + GAP, new)
+        start = data.end + bench.quiet + GAP
+        clock.ramp(start + ramp / 2, 1, slew)
+        stop = start + ramp + bench.window(load)
+
+        lower, upper = number(0.1 * bench.vdd), number(0.9 * bench.vdd)
+        values = {"slew": number(slew), "load": number(load), "clock": self.clock, "pin": self.output,
+                  "clock_edge": "rise", "edge": edge,
+                  "first": lower if edge == "rise" else upper, "second": upper if edge == "rise" else lower}
+        return Point({self.clock: clock, self.data: data}, {self.output: load}, stop + 1e-12, values,
+                     {"start": start, "guard": start, "stop": stop}, origin=free + STATE_ORIGIN,
+                     held={self.output: 1 - level})
+
+    def after_edge(self, edge: str) -> dict[str, int]:
+        """Pin levels once a clock-to-output capture of `edge` has settled."""
+        level = 1 if edge == "rise" else 0
+        return {self.clock: 1, self.data: level if not self.inverting else 1 - level, self.output: level}
+
+    # minimum pulse width
+
+    def pulse_point(self, bench: Bench, data_level: int, high: bool, slew: float, width: float,
+                    load: float) -> Point:
+        """Capture `data_level` through a clock pulse of the given width.
+
+        A high pulse must let the slave take the new state; a low pulse must let
+        the master take it before the next rising edge.
+        """
+        ramp = slew * RAMP
+        written = 1 - data_level
+        clock, data, free = self.write(bench, written, load)
+        if high:
+            data.ramp(free + GAP, data_level)
+            middle = data.end + bench.quiet + ramp / 2
+            clock.pulse(middle, width, slew)
+            start = middle - ramp / 2
+        else:
+            clock.ramp(free + GAP, 1)
+            data.ramp(clock.end + bench.quiet, data_level)
+            middle = data.end + bench.quiet + ramp / 2
+            clock.pulse(middle, width, slew)
+            # the timed edge is the one that ends the low pulse, and the pulse's falling edge already
+            # moves the output by a few mV
+            start = middle + width / 2
+            return self.capture(bench, clock, data, start, data_level, load, free, written, guard=middle - ramp / 2)
+        return self.capture(bench, clock, data, start, data_level, load, free, written)
+
+    def after_last(self, bench: Bench, load: float) -> float:
+        """Time after the last edge of a setup, hold or pulse capture."""
+        return bench.tail(load)
+
+    def capture(self, bench: Bench, clock: Wave, data: Wave, start: float, captured: int,
+                load: float, free: float, written: int, edge: str = "rise", guard: float | None = None) -> Point:
+        """A capture timed from the clock edge at `start`; the output is held to its settled level at `guard`."""
+        level = self.out(captured)
+        stop = max(clock.end, data.end) + self.after_last(bench, load)
+        settled = f"< {number(0.1 * bench.vdd)}" if level == 0 else f"> {number(0.9 * bench.vdd)}"
+        values = {
+            "label": f"capture {self.output} to {level}",
+            "clock": self.clock, "pin": self.output, "clock_edge": edge,
+            "edge": "rise" if level else "fall", "settled": settled,
+        }
+        return Point({self.clock: clock, self.data: data}, {self.output: load}, stop, values,
+                     {"start": start, "guard": start if guard is None else guard, "at_end": stop - 1e-12},
+                     origin=free + STATE_ORIGIN, held={self.output: self.out(written)})
+
 
 @dataclass
 class Flop(ClockAndData):
@@ -103,33 +177,6 @@ class Flop(ClockAndData):
         free = clock.end + bench.settle(load)
         return clock, data, free
 
-    # clock to output
-
-    def delay_point(self, bench: Bench, slew: float, load: float, edge: str) -> Point:
-        """The output's `edge` on a clock edge of the given slew, from the state it switches away from."""
-        ramp = slew * RAMP
-        level = 1 if edge == "rise" else 0
-        new = level if not self.inverting else 1 - level
-        clock, data, free = self.write(bench, 1 - new, load)
-
-        data.ramp(free + GAP, new)
-        start = data.end + bench.quiet + GAP
-        clock.ramp(start + ramp / 2, 1, slew)
-        stop = start + ramp + bench.window(load)
-
-        lower, upper = number(0.1 * bench.vdd), number(0.9 * bench.vdd)
-        values = {"slew": number(slew), "load": number(load), "clock": self.clock, "pin": self.output,
-                  "clock_edge": "rise", "edge": edge,
-                  "first": lower if edge == "rise" else upper, "second": upper if edge == "rise" else lower}
-        return Point({self.clock: clock, self.data: data}, {self.output: load}, stop + 1e-12, values,
-                     {"start": start, "guard": start, "stop": stop}, origin=free + STATE_ORIGIN,
-                     held={self.output: 1 - level})
-
-    def after_edge(self, edge: str) -> dict[str, int]:
-        """Pin levels once a clock-to-output capture of `edge` has settled."""
-        level = 1 if edge == "rise" else 0
-        return {self.clock: 1, self.data: level if not self.inverting else 1 - level, self.output: level}
-
     # setup and hold
 
     def constraint_point(self, bench: Bench, kind: str, data_edge: str, data_slew: float,
@@ -161,48 +208,24 @@ class Flop(ClockAndData):
         # settled level where the earlier of the two timed edges begins
         return self.capture(bench, clock, data, middle - clock_ramp / 2, captured, load, free, written, guard=base)
 
-    def capture(self, bench: Bench, clock: Wave, data: Wave, start: float, captured: int,
-                load: float, free: float, written: int, edge: str = "rise", guard: float | None = None) -> Point:
-        """A capture timed from the clock edge at `start`; the output is held to its settled level at `guard`."""
-        level = self.out(captured)
-        stop = max(clock.end, data.end) + bench.tail(load)
-        settled = f"< {number(0.1 * bench.vdd)}" if level == 0 else f"> {number(0.9 * bench.vdd)}"
-        values = {
-            "label": f"capture {self.output} to {level}",
-            "clock": self.clock, "pin": self.output, "clock_edge": edge,
-            "edge": "rise" if level else "fall", "settled": settled,
-        }
-        return Point({self.clock: clock, self.data: data}, {self.output: load}, stop, values,
-                     {"start": start, "guard": start if guard is None else guard, "at_end": stop - 1e-12},
-                     origin=free + STATE_ORIGIN, held={self.output: self.out(written)})
+    # references of the constraint searches
 
-    # minimum pulse width
+    def criterion(self, kind: str) -> str:
+        return "delay"
 
-    def pulse_point(self, bench: Bench, data_level: int, high: bool, slew: float, width: float,
-                    load: float) -> Point:
-        """Capture `data_level` through a clock pulse of the given width.
+    def reference_slew(self, data_slew: float, clock_slew: float) -> float:
+        """The slew that a reference depends on: the clock's, because the data edge is far away."""
+        return clock_slew
 
-        A high pulse must let the slave take the new state; a low pulse must let
-        the master take it before the next rising edge.
-        """
-        ramp = slew * RAMP
-        written = 1 - data_level
-        clock, data, free = self.write(bench, written, load)
-        if high:
-            data.ramp(free + GAP, data_level)
-            middle = data.end + bench.quiet + ramp / 2
-            clock.pulse(middle, width, slew)
-            start = middle - ramp / 2
-        else:
-            clock.ramp(free + GAP, 1)
-            data.ramp(clock.end + bench.quiet, data_level)
-            middle = data.end + bench.quiet + ramp / 2
-            clock.pulse(middle, width, slew)
-            # the timed edge is the one that ends the low pulse, and the pulse's falling edge already
-            # moves the output by a few mV
-            start = middle + width / 2
-            return self.capture(bench, clock, data, start, data_level, load, free, written, guard=middle - ramp / 2)
-        return self.capture(bench, clock, data, start, data_level, load, free, written)
+    def reference_point(self, bench: Bench, kind: str, level: int, slew: float, slews: list[float],
+                        load: float) -> Point:
+        far = 200e-12 + (slews[-1] + slew) * RAMP
+        new = level if kind == "setup" else 1 - level
+        return self.constraint_point(bench, kind, "rise" if new else "fall", slews[0], slew, far, load)
+
+    def pulse_reference(self, high: bool) -> str:
+        """A high pulse has the history of a hold capture; a low one takes a wide low pulse."""
+        return "hold" if high else "low_pulse"
 
     # steady states
 

@@ -72,12 +72,17 @@ def worst(found: list[Move]) -> Move:
 
 
 def prove(bench: Bench, flop: Flop, runner: Runner, label: str, slews: list[float], loads: list[float],
-          nominal: dict, leakage: dict[str, float]) -> list[Move]:
-    """Every load at the smallest and largest slew, with the settle and the quiet time doubled in turn."""
+          nominal: dict, leakage: dict[str, float], through: bool = False) -> list[Move]:
+    """Every load at the smallest and largest slew, with the settle and the quiet time doubled in turn.
+
+    A data edge through an open latch has no quiet time before it, so only its settle is doubled.
+    """
     points = [(slew, load) for load in loads for slew in (min(slews), max(slews))]
-    doubled = {variant: delay.measure(dataclasses.replace(bench, **scales), flop, runner, f"{label}_{variant}", points,
-                                      leakage, stage="settle")
-               for variant, scales in VARIANTS.items()}
+    variants = {"settle": VARIANTS["settle"]} if through else VARIANTS
+    doubled = {variant: delay.measure(dataclasses.replace(bench, **scales), flop, runner,
+                                      f"{label}_{'through_' if through else ''}{variant}", points, leakage,
+                                      stage="settle", through=through)
+               for variant, scales in variants.items()}
     found = moves(nominal, doubled)
     missed = [move for move in found if not move.passed]
     if missed:
@@ -92,6 +97,8 @@ def summary(found: list[Move]) -> list[dict]:
     for load in sorted({move.load for move in found}):
         for variant in VARIANTS:
             mine = [move for move in found if move.load == load and move.variant == variant]
+            if not mine:
+                continue
             timing = worst([move for move in mine if move.table not in ENERGY])
             energy = worst([move for move in mine if move.table in ENERGY])
             rows.append({"load_ff": load * 1e15, "variant": variant,

@@ -12,9 +12,11 @@ from pathlib import Path
 from typing import Callable
 
 from fuage.char.bench import States
-from fuage.char.constraint import OPTIONS
-from fuage.char.cell import bench_for
+from fuage.char.bench import RAMP
+from fuage.char.constraint import OPTIONS, excursion_pushout
+from fuage.char.cell import bench_for, storage
 from fuage.char.flop import Flop
+from fuage.char.latch import Latch
 from fuage.char.states import parse_when
 from fuage.check.limits import LIMITS, could_not_run, limit
 from fuage.flow import library_path, netlist_path
@@ -53,7 +55,8 @@ FARTHEST = 400.0
 REFERENCE_OFFSET = 300.0
 REFERENCE_DATA_SLEW = 20.0
 
-KINDS = {"setup_rising": "setup", "hold_rising": "hold", "min_pulse_width": "pulse"}
+KINDS = {"setup_rising": "setup", "hold_rising": "hold", "setup_falling": "setup", "hold_falling": "hold",
+         "min_pulse_width": "pulse"}
 NAMES = ("rise_constraint", "fall_constraint")
 DATA = "constrained_pin_transition"
 CLOCK = "related_pin_transition"
@@ -378,40 +381,56 @@ SERIAL = itertools.count()
 
 
 class Captures:
-    """Our own captures of one cell at one corner, sharing a reference per captured level and clock slew."""
+    """Our own captures of one cell at one corner, sharing a reference per history, captured level and slew."""
 
-    def __init__(self, bench, flop: Flop, runner: Runner, label: str):
+    def __init__(self, bench, flop: Flop | Latch, runner: Runner, label: str):
         self.bench, self.flop, self.runner, self.label = bench, flop, runner, label
-        self.references: dict[tuple[int, float], float] = {}
+        self.references: dict[tuple[str, int, float], float] = {}
         self.lock = threading.Lock()
         self.count = 0
 
-    def delay(self, point) -> float | None:
-        deck = self.bench.deck("constraint", [point], f"{self.label}_{next(SERIAL):05d}",
-                               expect={"final": 1, "delay": 1}, optional={"delay"}, captures=1,
-                               options=OPTIONS)
+    def run(self, template: str, point, expect: dict[str, int], optional: set[str]) -> dict:
+        deck = self.bench.deck(template, [point], f"{self.label}_{next(SERIAL):05d}", expect=expect,
+                               optional=optional, captures=1, options=OPTIONS)
         with self.lock:
             self.count += 1
-        result = self.runner.run_one(deck)
+        return self.runner.run_one(deck)
+
+    def delay(self, point) -> float | None:
+        result = self.run("constraint", point, {"final": 1, "delay": 1}, {"delay"})
         return result["delay"][0] if result.get("delay") else None
 
-    def reference(self, kind: str, level: int, clock: float) -> float:
-        """CLK to output delay capturing `level`, with the data edge far from the clock.
+    def excursion(self, point) -> float:
+        result = self.run("excursion", point, {"final": 1, "peak": 1}, set())
+        return excursion_pushout(result["peak"][0], int(point.values["held"]), self.bench.vdd)
 
-        A hold capture changes D 60 ps ahead of the clock edge and a setup capture long before it,
-        and the delay remembers that (0.27% at tt_0p70v_125c_1e8s), so each kind has its own. A
-        high pulse has a hold capture's history; a low pulse takes the setup one, because a wide
-        low pulse can hang ngspice (FARTHEST).
+    def reference_point(self, history: str, level: int, slew: float):
+        """The capture of `level` with the data edge far from the clock, for one history.
+
+        A flip-flop's hold capture changes D 60 ps ahead of the clock edge and its setup capture long
+        before it, and the delay remembers that (0.27% at tt_0p70v_125c_1e8s), so each kind has its
+        own, at the clock slew. A high pulse has a hold capture's history; a low pulse takes the setup
+        one, because a wide low pulse can hang ngspice (FARTHEST). A latch's setup times D through
+        the open latch, so its reference is at the data slew, and its pulse takes a wide pulse.
         """
-        key = (kind, level, clock)
+        flop, bench = self.flop, self.bench
+        if history == "high_pulse":
+            return flop.pulse_point(bench, level, True, slew * PS, (REFERENCE_OFFSET + 2 * slew * RAMP) * PS, LOAD)
+        new = level if history == "setup" else 1 - level
+        edge = "rise" if new else "fall"
+        if isinstance(flop, Latch):
+            return flop.constraint_point(bench, history, edge, slew * PS, REFERENCE_DATA_SLEW * PS,
+                                         REFERENCE_OFFSET * PS, LOAD)
+        return flop.constraint_point(bench, history, edge, REFERENCE_DATA_SLEW * PS, slew * PS,
+                                     REFERENCE_OFFSET * PS, LOAD)
+
+    def reference(self, history: str, level: int, slew: float) -> float:
+        key = (history, level, slew)
         if key not in self.references:
-            new = level if kind == "setup" else 1 - level
-            point = self.flop.constraint_point(self.bench, kind, "rise" if new else "fall", REFERENCE_DATA_SLEW * PS,
-                                               clock * PS, REFERENCE_OFFSET * PS, LOAD)
-            delay = self.delay(point)
+            delay = self.delay(self.reference_point(history, level, slew))
             if delay is None:
-                raise SearchError(f"{self.label}: the reference capture of D at {level} with a {clock:g} ps "
-                                  "clock slew failed")
+                raise SearchError(f"{self.label}: the {history} reference capture of {level} at a {slew:g} ps "
+                                  "slew failed")
             with self.lock:
                 self.references[key] = delay
         return self.references[key]
@@ -419,11 +438,14 @@ class Captures:
 
 @dataclass(frozen=True)
 class Probe:
-    """One table point: the capture at an offset or width in ps, and where its search starts."""
+    """One table point: the capture at an offset or width in ps, and where its search starts.
+
+    A probe that watches a held level has no reference (`history` None).
+    """
 
     level: int
-    clock: float
-    history: str
+    slew: float
+    history: str | None
     build: Callable[[float], object]
     start: float
     narrowest: float | None
@@ -438,25 +460,39 @@ def probe(captures: Captures, table: Table, point: tuple[float, ...]) -> Probe:
         if level is None:
             raise SearchError(f"{table.title} sets no level on {flop.data}")
         high = edge == "rise"
-        return Probe(level, slew, "hold" if high else "setup",
+        if isinstance(flop, Latch):
+            history = "high_pulse" if high else None
+            if history is None:
+                raise SearchError(f"{table.title}: a latch's low pulse is not built")
+        else:
+            history = "hold" if high else "setup"
+        return Probe(level, slew, history,
                      lambda width: flop.pulse_point(bench, level, high, slew * PS, width * PS, LOAD),
                      PULSE_START + slew / 4, NARROWEST_PULSE)
 
     data, clock = point
     new = 1 if edge == "rise" else 0
     level = new if table.kind == "setup" else 1 - new
-    return Probe(level, clock, table.kind,
+    if flop.criterion(table.kind) == "excursion":
+        history, slew = None, clock
+    else:
+        history, slew = table.kind, flop.reference_slew(data, clock)
+    return Probe(level, slew, history,
                  lambda offset: flop.constraint_point(bench, table.kind, edge, data * PS, clock * PS, offset * PS,
                                                       LOAD),
                  START, None)
 
 
 def measure(captures: Captures, target: Probe, liberty: float, allowed: float) -> Bracket:
-    reference = captures.reference(target.history, target.level, target.clock)
+    if target.history is None:
+        def pushout(offset: float) -> float | None:
+            return captures.excursion(target.build(offset))
+    else:
+        reference = captures.reference(target.history, target.level, target.slew)
 
-    def pushout(offset: float) -> float | None:
-        delay = captures.delay(target.build(offset))
-        return None if delay is None else delay / reference - 1
+        def pushout(offset: float) -> float | None:
+            delay = captures.delay(target.build(offset))
+            return None if delay is None else delay / reference - 1
 
     return search(pushout, target.start, STEP, stop_rule(liberty, allowed), target.narrowest)
 
@@ -494,7 +530,7 @@ def check_cell(cell: str, entry, scenario, runner: Runner, allowed: float) -> tu
     tables = [table for table in shipped_tables(timing_arcs(record.cell)) if entry.writes(table.timing_type)]
     if not tables:
         raise SearchError(f"{corner.name} writes no setup, hold or pulse-width table of {cell}")
-    flop = Flop.from_cell(record.cell)
+    flop = storage(record.cell)
     captures = Captures(bench_for(record, corner, netlist, States(runner)), flop, runner, f"check_{corner.name}")
 
     rows, work = [], []
@@ -519,7 +555,8 @@ def check_cell(cell: str, entry, scenario, runner: Runner, allowed: float) -> tu
         row.bracket = measure(captures, target, row.liberty, allowed)
 
     with ThreadPoolExecutor(max_workers=runner.jobs) as pool:
-        keys = sorted({(target.history, target.level, target.clock) for _, target in work})
+        keys = sorted({(target.history, target.level, target.slew) for _, target in work
+                       if target.history is not None})
         list(pool.map(lambda key: captures.reference(*key), keys))
         list(pool.map(solve, work))
     return rows, captures

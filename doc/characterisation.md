@@ -359,6 +359,55 @@ is predicted by the parallelogram through the first. A low pulse can come out fa
 reference right up to the width at which the capture fails, and there the search steers by the
 neighbours' slope and bisects rather than follow a secant.
 
+## Latches
+
+A latch has two delay arcs. CLK to Q (rising_edge) is timed on the opening edge, with D set while
+the latch was closed, as a flip-flop's clock edge is. D to Q (combinational) is timed through the
+open latch: the state is written with CLK high and D at the old level, and D then moves with the
+slew of the index. Both are measured on the delay grid and refined in the same way, and each has its
+own settle proof. D to Q has no quiet time before its edge, so only its settle is doubled.
+
+An open latch drifts for nanoseconds after its output has settled. At tt_0p70v_125c, D to Q rise at
+5 ps and 0.72 fF moved by 0.074, 0.066, 0.058, 0.048 and 0.032 ps as the settle after opening
+doubled from 179 ps to 5.7 ns (probe run latch_opensettle on 2026-12-21, kit netlist with no shift).
+A write that leaves the latch open therefore settles for 3 ns more than the rule for a closed write.
+The state is stored, so this is paid once per written level and load.
+
+### Setup and hold at the closing edge
+
+DHLx1 closes on the falling edge of CLK, so its constraints are setup_falling and hold_falling, with
+offsets taken between 50% crossings as for the flip-flop. Both kinds start from the open latch
+holding the old level.
+
+| kind | stimulus | fails when |
+|---|---|---|
+| setup | D moves to the new level `offset` before CLK falls | the D to Q delay has grown by more than 10% over the reference, or Q does not end at the new level |
+| hold | D moves to the new level `offset` after CLK falls | Q strays more than 10% of VDD from the stored level at any time from the first edge to the end |
+
+The setup reference is the same capture with D 200 ps and both ramps ahead of the closing edge, at
+the data slew of the point, because the timed edge is the data edge. Push-out from the opening
+clock edge plays no part. A hold capture needs no reference. It measures the furthest excursion of Q
+(`excursion.sp`), and the search takes 0.1 x excursion / (0.1 x VDD) as its push-out, so the same
+search and the same 10% limit serve both kinds. A capture ends 200 ps plus 24 ps a fF after its
+last edge, because data let in as the latch closes needs a D to Q delay and more to show.
+
+A worked capture at tt_0p70v_125c (kit netlist, 20 ps data and clock slews, 0.72 fF, probe run
+latch_worked on 2026-12-21):
+
+| table | reference | captures near the limit | value |
+|---|---|---|---|
+| setup rise_constraint | D to Q 26.370 ps | -0.931 ps: push-out 9.49%; -1.031 ps: 10.09% | -0.931 ps |
+| setup fall_constraint | D to Q 30.251 ps | 14.275 ps: push-out 2.21%; 14.186 ps: Q lost the new level | 14.275 ps |
+| hold rise_constraint | none | 4.635 ps: Q up by 67.1 mV; 4.535 ps: 73.3 mV | 4.635 ps |
+| hold fall_constraint | none | -8.472 ps: Q down by 69.7 mV; -8.572 ps: 72.7 mV | -8.472 ps |
+
+The falling setup fails by lost data before its push-out reaches the limit, and the rising one by
+push-out. The criterion is tested on both sides of each limit on a synthetic Q waveform and on the
+cell (tests/test_latch.py).
+
+The latch's min_pulse_width is the narrowest high pulse through which Q takes a D set while the
+latch was closed and keeps it, within 10% of the CLK to Q delay of a wide pulse.
+
 ## Constraint check
 
 `fuage check constraint` holds the setup, hold and pulse-width tables of the built Liberty to the
@@ -462,6 +511,6 @@ its case stands in `signoff/pending`.
 
 | part | rule |
 |---|---|
-| latch setup and hold (DHLx1, DLLx1) | the criterion is 10% growth of the D to Q delay through the open latch, or lost data, not push-out of the delay from the opening clock edge |
+| latch setup and hold (DLLx1) | the criterion is 10% growth of the D to Q delay through the open latch, or lost data, not push-out of the delay from the opening clock edge |
 | clock gate blocked cycles (ICGx1) | a cycle that must be blocked fails on any excursion of GCLK above 10% of VDD, so a runt pulse is a failure even when the latch later settles to 0 |
 | aged leakage, energy, capacitance and pulse width | measured on the aged netlist, and each kind compared at one point with a separately written simulation or hand calculation, well inside a factor of 2 |
