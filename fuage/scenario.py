@@ -3,14 +3,14 @@
 from __future__ import annotations
 
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from fuage.kit import PROCESSES, Corner
 
 TOP_KEYS = {"cells", "duty_cells", "signal_probability", "clock_duty", "scan_enable_probability",
             "scan_data_probability", "params", "signoff", "corner"}
-CORNER_KEYS = {"name", "model_card", "vdd", "temp", "stress_time_s", "tables"}
+CORNER_KEYS = {"name", "model_card", "vdd", "temp", "stress_time_s", "tables", "cells"}
 MODEL_CARDS = {f"7nm_{process.upper()}": process for process in PROCESSES}
 
 # Every corner writes the first five kinds, because the fit, the derates and the energies stand on
@@ -19,6 +19,11 @@ TABLE_KINDS = ("delay", "slew", "capacitance", "leakage", "energy", "setup", "ho
 REQUIRED_KINDS = TABLE_KINDS[:5]
 CONSTRAINT_KINDS = {"setup_rising": "setup", "setup_falling": "setup", "hold_rising": "hold",
                     "hold_falling": "hold", "min_pulse_width": "min_pulse_width"}
+
+
+# A direct cell takes every table from ngspice runs on the corner's own netlist. A fitted cell takes
+# its delay and slew from the sensitivities fitted on the base corner, and the rest from the aged netlist.
+METHODS = ("direct", "fit")
 
 
 class ScenarioError(Exception):
@@ -31,6 +36,20 @@ class ScenarioCorner:
     model_card: str
     stress_time: float
     tables: tuple[str, ...]
+    cells: dict[str, str] = field(default_factory=dict, hash=False)
+
+    def method(self, cell: str) -> str:
+        if cell not in self.cells:
+            raise ScenarioError(f"corner {self.corner.name} does not build {cell}")
+        return self.cells[cell]
+
+    @property
+    def fitted(self) -> list[str]:
+        return [cell for cell, method in self.cells.items() if method == "fit"]
+
+    @property
+    def direct(self) -> list[str]:
+        return [cell for cell, method in self.cells.items() if method == "direct"]
 
     def writes(self, timing_type: str) -> bool:
         """Whether this corner writes the tables of a timing group of this type."""
@@ -68,15 +87,30 @@ class Scenario:
 
     def base(self, aged: ScenarioCorner) -> ScenarioCorner:
         """The fresh corner with the aged corner's model card, supply and temperature."""
-        found = [entry for entry in self.corners if entry.stress_time == 0
-                 and (entry.model_card, entry.corner.vdd, entry.corner.temp)
-                 == (aged.model_card, aged.corner.vdd, aged.corner.temp)]
+        found = bases(self.corners, aged)
         if len(found) != 1:
-            state = "no fresh corner" if not found else f"{len(found)} fresh corners"
-            raise ScenarioError(f"{self.path}: {state} at {aged.model_card}, {aged.corner.vdd:g} V, "
-                                f"{aged.corner.temp:g} C for the aged corner {aged.corner.name}; "
-                                "its derate needs exactly one such base")
+            raise ScenarioError(f"{self.path}: {no_single_base(found, aged)}; its derate needs exactly one such base")
         return found[0]
+
+    @property
+    def fitted(self) -> list[str]:
+        """Cells that some aged corner takes from the fit, in the order of `cells`."""
+        return [cell for cell in self.cells if self.fitting(cell)]
+
+    def fitting(self, cell: str) -> list[ScenarioCorner]:
+        return [entry for entry in self.corners if entry.cells.get(cell) == "fit"]
+
+
+def bases(corners: list[ScenarioCorner], aged: ScenarioCorner) -> list[ScenarioCorner]:
+    return [entry for entry in corners if entry.stress_time == 0
+            and (entry.model_card, entry.corner.vdd, entry.corner.temp)
+            == (aged.model_card, aged.corner.vdd, aged.corner.temp)]
+
+
+def no_single_base(found: list[ScenarioCorner], aged: ScenarioCorner) -> str:
+    state = "no fresh corner" if not found else f"{len(found)} fresh corners"
+    return (f"{state} at {aged.model_card}, {aged.corner.vdd:g} V, {aged.corner.temp:g} C "
+            f"for the aged corner {aged.corner.name}")
 
 
 def keys(table: dict, allowed: set[str], where: str):
@@ -117,6 +151,41 @@ def table_kinds(table: dict, where: str) -> tuple[str, ...]:
     return tuple(kind for kind in TABLE_KINDS if kind in value)
 
 
+def corner_cells(table: dict, cells: list[str], where: str) -> dict[str, str]:
+    value = table["cells"]
+    if not isinstance(value, dict) or not value:
+        raise ScenarioError(f"{where}: cells must be a table from cell name to method ({' or '.join(METHODS)}) "
+                            "that names at least one cell")
+    for cell, method in value.items():
+        if not isinstance(method, str):
+            raise ScenarioError(f"{where}: {cell} must map to a method ({' or '.join(METHODS)}), not {method!r}")
+        if cell not in cells:
+            raise ScenarioError(f"{where}: {cell} is an unknown cell, because the top-level cells do not hold it")
+        if method not in METHODS:
+            raise ScenarioError(f"{where}: {cell} has the unknown method {method!r}; the methods are "
+                                f"{' and '.join(METHODS)}")
+    return {cell: value[cell] for cell in cells if cell in value}
+
+
+def check_methods(path: Path, cells: list[str], corners: list[ScenarioCorner]):
+    for entry in corners:
+        where = f"{path} corner {entry.corner.name}"
+        for cell in entry.fitted:
+            if entry.stress_time == 0:
+                raise ScenarioError(f"{where}: {cell} is fitted at a fresh corner, where there is no shift to fit")
+            found = bases(corners, entry)
+            if len(found) != 1:
+                raise ScenarioError(f"{where}: {cell} is fitted, but the scenario has {no_single_base(found, entry)} "
+                                    "to fit it on")
+            base = found[0]
+            if cell not in base.cells:
+                raise ScenarioError(f"{where}: {cell} is fitted on the base corner {base.corner.name}, "
+                                    "which does not build it")
+    for cell in cells:
+        if not any(cell in entry.cells for entry in corners):
+            raise ScenarioError(f"{path}: {cell} is in cells, but no corner builds it")
+
+
 def load(path: str | Path) -> Scenario:
     path = Path(path)
     try:
@@ -151,10 +220,12 @@ def load(path: str | Path) -> Scenario:
             raise ScenarioError(f"{where}: stress_time_s must not be negative")
         corner = Corner(str(table["name"]), MODEL_CARDS[card], number(table, "vdd", where),
                         number(table, "temp", where))
-        corners.append(ScenarioCorner(corner, card, stress, table_kinds(table, where)))
+        built = corner_cells(table, cells, f"{path} corner {corner.name}")
+        corners.append(ScenarioCorner(corner, card, stress, table_kinds(table, where), built))
     names = [entry.corner.name for entry in corners]
     if len(set(names)) != len(names) or not names:
         raise ScenarioError(f"{path}: corner names must be given and differ")
+    check_methods(path, cells, corners)
     where = str(path)
     if not isinstance(data["params"], str) or not data["params"]:
         raise ScenarioError(f"{path}: params must name the drift parameter file")

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -6,6 +7,7 @@ from fuage.kit import Corner
 from fuage.scenario import ScenarioError, load
 
 ROOT = Path(__file__).parents[1]
+DFF, LATCH = "DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R"
 
 SCENARIO = """cells = ["DFFHQNx1_ASAP7_75t_R"]
 duty_cells = ["DFFHQNx1_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R"]
@@ -23,6 +25,7 @@ vdd = 0.7
 temp = 25
 stress_time_s = 0
 tables = ["delay", "slew", "capacitance", "leakage", "energy"]
+cells = { DFFHQNx1_ASAP7_75t_R = "direct" }
 
 [[corner]]
 name = "tt_0p70v_125c"
@@ -31,6 +34,7 @@ vdd = 0.7
 temp = 125
 stress_time_s = 0
 tables = ["delay", "slew", "capacitance", "leakage", "energy"]
+cells = { DFFHQNx1_ASAP7_75t_R = "direct" }
 
 [[corner]]
 name = "tt_0p70v_125c_1e8s"
@@ -39,6 +43,7 @@ vdd = 0.7
 temp = 125
 stress_time_s = 1e8
 tables = ["delay", "slew", "capacitance", "leakage", "energy", "setup", "hold", "min_pulse_width"]
+cells = { DFFHQNx1_ASAP7_75t_R = "fit" }
 """
 
 
@@ -53,10 +58,30 @@ def test_ci_scenario():
     scenario = load(ROOT / "scenarios" / "ci.toml")
     assert scenario.name == "ci"
     assert scenario.build == Path("build/ci")
-    assert "DFFHQNx1_ASAP7_75t_R" in scenario.cells
+    assert scenario.cells == [DFF, LATCH]
     assert 0.0 <= scenario.clock_duty <= 1.0
     assert scenario.corners
     assert len(scenario.duty_cells) == 6 and set(scenario.cells) <= set(scenario.duty_cells)
+
+
+def test_ci_builds_the_latch_directly_at_the_aged_corner_only():
+    scenario = load(ROOT / "scenarios" / "ci.toml")
+    built = {entry.corner.name: entry.cells for entry in scenario.corners}
+    assert built == {"tt_0p70v_25c": {DFF: "direct"}, "tt_0p70v_125c": {DFF: "direct"},
+                     "tt_0p70v_125c_1e8s": {DFF: "fit", LATCH: "direct"}}
+    aged = scenario.corner("tt_0p70v_125c_1e8s")
+    assert (aged.fitted, aged.direct, aged.method(LATCH)) == ([DFF], [LATCH], "direct")
+    assert scenario.fitted == [DFF]
+    assert scenario.fitting(DFF) == [aged] and scenario.fitting(LATCH) == []
+
+
+def test_main_scenario_fits_every_cell_at_the_aged_corners():
+    scenario = load(ROOT / "scenarios" / "asap7_bti.toml")
+    assert len(scenario.cells) == 6
+    for entry in scenario.corners:
+        method = "fit" if entry.stress_time > 0 else "direct"
+        assert entry.cells == {cell: method for cell in scenario.cells}, entry.corner.name
+    assert scenario.fitted == scenario.cells
 
 
 def test_duty_cells_must_hold_every_characterised_cell(tmp_path):
@@ -144,15 +169,117 @@ def test_base_of_an_aged_corner(tmp_path):
     assert scenario.base(scenario.corner("tt_0p70v_125c_1e8s")).corner.name == "tt_0p70v_125c"
 
 
-@pytest.mark.parametrize("old, new, state", [
+NO_SINGLE_BASE = [
     ("temp = 125\nstress_time_s = 0\n", "temp = 100\nstress_time_s = 0\n", "no fresh corner"),
     ('name = "tt_0p70v_125c"\nmodel_card = "7nm_TT"', 'name = "tt_0p70v_125c"\nmodel_card = "7nm_SS"', "no fresh corner"),
     ('name = "tt_0p70v_25c"\nmodel_card = "7nm_TT"\nvdd = 0.7\ntemp = 25',
-     'name = "tt_0p70v_125c_twin"\nmodel_card = "7nm_TT"\nvdd = 0.7\ntemp = 125', "2 fresh corners")])
+     'name = "tt_0p70v_125c_twin"\nmodel_card = "7nm_TT"\nvdd = 0.7\ntemp = 125', "2 fresh corners")]
+
+
+@pytest.mark.parametrize("old, new, state", NO_SINGLE_BASE)
 def test_aged_corner_without_a_single_base(tmp_path, old, new, state):
-    scenario = load(written(tmp_path, old, new))
+    # built directly, the aged corner loads, and only its derate needs the base
+    path = written(tmp_path, old, new)
+    path.write_text(path.read_text().replace(f'{DFF} = "fit"', f'{DFF} = "direct"'))
+    scenario = load(path)
     with pytest.raises(ScenarioError, match=f"{state} at 7nm_TT, 0.7 V, 125 C for the aged corner tt_0p70v_125c_1e8s"):
         scenario.base(scenario.corner("tt_0p70v_125c_1e8s"))
+
+
+# cells and methods per corner
+
+AGED_CELLS = f'cells = {{ {DFF} = "fit" }}'
+BASE_CELLS = f'temp = 125\nstress_time_s = 0\ntables = ["delay", "slew", "capacitance", "leakage", "energy"]\n' \
+             f'cells = {{ {DFF} = "direct" }}'
+
+
+def with_latch(tmp_path, aged=f'{{ {DFF} = "fit", {LATCH} = "direct" }}'):
+    """The written scenario with the latch among its cells, and the aged corner's cells as given."""
+    path = written(tmp_path, f'cells = ["{DFF}"]', f'cells = ["{DFF}", "{LATCH}"]')
+    text = path.read_text()
+    assert AGED_CELLS in text and '"SDFHx1_ASAP7_75t_R"]' in text
+    path.write_text(text.replace(AGED_CELLS, f"cells = {aged}").replace('"SDFHx1_ASAP7_75t_R"]',
+                                                                        f'"SDFHx1_ASAP7_75t_R", "{LATCH}"]'))
+    return path
+
+
+def test_written_scenario_with_a_direct_latch_at_the_aged_corner(tmp_path):
+    scenario = load(with_latch(tmp_path))
+    aged, base = scenario.corner("tt_0p70v_125c_1e8s"), scenario.corner("tt_0p70v_125c")
+    assert aged.cells == {DFF: "fit", LATCH: "direct"} and base.cells == {DFF: "direct"}
+    assert (aged.fitted, aged.direct, base.fitted, base.direct) == ([DFF], [LATCH], [], [DFF])
+    assert scenario.fitted == [DFF] and scenario.base(aged) == base
+
+
+def test_corner_cells_follow_the_order_of_the_top_level_cells(tmp_path):
+    scenario = load(with_latch(tmp_path, f'{{ {LATCH} = "direct", {DFF} = "fit" }}'))
+    assert list(scenario.corner("tt_0p70v_125c_1e8s").cells) == [DFF, LATCH]
+
+
+def test_a_cell_that_a_corner_does_not_build_has_no_method(tmp_path):
+    scenario = load(with_latch(tmp_path))
+    with pytest.raises(ScenarioError, match=f"corner tt_0p70v_125c does not build {LATCH}"):
+        scenario.corner("tt_0p70v_125c").method(LATCH)
+
+
+@pytest.mark.parametrize("method", ['"Fit"', '"fitted"', '"derived"', '""'])
+def test_unknown_method_is_refused(tmp_path, method):
+    with pytest.raises(ScenarioError, match=f"corner tt_0p70v_125c_1e8s: {LATCH} has the unknown method "):
+        load(with_latch(tmp_path, f'{{ {DFF} = "fit", {LATCH} = {method} }}'))
+
+
+def test_unknown_cell_is_refused(tmp_path):
+    path = written(tmp_path, AGED_CELLS, f'cells = {{ {DFF} = "fit", {LATCH} = "direct" }}')
+    with pytest.raises(ScenarioError, match=f"corner tt_0p70v_125c_1e8s: {LATCH} is an unknown cell"):
+        load(path)
+
+
+def test_fit_at_a_fresh_corner_is_refused(tmp_path):
+    path = written(tmp_path, BASE_CELLS, BASE_CELLS.replace('"direct"', '"fit"'))
+    with pytest.raises(ScenarioError, match=f"corner tt_0p70v_125c: {DFF} is fitted at a fresh corner"):
+        load(path)
+
+
+@pytest.mark.parametrize("old, new, state", NO_SINGLE_BASE)
+def test_fit_without_a_single_base_is_refused(tmp_path, old, new, state):
+    with pytest.raises(ScenarioError, match=f"corner tt_0p70v_125c_1e8s: {DFF} is fitted, but the scenario has "
+                                            f"{state} at 7nm_TT, 0.7 V, 125 C"):
+        load(written(tmp_path, old, new))
+
+
+def test_fit_on_a_base_that_does_not_build_the_cell_is_refused(tmp_path):
+    with pytest.raises(ScenarioError, match=f"corner tt_0p70v_125c_1e8s: {LATCH} is fitted on the base corner "
+                                            "tt_0p70v_125c, which does not build it"):
+        load(with_latch(tmp_path, f'{{ {DFF} = "fit", {LATCH} = "fit" }}'))
+
+
+def test_a_fit_on_a_base_that_builds_the_cell_loads(tmp_path):
+    path = with_latch(tmp_path, f'{{ {DFF} = "fit", {LATCH} = "fit" }}')
+    path.write_text(path.read_text().replace(BASE_CELLS, BASE_CELLS.replace(
+        f'{DFF} = "direct"', f'{DFF} = "direct", {LATCH} = "direct"')))
+    assert load(path).fitted == [DFF, LATCH]
+
+
+def test_a_cell_that_no_corner_builds_is_refused(tmp_path):
+    with pytest.raises(ScenarioError, match=f"{LATCH} is in cells, but no corner builds it"):
+        load(with_latch(tmp_path, f'{{ {DFF} = "fit" }}'))
+
+
+@pytest.mark.parametrize("value, says", [
+    (f'["{DFF}"]', "cells must be a table from cell name to method"),
+    ('"fit"', "cells must be a table from cell name to method"),
+    ("{}", "cells must be a table from cell name to method"),
+    (f"{{ {DFF} = 1 }}", f"{DFF} must map to a method"),
+    (f'{{ {DFF} = ["fit"] }}', f"{DFF} must map to a method"),
+    (f'{{ {DFF} = {{ method = "fit" }} }}', f"{DFF} must map to a method")])
+def test_corner_cells_that_are_not_a_table_of_strings_are_refused(tmp_path, value, says):
+    with pytest.raises(ScenarioError, match=f"corner tt_0p70v_125c_1e8s: {re.escape(says)}"):
+        load(written(tmp_path, AGED_CELLS, f"cells = {value}"))
+
+
+def test_corner_without_cells_is_refused(tmp_path):
+    with pytest.raises(ScenarioError, match="corner 3: missing key cells"):
+        load(written(tmp_path, AGED_CELLS + "\n"))
 
 
 # table kinds
