@@ -220,7 +220,8 @@ def test_fuage_devices_writes_a_corner(tmp_path, monkeypatch):
         'scan_enable_probability = 0.0\nscan_data_probability = 0.5\nparams = "params/bti_assumed.toml"\n'
         'signoff = "signoff/fuage.toml"\n'
         '[[corner]]\nname = "ss_0p63v_100c"\nmodel_card = "7nm_SS"\nvdd = 0.63\ntemp = 100\nstress_time_s = 0\n'
-        'tables = ["delay", "slew", "capacitance", "leakage", "energy"]\n')
+        'tables = ["delay", "slew", "capacitance", "leakage", "energy"]\n'
+        'cells = { DFFHQNx1_ASAP7_75t_R = "direct" }\n')
     monkeypatch.chdir(tmp_path)
     assert cli.main(["devices", str(scenario), "--shift-mv", "20"]) == 0
 
