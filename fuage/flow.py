@@ -126,7 +126,7 @@ def shifts_for(scenario: Scenario, entry: ScenarioCorner, cell: str) -> tuple[di
 def write_netlists(scenario: Scenario) -> list[Path]:
     written = []
     for entry in scenario.corners:
-        for cell in scenario.cells:
+        for cell in entry.cells:
             record = load_cell(cell, entry.corner.process)
             shifts, source = shifts_for(scenario, entry, cell)
             written.append(netlist.write_cell(record.files.netlist, cell, shifts,
@@ -138,16 +138,16 @@ def write_netlists(scenario: Scenario) -> list[Path]:
 def characterise(scenario: Scenario, runner: Runner) -> list[Path]:
     written = []
     for entry in scenario.corners:
-        for cell in scenario.cells:
+        for cell, method in entry.cells.items():
             record = load_cell(cell, entry.corner.process)
             path = netlist_path(scenario, entry.corner.name, cell)
             if not path.exists():
                 raise FlowError(f"no netlist {path}; run `fuage netlist {scenario.path}` first")
             started = runner.captures_run + runner.captures_cached
             before, cpu_before = dict(runner.stages), dict(runner.stage_cpu)
-            # an aged corner's delay and slew come from the fit, so its delay grid only carries energy
+            # a fitted cell's delay and slew come from the fit, so its delay grid here only carries energy
             result = cell_char.characterise(record, entry.corner, path, runner, jobs(),
-                                            refine_delay=entry.stress_time == 0, tables=entry.tables)
+                                            refine_delay=(method == "direct"), tables=entry.tables)
             result["inputs"] = {"netlist": digest(path), "model_card": digest(record.files.model_card),
                                 "scenario": digest(scenario.path)}
             result["captures"] = runner.captures_run + runner.captures_cached - started
@@ -185,16 +185,26 @@ def corner_shifts(scenario: Scenario, entry: ScenarioCorner, cell: str) -> dict[
     return shifts_for(scenario, entry, cell)[0]
 
 
+def fits(scenario: Scenario) -> dict[str, dict[str, list[ScenarioCorner]]]:
+    """Per base corner, each cell that an aged corner on that base fits, with the aged corners that fit it."""
+    found: dict[str, dict[str, list[ScenarioCorner]]] = {}
+    for cell in scenario.cells:
+        for entry in scenario.fitting(cell):
+            found.setdefault(scenario.base(entry).corner.name, {}).setdefault(cell, []).append(entry)
+        # build/SCENARIO/fit/CELL.json holds one fit a cell
+        names = [name for name, cells in found.items() if cell in cells]
+        if len(names) > 1:
+            raise FlowError(f"{cell} is fitted on {' and '.join(names)}, but a cell's fit file holds one base")
+    return found
+
+
 def write_fit(scenario: Scenario, runner: Runner) -> list[Path]:
-    """Sensitivities of every cell at the fresh base of the aged corners, and the held-out comparison."""
+    """Sensitivities of every fitted cell at its base corner, and the held-out comparison."""
     written, found = [], []
     max_pct, max_ps = limit("heldout", "max_error_pct"), limit("heldout", "max_error_ps")
-    bases = {}
-    for entry in aged(scenario):
-        bases.setdefault(scenario.base(entry).corner.name, []).append(entry)
-    for base_name, entries in bases.items():
+    for base_name, cells in fits(scenario).items():
         base = scenario.corner(base_name)
-        for cell in scenario.cells:
+        for cell, entries in cells.items():
             record = load_cell(cell, base.corner.process)
             path = char_path(scenario, base_name, cell)
             if not path.exists():
@@ -253,7 +263,7 @@ def write_liberty(scenario: Scenario, command: str) -> list[Path]:
         results = []
         header = None
         notes, left_out_notes = [], []
-        for cell in scenario.cells:
+        for cell, method in entry.cells.items():
             record = load_cell(cell, entry.corner.process)
             path = char_path(scenario, entry.corner.name, cell)
             if not path.exists():
@@ -262,7 +272,10 @@ def write_liberty(scenario: Scenario, command: str) -> list[Path]:
             netlist_file = netlist_path(scenario, entry.corner.name, cell)
             if result["inputs"]["netlist"] != digest(netlist_file):
                 raise FlowError(f"{path} was made from another {netlist_file}; characterise again")
-            if entry.stress_time > 0:
+            if entry.stress_time > 0 and method == "direct":
+                notes.append(f"{cell}: characterised directly on the aged netlist of this corner; every table is "
+                             "measured there, and none comes from the fit.")
+            elif entry.stress_time > 0:
                 arc = delay_arc(result)
                 fitted, left_out = fitted_arc(scenario, entry, cell, arc)
                 result["arcs"] = [fitted if item is arc else item for item in result["arcs"]]
@@ -293,6 +306,13 @@ def write_liberty(scenario: Scenario, command: str) -> list[Path]:
     return written
 
 
+def without_base(scenario: Scenario, entry: ScenarioCorner) -> dict[str, str]:
+    """Cells of an aged corner that its base does not build, so that no derate factor can be made for them."""
+    base = scenario.base(entry)
+    return {cell: f"no base corner in this scenario: characterised directly at {entry.corner.name}"
+            for cell in entry.cells if cell not in base.cells}
+
+
 def write_derates(scenario: Scenario, command: str) -> list[Path]:
     """Derate file of every aged corner against its fresh base, with the points that speed up beside it."""
     written = []
@@ -305,9 +325,11 @@ def write_derates(scenario: Scenario, command: str) -> list[Path]:
         note = derate.drift_note(aged_library)
         if f"{scenario.params} (sha256 {params_digest(scenario.params)})" not in note:
             raise FlowError(f"{aged_library} was made from other drift parameters ({note}); run the flow again")
-        path, faster = derate.write_derate(derate_path(scenario, entry.corner.name), fresh, aged_library,
-                                           f"`{command}`")
+        path, faster, left_out = derate.write_derate(derate_path(scenario, entry.corner.name), fresh, aged_library,
+                                                     f"`{command}`", without_base(scenario, entry))
         print(f"derate: {path} and {faster} ({entry.corner.name} against {base.corner.name})", flush=True)
+        for cell, reason in left_out.items():
+            print(f"derate: no factors for {cell} at {entry.corner.name} ({reason})", flush=True)
         written.append(path)
     return written
 

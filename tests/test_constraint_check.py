@@ -208,6 +208,10 @@ def test_pulse_that_passes_at_the_narrowest_width_is_an_error():
 def built(tmp_path, monkeypatch):
     for folder in ("spec", "scenarios"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
+    # the flip-flop alone, because the latch's constraint check is not built yet
+    scenario = tmp_path / "scenarios" / "ci.toml"
+    scenario.write_text(scenario.read_text().replace(', "DHLx1_ASAP7_75t_R"]', "]")
+                        .replace(', DHLx1_ASAP7_75t_R = "direct" }', " }"))
     for corner in CORNERS:
         netlist = tmp_path / "build" / "ci" / "netlists" / corner / f"{CELL}.sp"
         netlist.parent.mkdir(parents=True)

@@ -137,7 +137,7 @@ def test_picks_in_both_orders(order):
 # files
 
 def test_derate_file(tmp_path):
-    path, faster = write_derate(tmp_path / "sta" / "corner.derate.tcl", FRESH, AGED, "the test")
+    path, faster, left_out = write_derate(tmp_path / "sta" / "corner.derate.tcl", FRESH, AGED, "the test")
     lines = path.read_text().splitlines()
     assert lines[1].startswith(f"# fresh {FRESH} sha256 ") and lines[2].startswith(f"# aged {AGED} sha256 ")
     assert "assumed, uncalibrated" in lines[3]
@@ -147,10 +147,11 @@ def test_derate_file(tmp_path):
     assert f"set_timing_derate -cell_delay -late -fall 1.150000000 [get_lib_cells derate_fresh/{INV}]" in lines
     assert not any("-fall" in line and DFF in line for line in factor_lines)
     assert faster == faster_path(path) == tmp_path / "sta" / "corner.faster.csv"
+    assert left_out == {} and "# no factors for" not in path.read_text()
 
 
 def test_faster_points_are_listed_with_both_values(tmp_path):
-    _, faster = write_derate(tmp_path / "corner.derate.tcl", FRESH, AGED, "the test")
+    _, faster, _ = write_derate(tmp_path / "corner.derate.tcl", FRESH, AGED, "the test")
     rows = list(csv.DictReader(line for line in faster.read_text().splitlines() if not line.startswith("#")))
     assert len(rows) == 8
     assert all(float(row["aged_ps"]) < float(row["fresh_ps"]) for row in rows)
@@ -183,8 +184,61 @@ def test_fresh_arc_missing_from_aged_is_named(tmp_path):
                    '      direction : output;\n      function : "A";\n      timing () {\n        related_pin : "A";\n'
                    "        timing_sense : positive_unate;\n        cell_rise (delay_3x3) {\n"
                    '          values ("1, 2, 3", "1, 2, 3", "1, 2, 3");\n        }\n      }\n    }', FRESH)
-    path, _ = write_derate(tmp_path / "corner.derate.tcl", fresh, AGED, "the test")
+    path, _, _ = write_derate(tmp_path / "corner.derate.tcl", fresh, AGED, "the test")
     assert "# TESTINVx1 A to Z (combinational) is not in the aged library, so no factor covers it" in path.read_text()
+
+
+# an aged cell that the fresh library does not hold
+
+LATCH = "DHLx1_ASAP7_75t_R"
+NO_BASE = "no base corner in this scenario: characterised directly at tt_0p70v_125c_1e8s"
+
+
+def with_latch(text):
+    """The library with a copy of the inverter named as the CI latch, which the fresh test library lacks."""
+    start, end = text.index("  cell (TESTINVx1) {"), text.rindex("}")
+    return text[:end] + text[start:end].replace("cell (TESTINVx1)", f"cell ({LATCH})") + "}\n"
+
+
+@pytest.fixture
+def aged_latch(tmp_path):
+    path = tmp_path / "aged_latch.lib"
+    path.write_text(with_latch(AGED.read_text()))
+    return path
+
+
+def test_aged_cell_without_a_fresh_partner_is_left_out_with_its_reason(tmp_path, aged_latch):
+    path, faster, left_out = write_derate(tmp_path / "corner.derate.tcl", FRESH, aged_latch, "the test",
+                                          {LATCH: NO_BASE})
+    assert left_out == {LATCH: NO_BASE}
+    text = path.read_text()
+    assert f"# no factors for {LATCH} ({NO_BASE})" in text.splitlines()
+    assert LATCH not in "".join(line for line in text.splitlines() if not line.startswith("#"))
+    assert LATCH not in faster.read_text()
+    # the other cells keep the factors of the plain pair
+    assert chosen(FRESH, aged_latch) == chosen()
+
+
+def test_left_out_cell_takes_a_plain_reason_outside_a_scenario(tmp_path, aged_latch):
+    _, _, left_out = write_derate(tmp_path / "corner.derate.tcl", FRESH, aged_latch, "the test")
+    assert left_out == {LATCH: f"not in the fresh library {FRESH}"}
+
+
+def test_aged_cell_without_a_partner_or_a_reason_is_refused(tmp_path, aged_latch):
+    with pytest.raises(DerateError, match=f"{LATCH} is not in .*fresh.lib, and no reason is given"):
+        write_derate(tmp_path / "corner.derate.tcl", FRESH, aged_latch, "the test", {})
+
+
+@pytest.mark.parametrize("reasons", [{INV: NO_BASE}, {LATCH: NO_BASE}])
+def test_reason_for_a_cell_that_is_not_left_out_is_refused(tmp_path, reasons):
+    with pytest.raises(DerateError, match=f"{list(reasons)[0]} is to be left out, but"):
+        write_derate(tmp_path / "corner.derate.tcl", FRESH, AGED, "the test", reasons)
+
+
+@pytest.mark.parametrize("reason", ["", " "])
+def test_left_out_cell_with_an_empty_reason_is_refused(tmp_path, aged_latch, reason):
+    with pytest.raises(DerateError, match=f"{LATCH} is left out with an empty reason"):
+        write_derate(tmp_path / "corner.derate.tcl", FRESH, aged_latch, "the test", {LATCH: reason})
 
 
 def test_aged_point_outside_the_fresh_index_is_refused(tmp_path):
@@ -261,6 +315,38 @@ def test_stage_stops_without_a_base(tree, capsys):
     assert "no fresh corner at 7nm_TT, 0.7 V, 125 C for the aged corner tt_0p70v_125c_1e8s" in capsys.readouterr().err
     with pytest.raises(ScenarioError):
         flow.write_derates(load(Path("scenarios/trial.toml")), "fuage derate")
+
+
+def latch_scenario():
+    """The trial scenario with DHLx1 built directly at the aged corner only, as CI builds it."""
+    text = SCENARIO.replace(f'cells = ["{DFF}"]', f'cells = ["{DFF}", "{LATCH}"]')
+    text = text.replace('"SDFHx1_ASAP7_75t_R"]', f'"SDFHx1_ASAP7_75t_R", "{LATCH}"]')
+    text = text.replace(f'cells = {{ {DFF} = "fit" }}', f'cells = {{ {DFF} = "fit", {LATCH} = "direct" }}')
+    assert text.count(LATCH) == 3
+    Path("scenarios/trial.toml").write_text(text)
+    return load(Path("scenarios/trial.toml"))
+
+
+def test_stage_names_the_cell_without_a_base(tree, capsys):
+    scenario = latch_scenario()
+    aged = flow.library_path(scenario, "tt_0p70v_125c_1e8s")
+    aged.write_text(with_latch(aged.read_text()))
+    assert cli.main(["derate", "scenarios/trial.toml"]) == 0
+    assert (f"derate: no factors for {LATCH} at tt_0p70v_125c_1e8s ({NO_BASE})"
+            in capsys.readouterr().out.splitlines())
+    assert f"# no factors for {LATCH} ({NO_BASE})" in flow.derate_path(scenario, "tt_0p70v_125c_1e8s").read_text()
+
+
+def test_stage_refuses_an_aged_library_without_the_cell_it_leaves_out(tree):
+    with pytest.raises(DerateError, match=f"{LATCH} is to be left out, but .* does not hold it"):
+        flow.write_derates(latch_scenario(), "fuage derate")
+
+
+def test_stage_refuses_an_aged_cell_that_the_scenario_does_not_leave_out(tree):
+    aged = flow.library_path(tree, "tt_0p70v_125c_1e8s")
+    aged.write_text(with_latch(aged.read_text()))
+    with pytest.raises(DerateError, match=f"{LATCH} is not in .* and no reason is given"):
+        flow.write_derates(tree, "fuage derate")
 
 
 def test_stage_stops_without_the_fresh_library(tree):

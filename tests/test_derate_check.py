@@ -236,6 +236,68 @@ def test_unreadable_derate_line_cannot_run(tmp_path, derate, old, new, says):
         check.read_derate(garbled)
 
 
+# an aged cell that the fresh library does not hold
+
+LATCH = "DHLx1_ASAP7_75t_R"
+NO_BASE = "no base corner in this scenario: characterised directly at tt_0p70v_125c_1e8s"
+LEFT_OUT = f"# no factors for {LATCH} ({NO_BASE})"
+
+
+def with_latch(text):
+    start, end = text.index("  cell (TESTINVx1) {"), text.rindex("}")
+    return text[:end] + text[start:end].replace("cell (TESTINVx1)", f"cell ({LATCH})") + "}\n"
+
+
+@pytest.fixture
+def latch_pair(tmp_path):
+    aged = tmp_path / "aged_latch.lib"
+    aged.write_text(with_latch(AGED.read_text()))
+    derate = write_derate(tmp_path / "pair.derate.tcl", FRESH, aged, "the test", {LATCH: NO_BASE})[0]
+    return aged, derate
+
+
+def test_left_out_cell_named_in_the_file_passes(tmp_path, latch_pair):
+    aged, derate = latch_pair
+    misses, lines = judged(tmp_path, derate, aged=aged)
+    assert misses == []
+    assert f"  {LATCH}: no factors, named in the file ({NO_BASE})" in lines
+
+
+def test_own_reader_finds_the_cell_without_a_partner(latch_pair):
+    aged, _ = latch_pair
+    assert check.unpartnered(FRESH, aged) == [LATCH]
+    assert check.unpartnered(FRESH, AGED) == []
+    assert check.expected_factors(FRESH, aged) == check.expected_factors(FRESH, AGED)
+
+
+def test_left_out_cell_not_named_fails(tmp_path, latch_pair):
+    aged, derate = latch_pair
+    silent = copy_with(derate, tmp_path, lambda text: text.replace(LEFT_OUT + "\n", ""))
+    misses, _ = judged(tmp_path, silent, aged=aged)
+    assert misses == [f"{LATCH} is in {aged} but not in {FRESH}, and the file does not name it as left out"]
+
+
+def test_left_out_cell_without_a_reason_fails(tmp_path, latch_pair):
+    aged, derate = latch_pair
+    bare = copy_with(derate, tmp_path, lambda text: text.replace(f"({NO_BASE})", "( )"))
+    misses, _ = judged(tmp_path, bare, aged=aged)
+    assert misses == [f"the file leaves out {LATCH} without a reason"]
+
+
+def test_cell_named_as_left_out_that_has_a_partner_fails(tmp_path, derate):
+    named = copy_with(derate, tmp_path, lambda text: text + f"# no factors for {INV} ({NO_BASE})\n")
+    misses, _ = judged(tmp_path, named)
+    assert misses == [f"the file names {INV} as left out, but it is not a cell of {AGED} without a partner in {FRESH}"]
+
+
+def test_factors_for_a_left_out_cell_fail(tmp_path, latch_pair):
+    aged, derate = latch_pair
+    line = f"set_timing_derate -cell_delay -late -rise 1.1 [get_lib_cells derate_fresh/{LATCH}]\n"
+    extra = copy_with(derate, tmp_path, lambda text: text + line)
+    misses, _ = judged(tmp_path, extra, aged=aged)
+    assert misses[0] == f"{LATCH} has factors, but the libraries give it no ratio"
+
+
 ARC = check.Reported("max", "u1", INV, "A", "fall", "Y", "rise", "20.0000", "2.0000", "20.7000")
 
 
@@ -390,6 +452,37 @@ def test_main_without_a_base_corner_is_an_error(tree, capsys):
                                                           'name = "tt_0p70v_125c"\nmodel_card = "7nm_SS"'))
     assert check.main() == 2
     assert "no fresh corner at 7nm_TT" in capsys.readouterr().out
+
+
+def latch_tree(scenario):
+    """DHLx1 built directly at the aged corner only, as in CI, and the stage run again."""
+    text = SCENARIO.replace(f'cells = ["{DFF}"]', f'cells = ["{DFF}", "{LATCH}"]')
+    text = text.replace('"SDFHx1_ASAP7_75t_R"]', f'"SDFHx1_ASAP7_75t_R", "{LATCH}"]')
+    text = text.replace(f'cells = {{ {DFF} = "fit" }}', f'cells = {{ {DFF} = "fit", {LATCH} = "direct" }}')
+    Path("scenarios/ci.toml").write_text(text)
+    aged = flow.library_path(scenario, "tt_0p70v_125c_1e8s")
+    aged.write_text(with_latch(aged.read_text()))
+    flow.write_derates(load(Path("scenarios/ci.toml")), "fuage derate scenarios/ci.toml")
+    return flow.derate_path(scenario, "tt_0p70v_125c_1e8s")
+
+
+def test_main_passes_with_a_cell_without_a_base(tree, capsys):
+    latch_tree(tree)
+    capsys.readouterr()
+    assert check.main() == 0
+    out = capsys.readouterr().out
+    assert out.startswith("derate: PASS")
+    assert f"  {LATCH}: no factors, named in the file ({NO_BASE})" in out.splitlines()
+
+
+def test_main_fails_when_the_cell_without_a_base_is_not_named(tree, capsys):
+    path = latch_tree(tree)
+    path.write_text(path.read_text().replace(LEFT_OUT + "\n", ""))
+    capsys.readouterr()
+    assert check.main() == 1
+    assert capsys.readouterr().out.startswith(
+        f"derate: FAIL, tt_0p70v_125c_1e8s: {LATCH} is in build/ci/lib/tt_0p70v_125c_1e8s/fuage_tt_0p70v_125c_1e8s.lib "
+        "but not in build/ci/lib/tt_0p70v_125c/fuage_tt_0p70v_125c.lib, and the file does not name it as left out")
 
 
 def test_main_without_opensta_is_an_error(tree, capsys, monkeypatch):

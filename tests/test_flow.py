@@ -1,3 +1,4 @@
+import json
 import shutil
 from pathlib import Path
 
@@ -65,3 +66,100 @@ def test_missing_duty_file_or_corner_column(scenario):
     duty_file(scenario, flow.stamp(flow.provenance(scenario)), column="shift_v@nokit")
     with pytest.raises(flow.FlowError, match="no shifts for corner"):
         flow.shifts_for(scenario, aged(scenario), "DFFHQNx1_ASAP7_75t_R")
+
+
+# each corner's own cells
+
+DFF, LATCH = "DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R"
+FRESH, BASE, AGED = "tt_0p70v_25c", "tt_0p70v_125c", "tt_0p70v_125c_1e8s"
+
+
+def duty_files(scenario):
+    stamp = flow.stamp(flow.provenance(scenario))
+    for cell in scenario.cells:
+        write_csv(flow.duty_path(scenario, cell), cell_states(FLOP, Probabilities(0.5, 0.5, 0.0, 0.5)),
+                  [DeviceDuty("M0", "nmos_rvt", "N_M0_g", "VSS", [0] * 8, 0.5)], [stamp], {AGED: [0.02]})
+
+
+def test_netlists_follow_each_corners_cells(scenario):
+    duty_files(scenario)
+    written = flow.write_netlists(scenario)
+    assert sorted(map(str, written)) == sorted(str(flow.netlist_path(scenario, corner, cell)) for corner, cell in
+                                               [(FRESH, DFF), (BASE, DFF), (AGED, DFF), (AGED, LATCH)])
+    assert "DELVTRAND=-0.02" in flow.netlist_path(scenario, AGED, LATCH).read_text()
+
+
+class Counter:
+    captures_run, captures_cached, stages, stage_cpu = 0, 0, {}, {}
+
+
+def test_direct_cells_refine_the_delay_grid_and_fitted_cells_do_not(scenario, monkeypatch):
+    calls = []
+
+    def characterise(record, corner, path, runner, jobs, refine_delay, tables):
+        calls.append((record.name, corner.name, refine_delay, tables[-1]))
+        return {}
+
+    monkeypatch.setattr(flow.cell_char, "characterise", characterise)
+    for entry in scenario.corners:
+        for cell in entry.cells:
+            path = flow.netlist_path(scenario, entry.corner.name, cell)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text("* netlist\n")
+    flow.characterise(scenario, Counter())
+    assert calls == [(DFF, FRESH, True, "energy"), (DFF, BASE, True, "energy"),
+                     (DFF, AGED, False, "min_pulse_width"), (LATCH, AGED, True, "min_pulse_width")]
+    assert json.loads(flow.char_path(scenario, AGED, LATCH).read_text())["captures"] == 0
+    assert not flow.char_path(scenario, BASE, LATCH).exists()
+
+
+def test_the_fit_covers_the_fitted_cells_on_their_base(scenario):
+    assert {base: {cell: [entry.corner.name for entry in entries] for cell, entries in cells.items()}
+            for base, cells in flow.fits(scenario).items()} == {BASE: {DFF: [AGED]}}
+
+
+def test_a_scenario_with_no_fitted_cell_fits_nothing(scenario):
+    Path("scenarios/ci.toml").write_text(Path("scenarios/ci.toml").read_text().replace(f'{DFF} = "fit"',
+                                                                                       f'{DFF} = "direct"'))
+    assert flow.fits(load(Path("scenarios/ci.toml"))) == {}
+
+
+def test_a_cell_fitted_on_two_bases_is_refused(scenario):
+    text = Path("scenarios/ci.toml").read_text()
+    hot = text[text.index('[[corner]]\nname = "tt_0p70v_125c"\n'):]
+    cold = hot.replace("temp = 125", "temp = 25").replace("tt_0p70v_125c", "tt_0p70v_25c").replace("_1e8s", "_1e6s")
+    aged_only = cold[cold.index('[[corner]]\nname = "tt_0p70v_25c_1e6s"'):].replace(f', {LATCH} = "direct"', "")
+    Path("scenarios/ci.toml").write_text(text + "\n" + aged_only)
+    with pytest.raises(flow.FlowError, match=f"{DFF} is fitted on {BASE} and {FRESH}, but a cell's fit file holds one"):
+        flow.fits(load(Path("scenarios/ci.toml")))
+
+
+def test_liberty_takes_the_fit_for_fitted_cells_only(scenario, monkeypatch):
+    libraries = {}
+
+    def fitted_arc(scenario, entry, cell, arc):
+        return dict(arc, tables={"cell_rise": "fitted"}), []
+
+    def write_library(path, header, corner, results, comments):
+        libraries[corner.name] = ([(cell.args[0], result["arcs"][0]["tables"]) for cell, result in results],
+                                  comments)
+        return path
+
+    monkeypatch.setattr(flow, "fitted_arc", fitted_arc)
+    monkeypatch.setattr(flow, "write_library", write_library)
+    for entry in scenario.corners:
+        for cell in entry.cells:
+            path = flow.netlist_path(scenario, entry.corner.name, cell)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(f"* {cell}\n")
+            arc = {"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "tables": {"cell_rise": "measured"}}
+            out = flow.char_path(scenario, entry.corner.name, cell)
+            out.parent.mkdir(parents=True, exist_ok=True)
+            out.write_text(json.dumps({"inputs": {"netlist": flow.digest(path)}, "arcs": [arc], "left_out": []}))
+    flow.write_liberty(scenario, "fuage liberty")
+    assert libraries[BASE][0] == [(DFF, {"cell_rise": "measured"})]
+    cells, comments = libraries[AGED]
+    assert cells == [(DFF, {"cell_rise": "fitted"}), (LATCH, {"cell_rise": "measured"})]
+    assert any(line.startswith(f"{DFF}: CLK to Q cell_rise") and "fitted sensitivities" in line for line in comments)
+    assert (f"{LATCH}: characterised directly on the aged netlist of this corner; every table is measured there, "
+            "and none comes from the fit.") in comments

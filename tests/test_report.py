@@ -16,6 +16,16 @@ FIXTURES = ROOT / "tests" / "fixtures" / "signoff"
 JUDGED = ROOT / "tests" / "fixtures" / "signoff" / "liberty"
 FRESH, BASE, AGED = "tt_0p70v_25c", "tt_0p70v_125c", "tt_0p70v_125c_1e8s"
 FLOP = Flop(clock="CLK", data="D", output="QN", inverting=True)
+DFF, LATCH = "DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R"
+NO_BASE = f"no base corner in this scenario: characterised directly at {AGED}"
+
+
+def flop_only(text):
+    """The CI scenario as it stood when signoff judged the fixture's libraries, with DFFHQNx1 alone."""
+    for old, new in ((f'cells = ["{DFF}", "{LATCH}"]', f'cells = ["{DFF}"]'), (f', {LATCH} = "direct" }}', " }")):
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    return text
 
 
 @pytest.fixture
@@ -26,6 +36,7 @@ def tree(tmp_path, monkeypatch):
     # the libraries that signoff's report of the fixture judged, as committed then
     shutil.copytree(JUDGED, tmp_path / "liberty")
     monkeypatch.chdir(tmp_path)
+    Path("scenarios/ci.toml").write_text(flop_only(Path("scenarios/ci.toml").read_text()))
     scenario = load(Path("scenarios/ci.toml"))
     for corner in (FRESH, BASE, AGED):
         path = flow.library_path(scenario, corner)
@@ -37,6 +48,11 @@ def tree(tmp_path, monkeypatch):
     shutil.copy(ROOT / "tests" / "cases" / "report" / "heldout.csv", "build/ci/fit/heldout.csv")
     write_derate(flow.derate_path(scenario, AGED), flow.library_path(scenario, BASE),
                  flow.library_path(scenario, AGED), "the test")
+    return duty_files(scenario)
+
+
+def duty_files(scenario):
+    """Duty files stamped with the scenario as it stands, so that a changed scenario keeps its duty."""
     stamp = flow.stamp(flow.provenance(scenario))
     for cell in scenario.duty_cells:
         devices = [DeviceDuty("M0", "nmos_rvt", "N_M0_g", "VSS", [0] * 8, 0.25)]
@@ -282,6 +298,56 @@ def test_derate_file_from_the_wrong_corner_is_an_error(tree):
     write_derate(flow.derate_path(tree, AGED), flow.library_path(tree, FRESH), flow.library_path(tree, AGED),
                  "the test")
     with pytest.raises(report.ReportError, match=f"takes its fresh library from .*{FRESH}"):
+        report.write_reports(tree, "fuage report ci")
+
+
+# a cell built directly at the aged corner, with no base
+
+def with_latch(tree, named=True):
+    """The CI scenario as it is now, with the latch's line in the derate file when it is `named`."""
+    shutil.copy(ROOT / "scenarios" / "ci.toml", "scenarios/ci.toml")
+    if named:
+        path = flow.derate_path(tree, AGED)
+        path.write_text(path.read_text() + f"# no factors for {LATCH} ({NO_BASE})\n")
+    return duty_files(load(Path("scenarios/ci.toml")))
+
+
+def test_report_names_the_cell_without_a_base(tree):
+    report.write_reports(with_latch(tree), "fuage report ci")
+    text = Path(f"build/ci/report/{AGED}.md").read_text()
+    assert f"| {LATCH} | {NO_BASE} |" in text
+    assert f"| {DFF} | rise | 1.107443487 | 1.040074187 |" in text
+
+
+def test_derate_file_that_leaves_out_the_cell_silently_is_an_error(tree):
+    with pytest.raises(report.ReportError, match=f"leaves out no cell, but at {AGED} scenarios/ci.toml has {LATCH} "
+                                                 "without a base"):
+        report.write_reports(with_latch(tree, named=False), "fuage report ci")
+
+
+def test_derate_file_that_leaves_out_a_cell_with_a_base_is_an_error(tree):
+    path = flow.derate_path(tree, AGED)
+    path.write_text(path.read_text() + f"# no factors for {DFF} ({NO_BASE})\n")
+    with pytest.raises(report.ReportError, match=f"leaves out {DFF}, but at {AGED} scenarios/ci.toml has no cell "
+                                                 "without a base"):
+        report.write_reports(tree, "fuage report ci")
+
+
+def test_aged_corner_without_a_fitted_cell_has_no_heldout_section(tree):
+    Path("scenarios/ci.toml").write_text(Path("scenarios/ci.toml").read_text().replace(f'{DFF} = "fit"',
+                                                                                       f'{DFF} = "direct"'))
+    Path("build/ci/fit/heldout.csv").unlink()
+    report.write_reports(duty_files(load(Path("scenarios/ci.toml"))), "fuage report ci")
+    text = Path(f"build/ci/report/{AGED}.md").read_text()
+    assert "No cell takes its delay and slew from the fit at this corner" in text
+    assert not Path(f"build/ci/report/{AGED}_heldout.png").exists()
+
+
+def test_heldout_file_without_a_fitted_cell_is_an_error(tree):
+    path = Path("build/ci/fit/heldout.csv")
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:1] + [line.replace(DFF, "DFFHQNx3_ASAP7_75t_L") for line in lines[1:]]) + "\n")
+    with pytest.raises(report.ReportError, match=f"holds no value of {DFF} at {AGED}, where it is fitted"):
         report.write_reports(tree, "fuage report ci")
 
 

@@ -205,12 +205,21 @@ def starting_edges(timing_type: str, sense: str, table: str) -> list[str]:
     return by_sense[sense]
 
 
+def unpartnered(fresh: Path, aged: Path) -> list[str]:
+    """Cells with delay tables in the aged library and none in the fresh one."""
+    fresh_cells = {key[0] for key in tables(fresh)[1]}
+    return sorted({key[0] for key in tables(aged)[1]} - fresh_cells)
+
+
 def own_points(fresh: Path, aged: Path) -> list[tuple[tuple, float, float, float, float]]:
-    """(table key, slew, load, fresh, aged) at every point of every aged delay table."""
+    """(table key, slew, load, fresh, aged) at every point of every aged delay table of a cell both hold."""
     _, before = tables(fresh)
     _, after = tables(aged)
+    fresh_cells = {key[0] for key in before}
     found = []
     for key, grid in after.items():
+        if key[0] not in fresh_cells:
+            continue
         if key not in before:
             raise DerateCheckError(f"{aged}: {key[0]} {key[2]} to {key[1]} {key[6]} has no fresh table")
         for i, slew in enumerate(grid.slews):
@@ -261,6 +270,7 @@ def faster_misses(path: Path, fresh: Path, aged: Path) -> list[str]:
 
 FACTOR = re.compile(r"set_timing_derate -cell_delay -(late|early) -(rise|fall) (\S+) \[get_lib_cells ([^/\s]+)/(\S+)\]")
 SOURCE = re.compile(r"# (fresh|aged) (\S+) sha256 ([0-9a-f]{64})")
+LEFT_OUT = re.compile(r"# no factors for (\S+) \((.*)\)")
 
 
 @dataclass
@@ -270,6 +280,7 @@ class Written:
     factors: dict[str, dict[tuple[str, str], float]]
     libraries: set[str]
     twice: list[str]
+    left_out: dict[str, str]
 
 
 def read_derate(path: Path) -> Written:
@@ -277,12 +288,15 @@ def read_derate(path: Path) -> Written:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise DerateCheckError(f"cannot read {path}: {error.strerror}") from None
-    written = Written({}, False, {}, set(), [])
+    written = Written({}, False, {}, set(), [], {})
     for number, line in enumerate(lines, 1):
         text = line.strip()
         source = SOURCE.fullmatch(text)
         if source:
             written.sources[source.group(1)] = (source.group(2), source.group(3))
+        left_out = LEFT_OUT.fullmatch(text)
+        if left_out:
+            written.left_out[left_out.group(1)] = left_out.group(2).strip()
         if text.startswith("#"):
             written.drift_stated |= "Drift parameters" in text and "assumed, uncalibrated" in text
             continue
@@ -321,7 +335,10 @@ def factor_misses(written: Written, expected: dict[str, dict[tuple[str, str], fl
         misses.append(f"factors are scoped to {', '.join(sorted(written.libraries - {fresh_name}))}, not {fresh_name}")
     misses += [f"{name} is set twice" for name in written.twice]
     for cell in sorted(set(expected) | set(written.factors)):
-        wanted, found = expected.get(cell, {}), written.factors.get(cell, {})
+        if cell not in expected:
+            misses.append(f"{cell} has factors, but the libraries give it no ratio")
+            continue
+        wanted, found = expected[cell], written.factors.get(cell, {})
         for edge, sense in sorted(set(wanted) | set(found)):
             name = f"{cell} -{sense} -{edge}"
             if (edge, sense) not in found:
@@ -330,6 +347,20 @@ def factor_misses(written: Written, expected: dict[str, dict[tuple[str, str], fl
                 misses.append(f"{name} is {found[edge, sense]:.9f}, but no arc of {cell} starts on a {edge}")
             elif not abs(found[edge, sense] - wanted[edge, sense]) <= allowed:
                 misses.append(f"{name} is {found[edge, sense]:.9f}; the libraries give {wanted[edge, sense]:.9f}")
+    return misses
+
+
+def left_out_misses(written: Written, unpartnered_cells: list[str], fresh: Path, aged: Path) -> list[str]:
+    """Every aged cell without a fresh partner must be named as left out with a reason, and only those."""
+    misses = []
+    for cell in unpartnered_cells:
+        if cell not in written.left_out:
+            misses.append(f"{cell} is in {aged} but not in {fresh}, and the file does not name it as left out")
+        elif not written.left_out[cell]:
+            misses.append(f"the file leaves out {cell} without a reason")
+    for cell in sorted(set(written.left_out) - set(unpartnered_cells)):
+        misses.append(f"the file names {cell} as left out, but it is not a cell of {aged} without a partner "
+                      f"in {fresh}")
     return misses
 
 
@@ -511,11 +542,15 @@ def check_corner(fresh: Path, aged: Path, derate: Path, netlist: Path, top: str,
     fresh_name, fresh_tables = tables(fresh)
     expected = expected_factors(fresh, aged)
     written = read_derate(derate)
+    unpartnered_cells = unpartnered(fresh, aged)
     misses = factor_misses(written, expected, fresh, aged, fresh_name, allowed)
+    misses += left_out_misses(written, unpartnered_cells, fresh, aged)
     misses += faster_misses(faster_path(derate), fresh, aged)
     lines = [f"  {cell} -{sense} -{edge}: file {value:.9f}, libraries {expected[cell][edge, sense]:.9f}"
              for cell, values in sorted(written.factors.items()) for (edge, sense), value in sorted(values.items())
              if (edge, sense) in expected.get(cell, {})]
+    lines += [f"  {cell}: no factors, named in the file ({written.left_out[cell]})"
+              for cell in unpartnered_cells if written.left_out.get(cell)]
 
     slew, load = common_point(fresh_tables)
     text, complaints = run_opensta(fresh, derate, netlist, top, slew, load, folder)

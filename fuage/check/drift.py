@@ -158,9 +158,9 @@ def run(scenario_path: Path = SCENARIO, limits_path: Path = LIMITS) -> tuple[flo
     if not allowed > 0:
         raise DriftCheckError(f"{limits_path}: [drift] max_error_pct must be positive, not {allowed:g}")
     scenario = load(scenario_path)
-    corners = [entry for entry in scenario.corners if entry.stress_time > 0]
+    corners = [entry for entry in scenario.corners if entry.stress_time > 0 and CELL in entry.cells]
     if not corners:
-        raise DriftCheckError(f"{scenario_path} has no aged corner")
+        raise DriftCheckError(f"{scenario_path} builds {CELL} at no aged corner")
     params = load_params(scenario.params)
 
     found = []

@@ -158,8 +158,10 @@ def run(scenario_path: Path = SCENARIO, build: Path = BUILD, limits: Path = LIMI
     runner = Runner(build)
     rows, faults, notes = [], [], []
     for entry in flow.aged(scenario):
+        if not entry.fitted:
+            continue
         base = scenario.base(entry)
-        for cell in scenario.cells:
+        for cell in entry.fitted:
             record = load_cell(cell, base.corner.process)
             path = flow.fit_path(scenario, cell)
             read(path, flow.fit_inputs(scenario, base, cell))
@@ -195,7 +197,7 @@ def main(scenario_path: Path = SCENARIO) -> int:
     try:
         rows, faults, notes, max_pct, max_ps, runner = run(scenario_path)
         if not rows:
-            raise HeldoutError(f"{scenario_path} has no aged corner to compare")
+            raise HeldoutError(f"{scenario_path} has no cell fitted at an aged corner to compare")
     except Exception as error:
         return could_not_run("heldout", error)
     missing = [row for row in rows if missed(row, max_pct, max_ps)]

@@ -27,6 +27,7 @@ LIBERTY = (".lib", ".lib.gz")
 
 FACTOR = re.compile(r"set_timing_derate -cell_delay -(late|early) -(rise|fall) (\S+) \[get_lib_cells \S+/(\S+)\]")
 SOURCE = re.compile(r"# (fresh|aged) (\S+) sha256 ([0-9a-f]{64})")
+LEFT_OUT = re.compile(r"# no factors for (\S+) \((.+)\)")
 
 
 class ReportError(Exception):
@@ -250,6 +251,13 @@ def derate_section(scenario: Scenario, entry: ScenarioCorner) -> list[str]:
             factors.setdefault(match.group(4), {})[match.group(2), match.group(1)] = match.group(3)
     if not factors:
         raise ReportError(f"{path} sets no factor")
+    left_out = {match.group(1): match.group(2) for line in text if (match := LEFT_OUT.fullmatch(line))}
+    # the scenario decides which cells have no base, and the file must agree with it
+    expected = flow.without_base(scenario, entry)
+    if set(left_out) != set(expected):
+        raise ReportError(f"{path} leaves out {', '.join(left_out) or 'no cell'}, but at {entry.corner.name} "
+                          f"{scenario.path} has {', '.join(expected) or 'no cell'} without a base; "
+                          f"run `fuage derate {scenario.path}` again")
     outputs = [line.removeprefix("# ") for line in text if ", ratios by output: " in line]
 
     lines = ["## Derate", "",
@@ -265,6 +273,10 @@ def derate_section(scenario: Scenario, entry: ScenarioCorner) -> list[str]:
                              f"{values.get((edge, 'early'), '')} |")
     lines += ["", "The ratios by output edge, over every arc and table point, were:", ""]
     lines += [f"- {line}" for line in outputs] + [""]
+    if left_out:
+        lines += ["These cells of the aged library have no factors, because there is no fresh table to divide by:",
+                  "", "| cell | reason |", "|---|---|"]
+        lines += [f"| {cell} | {reason} |" for cell, reason in left_out.items()] + [""]
 
     notes, rows = read_table(faster_path(path), FASTER_COLUMNS, comments=True)
     if notes != [f"# {role} {library} sha256 {recorded}" for role, (library, recorded) in sources.items()]:
@@ -285,6 +297,9 @@ def derate_section(scenario: Scenario, entry: ScenarioCorner) -> list[str]:
 
 
 def heldout_section(scenario: Scenario, entry: ScenarioCorner, folder: Path) -> list[str]:
+    if not entry.fitted:
+        return ["## Fitted against direct", "", "No cell takes its delay and slew from the fit at this corner, so "
+                "there is no held-out comparison.", ""]
     path = scenario.build / "fit" / "heldout.csv"
     _, rows = read_table(path, HELDOUT_COLUMNS)
     # numbered before the corner is picked, so a message names the file's own line
@@ -292,6 +307,9 @@ def heldout_section(scenario: Scenario, entry: ScenarioCorner, folder: Path) -> 
     rows = [row for _, row in numbered]
     if not rows:
         raise ReportError(f"{path} holds no value at {entry.corner.name}")
+    unlisted = [cell for cell in entry.fitted if cell not in {row["cell"] for row in rows}]
+    if unlisted:
+        raise ReportError(f"{path} holds no value of {', '.join(unlisted)} at {entry.corner.name}, where it is fitted")
     errors = []
     for line, row in numbered:
         if row["table"] not in PLAIN_TABLES or not (row["vector"].isdigit() or row["vector"] == "scenario"):

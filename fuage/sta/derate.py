@@ -196,12 +196,18 @@ def drift_note(path: Path) -> str:
 
 # Ratios and factors
 
-def compare(fresh_path: Path, aged_path: Path) -> tuple[str, list[Point], list[Arc]]:
-    """Every aged delay point against the fresh table there, and the fresh arcs the aged library lacks."""
+def compare(fresh_path: Path, aged_path: Path) -> tuple[str, list[Point], list[Arc], list[str]]:
+    """Every aged delay point against the fresh table there, the fresh arcs the aged library lacks, and
+    the aged cells that the fresh library does not hold at all."""
     library, fresh = delay_tables(fresh_path)
     _, aged = delay_tables(aged_path)
-    found = []
+    fresh_cells = {arc.cell for arc, _ in fresh}
+    found, unmatched = [], []
     for (arc, name), table in aged.items():
+        if arc.cell not in fresh_cells:
+            if arc.cell not in unmatched:
+                unmatched.append(arc.cell)
+            continue
         if (arc, name) not in fresh:
             raise DerateError(f"{aged_path}: {arc} {name} has no table in {fresh_path}")
         edges = input_edges(arc.timing_type, arc.timing_sense, name)
@@ -218,7 +224,7 @@ def compare(fresh_path: Path, aged_path: Path) -> tuple[str, list[Point], list[A
                     raise DerateError(f"{aged_path}: {arc} {name} is {after:g} ps at {slew:g} ps, {load:g} fF")
                 found.append(Point(arc, name, edges, slew, load, before, after))
     missing = sorted({arc for arc, name in fresh if (arc, name) not in aged}, key=str)
-    return library, found, missing
+    return library, found, missing, unmatched
 
 
 def factors(points: list[Point]) -> dict[str, dict[tuple[str, str], Point]]:
@@ -252,9 +258,34 @@ def faster_path(derate: Path) -> Path:
     return Path(str(derate).removesuffix(".derate.tcl") + ".faster.csv")
 
 
-def write_derate(path: Path, fresh_path: Path, aged_path: Path, made_by: str) -> tuple[Path, Path]:
-    """Write the derate Tcl and, beside it, the CSV of the points that ageing makes faster."""
-    library, points, missing = compare(fresh_path, aged_path)
+def left_out_reasons(unmatched: list[str], reasons: dict[str, str] | None, fresh_path: Path,
+                     aged_path: Path) -> dict[str, str]:
+    """The reason of every aged cell that has no fresh partner; the caller's reasons must name exactly those."""
+    if reasons is None:
+        return {cell: f"not in the fresh library {fresh_path}" for cell in unmatched}
+    unnamed = [cell for cell in unmatched if cell not in reasons]
+    if unnamed:
+        raise DerateError(f"{aged_path}: {', '.join(unnamed)} is not in {fresh_path}, and no reason is given "
+                          "for leaving it out")
+    paired = [cell for cell in reasons if cell not in unmatched]
+    if paired:
+        raise DerateError(f"{', '.join(paired)} is to be left out, but {aged_path} does not hold it without "
+                          f"a partner in {fresh_path}")
+    empty = [cell for cell, reason in reasons.items() if not reason.strip()]
+    if empty:
+        raise DerateError(f"{', '.join(empty)} is left out with an empty reason")
+    return {cell: reasons[cell] for cell in unmatched}
+
+
+def write_derate(path: Path, fresh_path: Path, aged_path: Path, made_by: str,
+                 reasons: dict[str, str] | None = None) -> tuple[Path, Path, dict[str, str]]:
+    """Write the derate Tcl and, beside it, the CSV of the points that ageing makes faster.
+
+    A cell of the aged library that the fresh one lacks gets no factors. It is named in the file with
+    its reason, from `reasons` when the caller gives them, and is returned with it.
+    """
+    library, points, missing, unmatched = compare(fresh_path, aged_path)
+    left_out = left_out_reasons(unmatched, reasons, fresh_path, aged_path)
     note = drift_note(aged_path)
     sources = [f"fresh {fresh_path} sha256 {digest(fresh_path)}", f"aged {aged_path} sha256 {digest(aged_path)}"]
 
@@ -268,6 +299,8 @@ def write_derate(path: Path, fresh_path: Path, aged_path: Path, made_by: str) ->
              f"# Scoped to the cells of {library}, the fresh library that a design is timed with."]
     for arc in missing:
         lines.append(f"# {arc} is not in the aged library, so no factor covers it")
+    for cell, reason in left_out.items():
+        lines.append(f"# no factors for {cell} ({reason})")
     for cell, chosen in factors(points).items():
         lines += ["", f"# {cell}, ratios by output: " + "; ".join(output_spread(points, cell))]
         for edge in EDGES:
@@ -293,7 +326,7 @@ def write_derate(path: Path, fresh_path: Path, aged_path: Path, made_by: str) ->
                 writer.writerow([arc.cell, arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense, arc.when,
                                  point.table, repr(point.slew), repr(point.load), f"{point.fresh:.6g}",
                                  f"{point.aged:.6g}", f"{point.ratio:.6f}"])
-    return path, faster
+    return path, faster, left_out
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -307,11 +340,14 @@ def main(argv: list[str] | None = None) -> int:
         parser.error("the derate file must end in .derate.tcl")
     command = "`python3 -m fuage.sta.derate " + " ".join(sys.argv[1:] if argv is None else argv) + "`"
     try:
-        written = write_derate(Path(arguments.out), Path(arguments.fresh), Path(arguments.aged), command)
+        path, faster, left_out = write_derate(Path(arguments.out), Path(arguments.fresh), Path(arguments.aged),
+                                              command)
     except (DerateError, OSError) as error:
         print(f"derate: {error}", file=sys.stderr)
         return 1
-    print("wrote " + " and ".join(str(path) for path in written))
+    print(f"wrote {path} and {faster}")
+    for cell, reason in left_out.items():
+        print(f"no factors for {cell} ({reason})")
     return 0
 
 
