@@ -457,7 +457,11 @@ from the first plan's.
      - silent gap
      - Factors for the cells with a base corner; the derate file and the report name the others and
        the reason.
-     - Not built yet (``design:derate:cells_without_base``).
+     - ``tests/test_derate.py``: ``test_stage_names_the_cell_without_a_base``,
+       ``test_aged_cell_without_a_partner_or_a_reason_is_refused``; ``tests/test_derate_check.py``:
+       ``test_main_fails_when_the_cell_without_a_base_is_not_named``; ``tests/test_report.py``:
+       ``test_derate_file_that_leaves_out_the_cell_silently_is_an_error``. CI's derate file covers
+       DFFHQNx1 alone (``design:derate:base_cells``).
    * - 15
      - A fixed TERM does not stop the echo wrap.
      - With no TERM a comment's echo came back as ``<"failed!", which the runner takes for a broken

@@ -15,6 +15,19 @@ pin, related_pin, timing_type, timing_sense and when. An aged arc with no fresh 
 stage, and a fresh arc that the aged library lacks is named in a comment of the file, because no
 factor covers it.
 
+A cell that the aged library holds and the base library does not hold at all gets no factors,
+because there is no fresh table to divide by. In CI this is DHLx1, which is characterised directly
+at tt_0p70v_125c_1e8s and built at no fresh corner, so the CI derate file covers DFFHQNx1 alone. The
+stage takes the reason from the scenario (the corner's cells that its base does not build), prints
+it, and writes it into the file as a comment:
+
+    # no factors for DHLx1_ASAP7_75t_R (no base corner in this scenario: characterised directly at tt_0p70v_125c_1e8s)
+
+The stage stops when the libraries and the scenario disagree, that is when an aged cell without a
+fresh partner has no reason, or a cell that the scenario leaves out has a partner or is not in the
+aged library. Outside a scenario (`python3 -m fuage.sta.derate`) such a cell is left out with the
+reason that the fresh library does not hold it.
+
 The late factor of a cell is the largest of these ratios and the early factor the smallest, and each
 is written with `set_timing_derate -cell_delay -late|-early -rise|-fall` scoped to the cell of the
 fresh library (`[get_lib_cells fuage_tt_0p70v_125c/DFFHQNx1_ASAP7_75t_R]`). A design is timed with the
@@ -79,6 +92,7 @@ libraries, for trials outside a scenario.
 | factors | each factor of the file against the largest or smallest ratio computed from both Liberty files by the check's own reader, interpolation and edge rule | within 1e-6, with no factor missing, none for an edge that no arc starts on, none set twice, the two libraries named with their present sha256, and the drift statement present |
 | OpenSTA | each cell delay of `tests/cases/derate_path.v` with the fresh library and the derate file, max and min, rise and fall | equal to the fresh table value times the factor from the libraries, to the 4 printed decimals, with no warning or error while OpenSTA reads the derate file |
 | faster points | `CORNER.faster.csv` against the points whose aged value the check reads below the fresh one | the same points, none left out and none added |
+| cells left out | the `# no factors for` lines of the file against the aged cells that the check finds without a fresh partner | every such cell named with a reason, no other cell named, and no factor set for a named one |
 
 The OpenSTA testbench is `fuage/sta/derate_path.tcl`. Every cell of the netlist sits between ports,
 with the clock transition, the input transition and the output load set to the second slew and the
@@ -114,8 +128,8 @@ It writes `build/SCENARIO/report/CORNER.md` for every corner, with its figures b
 
 | section | corners | reads | figure |
 |---|---|---|---|
-| derate and the arcs that speed up | aged | `build/SCENARIO/sta/CORNER.derate.tcl`, `CORNER.faster.csv` | |
-| fitted against direct | aged | `build/SCENARIO/fit/heldout.csv` | `CORNER_heldout.png` |
+| derate, the cells left out and the arcs that speed up | aged | `build/SCENARIO/sta/CORNER.derate.tcl`, `CORNER.faster.csv` | |
+| fitted against direct | aged, with a fitted cell | `build/SCENARIO/fit/heldout.csv` | `CORNER_heldout.png` |
 | signoff's delays and slews against ngspice | all | items of the arcs check in `report.json` with table_ps and ngspice_ps | `CORNER_signoff_arcs.png` |
 | fresh against the kit | those that signoff compared with the kit | `models/reference.CORNER.csv` | `CORNER_kit.png` |
 | stress duty and threshold shift | aged | `build/SCENARIO/duty/CELL.csv` | |
@@ -127,8 +141,11 @@ defined otherwise and some are near zero. Its median |error| of delays and slews
 figure `kit_median_error_CORNER_plain_pct`, which confirms that the right file was read.
 
 A missing input is an error, never an empty figure. `heldout.csv` must have exactly the header
-`corner,cell,table,vector,slew_ps,load_ff,fitted_ps,direct_ps,error_ps,error_pct` and at least one row
-for each aged corner. The report takes its errors from fitted_ps and direct_ps.
+`corner,cell,table,vector,slew_ps,load_ff,fitted_ps,direct_ps,error_ps,error_pct` and rows of every
+cell that an aged corner fits. An aged corner that fits no cell gets a line that says so in place of
+the section. The report takes its errors from fitted_ps and direct_ps. The cells that the derate file
+leaves out must be exactly those that the scenario builds at the aged corner and not at its base, and
+the report lists them with their reason.
 
 `reports/ci_sample/` holds the report of each CI corner with its figures, written by `fuage report ci`
 after `signoff run signoff/fuage.toml` on the build of 2026-12-20 that first held the fresh 125 C
