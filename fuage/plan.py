@@ -4,6 +4,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+from fuage.char.latch import Latch
 from fuage.duty import Probabilities, cell_states, sequential
 from fuage.kit import CellRecord, load_cell, templates, timing_arcs, when_states
 from fuage.scenario import CONSTRAINT_KINDS, Scenario
@@ -22,6 +23,11 @@ HOLD_POINT = 3.6
 PULSE_POINT = 6.6
 REFERENCES = 54
 SETTLE_LOAD = 8
+
+# A latch's D to Q arc is proven with the settle variant alone, because there is no clock edge to keep
+# quiet before. Its setup references are one capture a data slew and edge, and its hold takes none.
+DELAY_TYPES = ("rising_edge", "falling_edge", "combinational")
+SETTLE_SHARE = {"rising_edge": 1.0, "falling_edge": 1.0, "combinational": 0.5}
 
 # the fit screens every device, keeps about half and shifts each kept one at two sizes, then four
 # combined vectors, each at five points; the held-out runs take ten vectors and each aged corner's
@@ -72,32 +78,42 @@ def pin_toggles(record: CellRecord, clock: str) -> int:
     return count
 
 
-def corner_stages(record: CellRecord, fresh: bool, writes) -> dict[str, int]:
-    """One cell at one corner: its delay grid refined when fresh, every constraint kind it writes."""
+def corner_stages(record: CellRecord, refined: bool, writes) -> dict[str, int]:
+    """One cell at one corner: its delay arcs, on a refined grid when `refined`, and every constraint
+    kind that the corner writes."""
     shipped = templates(record.header)
     slews, loads = (len(index) for index in shipped["delay_template_7x7"].indices)
     constraint = len(shipped["constraint_template_7x7"].indices[0])
     pulse = len(shipped["mpw_constraint_template_7x7"].indices[0])
+    kind = sequential(record.cell)
     stages: dict[str, int] = {}
-    add(stages, "delay", 2 * slews * loads * (DELAY_REFINED if fresh else 1))
-    add(stages, "settle", SETTLE_LOAD * loads * (LOADS_REFINED if fresh else 1))
     add(stages, "leakage", len(when_states(record.cell)))
-    clock = sequential(record.cell).clock
-    add(stages, "pins", 2 * pulse * pin_toggles(record, clock))
-    searched = False
+    add(stages, "pins", 2 * pulse * pin_toggles(record, kind.clock))
+
+    searched, setup_edges = False, 0
     for arc in timing_arcs(record.cell):
-        kind = CONSTRAINT_KINDS.get(arc.timing_type)
-        if kind is None or not writes(arc.timing_type):
+        if arc.timing_type in DELAY_TYPES:
+            add(stages, "delay", 2 * slews * loads * (DELAY_REFINED if refined else 1))
+            add(stages, "settle", SETTLE_SHARE[arc.timing_type] * SETTLE_LOAD * loads
+                * (LOADS_REFINED if refined else 1))
+            continue
+        searched_kind = CONSTRAINT_KINDS.get(arc.timing_type)
+        if searched_kind is None or not writes(arc.timing_type):
             continue
         searched = True
         tables = len([name for name in arc.tables if name.endswith("_constraint")])
-        if kind == "setup":
-            add(stages, "setup_rising", tables * constraint * constraint * SETUP_POINT)
-        elif kind == "hold":
-            add(stages, "hold_rising", tables * constraint * constraint * HOLD_POINT)
+        if searched_kind == "setup":
+            setup_edges += tables
+            add(stages, arc.timing_type, tables * constraint * constraint * SETUP_POINT)
+        elif searched_kind == "hold":
+            add(stages, arc.timing_type, tables * constraint * constraint * HOLD_POINT)
         else:
             add(stages, "min_pulse_width", tables * pulse * PULSE_POINT)
-    if searched:
+
+    if isinstance(kind, Latch):
+        if setup_edges:
+            add(stages, "references", constraint * setup_edges)
+    elif searched:
         add(stages, "references", REFERENCES)
     return stages
 
@@ -113,20 +129,19 @@ def plan(scenario: Scenario) -> Plan:
 
     checks = dict(CHECKS)
     checks["duty"] = stages["duty"]
-    aged = [entry for entry in scenario.corners if entry.stress_time > 0]
     for entry in scenario.corners:
-        for cell in scenario.cells:
+        for cell, method in entry.cells.items():
             record = load_cell(cell, entry.corner.process)
-            for stage, count in corner_stages(record, entry.stress_time == 0, entry.writes).items():
+            for stage, count in corner_stages(record, method == "direct", entry.writes).items():
                 add(stages, stage, count)
             if any(entry.writes(timing_type) for timing_type in CONSTRAINT_KINDS):
                 checks["constraint"] = checks.get("constraint", 0) + CONSTRAINT_CHECK
 
-    if aged:
-        for cell in scenario.cells:
-            devices = len(load_cell(cell, aged[0].corner.process).transistors)
-            kept = round(devices * FIT_KEPT)
-            add(stages, "fit", 2 * (devices + (2 * kept + FIT_COMBINED) * FIT_POINTS))
-            add(stages, "heldout", 2 * HELDOUT_POINTS * (HELDOUT_VECTORS + len(aged)))
-            checks["heldout"] = checks.get("heldout", 0) + HELDOUT_CHECK
+    for cell in scenario.fitted:
+        corners = scenario.fitting(cell)
+        devices = len(load_cell(cell, corners[0].corner.process).transistors)
+        kept = round(devices * FIT_KEPT)
+        add(stages, "fit", 2 * (devices + (2 * kept + FIT_COMBINED) * FIT_POINTS))
+        add(stages, "heldout", 2 * HELDOUT_POINTS * (HELDOUT_VECTORS + len(corners)))
+        checks["heldout"] = checks.get("heldout", 0) + HELDOUT_CHECK
     return Plan(stages, checks)

@@ -3,10 +3,12 @@ from pathlib import Path
 import pytest
 
 from fuage.kit import load_cell
-from fuage.plan import CAP, pin_toggles, plan
+from fuage.plan import (CAP, CONSTRAINT_CHECK, DELAY_REFINED, FIT_COMBINED, FIT_KEPT, FIT_POINTS, HOLD_POINT,
+                        LOADS_REFINED, PULSE_POINT, SETTLE_LOAD, SETUP_POINT, corner_stages, pin_toggles, plan)
 from fuage.scenario import load
 
 ROOT = Path(__file__).parents[1]
+DFF, LATCH = "DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R"
 
 # captures by stage in ci_issue23 (reports/budget.md) at the corners that the CI sample now writes:
 # delay, settle, pins and leakage at all three, constraints at tt_0p70v_125c_1e8s
@@ -14,40 +16,132 @@ COUNTED = {"duty": 72, "delay": 522, "settle": 208, "pins": 336, "leakage": 24, 
            "hold_rising": 360, "min_pulse_width": 186, "references": 54, "fit": 328, "heldout": 88}
 
 
+def written(tmp_path, text, name="variant.toml"):
+    path = tmp_path / name
+    path.write_text(text)
+    return load(path)
+
+
+def flop_only(text):
+    """The CI sample as ci_issue23 ran it, with DFFHQNx1 alone."""
+    for old, new in ((f'cells = ["{DFF}", "{LATCH}"]', f'cells = ["{DFF}"]'), (f', {LATCH} = "direct" }}', " }")):
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    return text
+
+
 @pytest.fixture(scope="module")
 def ci():
     return plan(load(ROOT / "scenarios" / "ci.toml"))
 
 
+@pytest.fixture(scope="module")
+def flop_sample(tmp_path_factory):
+    return plan(written(tmp_path_factory.mktemp("plan"), flop_only((ROOT / "scenarios" / "ci.toml").read_text())))
+
+
+def all_kinds(timing_type):
+    return True
+
+
 @pytest.mark.parametrize("stage", sorted(COUNTED))
-def test_each_stage_of_the_ci_sample_is_planned_within_15_percent_of_its_count(ci, stage):
-    assert abs(ci.stages[stage] - COUNTED[stage]) <= 0.15 * COUNTED[stage], (ci.stages[stage], COUNTED[stage])
+def test_each_stage_of_the_flop_sample_is_planned_within_15_percent_of_its_count(flop_sample, stage):
+    assert abs(flop_sample.stages[stage] - COUNTED[stage]) <= 0.15 * COUNTED[stage], (flop_sample.stages[stage],
+                                                                                       COUNTED[stage])
 
 
 def test_the_ci_sample_plans_no_stage_it_does_not_run(ci):
-    assert set(ci.stages) == set(COUNTED)
-    assert ci.checks["constraint"] == 105 and ci.checks["heldout"] == 94 and ci.checks["duty"] == 72
+    assert set(ci.stages) == set(COUNTED) | {"setup_falling", "hold_falling"}
+    assert ci.checks["constraint"] == 2 * CONSTRAINT_CHECK and ci.checks["heldout"] == 94 and ci.checks["duty"] == 72
     assert ci.total == ci.run + sum(ci.checks.values()) < CAP
     assert ci.line().endswith(f"{ci.total:,} of the 5,700 cap")
 
 
-def test_constraints_at_every_corner_triple_their_stages(ci, tmp_path):
-    text = (ROOT / "scenarios" / "ci.toml").read_text()
+def test_the_ci_sample_adds_the_latch_at_the_aged_corner_to_the_flop_sample(ci, flop_sample):
+    latch = corner_stages(load_cell(LATCH, "tt"), True, all_kinds)
+    for stage in set(ci.stages) | set(flop_sample.stages):
+        assert ci.stages[stage] == flop_sample.stages.get(stage, 0) + latch.get(stage, 0), stage
+
+
+def test_constraints_at_every_corner_triple_their_stages(flop_sample, tmp_path):
+    text = flop_only((ROOT / "scenarios" / "ci.toml").read_text())
     every = text.replace('"leakage", "energy"]\n', '"leakage", "energy", "setup", "hold", "min_pulse_width"]\n')
     assert every.count("min_pulse_width") == 3
-    path = tmp_path / "every.toml"
-    path.write_text(every)
-    found = plan(load(path))
+    found = plan(written(tmp_path, every))
     for stage in ("setup_rising", "hold_rising", "min_pulse_width", "references"):
-        assert found.stages[stage] == 3 * ci.stages[stage]
-    assert found.checks["constraint"] == 3 * ci.checks["constraint"]
+        assert found.stages[stage] == 3 * flop_sample.stages[stage]
+    assert found.checks["constraint"] == 3 * flop_sample.checks["constraint"]
     for stage in ("delay", "settle", "pins", "leakage", "fit", "heldout", "duty"):
-        assert found.stages[stage] == ci.stages[stage]
+        assert found.stages[stage] == flop_sample.stages[stage]
+
+
+# direct and fitted cells
+
+def test_a_fitted_cell_plans_the_shipped_delay_grid_and_a_direct_one_the_refined_grid():
+    record = load_cell(DFF, "tt")
+    fitted, direct = corner_stages(record, False, all_kinds), corner_stages(record, True, all_kinds)
+    assert fitted["delay"] == 2 * 7 * 7 and direct["delay"] == round(2 * 7 * 7 * DELAY_REFINED)
+    assert fitted["settle"] == SETTLE_LOAD * 7 and direct["settle"] == round(SETTLE_LOAD * 7 * LOADS_REFINED)
+
+
+def test_a_direct_cell_at_the_aged_corner_plans_the_refined_grid(ci, tmp_path):
+    text = (ROOT / "scenarios" / "ci.toml").read_text()
+    fitted = plan(written(tmp_path, text.replace(f'{DFF} = "fit"', f'{DFF} = "direct"')))
+    record = load_cell(DFF, "tt")
+    refined, shipped = (corner_stages(record, refine, all_kinds) for refine in (True, False))
+    assert fitted.stages["delay"] - ci.stages["delay"] == refined["delay"] - shipped["delay"]
+    assert fitted.stages["settle"] - ci.stages["settle"] == refined["settle"] - shipped["settle"]
+
+
+def test_the_fit_and_heldout_stages_count_only_fitted_cells(ci, flop_sample, tmp_path):
+    assert (ci.stages["fit"], ci.stages["heldout"]) == (flop_sample.stages["fit"], flop_sample.stages["heldout"])
+    text = (ROOT / "scenarios" / "ci.toml").read_text()
+    direct = plan(written(tmp_path, text.replace(f'{DFF} = "fit"', f'{DFF} = "direct"'), "direct.toml"))
+    assert "fit" not in direct.stages and "heldout" not in direct.stages and "heldout" not in direct.checks
+    # the latch fitted too, on a base that builds it
+    both = text.replace(f'{LATCH} = "direct"', f'{LATCH} = "fit"').replace(
+        f'cells = {{ {DFF} = "direct" }}', f'cells = {{ {DFF} = "direct", {LATCH} = "direct" }}')
+    fitted = plan(written(tmp_path, both, "both.toml"))
+    devices = len(load_cell(LATCH, "tt").transistors)
+    kept = round(devices * FIT_KEPT)
+    assert fitted.stages["fit"] - ci.stages["fit"] == 2 * (devices + (2 * kept + FIT_COMBINED) * FIT_POINTS)
+    assert fitted.stages["heldout"] == 2 * ci.stages["heldout"]
+    assert fitted.checks["heldout"] == 2 * ci.checks["heldout"]
+
+
+# the latch
+
+def test_latch_stages_by_hand():
+    # CLK to Q (rising_edge) and D to Q (combinational), setup_falling and hold_falling with a rise and a fall
+    # table each, and min_pulse_width with a rise_constraint in each of two when states
+    found = corner_stages(load_cell(LATCH, "tt"), True, all_kinds)
+    assert found == {
+        "delay": 2 * round(2 * 7 * 7 * DELAY_REFINED),
+        "settle": round(SETTLE_LOAD * 7 * LOADS_REFINED) + round(SETTLE_LOAD * 7 * LOADS_REFINED / 2),
+        "setup_falling": round(2 * 7 * 7 * SETUP_POINT), "hold_falling": round(2 * 7 * 7 * HOLD_POINT),
+        "min_pulse_width": 2 * round(7 * PULSE_POINT), "references": 14, "leakage": 6, "pins": 2 * 7 * 4}
+
+
+def test_latch_without_setup_tables_takes_no_references():
+    hold_only = corner_stages(load_cell(LATCH, "tt"), True, lambda timing_type: timing_type != "setup_falling")
+    assert "setup_falling" not in hold_only and "references" not in hold_only
+    assert hold_only["hold_falling"] == round(2 * 7 * 7 * HOLD_POINT)
+
+
+def test_latch_without_constraint_kinds_plans_delay_settle_pins_and_leakage():
+    fresh = corner_stages(load_cell(LATCH, "tt"), False, lambda timing_type: False)
+    assert fresh == {"delay": 2 * 2 * 7 * 7, "settle": SETTLE_LOAD * 7 + SETTLE_LOAD * 7 // 2, "leakage": 6,
+                     "pins": 56}
 
 
 def test_pin_toggles_by_hand():
     # CLK has four when states and D two, each of D's measured with QN low and high
-    record = load_cell("DFFHQNx1_ASAP7_75t_R", "tt")
+    record = load_cell(DFF, "tt")
     whens = {pin.args[0]: {power.unquoted("when") for power in pin.groups("internal_power")}
              for pin in record.cell.groups("pin") if pin.unquoted("direction") == "input"}
     assert pin_toggles(record, "CLK") == len(whens["CLK"]) + 2 * len(whens["D"]) == 8
+
+
+def test_latch_pin_toggles_by_hand():
+    # CLK has two when states (D * Q and !D * !Q), D one (!CLK) measured with Q low and high
+    assert pin_toggles(load_cell(LATCH, "tt"), "CLK") == 2 + 2 * 1 == 4
