@@ -23,14 +23,33 @@ is our own.
     make run      # the main job: fuage run scenarios/ci.toml
     make check    # the tests: unit tests, the CI sample, every fuage check, signoff, the report
 
-The CI sample (`scenarios/ci.toml`) names per corner the table kinds that it writes, so that a clean
-`.ci/run` stays within its budget of 5,700 captures. At the fresh corners tt_0p70v_25c and
-tt_0p70v_125c it writes delay, slew, pin capacitance, leakage and energy, and leaves out the
-setup_rising, hold_rising and min_pulse_width groups, which it searches at tt_0p70v_125c_1e8s only.
-The Liberty of a fresh corner says so in its header, and signoff notes the missing setup and hold
-there. The main scenario (`scenarios/asap7_bti.toml`) writes every table kind at every corner.
-`fuage run` prints its planned captures by stage at the start and its count against the cap at the
-end.
+Each corner of a scenario names the cells that it builds, and how each one is built, in a table
+from cell name to method:
+
+    cells = { DFFHQNx1_ASAP7_75t_R = "fit", DHLx1_ASAP7_75t_R = "direct" }
+
+| method | delay and slew | every other table |
+|---|---|---|
+| `direct` | ngspice runs on this corner's own netlist, on the refined grid | ngspice runs on this corner's own netlist |
+| `fit` | the sensitivities fitted on the base corner, at this corner's shifts | ngspice runs on the aged netlist |
+
+The base of an aged corner is the one fresh corner with the same model card, VDD and temperature. A
+fitted cell must sit at an aged corner whose base builds it too, every cell of the top-level `cells`
+must be built at some corner, and the scenario reader refuses anything else with the corner and the
+cell that break the rule.
+
+The CI sample (`scenarios/ci.toml`) builds DFFHQNx1_ASAP7_75t_R directly at tt_0p70v_25c and
+tt_0p70v_125c and takes its aged delay and slew at tt_0p70v_125c_1e8s from the fit. It builds
+DHLx1_ASAP7_75t_R at tt_0p70v_125c_1e8s only, directly on its aged netlist, because a fresh base and
+a fit of its own would double its cost. DHLx1 therefore has no derate factors, and the derate file
+and the report name it with that reason. The sample also names per corner the table kinds that it
+writes, so that a clean `.ci/run` stays within its budget of 5,700 captures. At the fresh corners it
+writes delay, slew, pin capacitance, leakage and energy, and leaves out the setup, hold and
+min_pulse_width groups, which it searches at tt_0p70v_125c_1e8s only. The Liberty of a fresh corner
+says so in its header, and signoff notes the missing setup and hold there. The main scenario
+(`scenarios/asap7_bti.toml`) writes every table kind of every cell at every corner, directly at the
+fresh corners and through the fit at the aged ones. `fuage run` prints its planned captures by stage
+at the start and its count against the cap at the end.
 
 The machine must provide ngspice 45 with OSDI support, the ASAP7 kit under `$PDK_ROOT/asap7`,
 OpenROAD-flow-scripts under `$FLOW_HOME` (for the shipped Liberty headers and arcs), OpenSTA (`sta`),

@@ -1,15 +1,18 @@
 # Sensitivities
 
-An aged corner's delay and slew tables are not characterised again. They are the fresh tables of
-the base corner (the fresh corner at the same model card, supply and temperature, tt_0p70v_125c in
-the CI scenario) times a factor fitted per table entry from the threshold shift of every device:
+The delay and slew tables of a cell that an aged corner names `fit` are not characterised again.
+They are the fresh tables of the base corner (the fresh corner at the same model card, supply and
+temperature, tt_0p70v_125c in the CI scenario) times a factor fitted per table entry from the
+threshold shift of every device:
 
     y = y0 (1 + sum_i alpha_i dVt_i + sum_i beta_i dVt_i^2)
 
 A new stress scenario at the same base costs no delay runs. Constraints, pulse widths, leakage,
-energy and capacitance are still measured on the aged netlist, and the aged corner's delay grid stays
-on the shipped 7 by 7 index, where it only carries the output energy. The Liberty header says which
-tables come from the fit.
+energy and capacitance are still measured on the aged netlist, and the fitted cell's delay grid there
+stays on the shipped 7 by 7 index, where it only carries the output energy. The Liberty header says
+which tables come from the fit. A cell named `direct` at an aged corner (DHLx1 in CI) is
+characterised on its aged netlist like a fresh cell, with every table measured there, and is not
+fitted.
 
 ## Fit
 
