@@ -90,13 +90,18 @@ def corner_stages(record: CellRecord, refined: bool, writes) -> dict[str, int]:
     add(stages, "leakage", len(when_states(record.cell)))
     add(stages, "pins", 2 * pulse * pin_toggles(record, kind.clock))
 
+    # Liberty leaves out the timing_type of a combinational arc. A flip-flop or clock gate is planned
+    # with one clock-to-output arc, as DFFHQNx1 was counted, and a latch with each of its delay arcs.
+    arcs = timing_arcs(record.cell)
+    delay_types = ([arc.timing_type or "combinational" for arc in arcs
+                    if (arc.timing_type or "combinational") in DELAY_TYPES]
+                   if isinstance(kind, Latch) else ["rising_edge"])
+    for timing_type in delay_types:
+        add(stages, "delay", 2 * slews * loads * (DELAY_REFINED if refined else 1))
+        add(stages, "settle", SETTLE_SHARE[timing_type] * SETTLE_LOAD * loads * (LOADS_REFINED if refined else 1))
+
     searched, setup_edges = False, 0
-    for arc in timing_arcs(record.cell):
-        if arc.timing_type in DELAY_TYPES:
-            add(stages, "delay", 2 * slews * loads * (DELAY_REFINED if refined else 1))
-            add(stages, "settle", SETTLE_SHARE[arc.timing_type] * SETTLE_LOAD * loads
-                * (LOADS_REFINED if refined else 1))
-            continue
+    for arc in arcs:
         searched_kind = CONSTRAINT_KINDS.get(arc.timing_type)
         if searched_kind is None or not writes(arc.timing_type):
             continue

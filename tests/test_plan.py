@@ -1,7 +1,9 @@
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
+from fuage import plan as plan_module
 from fuage.kit import load_cell
 from fuage.plan import (CAP, CONSTRAINT_CHECK, DELAY_REFINED, FIT_COMBINED, FIT_KEPT, FIT_POINTS, HOLD_POINT,
                         LOADS_REFINED, PULSE_POINT, SETTLE_LOAD, SETUP_POINT, corner_stages, pin_toggles, plan)
@@ -132,6 +134,25 @@ def test_latch_without_constraint_kinds_plans_delay_settle_pins_and_leakage():
     fresh = corner_stages(load_cell(LATCH, "tt"), False, lambda timing_type: False)
     assert fresh == {"delay": 2 * 2 * 7 * 7, "settle": SETTLE_LOAD * 7 + SETTLE_LOAD * 7 // 2, "leakage": 6,
                      "pins": 56}
+
+
+@pytest.mark.parametrize("cell", ["ICGx1_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R"])
+def test_cells_that_are_not_latches_keep_one_clock_to_output_arc(cell):
+    # the clock gate's CLK to GCLK groups have no timing_type or a combinational_fall one
+    found = corner_stages(load_cell(cell, "tt"), True, all_kinds)
+    assert found["delay"] == round(2 * 7 * 7 * DELAY_REFINED)
+    assert found["settle"] == round(SETTLE_LOAD * 7 * LOADS_REFINED)
+    assert found["references"] == 54
+
+
+def test_latch_arc_without_a_timing_type_is_combinational(monkeypatch):
+    record = load_cell(LATCH, "tt")
+    expected = corner_stages(record, True, all_kinds)
+    arcs = [replace(arc, timing_type=None) if arc.timing_type == "combinational" else arc
+            for arc in plan_module.timing_arcs(record.cell)]
+    assert [arc.timing_type for arc in arcs].count(None) == 1
+    monkeypatch.setattr(plan_module, "timing_arcs", lambda cell: arcs)
+    assert corner_stages(record, True, all_kinds) == expected
 
 
 def test_pin_toggles_by_hand():

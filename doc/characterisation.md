@@ -222,14 +222,15 @@ captures with the captures each stage expects, and the flow prints each corner's
 What a stage expects is planned before the run starts (`fuage/plan.py`), from each corner's cells
 with their methods, the table kinds and the captures a point that each search took in ci_issue23:
 2.15 a shipped delay point of each delay arc of a direct cell (2 for a fitted cell, whose grid is
-not refined), 8 a load for the settle proof of a clock-to-output arc on about 9.5 refined loads
-(half that for a latch's D to Q arc, which has the settle variant alone), 3.6 a setup or hold point
-and 6.6 a pulse point, 54 references a flip-flop corner that searches constraints (for a latch one a
-data slew and edge of its setup, so 14, and none for its hold), and for the fit half of the devices
-kept of every fitted cell. The latch's rates are the flip-flop's until its own searches are counted.
-Duty states, leakage states and pin toggles are counted from the shipped cell. `fuage run` prints
-the plan, with the checks' captures as ci_issue23 counted them, and at its end its own count against
-the 5,700-capture cap of a clean `.ci/run`. The cap is a budget and nothing fails on it.
+not refined), with one clock-to-output arc for a flip-flop or clock gate and both arcs for a latch,
+8 a load for the settle proof of a clock-to-output arc on about 9.5 refined loads (half that for a
+latch's D to Q arc, which has the settle variant alone), 3.6 a setup or hold point and 6.6 a pulse
+point, 54 references a flip-flop corner that searches constraints (for a latch one a data slew and
+edge of its setup, so 14, and none for its hold), and for the fit half of the devices kept of every
+fitted cell. The latch's rates are the flip-flop's until its own searches are counted. Duty states,
+leakage states and pin toggles are counted from the shipped cell. `fuage run` prints the plan, with
+the checks' captures as ci_issue23 counted them, and at its end its own count against the
+5,700-capture cap of a clean `.ci/run`. The cap is a budget and nothing fails on it.
 
 | deck | points | what one point measures |
 |---|---|---|
