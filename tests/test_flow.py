@@ -6,6 +6,7 @@ import pytest
 
 from fuage import flow
 from fuage.char.flop import Flop
+from fuage.check import drift, heldout
 from fuage.duty import DeviceDuty, Probabilities, cell_states, write_csv
 from fuage.scenario import load
 
@@ -163,3 +164,20 @@ def test_liberty_takes_the_fit_for_fitted_cells_only(scenario, monkeypatch):
     assert any(line.startswith(f"{DFF}: CLK to Q cell_rise") and "fitted sensitivities" in line for line in comments)
     assert (f"{LATCH}: characterised directly on the aged netlist of this corner; every table is measured there, "
             "and none comes from the fit.") in comments
+
+
+def test_heldout_check_without_a_fitted_cell_cannot_run(scenario, capsys):
+    shutil.copytree(ROOT / "spec", "spec")
+    Path("scenarios/ci.toml").write_text(Path("scenarios/ci.toml").read_text().replace(f'{DFF} = "fit"',
+                                                                                       f'{DFF} = "direct"'))
+    assert heldout.main(Path("scenarios/ci.toml")) == 2
+    assert capsys.readouterr().out.startswith("heldout: ERROR, the check could not run: scenarios/ci.toml has no "
+                                              "cell fitted at an aged corner to compare")
+
+
+def test_drift_check_needs_its_cell_at_an_aged_corner(scenario, capsys):
+    shutil.copytree(ROOT / "spec", "spec")
+    Path("scenarios/ci.toml").write_text(Path("scenarios/ci.toml").read_text().replace(
+        f'cells = {{ {DFF} = "fit", {LATCH} = "direct" }}', f'cells = {{ {LATCH} = "direct" }}'))
+    with pytest.raises(drift.DriftCheckError, match=f"scenarios/ci.toml builds {DFF} at no aged corner"):
+        drift.run(Path("scenarios/ci.toml"))
