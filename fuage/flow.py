@@ -163,7 +163,7 @@ def characterise(scenario: Scenario, runner: Runner) -> list[Path]:
                               for stage, count in sorted(result["captures_by_stage"].items()))
             print(f"characterised {cell} at {entry.corner.name}: {result['captures']} captures ({parts})", flush=True)
             for row in result.get("settle", []):
-                print(f"  settle proof at {row['load_ff']:g} fF, {row['variant']} doubled: {row['timing_ps']:+.4f} ps "
+                print(f"  settle proof of {row['arc']} at {row['load_ff']:g} fF, {row['variant']} doubled: {row['timing_ps']:+.4f} ps "
                       f"({row['timing_at']}), {row['energy_pct']:+.3f}% ({row['energy_at']})", flush=True)
     return written
 

@@ -7,6 +7,7 @@ import pytest
 
 from fuage.char.cell import bench_for
 from fuage.char.flop import Flop
+from fuage.char.latch import Latch
 from fuage.check import constraint as check
 from fuage.check.constraint import (CLOCK, DATA, Bracket, Lookup, OutsideTable, Row, SearchError, Table, TableFault,
                                     Trial, bilinear, built_table, linear, misses, search, stop_rule, worst)
@@ -18,6 +19,7 @@ from fuage.spice.run import Runner
 ROOT = Path(__file__).parents[1]
 CASE = ROOT / "tests" / "cases" / "constraint_tables.lib"
 CELL = "DFFHQNx1_ASAP7_75t_R"
+LATCH = "DHLx1_ASAP7_75t_R"
 CORNERS = ("tt_0p70v_25c", "tt_0p70v_125c", "tt_0p70v_125c_1e8s")
 
 SETUP_RISE = Table("D", "CLK", "setup_rising", None, "rise_constraint")
@@ -208,14 +210,11 @@ def test_pulse_that_passes_at_the_narrowest_width_is_an_error():
 def built(tmp_path, monkeypatch):
     for folder in ("spec", "scenarios"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
-    # the flip-flop alone, because the latch's constraint check is not built yet
-    scenario = tmp_path / "scenarios" / "ci.toml"
-    scenario.write_text(scenario.read_text().replace(', "DHLx1_ASAP7_75t_R"]', "]")
-                        .replace(', DHLx1_ASAP7_75t_R = "direct" }', " }"))
     for corner in CORNERS:
-        netlist = tmp_path / "build" / "ci" / "netlists" / corner / f"{CELL}.sp"
-        netlist.parent.mkdir(parents=True)
-        netlist.write_text("* stands in for the netlist; no capture runs\n")
+        for cell in (CELL, LATCH):
+            netlist = tmp_path / "build" / "ci" / "netlists" / corner / f"{cell}.sp"
+            netlist.parent.mkdir(parents=True, exist_ok=True)
+            netlist.write_text("* stands in for the netlist; no capture runs\n")
         liberty = tmp_path / "build" / "ci" / "lib" / corner / f"fuage_{corner}.lib"
         liberty.parent.mkdir(parents=True)
         shutil.copy(CASE, liberty)
@@ -239,9 +238,12 @@ def test_tables_that_agree_pass(built, monkeypatch, capsys):
     monkeypatch.setattr(check, "measure", agreeing())
     status, output = verdict(capsys)
     assert status == 0, output
-    assert output.startswith("constraint: PASS, 16 points within 2 ps")
+    assert output.startswith("constraint: PASS, 28 points within 2 ps")
     assert "no table at tt_0p70v_25c, tt_0p70v_125c, whose scenario leaves the constraint kinds out" in output
-    assert len(output.splitlines()) == 17
+    assert len(output.splitlines()) == 29
+    latch = [line for line in output.splitlines() if f"{LATCH} tt_0p70v_125c_1e8s" in line]
+    assert len(latch) == 12
+    assert sum("setup_falling" in line for line in latch) == 4 and sum("hold_falling" in line for line in latch) == 4
 
 
 def test_every_corner_that_writes_constraints_is_checked(built, monkeypatch, capsys):
@@ -251,7 +253,8 @@ def test_every_corner_that_writes_constraints_is_checked(built, monkeypatch, cap
     monkeypatch.setattr(check, "measure", agreeing())
     status, output = verdict(capsys)
     assert status == 0, output
-    assert output.startswith("constraint: PASS, 48 points within 2 ps") and "no table at" not in output
+    # the latch is built at the aged corner only
+    assert output.startswith("constraint: PASS, 60 points within 2 ps") and "no table at" not in output
 
 
 def test_a_miss_fails_naming_table_point_and_both_values(built, monkeypatch, capsys):
@@ -357,3 +360,16 @@ def test_a_scenario_that_writes_no_constraint_table_cannot_be_checked(tmp_path):
     assert "setup" not in path.read_text()
     with pytest.raises(SearchError, match="no corner of .* writes setup, hold or pulse-width tables"):
         check.run(scenario_path=path, build=tmp_path / "build")
+
+
+def test_a_latch_miss_fails_naming_its_closing_edge_table(built, monkeypatch, capsys):
+    def measure(captures, target, liberty, allowed):
+        off = 2.2 if captures.label.endswith("1e8s") and isinstance(captures.flop, Latch) and target.history is None else 0.0
+        return agreeing(off)(captures, target, liberty, allowed)
+
+    monkeypatch.setattr(check, "measure", measure)
+    status, output = verdict(capsys)
+    assert status == 1, output
+    failed = [line for line in output.splitlines()[1:] if line.endswith("FAIL")]
+    # a hold search watches the held level and takes no reference, so only the four hold points miss
+    assert len(failed) == 4 and all(f"{LATCH} tt_0p70v_125c_1e8s hold_falling" in line for line in failed)

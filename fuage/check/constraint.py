@@ -573,7 +573,7 @@ def run(scenario_path: Path = SCENARIO, build: Path = BUILD, limits: Path = LIMI
     if not checked:
         raise SearchError(f"no corner of {scenario_path} writes setup, hold or pulse-width tables")
     for entry in checked:
-        for cell in scenario.cells:
+        for cell in entry.cells:
             started = cpu_seconds()
             rows, captures = check_cell(cell, entry, scenario, runner, allowed)
             # ended sessions count among this process's children, so the CPU below holds them

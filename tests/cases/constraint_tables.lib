@@ -1,5 +1,6 @@
 /*
- * Constraint tables of DFFHQNx1_ASAP7_75t_R written by hand for the tests of fuage check constraint.
+ * Constraint tables of DFFHQNx1_ASAP7_75t_R and DHLx1_ASAP7_75t_R written by hand for the tests of
+ * fuage check constraint.
  * Every table has corners that all differ. hold_rising rise_constraint is the setup_rising
  * rise_constraint table transposed under a template whose variables come in the other order, and
  * hold_rising fall_constraint carries its own index.
@@ -93,6 +94,66 @@ library (constraint_case) {
             "-1, -2, -3", \
             "-4, -8, -16", \
             "-5, -32, -64" \
+          );
+        }
+      }
+    }
+  }
+  cell (DHLx1_ASAP7_75t_R) {
+    pin (CLK) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "D";
+        rise_constraint (case_mpw_3) {
+          values ("12, 16, 46");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        when : "!D";
+        rise_constraint (case_mpw_3) {
+          values ("14, 18, 48");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (case_constraint_3x3) {
+          values ( \
+            "3, 5, 7", \
+            "4, 9, 20", \
+            "6, 11, 41" \
+          );
+        }
+        fall_constraint (case_constraint_3x3) {
+          values ( \
+            "-8, -7, -2", \
+            "-9, -6, -1", \
+            "-13, -10, -4" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (case_constraint_3x3) {
+          values ( \
+            "0, -1, -9", \
+            "2, -3, -12", \
+            "30, 20, -14" \
+          );
+        }
+        fall_constraint (case_constraint_3x3) {
+          values ( \
+            "14, 13, 30", \
+            "16, 15, 33", \
+            "44, 40, 25" \
           );
         }
       }
