@@ -141,9 +141,9 @@ class Bench:
                     osdi=Path(self.osdi), expect=expect, optional=optional or set(),
                     captures=captures, stage=stage, bounds=bounds)
 
-    def circuit(self, template: str, options: str, body: str, initial: dict[str, float]) -> str:
+    def circuit(self, template: str, options: str, body: str, initial: dict[str, float], powered: bool = False) -> str:
         # from a stored state the supply is at its level and every node starts where the write left it
-        supply = number(self.vdd) if initial else f"pwl(0 0 {number(self.power_up)} {number(self.vdd)})"
+        supply = number(self.vdd) if initial or powered else f"pwl(0 0 {number(self.power_up)} {number(self.vdd)})"
         return render(
             "bench",
             title=f"fuage {template} {self.cell}",
@@ -201,13 +201,20 @@ class States:
     def deck(self, bench: Bench, point: "Point", options: str, label: str) -> Deck:
         nodes = self.nodes(bench)
         origin = point.prefix()[0]
-        lines = [point.alters(until=origin), f"tran {number(bench.step)} {number(origin)}",
-                 "let last = length(time) - 1", "set numdgt=15"]
+        if point.steady:
+            # the operating point with every input at its level at the origin, as after an endless settle
+            lines = [point.levels(origin), "op", "set numdgt=15"]
+            pick = ""
+        else:
+            lines = [point.alters(until=origin), f"tran {number(bench.step)} {number(origin)}",
+                     "let last = length(time) - 1", "set numdgt=15"]
+            pick = "[last]"
         for index, node in enumerate(nodes):
-            lines += [f"let node{index} = \"{node}\"[last]", f"print node{index}"]
+            lines += [f"let node{index} = \"{node}\"{pick}", f"print node{index}"]
         lines += ["unset numdgt", "destroy all"]
         # a state is no capture of its own; its CPU is counted under its stage
-        return Deck(text=bench.circuit("state", options, "\n".join(lines), {}), label=f"{label}_state",
+        return Deck(text=bench.circuit("state", options, "\n".join(lines), {}, powered=point.steady),
+                    label=f"{label}_state",
                     includes=[Path(bench.netlist), Path(bench.model_card), Path(bench.osdi)],
                     osdi=Path(bench.osdi), expect={f"node{index}": 1 for index in range(len(nodes))},
                     captures=0, stage="states")
@@ -219,9 +226,7 @@ class States:
         """
         origin = point.prefix()[0]
         load = max(point.loads.values())
-        levels = {pin: number(wave.level_at(origin)) for pin, wave in point.waves.items()}
-        lines = [f"alter @v{pin.lower()}[pwl] = [ 0 {level} 1 {level} ]" for pin, level in levels.items()]
-        lines += [f"alter c{pin.lower()} {number(value)}" for pin, value in point.loads.items()]
+        lines = [point.levels(origin)]
         lines += [f"tran {number(bench.step)} {number(bench.settle(load))} 0 {number(HOLD_STEP)}",
                   "let last = length(time) - 1", "set numdgt=15"]
         bounds = []
@@ -328,6 +333,7 @@ class Point:
     A capture can start from a stored state at `origin`, a time after its write has settled and
     before its timed edges, with the output levels `held`. A point without an origin always writes
     its own state, and so does one that is not `stored`, which is still held to its state's level.
+    A `steady` point's state is the operating point with the inputs at their levels at the origin.
     """
 
     waves: dict[str, Wave]
@@ -338,6 +344,7 @@ class Point:
     origin: float | None = None
     held: dict[str, int] = field(default_factory=dict)
     stored: bool = True
+    steady: bool = False
 
     def prefix(self) -> tuple:
         """What the stored state depends on: the origin, the waves up to it, the loads and the held levels."""
@@ -347,6 +354,13 @@ class Point:
                              f"at {self.origin:.4g} s")
         return (self.origin, tuple(sorted((pin, wave.pwl(until=self.origin)) for pin, wave in self.waves.items())),
                 tuple(sorted(self.loads.items())), tuple(sorted(self.held.items())))
+
+    def levels(self, time: float) -> str:
+        """Every input held at its level at `time`, and the loads."""
+        levels = {pin: number(wave.level_at(time)) for pin, wave in self.waves.items()}
+        lines = [f"alter @v{pin.lower()}[pwl] = [ 0 {level} 1 {level} ]" for pin, level in levels.items()]
+        lines += [f"alter c{pin.lower()} {number(value)}" for pin, value in self.loads.items()]
+        return "\n".join(lines)
 
     def alters(self, origin: float = 0.0, until: float | None = None) -> str:
         lines = [f"alter @v{pin.lower()}[pwl] = [ {wave.pwl(origin, until)} ]" for pin, wave in self.waves.items()]

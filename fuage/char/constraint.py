@@ -92,8 +92,9 @@ class References:
         else:
             point = self.flop.reference_point(self.bench, kind, level, slew, self.slews, self.load)
         # A reference writes its own state. Its long quiet wait before the clock edge cost twice the
-        # Newton iterations at 25 C when it started from a stored state.
-        point.stored = False
+        # Newton iterations at 25 C when it started from a stored state. A steady point has no
+        # transient that reaches its state, so it keeps the stored one.
+        point.stored = point.steady
         return point
 
     def get(self, kind: str, level: int, slew: float) -> float:

@@ -8,12 +8,6 @@ from fuage.char.bench import FAST, LEAD, RAMP, Bench, Point, Wave, number
 from fuage.char.flop import GAP, PIN, STATE_ORIGIN, CellKindError, ClockAndData, output_sense
 
 
-# An open latch keeps drifting long after its output has settled: D to Q rise at 5 ps and 0.72 fF at
-# tt_0p70v_125c moved by 0.074, 0.066, 0.058, 0.048 and 0.032 ps as the settle after opening doubled
-# from 179 ps to 5.7 ns. An open write therefore settles for this much longer than a closed one.
-OPEN_SETTLE = 3e-9
-
-
 class LatchStateError(Exception):
     pass
 
@@ -67,11 +61,17 @@ class Latch(ClockAndData):
         return enable, data, free
 
     def write_open(self, bench: Bench, value: int, load: float) -> tuple[Wave, Wave, float]:
-        """Open the latch on D = `value` after power-up and leave it open."""
+        """Open the latch on D = `value` after power-up and leave it open.
+
+        A capture from this write starts at the operating point of the open latch (a steady point),
+        because an open latch drifts for longer than any settle: D to Q rise at 320 ps and 0.72 fF at
+        tt_0p70v_25c moved by 0.060 to 0.065 ps at every doubling of the settle after opening from
+        1.6 ns to 25 ns.
+        """
         enable = Wave(1 - self.transparent, bench.vdd)
         data = Wave(value, bench.vdd)
         enable.ramp(bench.power_up + GAP + FAST * RAMP / 2, self.transparent)
-        free = enable.end + bench.settle(load) + bench.settle_scale * OPEN_SETTLE
+        free = enable.end + bench.settle(load)
         return enable, data, free
 
     def opened(self, bench: Bench):
@@ -103,7 +103,7 @@ class Latch(ClockAndData):
                   "first": lower if edge == "rise" else upper, "second": upper if edge == "rise" else lower}
         return Point({self.enable: enable, self.data: data}, {self.output: load}, stop + 1e-12, values,
                      {"start": start, "guard": start, "stop": stop}, origin=free + STATE_ORIGIN,
-                     held={self.output: 1 - level})
+                     held={self.output: 1 - level}, steady=True)
 
     # setup and hold at the closing edge
 
@@ -151,6 +151,7 @@ class Latch(ClockAndData):
             start = middle - offset - data_ramp / 2
             point = self.capture(bench, enable, data, start, new, load, free, 1 - new, guard=base)
             point.values.update(clock=self.data, clock_edge=data_edge)
+            point.steady = True
             return point
         if kind != "hold":
             raise ValueError(kind)
@@ -163,7 +164,7 @@ class Latch(ClockAndData):
                   "extreme": "max" if held == 0 else "min"}
         return Point({self.enable: enable, self.data: data}, {self.output: load}, stop, values,
                      {"start": base, "guard": base, "at_end": stop - 1e-12},
-                     origin=free + STATE_ORIGIN, held={self.output: held})
+                     origin=free + STATE_ORIGIN, held={self.output: held}, steady=True)
 
     # steady states
 

@@ -371,11 +371,15 @@ open latch: the state is written with CLK high and D at the old level, and D the
 slew of the index. Both are measured on the delay grid and refined in the same way, and each has its
 own settle proof. D to Q has no quiet time before its edge, so only its settle is doubled.
 
-An open latch drifts for nanoseconds after its output has settled. At tt_0p70v_125c, D to Q rise at
-5 ps and 0.72 fF moved by 0.074, 0.066, 0.058, 0.048 and 0.032 ps as the settle after opening
-doubled from 179 ps to 5.7 ns (probe run latch_opensettle on 2026-12-21, kit netlist with no shift).
-A write that leaves the latch open therefore settles for 3 ns more than the rule for a closed write.
-The state is stored, so this is paid once per written level and load.
+An open latch drifts for longer than any settle that we could afford. At tt_0p70v_25c, D to Q rise at
+320 ps and 0.72 fF moved by 0.060 to 0.065 ps at every doubling of the settle after opening, from
+1.6 ns to 51 ns, and at 5 ps by 0.041 to 0.047 ps (probe run latch_opensettle on 2026-12-21, kit
+netlist with no shift). At tt_0p70v_125c the 5 ps point moved by 0.074 ps at the first doubling. A
+capture from an open write therefore starts at the operating point of the open latch, with every
+input at its level (a steady state), which is where an endless settle ends. From it the same two
+points came out at 59.726 and 22.334 ps, beyond the last transient values of 59.636 and 22.280 ps,
+and doubling the settle moved no delay. The hold deck still runs from the operating point, so the
+output must stay within the start bound of it. The setup reference starts from the same state.
 
 ### Setup and hold at the closing edge
 
