@@ -25,7 +25,14 @@ REFERENCES = 54
 SETTLE_LOAD = 8
 
 # A latch's D to Q arc is proven with the settle variant alone, because there is no clock edge to keep
-# quiet before. Its setup references are one capture a data slew and edge, and its hold takes none.
+# quiet before. Its setup references are one capture a data slew and edge, with the data slews that
+# refinement inserts, its hold takes none, and its pulse takes one a clock slew and level. DHLx1
+# measured 489 and 506 setup, 360 and 365 hold and 71 and 77 pulse captures at tt_0p70v_125c_1e8s
+# (ci17_probe) and tt_0p70v_25c (dhl_25c), for 98 and 14 points, and 32 references in both.
+LATCH_SETUP_POINT = 5.1
+LATCH_HOLD_POINT = 3.7
+LATCH_PULSE_POINT = 5.3
+LATCH_SETUP_SLEWS = 9 / 7
 DELAY_TYPES = ("rising_edge", "falling_edge", "combinational")
 SETTLE_SHARE = {"rising_edge": 1.0, "falling_edge": 1.0, "combinational": 0.5}
 
@@ -100,7 +107,10 @@ def corner_stages(record: CellRecord, refined: bool, writes) -> dict[str, int]:
         add(stages, "delay", 2 * slews * loads * (DELAY_REFINED if refined else 1))
         add(stages, "settle", SETTLE_SHARE[timing_type] * SETTLE_LOAD * loads * (LOADS_REFINED if refined else 1))
 
-    searched, setup_edges = False, 0
+    latch = isinstance(kind, Latch)
+    setup, hold, pulse_point = ((LATCH_SETUP_POINT, LATCH_HOLD_POINT, LATCH_PULSE_POINT) if latch
+                                else (SETUP_POINT, HOLD_POINT, PULSE_POINT))
+    searched, setup_edges, pulse_tables = False, 0, 0
     for arc in arcs:
         searched_kind = CONSTRAINT_KINDS.get(arc.timing_type)
         if searched_kind is None or not writes(arc.timing_type):
@@ -109,15 +119,16 @@ def corner_stages(record: CellRecord, refined: bool, writes) -> dict[str, int]:
         tables = len([name for name in arc.tables if name.endswith("_constraint")])
         if searched_kind == "setup":
             setup_edges += tables
-            add(stages, arc.timing_type, tables * constraint * constraint * SETUP_POINT)
+            add(stages, arc.timing_type, tables * constraint * constraint * setup)
         elif searched_kind == "hold":
-            add(stages, arc.timing_type, tables * constraint * constraint * HOLD_POINT)
+            add(stages, arc.timing_type, tables * constraint * constraint * hold)
         else:
-            add(stages, "min_pulse_width", tables * pulse * PULSE_POINT)
+            pulse_tables += tables
+            add(stages, "min_pulse_width", tables * pulse * pulse_point)
 
-    if isinstance(kind, Latch):
-        if setup_edges:
-            add(stages, "references", constraint * setup_edges)
+    if latch:
+        if setup_edges or pulse_tables:
+            add(stages, "references", constraint * setup_edges * LATCH_SETUP_SLEWS + pulse * pulse_tables)
     elif searched:
         add(stages, "references", REFERENCES)
     return stages

@@ -6,7 +6,8 @@ import pytest
 from fuage import plan as plan_module
 from fuage.kit import load_cell
 from fuage.plan import (CAP, CONSTRAINT_CHECK, DELAY_REFINED, FIT_COMBINED, FIT_KEPT, FIT_POINTS, HOLD_POINT,
-                        LOADS_REFINED, PULSE_POINT, SETTLE_LOAD, SETUP_POINT, corner_stages, pin_toggles, plan)
+                        LATCH_HOLD_POINT, LATCH_PULSE_POINT, LATCH_SETUP_POINT, LOADS_REFINED, PULSE_POINT,
+                        SETTLE_LOAD, SETUP_POINT, corner_stages, pin_toggles, plan)
 from fuage.scenario import load
 
 ROOT = Path(__file__).parents[1]
@@ -120,14 +121,19 @@ def test_latch_stages_by_hand():
     assert found == {
         "delay": 2 * round(2 * 7 * 7 * DELAY_REFINED),
         "settle": round(SETTLE_LOAD * 7 * LOADS_REFINED) + round(SETTLE_LOAD * 7 * LOADS_REFINED / 2),
-        "setup_falling": round(2 * 7 * 7 * SETUP_POINT), "hold_falling": round(2 * 7 * 7 * HOLD_POINT),
-        "min_pulse_width": 2 * round(7 * PULSE_POINT), "references": 14, "leakage": 6, "pins": 2 * 7 * 4}
+        "setup_falling": round(2 * 7 * 7 * LATCH_SETUP_POINT), "hold_falling": round(2 * 7 * 7 * LATCH_HOLD_POINT),
+        "min_pulse_width": 2 * round(7 * LATCH_PULSE_POINT), "references": 18 + 14, "leakage": 6, "pins": 2 * 7 * 4}
 
 
-def test_latch_without_setup_tables_takes_no_references():
-    hold_only = corner_stages(load_cell(LATCH, "tt"), True, lambda timing_type: timing_type != "setup_falling")
+def test_latch_hold_alone_takes_no_references():
+    hold_only = corner_stages(load_cell(LATCH, "tt"), True, lambda timing_type: timing_type == "hold_falling")
     assert "setup_falling" not in hold_only and "references" not in hold_only
-    assert hold_only["hold_falling"] == round(2 * 7 * 7 * HOLD_POINT)
+    assert hold_only["hold_falling"] == round(2 * 7 * 7 * LATCH_HOLD_POINT)
+
+
+def test_latch_pulse_references_are_one_a_clock_slew_and_level():
+    pulse_only = corner_stages(load_cell(LATCH, "tt"), True, lambda timing_type: timing_type == "min_pulse_width")
+    assert pulse_only["references"] == 7 * 2
 
 
 def test_latch_without_constraint_kinds_plans_delay_settle_pins_and_leakage():

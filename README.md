@@ -7,7 +7,8 @@ the kit's own netlists and BSIM-CMG model cards. Every number in its Liberty com
 
 What is built so far takes DFFHQNx1_ASAP7_75t_R through sign-off fresh at tt_0p70v_25c and
 tt_0p70v_125c, and aged at tt_0p70v_125c_1e8s, where its delay and slew come from per-device
-sensitivities fitted on the fresh 125 C tables: kit reader, duty engine (all six cells), drift law
+sensitivities fitted on the fresh 125 C tables. The latch DHLx1_ASAP7_75t_R is signed off at
+tt_0p70v_125c_1e8s, characterised directly on its aged netlist. The parts are the kit reader, duty engine (all six cells), drift law
 with assumed parameters, netlist writer, decks and runner, characterisation, sensitivity fit, Liberty
 writer, OpenSTA derate files, device tables, the report after signoff, and the checks zero, aged, vt,
 drift, duty, device, kdc, constraint, heldout and derate. What is not built yet is listed in
