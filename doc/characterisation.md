@@ -511,6 +511,8 @@ edge leaves it).
 | leakage from `leakage.sp` | transient to reach the state, then an operating point with nodesets | see Leakage |
 | a single integration method | Gear for constraint and pulse captures | see Time step |
 | operating point at the start of a transient | supply ramp from 0 V | the operating point does not converge at 25 C |
+| `d_to_q.sp` for the transparent latch | D to Q from `clk_to_q.sp`, timed from the data edge; the latch's hold from `excursion.sp` | the measurements are the same; a hold is judged on the held level |
+| every capture from a write settled by a time that doubling proves | a capture from an open latch starts at its operating point | an open latch drifts for longer than any settle (see Latches) |
 
 ## Rules for parts not built yet
 
