@@ -43,6 +43,23 @@ def test_an_excursion_past_a_tenth_of_vdd_fails(held, inside, outside):
     assert not passes(Trial(0.0, excursion_pushout(outside, held, VDD)), PUSHOUT)
 
 
+@pytest.mark.parametrize("held", [2, -1, "1"])
+def test_a_garbled_held_level_is_refused(held):
+    with pytest.raises(ValueError):
+        excursion_pushout(0.01, held, VDD)
+
+
+def test_a_hold_window_outside_the_capture_is_refused(tmp_path):
+    # ngspice itself reports a peak of 0 V there
+    bench = synthetic_bench(tmp_path, [(0.0, 0.0), (1e-6, 0.0)])
+    point = LATCH.constraint_point(bench, "hold", "rise", SLEW, SLEW, 10e-12, LOAD)
+    point.times["start"] = point.stop + 1e-9
+    runner = Runner(tmp_path, jobs=1)
+    with pytest.raises(ValueError):
+        Capture(bench, LATCH, runner, "outside", "hold_falling").excursion(point)
+    runner.close()
+
+
 def test_an_excursion_away_from_the_other_rail_counts_as_none():
     assert excursion_pushout(-0.002, 0, VDD) == 0.0
     assert excursion_pushout(VDD + 0.002, 1, VDD) == 0.0

@@ -49,6 +49,7 @@ class Capture:
 
     def excursion(self, point) -> float:
         """How far the held output strayed, as push-out: the limit where it reaches EXCURSION of VDD."""
+        inside_window(point, self.label)
         deck = self.bench.deck("excursion", [point], f"{self.label}_{next(SERIAL):05d}",
                                expect={"final": 1, "peak": 1}, captures=1, options=OPTIONS, stage=self.stage)
         result = self.runner.run_one(deck)
@@ -61,8 +62,17 @@ class Capture:
         return delay
 
 
+def inside_window(point, label: str):
+    # ngspice gives a peak of 0 V for a window outside the transient rather than an error
+    if not 0 < point.times["start"] < point.times["at_end"] < point.stop:
+        raise ValueError(f"{label}: the excursion window {point.times['start']:.4g} to "
+                         f"{point.times['at_end']:.4g} s lies outside the capture's {point.stop:.4g} s")
+
+
 def excursion_pushout(peak: float, held: int, vdd: float) -> float:
     """Push-out equivalent of a held output's furthest excursion: PUSHOUT at EXCURSION of VDD."""
+    if held not in (0, 1):
+        raise ValueError(f"a held output level is 0 or 1, not {held!r}")
     strayed = peak if held == 0 else vdd - peak
     return PUSHOUT * max(strayed, 0.0) / (EXCURSION * vdd)
 

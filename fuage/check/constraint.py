@@ -13,7 +13,7 @@ from typing import Callable
 
 from fuage.char.bench import States
 from fuage.char.bench import RAMP
-from fuage.char.constraint import OPTIONS, excursion_pushout
+from fuage.char.constraint import OPTIONS, excursion_pushout, inside_window
 from fuage.char.cell import bench_for, storage
 from fuage.char.flop import Flop
 from fuage.char.latch import Latch
@@ -401,6 +401,7 @@ class Captures:
         return result["delay"][0] if result.get("delay") else None
 
     def excursion(self, point) -> float:
+        inside_window(point, self.label)
         result = self.run("excursion", point, {"final": 1, "peak": 1}, set())
         return excursion_pushout(result["peak"][0], int(point.values["held"]), self.bench.vdd)
 
