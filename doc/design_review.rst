@@ -711,3 +711,55 @@ bound against the settled level holds for DFFHQNx1, whose QN settles 10.4 uV abo
 fall energy at 46.08 fF within 0.09% per doubling of the window, and the shipped leakage groups of
 ICGx1, DHLx1 and SDFHx1 name every state in which their windows will end. The same change moves the
 small CLK pin energies by about 3% (0.0018 fJ on entries near -0.054 fJ).
+
+Review of the latch method
+--------------------------
+
+The latch method of DHLx1 (D to Q through the open latch, setup and hold at the closing edge, the
+open latch started at its operating point, the excursion criterion of hold) went to one fresh
+reviewer with the requirements and the plan. The reviewer ran about 440 captures on the kit netlist
+at tt_0p70v_25c and tt_0p70v_125c and on the aged netlist of tt_0p70v_125c_1e8s, all at 0.72 fF. The
+probes were not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 24 8 20 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 27
+     - At the setup and pulse-width limits Q passes its 50% point within the push-out limit and then
+       crawls to the rail, because the storage loop has not decided yet.
+     - Aged setup_falling fall_constraint at 20 ps slews (15.119 ps): push-out at 50% 4.4%, Q at
+       90% of its swing 97.2 ps after D against 39.8 ps far from the edge, and its 10 to 90% slew
+       72.2 ps against 14.3 ps. Timing the 90% crossing instead would move the setup values by about
+       2 to 3 ps and the !D pulse at 25 C by about 1.1 ps.
+     - wrong result of about 2 to 3 ps, if Q must reach its level in time
+     - None in the method. The criterion is the architecture's (push-out of the 50% delay, or lost
+       data), as for DFFHQNx1, and a change would be a change of the architecture.
+     - The listed miss
+       ``tests/test_latch.py::test_at_the_setup_limit_q_reaches_ninety_percent_within_a_tenth_more``
+       (strict xfail, 88 ps against 37 ps at tt_0p70v_125c) and the row ``design:latch:setup_tail``.
+   * - 28
+     - The D pin capacitance left out the open latch, where D drives the storage node through the
+       pass gate.
+     - At tt_0p70v_25c the closed states gave 0.486 fF rising and 0.428 fF falling, the open latch
+       0.538 fF both ways, so the written values were 10% and 20% low (aged: 0.494 and 0.436 against
+       0.549 fF).
+     - wrong result of 10 to 20%
+     - A latch's data pin is also toggled with the latch open, at the capacitance slew, and its
+       capacitance is the largest over the closed and open states.
+     - ``tests/test_latch.py::test_the_open_latch_loads_its_data_pin_more_than_the_closed_one`` and
+       ``tests/test_latch.py::test_a_data_edge_through_the_open_latch_ends_in_the_state_it_leads_to``.
+
+Also reported as sound: the operating point of the open latch agreed with transients held up to
+1 ms (D to Q within 0.013 ps at 25 C and 0.002 ps at 125 C, every node within 3 mV); the open latch
+reaches it in about 100 ns at 125 C and 1 to 10 us at 25 C. With each hold capture run on for 2 ns
+more, no verdict changed, and the final level first flips 2.37 ps past the aged hold rise limit at
+20 ps slews. Every setup capture that passes keeps its new level 2 ns later. The setup reference
+did not move (to 0.0001 ps) with the clock slew from 5 to 320 ps, nor did captures with a lead of
+10 to 1,010 ps from the operating point. Setup plus hold is positive at every grid point.

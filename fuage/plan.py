@@ -95,7 +95,8 @@ def corner_stages(record: CellRecord, refined: bool, writes) -> dict[str, int]:
     kind = sequential(record.cell)
     stages: dict[str, int] = {}
     add(stages, "leakage", len(when_states(record.cell)))
-    add(stages, "pins", 2 * pulse * pin_toggles(record, kind.clock))
+    # a latch's data pin is also toggled once open, at one slew, for its capacitance
+    add(stages, "pins", 2 * pulse * pin_toggles(record, kind.clock) + (2 if isinstance(kind, Latch) else 0))
 
     # Liberty leaves out the timing_type of a combinational arc. A flip-flop or clock gate is planned
     # with one clock-to-output arc, as DFFHQNx1 was counted, and a latch with each of its delay arcs.

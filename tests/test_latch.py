@@ -6,6 +6,8 @@ from fuage.char.bench import RAMP, Bench, States
 from fuage.char.cell import bench_for, constraint_types, storage
 from fuage.char.constraint import BRACKET, EXCURSION, OPTIONS, PUSHOUT, Capture, excursion_pushout
 from fuage.char.flop import CellKindError, Flop
+from fuage.char.energy import measure as toggle_energy
+from fuage.char.energy import window_leakage
 from fuage.char.latch import Latch
 from fuage.char.search import Trial, passes, threshold
 from fuage.kit import Corner, device_models, load_cell
@@ -197,3 +199,54 @@ def test_a_searched_limit_passes_just_inside_and_fails_just_outside(cell, kind, 
     assert passes(Trial(value, pushout(value)), PUSHOUT)
     assert not passes(Trial(value, pushout(value - 2 * BRACKET)), PUSHOUT)
     assert -30e-12 < value < 30e-12
+
+
+# the data pin of the open latch
+
+def test_a_data_edge_through_the_open_latch_ends_in_the_state_it_leads_to():
+    leakages = {"(CLK * D * Q)": 3.0, "(CLK * !D * !Q)": 5.0, "(!CLK * D * Q)": 7.0, "(!CLK * !D * !Q)": 11.0,
+                "(!CLK * D * !Q)": 13.0, "(!CLK * !D * Q)": 17.0}
+    assert window_leakage(LATCH, leakages, "D", (1, 0, 0), 0) == {"rise": 3.0, "fall": 5.0}
+    assert window_leakage(LATCH, leakages, "D", (1, 1, 1), 1) == {"fall": 5.0, "rise": 3.0}
+    # closed, the output keeps its level
+    assert window_leakage(LATCH, leakages, "D", (0, 0, 1), 1) == {"rise": 7.0, "fall": 17.0}
+
+
+def test_the_open_latch_loads_its_data_pin_more_than_the_closed_one(cell):
+    bench, latch, runner = cell
+    leakages = {"(CLK * D * Q)": 0.0, "(CLK * !D * !Q)": 0.0, "(!CLK * D * !Q)": 0.0, "(!CLK * !D * !Q)": 0.0}
+    opened = toggle_energy(bench, latch, runner, "open_d", "D", (1, 0, 0), [SLEW], LOAD, 0, leakages)[SLEW]
+    closed = toggle_energy(bench, latch, runner, "closed_d", "D", (0, 0, 0), [SLEW], LOAD, 0, leakages)[SLEW]
+    for edge in ("rise", "fall"):
+        # about 0.55 fF open against 0.44 to 0.49 fF closed at 125 C
+        assert 0.50e-15 < opened[f"{edge}_capacitance"] < 0.60e-15
+        assert opened[f"{edge}_capacitance"] > closed[f"{edge}_capacitance"] + 0.03e-15
+
+
+SWING = Path(__file__).parent / "cases" / "latch_swing.sp"
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss design:latch:setup_tail: the setup criterion times Q at 50%, "
+                                       "and at the limit Q crawls to 90% of its swing long after")
+def test_at_the_setup_limit_q_reaches_ninety_percent_within_a_tenth_more(cell):
+    bench, latch, runner = cell
+    capture = Capture(bench, latch, runner, "tail", "setup_falling")
+    reference = latch.reference_point(bench, "setup", 0, SLEW, [SLEW, 320e-12], LOAD)
+    delay = capture.delay(reference)
+
+    def pushout(offset):
+        found = capture.delay(latch.constraint_point(bench, "setup", "fall", SLEW, SLEW, offset, LOAD))
+        return None if found is None else found / delay - 1
+
+    value, _ = threshold(pushout, 20e-12, 10e-12, BRACKET, PUSHOUT)
+
+    def swing(point, label):
+        point.values["level"] = f"{0.1 * bench.vdd:.6g}"
+        deck = bench.deck(SWING, [point], label, expect={"final": 1, "swing": 1},
+                          captures=1, options=OPTIONS, stage="setup_falling")
+        return runner.run_one(deck)["swing"][0]
+
+    # about 37 ps far from the edge against 88 ps at the limit, at tt_0p70v_125c
+    far = swing(latch.reference_point(bench, "setup", 0, SLEW, [SLEW, 320e-12], LOAD), "swing_far")
+    limit = swing(latch.constraint_point(bench, "setup", "fall", SLEW, SLEW, value, LOAD), "swing_limit")
+    assert limit <= (1 + PUSHOUT) * far

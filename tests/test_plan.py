@@ -122,7 +122,8 @@ def test_latch_stages_by_hand():
         "delay": 2 * round(2 * 7 * 7 * DELAY_REFINED),
         "settle": round(SETTLE_LOAD * 7 * LOADS_REFINED) + round(SETTLE_LOAD * 7 * LOADS_REFINED / 2),
         "setup_falling": round(2 * 7 * 7 * LATCH_SETUP_POINT), "hold_falling": round(2 * 7 * 7 * LATCH_HOLD_POINT),
-        "min_pulse_width": 2 * round(7 * LATCH_PULSE_POINT), "references": 18 + 14, "leakage": 6, "pins": 2 * 7 * 4}
+        "min_pulse_width": 2 * round(7 * LATCH_PULSE_POINT), "references": 18 + 14, "leakage": 6,
+        "pins": 2 * 7 * 4 + 2}
 
 
 def test_latch_hold_alone_takes_no_references():
@@ -139,7 +140,7 @@ def test_latch_pulse_references_are_one_a_clock_slew_and_level():
 def test_latch_without_constraint_kinds_plans_delay_settle_pins_and_leakage():
     fresh = corner_stages(load_cell(LATCH, "tt"), False, lambda timing_type: False)
     assert fresh == {"delay": 2 * 2 * 7 * 7, "settle": SETTLE_LOAD * 7 + SETTLE_LOAD * 7 // 2, "leakage": 6,
-                     "pins": 56}
+                     "pins": 58}
 
 
 @pytest.mark.parametrize("cell", ["ICGx1_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R"])

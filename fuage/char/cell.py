@@ -203,6 +203,14 @@ def input_power(bench: Bench, flop: Flop, runner: Runner, record: CellRecord, sl
                     capacitance[pin]["fall"].append(m[nearest])
             groups.append({"pin": pin, "related_pin": None, "when": when, "index_1": slews, "tables": tables})
 
+    # The data pin of an open latch drives the storage node and the output stage through the pass
+    # gate, which is the largest load its driver sees, although the output then switches.
+    if isinstance(flop, Latch):
+        opened = energy.measure(bench, flop, runner, f"{label}_open", flop.data, (flop.transparent, 0, flop.out(0)),
+                                [nearest], load, flop.out(0), leakages)
+        capacitance[flop.data]["rise"].append(opened[nearest])
+        capacitance[flop.data]["fall"].append(opened[nearest])
+
     for pin, edges in capacitance.items():
         pins[pin] = pin_capacitance(edges)
     return groups
@@ -219,6 +227,6 @@ def greatest_energy(measured: list[dict], slews: list[float], name: str) -> list
 
 
 def pin_capacitance(edges: dict[str, list[dict]]) -> dict[str, float]:
-    """Per edge, the largest capacitance over the states in which the edge leaves the output alone."""
+    """Per edge, the largest capacitance over the states measured for it."""
     return {f"{edge}_capacitance": max(entry[f"{edge}_capacitance"] for entry in entries)
             for edge, entries in edges.items()}

@@ -44,6 +44,9 @@ def window_leakage(flop: Flop, leakages: dict[str, float], pin: str, state: tupl
     found = {}
     for position, edge in enumerate(("fall", "rise") if levels[pin] else ("rise", "fall")):
         after = dict(levels, **{pin: 1 if edge == "rise" else 0, flop.output: output if position == 0 else final})
+        # an open latch passes each data edge to its output
+        if flop.transparent is not None and after[flop.clock] == flop.transparent:
+            after[flop.output] = flop.out(after[flop.data])
         found[edge] = leakage_in(leakages, after)
     return found
 

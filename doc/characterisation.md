@@ -496,6 +496,10 @@ on that side of VDD/2. A state that no variant holds stops the stage.
 
 Pin capacitance is the charge drawn from the input's source over one edge divided by VDD, at the
 20 ps index slew, taken as the largest over the states in which the edge leaves the output alone.
+A latch's data pin also counts the open latch, where its edge does switch the output, because there
+it drives the storage node through the pass gate. On DHLx1 the closed states alone gave 0.486 fF
+rising and 0.428 fF falling at tt_0p70v_25c, against 0.538 fF both ways with the latch open (probe
+run review17_pin_open, 2026-12-21).
 Input energy tables follow the shipped `when` states. When a rising clock edge in a state would
 switch the output, its energy belongs to the output's table, and the pin table holds a scalar 0.
 Where neither clock edge switches the output, one clock pulse from low gives both the rise and the
