@@ -20,6 +20,7 @@ the runner prints their CPU as the stage `states`.
 | `.ci/run` on a clean clone of eaba55b (ci_issue16_2), HOME empty, TERM and COLUMNS unset, under `taskset -c 0,1`, 2026-12-20 (no cache), no other job on the machine | as ci_issue16_1 | 4,803: 4,211 in `fuage run`, 592 in the checks | 2,760 s user for the whole `.ci/run` (135% of one core on average), 2,399 s of it in `fuage run` (0.570 s a capture) | 34 min 55 s for the whole `.ci/run` (0.436 s a capture), 25 min 4 s in `fuage run` | 2 |
 | `.ci/run` on a clean clone of a53890a (ci_issue23), HOME empty, TERM and COLUMNS unset, under `taskset -c 0,1`, 2026-12-21 (no cache), no other job on the machine | as ci_issue16_1, with every capture from a settled stored state and the settle proof | 5,009: 4,417 in `fuage run` (1,371, 1,318 and 1,240 at the corners, 24 of the fit's from its own cache), 592 in the checks | 4,530 s user and 208 s system for the whole `.ci/run` (146% of one core on average), 3,828 s of it in `fuage run` (0.867 s a capture, 698 s of it in state decks) | 54 min 13 s for the whole `.ci/run` (0.650 s a capture), 38 min 36 s in `fuage run`, 3 min 39 s of unit tests | 2 |
 | `.ci/run` on a clean clone of c8fe24a (ci_issue24), HOME empty, TERM and COLUMNS unset, under `taskset -c 0,1`, 2026-12-21 (no cache), no other job on the machine | DFFHQNx1_ASAP7_75t_R with constraints searched at tt_0p70v_125c_1e8s only, the fit, the duty stage of six cells, every check | 2,928: 2,544 in `fuage run` (426, 390 and 1,240 at the corners, 24 of the fit's from its own cache, 2,520 planned), 384 in the checks (382 planned) | 3,768 s user and 188 s system for the whole `.ci/run` (132% of one core on average), 3,180 s of it in `fuage run` (1.250 s a capture, 754 s of it in state decks) | 49 min 51 s for the whole `.ci/run` (1.022 s a capture), 35 min 5 s in `fuage run`, 4 min 14 s of unit tests | 2 |
+| `.ci/run` on a clean clone of 7a645e1 (ci_issue17), HOME empty, TERM and COLUMNS unset, under `taskset -c 0,1`, 2026-12-21 (no cache), the machine's other cores partly busy with probes | DFFHQNx1_ASAP7_75t_R as in ci_issue24, DHLx1_ASAP7_75t_R directly at tt_0p70v_125c_1e8s with every table kind, the fit, the duty stage of six cells, every check | 4,566: 4,051 in `fuage run` (426, 390 and 1,240 for DFFHQNx1 at the corners, 1,507 for DHLx1, 24 of the fit's from its own cache, 4,089 planned), 515 in the checks (constraint 186, duty 124, heldout 94, device 40, vt 24, kdc 23, zero 12 and aged 12; 487 planned) | 3,943 s user and 206 s system for the whole `.ci/run` (137% of one core on average), 3,327 s of it in `fuage run` (0.821 s a capture, 715 s of it in state decks) | 50 min 26 s for the whole `.ci/run` (0.663 s a capture), 35 min 39 s in `fuage run`, 3 min 43 s of unit tests | 2 |
 
 Captures by stage, from `fuage run scenarios/ci.toml` on d2c2d2c (before) and on 0b4154d (after), both
 on 2026-12-20. The counts do not depend on the number of workers or on the cache, because every wave
@@ -168,9 +169,40 @@ ci_issue24 counted each stage of `fuage run` as the build of 7e80405 did, and ev
 was the same plan (2,520 against 2,544). The checks simulated 384 captures: constraint 107 at
 tt_0p70v_125c_1e8s only, heldout 94, duty 72 (as the duty stage), device 40, vt 24, kdc 23 (5 more
 from its cache), zero 12 and aged 12, against 382 planned. Its ngspice CPU a capture ran 8 to 20%
-above ci_issue23's in every stage, also in the leakage (9.03 against 8.39 s) and duty (1.05 against 0.92 s) stages, whose decks did not
-change, so the machine ran slower than an hour before. All in, the run took 1.022 s of wall time a
+above ci_issue23's in every stage, also in the leakage (9.03 against 8.39 s) and duty (1.05 against
+0.92 s) stages, whose decks did not change, so the machine ran slower than an hour before. All in, the run took 1.022 s of wall time a
 capture: the state decks (754 s of CPU), the unit tests, signoff and the checks' references do not
 shrink with the sample, so the 0.63 s a capture at which the cap is set does not hold for a sample
 this small (`design:budget:capture_time`).
 
+
+## DHLx1 in the CI sample
+
+From 7a645e1 on, the CI sample builds DHLx1_ASAP7_75t_R at tt_0p70v_125c_1e8s, directly on its aged
+netlist with every table kind. Its plan and its counts:
+
+| stage | planned | ci17_probe | ci_issue17 |
+|---|---|---|---|
+| delay (CLK to Q and D to Q, each refined) | 422 | 394 | 394 |
+| settle | 114 | 112 | 112 |
+| setup_falling | 500 | 472 | 472 |
+| hold_falling | 363 | 362 | 362 |
+| min_pulse_width | 74 | 71 | 71 |
+| references | 32 | 32 | 32 |
+| pins | 58 | 58 | 58 |
+| leakage | 6 | 6 | 6 |
+| DHLx1 at tt_0p70v_125c_1e8s | 1,569 | 1,507 | 1,507 |
+
+ci17_probe is `fuage run scenarios/ci.toml` of 0a2f9af with 5 workers and the cache of fa92d19,
+whose counts were the same but for the two pin captures of the open latch. ci_issue17 counted every
+stage as ci17_probe did. The whole sample is
+planned at 4,089 captures in `fuage run` and about 487 in the checks, 4,576 of the 5,700 cap, and
+DHLx1 costs 207 captures more than the 1,300 estimated for it (`design:budget:dhlx1_captures`). Its
+setup_falling table takes 4.8 captures a point against 3.6 for the flip-flop's setup_rising, because
+the falling table's searches end on lost data, where only bisection narrows the bracket.
+
+ci_issue17 held 4,566 captures all in, against 4,576 planned and the cap of 5,700, in 50 min 26 s
+on 2 cores. That is 0.663 s of wall time a capture, near the 0.63 s at which the cap is set, and
+below the 1.022 s of ci_issue24, whose smaller sample carried the same fixed costs: the state decks
+took 715 s of CPU, the unit tests 3 min 43 s and the two signoff runs about 4 minutes. The duty
+check simulated 124 captures in this run.
