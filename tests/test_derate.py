@@ -10,6 +10,8 @@ from fuage.scenario import ScenarioError, load
 from fuage.sta.derate import (DerateError, Point, Table, compare, delay_tables, factors, faster_path, input_edges,
                               write_derate)
 
+from latch_cases import LATCH, NO_BASE, latch_scenario, with_latch
+
 ROOT = Path(__file__).parents[1]
 CASES = ROOT / "tests" / "cases" / "derate"
 FRESH, AGED = CASES / "fresh.lib", CASES / "aged.lib"
@@ -190,16 +192,6 @@ def test_fresh_arc_missing_from_aged_is_named(tmp_path):
 
 # an aged cell that the fresh library does not hold
 
-LATCH = "DHLx1_ASAP7_75t_R"
-NO_BASE = "no base corner in this scenario: characterised directly at tt_0p70v_125c_1e8s"
-
-
-def with_latch(text):
-    """The library with a copy of the inverter named as the CI latch, which the fresh test library lacks."""
-    start, end = text.index("  cell (TESTINVx1) {"), text.rindex("}")
-    return text[:end] + text[start:end].replace("cell (TESTINVx1)", f"cell ({LATCH})") + "}\n"
-
-
 @pytest.fixture
 def aged_latch(tmp_path):
     path = tmp_path / "aged_latch.lib"
@@ -317,18 +309,14 @@ def test_stage_stops_without_a_base(tree, capsys):
         flow.write_derates(load(Path("scenarios/trial.toml")), "fuage derate")
 
 
-def latch_scenario():
+def latch_trial():
     """The trial scenario with DHLx1 built directly at the aged corner only, as CI builds it."""
-    text = SCENARIO.replace(f'cells = ["{DFF}"]', f'cells = ["{DFF}", "{LATCH}"]')
-    text = text.replace('"SDFHx1_ASAP7_75t_R"]', f'"SDFHx1_ASAP7_75t_R", "{LATCH}"]')
-    text = text.replace(f'cells = {{ {DFF} = "fit" }}', f'cells = {{ {DFF} = "fit", {LATCH} = "direct" }}')
-    assert text.count(LATCH) == 3
-    Path("scenarios/trial.toml").write_text(text)
+    Path("scenarios/trial.toml").write_text(latch_scenario(SCENARIO))
     return load(Path("scenarios/trial.toml"))
 
 
 def test_stage_names_the_cell_without_a_base(tree, capsys):
-    scenario = latch_scenario()
+    scenario = latch_trial()
     aged = flow.library_path(scenario, "tt_0p70v_125c_1e8s")
     aged.write_text(with_latch(aged.read_text()))
     assert cli.main(["derate", "scenarios/trial.toml"]) == 0
@@ -339,7 +327,7 @@ def test_stage_names_the_cell_without_a_base(tree, capsys):
 
 def test_stage_refuses_an_aged_library_without_the_cell_it_leaves_out(tree):
     with pytest.raises(DerateError, match=f"{LATCH} is to be left out, but .* does not hold it"):
-        flow.write_derates(latch_scenario(), "fuage derate")
+        flow.write_derates(latch_trial(), "fuage derate")
 
 
 def test_stage_refuses_an_aged_cell_that_the_scenario_does_not_leave_out(tree):

@@ -11,6 +11,8 @@ from fuage.drift import params_digest
 from fuage.scenario import load
 from fuage.sta.derate import write_derate
 
+from latch_cases import LATCH, NO_BASE, latch_scenario, with_latch
+
 ROOT = Path(__file__).parents[1]
 CASES = ROOT / "tests" / "cases" / "derate"
 FRESH, AGED, NETLIST = CASES / "fresh.lib", CASES / "aged.lib", CASES / "path.v"
@@ -238,14 +240,7 @@ def test_unreadable_derate_line_cannot_run(tmp_path, derate, old, new, says):
 
 # an aged cell that the fresh library does not hold
 
-LATCH = "DHLx1_ASAP7_75t_R"
-NO_BASE = "no base corner in this scenario: characterised directly at tt_0p70v_125c_1e8s"
 LEFT_OUT = f"# no factors for {LATCH} ({NO_BASE})"
-
-
-def with_latch(text):
-    start, end = text.index("  cell (TESTINVx1) {"), text.rindex("}")
-    return text[:end] + text[start:end].replace("cell (TESTINVx1)", f"cell ({LATCH})") + "}\n"
 
 
 @pytest.fixture
@@ -456,10 +451,7 @@ def test_main_without_a_base_corner_is_an_error(tree, capsys):
 
 def latch_tree(scenario):
     """DHLx1 built directly at the aged corner only, as in CI, and the stage run again."""
-    text = SCENARIO.replace(f'cells = ["{DFF}"]', f'cells = ["{DFF}", "{LATCH}"]')
-    text = text.replace('"SDFHx1_ASAP7_75t_R"]', f'"SDFHx1_ASAP7_75t_R", "{LATCH}"]')
-    text = text.replace(f'cells = {{ {DFF} = "fit" }}', f'cells = {{ {DFF} = "fit", {LATCH} = "direct" }}')
-    Path("scenarios/ci.toml").write_text(text)
+    Path("scenarios/ci.toml").write_text(latch_scenario(SCENARIO))
     aged = flow.library_path(scenario, "tt_0p70v_125c_1e8s")
     aged.write_text(with_latch(aged.read_text()))
     flow.write_derates(load(Path("scenarios/ci.toml")), "fuage derate scenarios/ci.toml")
