@@ -78,14 +78,15 @@ def excursion_pushout(peak: float, held: int, vdd: float) -> float:
 
 
 class References:
-    """CLK to output delay with the data edge far away, per stimulus, captured level and clock slew.
+    """Delay with the data edge far away, per stimulus, captured level and the slew it depends on.
 
     A reference must share its capture's history up to the timed clock edge, because where that
     history differs the delay differs too: at tt_0p70v_125c_1e8s, D settled 60 ps before the edge
     (as in a hold capture) gave 54.007 ps and D settled 600 ps before it (as in a setup capture)
     53.862 ps, and on a flat push-out curve that moved a hold value by 0.58 ps. So setup and hold
     keep references of their own. A high clock pulse has the history of a hold capture and takes
-    its reference; a low pulse takes a wide low pulse.
+    its reference; a low pulse takes a wide low pulse. A latch's setup reference is at the data slew,
+    because the data edge is the timed one, and its pulse takes a wide high pulse.
     """
 
     def __init__(self, bench: Bench, flop: Flop, runner: Runner, slews: list[float], load: float, label: str):
