@@ -186,3 +186,28 @@ def test_a_bench_point_must_drive_every_input_and_load_every_output():
     with pytest.raises(ValueError, match="must drive ENA, SE, CLK"):
         bench.deck("duty", [Point(waves, {"GCLK": 0.72e-15}, ready, {"state": "x", "tstart": "0", "nodes": ""})],
                    "nokit_duty")
+
+
+def test_a_gated_clock_capture_opens_the_gate_and_times_the_clock():
+    from pathlib import Path
+
+    from fuage.char.bench import Bench
+    from fuage.char.flop import CellKindError
+    from fuage.char.gate import ClockGate
+
+    gate = ClockGate("CLK", "ENA", "SE", "GCLK", "IQ", {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 1})
+    bench = Bench(cell="X", ports=[], inputs=["CLK", "ENA", "SE"], outputs=["GCLK"], netlist=Path("x"),
+                  model_card=Path("x"), osdi=Path("x"), vdd=0.7, temp=25.0)
+    assert gate.open_sides == [(0, 1), (1, 0), (1, 1)]
+    rise = gate.gated_point(bench, 20e-12, 1e-15, "rise", (1, 0))
+    assert rise.held == {"GCLK": 0} and rise.values["clock_edge"] == "rise"
+    assert [level for _, level in rise.waves["CLK"].points][-1] == 0.7
+    fall = gate.gated_point(bench, 20e-12, 1e-15, "fall", (1, 1), drop=True)
+    assert fall.held == {"GCLK": 1}
+    assert fall.waves["ENA"].points[-1][1] == 0.0 and fall.waves["SE"].points[-1][1] == 0.0
+    # the enable and test settle before the timed clock edge
+    assert fall.waves["CLK"].points[-2][0] > fall.waves["ENA"].points[-1][0] + bench.quiet
+    with pytest.raises(CellKindError):
+        gate.gated_point(bench, 20e-12, 1e-15, "rise", (0, 0))
+    with pytest.raises(ValueError):
+        gate.gated_point(bench, 20e-12, 1e-15, "rise", (1, 0), drop=True)

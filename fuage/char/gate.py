@@ -5,8 +5,8 @@ from __future__ import annotations
 import itertools
 from dataclasses import dataclass, field
 
-from fuage.char.bench import FAST, RAMP, Bench, Wave
-from fuage.char.flop import GAP, CellKindError
+from fuage.char.bench import FAST, LEAD, RAMP, Bench, Point, Wave, number
+from fuage.char.flop import GAP, STATE_ORIGIN, CellKindError
 from fuage.liberty.function import FunctionError, evaluate
 
 BUILT = "latch_posedge_precontrol"
@@ -125,3 +125,50 @@ class ClockGate:
         for pin in (self.enable, self.test):
             waves[pin].ramp(time + FAST * RAMP / 2, levels[pin])
         return waves, max(wave.end for wave in waves.values()) + bench.settle(load)
+
+    # gated clock to output
+
+    @property
+    def open_sides(self) -> list[tuple[int, int]]:
+        """The (enable, test) levels that open the gate."""
+        return sorted(side for side, stored in self.table.items() if stored == 1)
+
+    def write_gate(self, bench: Bench, side: tuple[int, int], load: float,
+                   high: bool = False) -> tuple[dict[str, Wave], float]:
+        """Latch (enable, test) = `side` through the latch, open from power-up; with `high` the clock then rises."""
+        waves = {self.clock: Wave(0, bench.vdd), self.enable: Wave(side[0], bench.vdd),
+                 self.test: Wave(side[1], bench.vdd)}
+        free = bench.power_up + GAP + bench.settle(load)
+        if high:
+            waves[self.clock].ramp(free + FAST * RAMP / 2, 1)
+            free = waves[self.clock].end + bench.settle(load)
+        return waves, free
+
+    def gated_point(self, bench: Bench, slew: float, load: float, edge: str, side: tuple[int, int],
+                    drop: bool = False) -> Point:
+        """GCLK's `edge` on a clock edge of the given slew, with the gate opened by `side`.
+
+        With `drop` the enable and test fall in the high phase before a falling edge, which is the
+        state that a falling edge of the closed-gate group, when (!ENA * !SE), times.
+        """
+        if self.table.get(side) != 1:
+            raise CellKindError(f"{self.enable}={side[0]} {self.test}={side[1]} does not open the gate")
+        if drop and edge != "fall":
+            raise ValueError("only a falling edge follows a dropped enable")
+        ramp = slew * RAMP
+        waves, free = self.write_gate(bench, side, load, high=edge == "fall")
+        if drop:
+            for pin in (self.enable, self.test):
+                waves[pin].ramp(free + GAP, 0)
+            start = max(wave.end for wave in waves.values()) + bench.quiet + GAP
+        else:
+            start = free + STATE_ORIGIN + LEAD
+        waves[self.clock].ramp(start + ramp / 2, 1 if edge == "rise" else 0, slew)
+        stop = start + ramp + bench.window(load)
+
+        lower, upper = number(0.1 * bench.vdd), number(0.9 * bench.vdd)
+        values = {"slew": number(slew), "load": number(load), "clock": self.clock, "pin": self.output,
+                  "clock_edge": edge, "edge": edge,
+                  "first": lower if edge == "rise" else upper, "second": upper if edge == "rise" else lower}
+        return Point(waves, {self.output: load}, stop + 1e-12, values, {"start": start, "guard": start, "stop": stop},
+                     origin=free + STATE_ORIGIN, held={self.output: 0 if edge == "rise" else 1})

@@ -30,6 +30,30 @@ def parse_when(text: str) -> dict[str, int]:
     return levels
 
 
+def parse_terms(text: str) -> list[dict[str, int]]:
+    """A sum of product terms such as "(ENA) + (!ENA * SE)", one set of pin levels a term."""
+    terms = [term for term in text.strip().strip('"').split("+")]
+    if any(not term.strip() for term in terms):
+        raise StateError(f"when {text!r} has an empty term")
+    return [parse_when(term) for term in terms]
+
+
+def states_of(text: str, pins: list[str]) -> list[dict[str, int]]:
+    """Every full assignment of `pins` that a `when` allows, each once, in a fixed order."""
+    found = []
+    for term in parse_terms(text):
+        unknown = sorted(set(term) - set(pins))
+        if unknown:
+            raise StateError(f"when {text!r} names {', '.join(unknown)}, which is not one of {', '.join(pins)}")
+        free = [pin for pin in pins if pin not in term]
+        for index in range(2 ** len(free)):
+            levels = dict(term, **{pin: (index >> bit) & 1 for bit, pin in enumerate(free)})
+            state = {pin: levels[pin] for pin in pins}
+            if state not in found:
+                found.append(state)
+    return found
+
+
 def slowest(by_state: list[dict[str, float]]) -> dict[str, float]:
     """Largest value of each measurement over the side states that an arc's when allows."""
     if not by_state:
