@@ -211,3 +211,27 @@ def test_a_gated_clock_capture_opens_the_gate_and_times_the_clock():
         gate.gated_point(bench, 20e-12, 1e-15, "rise", (0, 0))
     with pytest.raises(ValueError):
         gate.gated_point(bench, 20e-12, 1e-15, "rise", (1, 0), drop=True)
+
+
+def test_a_side_input_constraint_passes_or_blocks_the_next_cycle():
+    from pathlib import Path
+
+    from fuage.char.bench import Bench
+    from fuage.char.gate import ClockGate, GateInput
+
+    gate = ClockGate("CLK", "ENA", "SE", "GCLK", "IQ", {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 1})
+    for pin in ("ENA", "SE"):
+        view = GateInput(gate, pin)
+        # a rising setup opens the next cycle and a falling one closes it; hold keeps the edge's level
+        assert [view.criterion(kind, edge) for kind in ("setup", "hold") for edge in ("rise", "fall")] == [
+            "delay", "excursion", "excursion", "delay"]
+    bench = Bench(cell="X", ports=[], inputs=["CLK", "ENA", "SE"], outputs=["GCLK"], netlist=Path("x"),
+                  model_card=Path("x"), osdi=Path("x"), vdd=0.7, temp=25.0)
+    view = GateInput(gate, "SE")
+    blocked = view.constraint_point(bench, "setup", "fall", 20e-12, 40e-12, 15e-12, 1e-15)
+    assert blocked.values["extreme"] == "max" and blocked.held == {"GCLK": 0}
+    assert blocked.waves["ENA"].points == [(0.0, 0.0)]
+    clock, data = blocked.waves["CLK"].points, blocked.waves["SE"].points
+    assert (clock[-2][0] + clock[-1][0]) / 2 - (data[-2][0] + data[-1][0]) / 2 == pytest.approx(15e-12)
+    with pytest.raises(ValueError):
+        view.constraint_point(bench, "recovery", "rise", 20e-12, 40e-12, 0.0, 1e-15)

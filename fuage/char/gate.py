@@ -172,3 +172,78 @@ class ClockGate:
                   "first": lower if edge == "rise" else upper, "second": upper if edge == "rise" else lower}
         return Point(waves, {self.output: load}, stop + 1e-12, values, {"start": start, "guard": start, "stop": stop},
                      origin=free + STATE_ORIGIN, held={self.output: 0 if edge == "rise" else 1})
+
+
+@dataclass
+class GateInput:
+    """The clock gate seen from one of its side inputs, with the other held low.
+
+    A constraint of the side input decides whether the cycle that the next rising clock edge starts
+    goes through the gate. A cycle that must pass is judged by GCLK's delay, one that must be
+    blocked by how far GCLK strays from 0.
+    """
+
+    gate: ClockGate
+    pin: str
+
+    @property
+    def clock(self) -> str:
+        return self.gate.clock
+
+    @property
+    def data(self) -> str:
+        return self.pin
+
+    @property
+    def output(self) -> str:
+        return self.gate.output
+
+    def side(self, level: int) -> tuple[int, int]:
+        return (level, 0) if self.pin == self.gate.enable else (0, level)
+
+    def opens(self, level: int) -> int:
+        return self.gate.table[self.side(level)]
+
+    def criterion(self, kind: str, edge: str) -> str:
+        """Setup decides the next cycle by the new level, hold keeps the cycle under way at the old one."""
+        new = 1 if edge == "rise" else 0
+        passed = self.opens(new if kind == "setup" else 1 - new)
+        return "delay" if passed else "excursion"
+
+    def reference_slew(self, data_slew: float, clock_slew: float) -> float:
+        return clock_slew
+
+    def reference_point(self, bench: Bench, kind: str, level: int, slew: float, slews: list[float],
+                        load: float) -> Point:
+        far = 200e-12 + (slews[-1] + slew) * RAMP
+        new = level if kind == "setup" else 1 - level
+        return self.constraint_point(bench, kind, "rise" if new else "fall", slews[0], slew, far, load)
+
+    def constraint_point(self, bench: Bench, kind: str, data_edge: str, data_slew: float,
+                         clock_slew: float, offset: float, load: float) -> Point:
+        """The side input's `data_edge` `offset` before (setup) or after (hold) the rising clock edge."""
+        new = 1 if data_edge == "rise" else 0
+        data_ramp, clock_ramp = data_slew * RAMP, clock_slew * RAMP
+        waves, free = self.gate.write_gate(bench, self.side(1 - new), load)
+        base = free + STATE_ORIGIN + LEAD
+        if kind == "setup":
+            middle = base + max(offset + data_ramp / 2, clock_ramp / 2)
+            waves[self.pin].ramp(middle - offset, new, data_slew)
+        elif kind == "hold":
+            middle = base + max(clock_ramp / 2, data_ramp / 2 - offset)
+            waves[self.pin].ramp(middle + offset, new, data_slew)
+        else:
+            raise ValueError(kind)
+        waves[self.clock].ramp(middle, 1, clock_slew)
+        stop = max(wave.end for wave in waves.values()) + bench.window(load)
+
+        if self.criterion(kind, data_edge) == "delay":
+            values = {"label": f"{self.pin} {kind} {data_edge}, cycle passes", "clock": self.clock, "pin": self.output,
+                      "clock_edge": "rise", "edge": "rise", "settled": f"> {number(0.9 * bench.vdd)}"}
+            times = {"start": middle - clock_ramp / 2, "guard": base, "at_end": stop - 1e-12}
+        else:
+            values = {"label": f"{self.pin} {kind} {data_edge}, cycle blocked", "pin": self.output, "held": "0",
+                      "extreme": "max"}
+            times = {"start": base, "guard": base, "at_end": stop - 1e-12}
+        return Point(waves, {self.output: load}, stop, values, times, origin=free + STATE_ORIGIN,
+                     held={self.output: 0})
