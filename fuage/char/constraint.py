@@ -145,11 +145,9 @@ def constraint_table(bench: Bench, flop: Flop, runner: Runner, kind: str, edges:
     references = references or References(bench, flop, runner, slews, load, label)
     stage = stage or f"{kind}_rising"
     captures = {edge: Capture(bench, flop, runner, f"{label}_{kind}_{edge}", stage) for edge in edges}
-    held = flop.criterion(kind) == "excursion"
-
     def search(edge: str, point, prediction: Prediction) -> Solved:
         data_slew, clock_slew = point
-        if held:
+        if flop.criterion(kind, edge) == "excursion":
             def pushout(offset: float) -> float | None:
                 built = flop.constraint_point(bench, kind, edge, data_slew, clock_slew, offset, load)
                 return captures[edge].excursion(built)

@@ -36,13 +36,13 @@ def edge_values(bench: Bench, point, result: dict[str, float], load: float, edge
 
 def measure(bench: Bench, flop: Flop, runner: Runner, label: str, points: list[tuple[float, float]],
             leakage: dict[str, float] | None = None, stage: str = "delay",
-            through: bool = False) -> dict[tuple[float, float], dict]:
+            through: bool = False, make=None) -> dict[tuple[float, float], dict]:
     """Both output edges at every (slew, load) point, each a capture from the state it switches away from.
 
     `leakage` gives per output edge the power of the state that the edge ends in; without it the
     energies keep the leakage in. With `through` the timed edge is the data edge of an open latch.
     """
-    make = flop.through_point if through else flop.delay_point
+    make = make or (flop.through_point if through else flop.delay_point)
     leakage = leakage or {edge: 0.0 for edge in EDGES}
     loads = sorted({load for _, load in points})
     jobs, decks = [], []
@@ -73,9 +73,9 @@ def missed(name: str, guess: float, measured: float) -> bool:
 
 
 def characterise(bench: Bench, flop: Flop, runner: Runner, slews: list[float], loads: list[float],
-                 label: str, leakage: dict[str, float], through: bool = False) -> Refined:
+                 label: str, leakage: dict[str, float], through: bool = False, make=None) -> Refined:
     return refine(slews, loads, lambda points, known: measure(bench, flop, runner, label, points, leakage,
-                                                              through=through), missed)
+                                                              through=through, make=make), missed)
 
 
 def fixed(bench: Bench, flop: Flop, runner: Runner, slews: list[float], loads: list[float], label: str,

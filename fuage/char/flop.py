@@ -210,7 +210,7 @@ class Flop(ClockAndData):
 
     # references of the constraint searches
 
-    def criterion(self, kind: str) -> str:
+    def criterion(self, kind: str, edge: str | None = None) -> str:
         return "delay"
 
     def reference_slew(self, data_slew: float, clock_slew: float) -> float:

@@ -111,7 +111,7 @@ class Latch(ClockAndData):
         # a data edge let in as the latch closes can take a D to Q delay and more to show at the output
         return bench.window(load)
 
-    def criterion(self, kind: str) -> str:
+    def criterion(self, kind: str, edge: str | None = None) -> str:
         """Setup times the data through the open latch; hold watches the stored level."""
         return "excursion" if kind == "hold" else "delay"
 

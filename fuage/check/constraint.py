@@ -474,7 +474,7 @@ def probe(captures: Captures, table: Table, point: tuple[float, ...]) -> Probe:
     data, clock = point
     new = 1 if edge == "rise" else 0
     level = new if table.kind == "setup" else 1 - new
-    if flop.criterion(table.kind) == "excursion":
+    if flop.criterion(table.kind, edge) == "excursion":
         history, slew = None, clock
     else:
         history, slew = table.kind, flop.reference_slew(data, clock)
