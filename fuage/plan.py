@@ -33,6 +33,15 @@ LATCH_SETUP_POINT = 5.1
 LATCH_HOLD_POINT = 3.7
 LATCH_PULSE_POINT = 5.3
 LATCH_SETUP_SLEWS = 9 / 7
+# A clock gate's side inputs are searched once per pin and kind, and the unconditioned groups take
+# the same tables. ICGx1 measured 421 and 463 setup and 385 and 391 hold captures for the 112 points
+# of ENA's and SE's tables at tt_0p70v_125c_1e8s (icg_probe), with 18 references a pin. Its closed
+# falling edge is measured on the open gate's refined grid, and two open side states at five points.
+GATE_SETUP_POINT = 4.5
+GATE_HOLD_POINT = 4.0
+GATE_REFERENCES = 18
+SIDE_PROOF_POINTS = 5
+
 DELAY_TYPES = ("rising_edge", "falling_edge", "combinational")
 SETTLE_SHARE = {"rising_edge": 1.0, "falling_edge": 1.0, "combinational": 0.5}
 
@@ -85,9 +94,51 @@ def pin_toggles(record: CellRecord, clock: str) -> int:
     return count
 
 
+def gate_stages(record: CellRecord, refined: bool, writes) -> dict[str, int]:
+    """A clock gate at one corner, as gate_tables measures it."""
+    from fuage.char.gate_tables import pin_states
+
+    shipped = templates(record.header)
+    slews, loads = (len(index) for index in shipped["delay_template_7x7"].indices)
+    constraint = len(shipped["constraint_template_7x7"].indices[0])
+    pulse = len(shipped["mpw_constraint_template_7x7"].indices[0])
+    gate = sequential(record.cell)
+    stages: dict[str, int] = {}
+    add(stages, "leakage", len(when_states(record.cell)))
+
+    # pins: every state a when leaves open, at one slew where a clock edge moves GCLK
+    toggles = 0
+    for pin in record.cell.groups("pin"):
+        name = pin.args[0]
+        if pin.unquoted("direction") != "input":
+            continue
+        for when in {power.unquoted("when") for power in pin.groups("internal_power")}:
+            for levels in pin_states(gate, name, when):
+                opened = gate.table[levels[gate.enable], levels[gate.test]]
+                toggles += 2 if name == gate.clock and opened else 2 * pulse
+    add(stages, "pins", toggles)
+
+    scale = DELAY_REFINED if refined else 1
+    add(stages, "delay", 2 * slews * loads * scale + slews * loads * scale)
+    add(stages, "settle", 2 * SETTLE_SHARE["combinational"] * SETTLE_LOAD * loads * (LOADS_REFINED if refined else 1))
+    add(stages, "sides", 2 * SIDE_PROOF_POINTS * (len(gate.open_sides) - 1))
+
+    searched = set()
+    for arc in timing_arcs(record.cell):
+        kind = CONSTRAINT_KINDS.get(arc.timing_type)
+        if kind in ("setup", "hold") and writes(arc.timing_type, arc.pin) and (arc.pin, kind) not in searched:
+            searched.add((arc.pin, kind))
+            point = GATE_SETUP_POINT if kind == "setup" else GATE_HOLD_POINT
+            add(stages, f"{arc.pin}_{kind}", 2 * constraint * constraint * point)
+    add(stages, "references", GATE_REFERENCES * len({pin for pin, _ in searched}))
+    return stages
+
+
 def corner_stages(record: CellRecord, refined: bool, writes) -> dict[str, int]:
     """One cell at one corner: its delay arcs, on a refined grid when `refined`, and every constraint
     kind that the corner writes."""
+    if record.cell.attr("clock_gating_integrated_cell") is not None:
+        return gate_stages(record, refined, writes)
     shipped = templates(record.header)
     slews, loads = (len(index) for index in shipped["delay_template_7x7"].indices)
     constraint = len(shipped["constraint_template_7x7"].indices[0])
@@ -114,7 +165,7 @@ def corner_stages(record: CellRecord, refined: bool, writes) -> dict[str, int]:
     searched, setup_edges, pulse_tables = False, 0, 0
     for arc in arcs:
         searched_kind = CONSTRAINT_KINDS.get(arc.timing_type)
-        if searched_kind is None or not writes(arc.timing_type):
+        if searched_kind is None or not writes(arc.timing_type, arc.pin):
             continue
         searched = True
         tables = len([name for name in arc.tables if name.endswith("_constraint")])
@@ -149,7 +200,10 @@ def plan(scenario: Scenario) -> Plan:
     for entry in scenario.corners:
         for cell, method in entry.cells.items():
             record = load_cell(cell, entry.corner.process)
-            for stage, count in corner_stages(record, method == "direct", entry.writes).items():
+            def writes(timing_type, pin, entry=entry, cell=cell):
+                return entry.writes_pin(cell, pin, timing_type)
+
+            for stage, count in corner_stages(record, method == "direct", writes).items():
                 add(stages, stage, count)
             if any(entry.writes(timing_type) for timing_type in CONSTRAINT_KINDS):
                 checks["constraint"] = checks.get("constraint", 0) + CONSTRAINT_CHECK

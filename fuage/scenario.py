@@ -11,6 +11,8 @@ from fuage.kit import PROCESSES, Corner
 TOP_KEYS = {"cells", "duty_cells", "signal_probability", "clock_duty", "scan_enable_probability",
             "scan_data_probability", "params", "signoff", "corner"}
 CORNER_KEYS = {"name", "model_card", "vdd", "temp", "stress_time_s", "tables", "cells"}
+# pins whose setup and hold tables this corner leaves to the main job, per cell
+OPTIONAL_CORNER_KEYS = {"main_job_pins"}
 MODEL_CARDS = {f"7nm_{process.upper()}": process for process in PROCESSES}
 
 # Every corner writes the first five kinds, because the fit, the derates and the energies stand on
@@ -37,6 +39,7 @@ class ScenarioCorner:
     stress_time: float
     tables: tuple[str, ...]
     cells: dict[str, str] = field(default_factory=dict, hash=False)
+    main_job_pins: dict[str, tuple[str, ...]] = field(default_factory=dict, hash=False)
 
     def method(self, cell: str) -> str:
         if cell not in self.cells:
@@ -55,6 +58,12 @@ class ScenarioCorner:
         """Whether this corner writes the tables of a timing group of this type."""
         kind = CONSTRAINT_KINDS.get(timing_type)
         return kind is None or kind in self.tables
+
+    def writes_pin(self, cell: str, pin: str, timing_type: str) -> bool:
+        """Whether this corner writes a timing group of this type on this pin of the cell."""
+        if not self.writes(timing_type):
+            return False
+        return not (CONSTRAINT_KINDS.get(timing_type) in ("setup", "hold") and pin in self.main_job_pins.get(cell, ()))
 
     @property
     def left_out(self) -> list[str]:
@@ -113,8 +122,8 @@ def no_single_base(found: list[ScenarioCorner], aged: ScenarioCorner) -> str:
             f"for the aged corner {aged.corner.name}")
 
 
-def keys(table: dict, allowed: set[str], where: str):
-    unknown = sorted(set(table) - allowed)
+def keys(table: dict, allowed: set[str], where: str, optional: set[str] = frozenset()):
+    unknown = sorted(set(table) - allowed - optional)
     if unknown:
         raise ScenarioError(f"{where}: unknown key {', '.join(unknown)}")
     missing = sorted(allowed - set(table))
@@ -167,6 +176,25 @@ def corner_cells(table: dict, cells: list[str], where: str) -> dict[str, str]:
     return {cell: value[cell] for cell in cells if cell in value}
 
 
+def main_job_pins(table: dict, built: dict[str, str], kinds: tuple[str, ...], where: str) -> dict[str, tuple[str, ...]]:
+    value = table.get("main_job_pins", {})
+    if not isinstance(value, dict):
+        raise ScenarioError(f"{where}: main_job_pins must be a table from cell name to a list of pins")
+    found = {}
+    for cell, pins in value.items():
+        if cell not in built:
+            raise ScenarioError(f"{where}: main_job_pins names {cell}, which this corner does not build")
+        if not isinstance(pins, list) or not pins or not all(isinstance(pin, str) and pin for pin in pins):
+            raise ScenarioError(f"{where}: main_job_pins of {cell} must be a list of pin names")
+        if len(set(pins)) != len(pins):
+            raise ScenarioError(f"{where}: main_job_pins of {cell} names a pin twice")
+        if "setup" not in kinds and "hold" not in kinds:
+            raise ScenarioError(f"{where}: main_job_pins leaves setup and hold tables out, but this corner "
+                                "writes none")
+        found[cell] = tuple(pins)
+    return found
+
+
 def check_methods(path: Path, cells: list[str], corners: list[ScenarioCorner]):
     for entry in corners:
         where = f"{path} corner {entry.corner.name}"
@@ -211,7 +239,7 @@ def load(path: str | Path) -> Scenario:
     corners = []
     for position, table in enumerate(data["corner"]):
         where = f"{path} corner {position + 1}"
-        keys(table, CORNER_KEYS, where)
+        keys(table, CORNER_KEYS, where, OPTIONAL_CORNER_KEYS)
         card = table["model_card"]
         if card not in MODEL_CARDS:
             raise ScenarioError(f"{where}: model_card {card!r} is not one of {', '.join(MODEL_CARDS)}")
@@ -221,7 +249,9 @@ def load(path: str | Path) -> Scenario:
         corner = Corner(str(table["name"]), MODEL_CARDS[card], number(table, "vdd", where),
                         number(table, "temp", where))
         built = corner_cells(table, cells, f"{path} corner {corner.name}")
-        corners.append(ScenarioCorner(corner, card, stress, table_kinds(table, where), built))
+        kinds = table_kinds(table, where)
+        pins = main_job_pins(table, built, kinds, f"{path} corner {corner.name}")
+        corners.append(ScenarioCorner(corner, card, stress, kinds, built, pins))
     names = [entry.corner.name for entry in corners]
     if len(set(names)) != len(names) or not names:
         raise ScenarioError(f"{path}: corner names must be given and differ")

@@ -97,7 +97,7 @@ class Counter:
 def test_direct_cells_refine_the_delay_grid_and_fitted_cells_do_not(scenario, monkeypatch):
     calls = []
 
-    def characterise(record, corner, path, runner, jobs, refine_delay, tables):
+    def characterise(record, corner, path, runner, jobs, refine_delay, tables, main_job_pins=()):
         calls.append((record.name, corner.name, refine_delay, tables[-1]))
         return {}
 

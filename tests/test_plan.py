@@ -5,7 +5,8 @@ import pytest
 
 from fuage import plan as plan_module
 from fuage.kit import load_cell
-from fuage.plan import (CAP, CONSTRAINT_CHECK, DELAY_REFINED, FIT_COMBINED, FIT_KEPT, FIT_POINTS, HOLD_POINT,
+from fuage.plan import (CAP, CONSTRAINT_CHECK, DELAY_REFINED, FIT_COMBINED, FIT_KEPT, FIT_POINTS,
+                        GATE_HOLD_POINT, GATE_REFERENCES, GATE_SETUP_POINT, HOLD_POINT,
                         LATCH_HOLD_POINT, LATCH_PULSE_POINT, LATCH_SETUP_POINT, LOADS_REFINED, PULSE_POINT,
                         SETTLE_LOAD, SETUP_POINT, corner_stages, pin_toggles, plan)
 from fuage.scenario import load
@@ -43,7 +44,7 @@ def flop_sample(tmp_path_factory):
     return plan(written(tmp_path_factory.mktemp("plan"), flop_only((ROOT / "scenarios" / "ci.toml").read_text())))
 
 
-def all_kinds(timing_type):
+def all_kinds(timing_type, pin=None):
     return True
 
 
@@ -127,29 +128,49 @@ def test_latch_stages_by_hand():
 
 
 def test_latch_hold_alone_takes_no_references():
-    hold_only = corner_stages(load_cell(LATCH, "tt"), True, lambda timing_type: timing_type == "hold_falling")
+    hold_only = corner_stages(load_cell(LATCH, "tt"), True, lambda timing_type, pin=None: timing_type == "hold_falling")
     assert "setup_falling" not in hold_only and "references" not in hold_only
     assert hold_only["hold_falling"] == round(2 * 7 * 7 * LATCH_HOLD_POINT)
 
 
 def test_latch_pulse_references_are_one_a_clock_slew_and_level():
-    pulse_only = corner_stages(load_cell(LATCH, "tt"), True, lambda timing_type: timing_type == "min_pulse_width")
+    pulse_only = corner_stages(load_cell(LATCH, "tt"), True, lambda timing_type, pin=None: timing_type == "min_pulse_width")
     assert pulse_only["references"] == 7 * 2
 
 
 def test_latch_without_constraint_kinds_plans_delay_settle_pins_and_leakage():
-    fresh = corner_stages(load_cell(LATCH, "tt"), False, lambda timing_type: False)
+    fresh = corner_stages(load_cell(LATCH, "tt"), False, lambda timing_type, pin=None: False)
     assert fresh == {"delay": 2 * 2 * 7 * 7, "settle": SETTLE_LOAD * 7 + SETTLE_LOAD * 7 // 2, "leakage": 6,
                      "pins": 58}
 
 
-@pytest.mark.parametrize("cell", ["ICGx1_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R"])
-def test_cells_that_are_not_latches_keep_one_clock_to_output_arc(cell):
-    # the clock gate's CLK to GCLK groups have no timing_type or a combinational_fall one
-    found = corner_stages(load_cell(cell, "tt"), True, all_kinds)
+def test_the_scan_flop_keeps_one_clock_to_output_arc():
+    found = corner_stages(load_cell("SDFHx1_ASAP7_75t_R", "tt"), True, all_kinds)
     assert found["delay"] == round(2 * 7 * 7 * DELAY_REFINED)
     assert found["settle"] == round(SETTLE_LOAD * 7 * LOADS_REFINED)
     assert found["references"] == 54
+
+
+def test_clock_gate_plan_by_hand():
+    # the open gate both ways on the refined grid, the closed fall on the same grid, two other open
+    # side states at five points; ENA and SE each searched once a kind for the when and plain groups
+    found = corner_stages(load_cell("ICGx1_ASAP7_75t_R", "tt"), True, all_kinds)
+    assert found["delay"] == round(3 * 7 * 7 * DELAY_REFINED)
+    assert found["settle"] == round(8 * 7 * LOADS_REFINED)
+    assert found["sides"] == 20
+    assert found["ENA_setup"] == found["SE_setup"] == round(2 * 49 * GATE_SETUP_POINT)
+    assert found["ENA_hold"] == found["SE_hold"] == round(2 * 49 * GATE_HOLD_POINT)
+    assert found["references"] == 2 * GATE_REFERENCES
+    # CLK: open at one slew in three states, closed at seven in one; ENA and SE six states each at seven
+    assert found["pins"] == 3 * 2 + 14 + 2 * 6 * 14
+    assert found["leakage"] == 12
+
+
+def test_clock_gate_plan_leaves_a_main_job_pin_out():
+    found = corner_stages(load_cell("ICGx1_ASAP7_75t_R", "tt"), True,
+                          lambda timing_type, pin=None: pin != "SE")
+    assert "SE_setup" not in found and "SE_hold" not in found
+    assert found["references"] == GATE_REFERENCES
 
 
 def test_latch_arc_without_a_timing_type_is_combinational(monkeypatch):

@@ -5,7 +5,7 @@ from __future__ import annotations
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from fuage.char import constraint, delay, energy, leakage, settle
+from fuage.char import constraint, delay, energy, gate_tables, leakage, settle
 from fuage.char.bench import Bench, States
 from fuage.char.flop import CellKindError, Flop
 from fuage.char.latch import Latch
@@ -32,10 +32,13 @@ def index_of(record: CellRecord, template: str) -> list[list[float]]:
 
 
 def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runner, jobs: int,
-                 refine_delay: bool = True, tables: tuple[str, ...] = TABLE_KINDS) -> dict:
+                 refine_delay: bool = True, tables: tuple[str, ...] = TABLE_KINDS,
+                 main_job_pins: tuple[str, ...] = ()) -> dict:
     """Every table the shipped cell has of the kinds in `tables`. Without `refine_delay` the delay grid
     stays on the shipped index, which is all an aged corner needs, because its delay and slew come
     from the fit."""
+    if gate_tables.is_clock_gate(record.cell):
+        return gate_tables.characterise(record, corner, netlist, runner, jobs, refine_delay, tables, main_job_pins)
     bench = bench_for(record, corner, netlist, States(runner))
     flop = storage(record.cell)
     label = f"{record.name}_{corner.name}"
@@ -100,12 +103,7 @@ def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runn
         return []
 
     tasks = []
-    for arc in timing_arcs(record.cell):
-        kind = CONSTRAINT_KINDS.get(arc.timing_type)
-        if kind is not None and kind not in tables:
-            if arc.timing_type not in result["left_out"]:
-                result["left_out"].append(arc.timing_type)
-            continue
+    for arc in left_out_by_pin(record, timing_arcs(record.cell), tables, main_job_pins, result["left_out"]):
         entry = {"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
                  "timing_sense": arc.timing_sense, "when": arc.when, "sdf_cond": None}
         if arc.timing_type == "rising_edge" or (arc.timing_type == "combinational" and isinstance(flop, Latch)):
@@ -127,6 +125,29 @@ def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runn
             result["power"] += future.result()
         result["power"] += pins.result()
     return result
+
+
+def left_out_by_pin(record: CellRecord, arcs: list, tables: tuple[str, ...], main_job_pins: tuple[str, ...],
+                    left_out: list[str]) -> list:
+    """The arcs that this corner writes; the others go into `left_out` by timing type, or by pin
+    and timing type for a setup or hold table left to the main job."""
+    constrained = {arc.pin for arc in arcs if CONSTRAINT_KINDS.get(arc.timing_type) in ("setup", "hold")}
+    unknown = [pin for pin in main_job_pins if pin not in constrained]
+    if unknown:
+        raise CellKindError(f"{record.name} has no setup or hold table on {', '.join(unknown)} to leave to the main job")
+    kept = []
+    for arc in arcs:
+        kind = CONSTRAINT_KINDS.get(arc.timing_type)
+        if kind is not None and kind not in tables:
+            name = arc.timing_type
+        elif kind in ("setup", "hold") and arc.pin in main_job_pins:
+            name = f"{arc.pin} {arc.timing_type}"
+        else:
+            kept.append(arc)
+            continue
+        if name not in left_out:
+            left_out.append(name)
+    return kept
 
 
 def storage(cell) -> Flop | Latch:

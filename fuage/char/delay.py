@@ -36,8 +36,8 @@ def edge_values(bench: Bench, point, result: dict[str, float], load: float, edge
 
 def measure(bench: Bench, flop: Flop, runner: Runner, label: str, points: list[tuple[float, float]],
             leakage: dict[str, float] | None = None, stage: str = "delay",
-            through: bool = False, make=None) -> dict[tuple[float, float], dict]:
-    """Both output edges at every (slew, load) point, each a capture from the state it switches away from.
+            through: bool = False, make=None, edges: tuple[str, ...] = EDGES) -> dict[tuple[float, float], dict]:
+    """The output `edges` at every (slew, load) point, each a capture from the state it switches away from.
 
     `leakage` gives per output edge the power of the state that the edge ends in; without it the
     energies keep the leakage in. With `through` the timed edge is the data edge of an open latch.
@@ -48,7 +48,7 @@ def measure(bench: Bench, flop: Flop, runner: Runner, label: str, points: list[t
     jobs, decks = [], []
     for load in loads:
         slews = [slew for slew, other in points if other == load]
-        for edge in EDGES:
+        for edge in edges:
             for first in range(0, len(slews), CHUNK):
                 chunk = slews[first:first + CHUNK]
                 built = [make(bench, slew, load, edge) for slew in chunk]
@@ -73,13 +73,15 @@ def missed(name: str, guess: float, measured: float) -> bool:
 
 
 def characterise(bench: Bench, flop: Flop, runner: Runner, slews: list[float], loads: list[float],
-                 label: str, leakage: dict[str, float], through: bool = False, make=None) -> Refined:
+                 label: str, leakage: dict[str, float], through: bool = False, make=None,
+                 edges: tuple[str, ...] = EDGES) -> Refined:
     return refine(slews, loads, lambda points, known: measure(bench, flop, runner, label, points, leakage,
-                                                              through=through, make=make), missed)
+                                                              through=through, make=make, edges=edges), missed)
 
 
 def fixed(bench: Bench, flop: Flop, runner: Runner, slews: list[float], loads: list[float], label: str,
-          leakage: dict[str, float], through: bool = False) -> Refined:
+          leakage: dict[str, float], through: bool = False, make=None, edges: tuple[str, ...] = EDGES) -> Refined:
     """The grid as given, with no refinement."""
     points = [(slew, load) for slew in slews for load in loads]
-    return Refined(list(slews), list(loads), measure(bench, flop, runner, label, points, leakage, through=through))
+    return Refined(list(slews), list(loads), measure(bench, flop, runner, label, points, leakage, through=through,
+                                                     make=make, edges=edges))

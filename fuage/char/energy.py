@@ -13,8 +13,14 @@ CAPACITANCE_SLEW = 20e-12
 def toggle(bench: Bench, flop: Flop, pin: str, clock_level: int, data_level: int, output_level: int,
            slew: float, load: float) -> Point:
     """Reach the state, then move `pin` away from its level and back, each with `slew`."""
-    clock, data, ready = flop.reach(bench, clock_level, data_level, output_level, load)
-    wave = clock if pin == flop.clock else data
+    levels = {flop.clock: clock_level, flop.data: data_level, flop.output: output_level}
+    return toggle_from(bench, flop, pin, levels, slew, load)
+
+
+def toggle_from(bench: Bench, cell, pin: str, levels: dict[str, int], slew: float, load: float) -> Point:
+    """Reach the pin levels of a state, then move `pin` away from its level and back, each with `slew`."""
+    waves, ready = cell.reach_levels(bench, levels, load)
+    wave = waves[pin]
     ramp = slew * RAMP
     first = ready + bench.quiet
     windows = {}
@@ -25,12 +31,12 @@ def toggle(bench: Bench, flop: Flop, pin: str, clock_level: int, data_level: int
         windows["rise" if level else "fall"] = (start, stop)
         start = stop + GAP
     stop = start
-    return Point({flop.clock: clock, flop.data: data}, {flop.output: load}, stop,
-                 {"label": f"{pin} toggle", "input": pin, "pin": flop.output},
+    return Point(waves, {cell.output: load}, stop,
+                 {"label": f"{pin} toggle", "input": pin, "pin": cell.output},
                  {"rise_from": windows["rise"][0], "rise_to": windows["rise"][1],
                   "fall_from": windows["fall"][0], "fall_to": windows["fall"][1], "at_end": stop - 1e-12,
                   "guard": first},
-                 origin=ready + STATE_ORIGIN, held={flop.output: output_level})
+                 origin=ready + STATE_ORIGIN, held={cell.output: levels[cell.output]})
 
 
 def window_leakage(flop: Flop, leakages: dict[str, float], pin: str, state: tuple[int, int, int],
@@ -54,20 +60,32 @@ def window_leakage(flop: Flop, leakages: dict[str, float], pin: str, state: tupl
 def measure(bench: Bench, flop: Flop, runner: Runner, label: str, pin: str, state: tuple[int, int, int],
             slews: list[float], load: float, final: int, leakages: dict[str, float]) -> dict[float, dict[str, float]]:
     """Per slew: internal energy (J) and charge over swing (F) of each edge, and the output level."""
-    points = [toggle(bench, flop, pin, *state, slew, load) for slew in slews]
-    names = ("rise_charge", "fall_charge", "rise_pin", "fall_pin", "output")
     clock, data, output = state
+    levels = {flop.clock: clock, flop.data: data, flop.output: output}
     leakage = window_leakage(flop, leakages, pin, state, final)
-    deck = bench.deck("energy", points, f"{label}_{pin}_{clock}{data}{output}",
-                      expect={name: len(points) for name in names}, captures=2 * len(points),
-                      stage="pins")
+    return measure_from(bench, flop, runner, f"{label}_{pin}_{clock}{data}{output}", pin, levels, slews, load,
+                        final, leakage)
+
+
+def measure_from(bench: Bench, cell, runner: Runner, label: str, pin: str, levels: dict[str, int],
+                 slews: list[float], load: float, final: int,
+                 leakage: dict[str, float]) -> dict[float, dict[str, float]]:
+    """Per slew: energy and charge over swing of each edge of `pin` toggled from the state `levels`.
+
+    `leakage` gives per input edge the power of the state that its window ends in.
+    """
+    points = [toggle_from(bench, cell, pin, levels, slew, load) for slew in slews]
+    names = ("rise_charge", "fall_charge", "rise_pin", "fall_pin", "output")
+    deck = bench.deck("energy", points, label, expect={name: len(points) for name in names},
+                      captures=2 * len(points), stage="pins")
     result = runner.run_one(deck)
 
     out = {}
     for index, (slew, point) in enumerate(zip(slews, points)):
         output = result["output"][index]
         if abs(output - final * bench.vdd) > 0.1 * bench.vdd:
-            raise RuntimeError(f"{label}: {pin} toggle in state {state} left {flop.output} at {output:.3f} V")
+            named = " ".join(f"{name}={level}" for name, level in levels.items())
+            raise RuntimeError(f"{label}: {pin} toggle in state {named} left {cell.output} at {output:.3f} V")
         entry = {}
         for edge in ("rise", "fall"):
             start, stop = point.times[f"{edge}_from"], point.times[f"{edge}_to"]

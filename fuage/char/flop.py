@@ -57,6 +57,11 @@ class ClockAndData:
         clock, data, ready = self.reach(bench, levels[self.clock], levels[self.data], self.out(stored), load)
         return {self.clock: clock, self.data: data}, ready
 
+    def reach_levels(self, bench: Bench, levels: dict[str, int], load: float) -> tuple[dict[str, Wave], float]:
+        """Hold the pin levels of a `when` state, the output's among them."""
+        clock, data, ready = self.reach(bench, levels[self.clock], levels[self.data], levels[self.output], load)
+        return {self.clock: clock, self.data: data}, ready
+
     # clock to output
 
     def delay_point(self, bench: Bench, slew: float, load: float, edge: str) -> Point:

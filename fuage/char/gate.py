@@ -126,6 +126,16 @@ class ClockGate:
             waves[pin].ramp(time + FAST * RAMP / 2, levels[pin])
         return waves, max(wave.end for wave in waves.values()) + bench.settle(load)
 
+    def reach_levels(self, bench: Bench, levels: dict[str, int], load: float) -> tuple[dict[str, Wave], float]:
+        """Hold the pin levels of a `when` state: with the clock high the output shows the stored level."""
+        if levels[self.clock]:
+            stored = levels[self.output]
+        else:
+            stored = self.table[levels[self.enable], levels[self.test]]
+            if levels[self.output]:
+                raise CellKindError(f"{self.output} cannot be high while {self.clock} is low")
+        return self.reach_state(bench, levels, stored, load)
+
     # gated clock to output
 
     @property

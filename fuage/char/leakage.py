@@ -41,13 +41,12 @@ class LeakageError(Exception):
 def state_points(bench: Bench, flop: Flop, whens: list[str], nodes: list[str], load: float) -> list[Point]:
     points = []
     for when in whens:
-        levels = parse_when(when)
-        clock, data, ready = flop.reach(bench, levels[flop.clock], levels[flop.data], levels[flop.output], load)
+        waves, ready = flop.reach_levels(bench, parse_when(when), load)
         stop = ready + WAIT
         prints = []
         for index, node in enumerate(nodes):
             prints += [f"let node{index} = \"{node}\"[last]", f"print node{index}"]
-        points.append(Point({flop.clock: clock, flop.data: data}, {flop.output: load}, stop, {
+        points.append(Point(waves, {flop.output: load}, stop, {
             "state": when, "tstart": number(stop - 10e-12), "nodes": "\n".join(prints)}))
     return points
 

@@ -49,14 +49,18 @@ class Move:
         return f"{self.variant} doubled at {self.slew * 1e12:g} ps, {self.load * 1e15:g} fF: {self.table} {moved}"
 
 
-def moves(nominal: dict, doubled: dict[str, dict]) -> list[Move]:
+def tables_of(edges: tuple[str, ...]) -> tuple[str, ...]:
+    """The timing and energy tables that captures of the output `edges` give."""
+    return tuple(table for table in delay.TIMING + ENERGY if set(table.split("_")) & set(edges))
+
+
+def moves(nominal: dict, doubled: dict[str, dict], tables: tuple[str, ...] = delay.TIMING + ENERGY) -> list[Move]:
     """Every table of every point, doubled against nominal; a table missing on either side is an error."""
     found = []
     for variant, measured in doubled.items():
         for (slew, load), values in measured.items():
             if (slew, load) not in nominal:
                 raise SettleError(f"{variant} doubled at {slew * 1e12:g} ps, {load * 1e15:g} fF has no nominal point")
-            tables = delay.TIMING + ENERGY
             for table in tables:
                 if table not in values or table not in nominal[(slew, load)]:
                     raise SettleError(f"{table} at {slew * 1e12:g} ps, {load * 1e15:g} fF was not measured both ways")
@@ -72,18 +76,20 @@ def worst(found: list[Move]) -> Move:
 
 
 def prove(bench: Bench, flop: Flop, runner: Runner, label: str, slews: list[float], loads: list[float],
-          nominal: dict, leakage: dict[str, float], through: bool = False) -> list[Move]:
+          nominal: dict, leakage: dict[str, float], through: bool = False, make=None,
+          edges: tuple[str, ...] = delay.EDGES) -> list[Move]:
     """Every load at the smallest and largest slew, with the settle and the quiet time doubled in turn.
 
-    A data edge through an open latch has no quiet time before it, so only its settle is doubled.
+    A data edge through an open latch, or a clock edge through an open clock gate, has no quiet time
+    before it, so only its settle is doubled.
     """
     points = [(slew, load) for load in loads for slew in (min(slews), max(slews))]
     variants = {"settle": VARIANTS["settle"]} if through else VARIANTS
     doubled = {variant: delay.measure(dataclasses.replace(bench, **scales), flop, runner,
                                       f"{label}_{'through_' if through else ''}{variant}", points, leakage,
-                                      stage="settle", through=through)
+                                      stage="settle", through=through, make=make, edges=edges)
                for variant, scales in variants.items()}
-    found = moves(nominal, doubled)
+    found = moves(nominal, doubled, tables_of(edges))
     missed = [move for move in found if not move.passed]
     if missed:
         raise SettleError(f"{label}: {len(missed)} of {len(found)} figures moved when doubled:\n"

@@ -16,6 +16,8 @@ from fuage.char.bench import RAMP
 from fuage.char.constraint import OPTIONS, excursion_pushout, inside_window
 from fuage.char.cell import bench_for, storage
 from fuage.char.flop import Flop
+from fuage.char.gate import ClockGate, GateInput
+from fuage.char.gate_tables import is_clock_gate
 from fuage.char.latch import Latch
 from fuage.char.states import parse_when
 from fuage.check.limits import LIMITS, could_not_run, limit
@@ -343,6 +345,8 @@ class Row:
     liberty: float | None = None
     bracket: Bracket | None = None
     fault: str | None = None
+    # a clock gate's unconditioned group is judged by the search of its `when` group's point
+    twin: "Row | None" = None
 
     @property
     def where(self) -> str:
@@ -520,7 +524,7 @@ def slews_of(point: tuple[float, ...]) -> dict[str, float]:
     return {DATA: point[0], CLOCK: point[1]}
 
 
-def check_cell(cell: str, entry, scenario, runner: Runner, allowed: float) -> tuple[list[Row], Captures]:
+def check_cell(cell: str, entry, scenario, runner: Runner, allowed: float) -> tuple[list[Row], list[Captures]]:
     corner = entry.corner
     record = load_cell(cell, corner.process)
     netlist = netlist_path(scenario, corner.name, cell)
@@ -528,14 +532,28 @@ def check_cell(cell: str, entry, scenario, runner: Runner, allowed: float) -> tu
         raise FileNotFoundError(f"no netlist {netlist}")
     library = read_library(library_path(scenario, corner.name), cells={cell})
 
-    tables = [table for table in shipped_tables(timing_arcs(record.cell)) if entry.writes(table.timing_type)]
+    tables = [table for table in shipped_tables(timing_arcs(record.cell))
+              if entry.writes_pin(cell, table.pin, table.timing_type)]
     if not tables:
         raise SearchError(f"{corner.name} writes no setup, hold or pulse-width table of {cell}")
-    flop = storage(record.cell)
-    captures = Captures(bench_for(record, corner, netlist, States(runner)), flop, runner, f"check_{corner.name}")
+    bench = bench_for(record, corner, netlist, States(runner))
 
-    rows, work = [], []
-    for table in tables:
+    # a clock gate is searched from each side input with the other one low
+    if is_clock_gate(record.cell):
+        gate = ClockGate.from_cell(record.cell)
+        views = {pin: GateInput(gate, pin) for pin in (gate.enable, gate.test)}
+        captures_of = {pin: Captures(bench, view, runner, f"check_{corner.name}_{pin}") for pin, view in views.items()}
+    else:
+        captures_of = {None: Captures(bench, storage(record.cell), runner, f"check_{corner.name}")}
+
+    def captures_for(table: Table) -> Captures:
+        key = table.pin if None not in captures_of else None
+        if key not in captures_of:
+            raise SearchError(f"{cell} {table.title} is on pin {table.pin}, which is not built yet")
+        return captures_of[key]
+
+    rows, work, searched = [], [], {}
+    for table in sorted(tables, key=lambda table: table.when is None):
         try:
             found = built_table(library, cell, table)
         except TableFault as fault:
@@ -544,23 +562,35 @@ def check_cell(cell: str, entry, scenario, runner: Runner, allowed: float) -> tu
         for point in points_of(table):
             row = Row(cell, corner.name, table, point)
             rows.append(row)
+            key = (table.pin, table.related_pin, table.timing_type, table.name, point)
+            shared = None not in captures_of and table.when is None
+            if shared:
+                if key not in searched:
+                    raise SearchError(f"{cell} {table.title} has no conditioned group to share a search with")
+                row.twin = searched[key]
+            else:
+                searched[key] = row
             try:
                 row.liberty = found.at(slews_of(point))
             except OutsideTable as fault:
                 row.fault = str(fault)
                 continue
-            work.append((row, probe(captures, table, point)))
+            if not shared:
+                work.append((row, probe(captures_for(table), table, point)))
 
     def solve(item):
         row, target = item
-        row.bracket = measure(captures, target, row.liberty, allowed)
+        row.bracket = measure(captures_for(row.table), target, row.liberty, allowed)
 
     with ThreadPoolExecutor(max_workers=runner.jobs) as pool:
-        keys = sorted({(target.history, target.level, target.slew) for _, target in work
-                       if target.history is not None})
-        list(pool.map(lambda key: captures.reference(*key), keys))
+        keys = sorted({(row.table.pin if None not in captures_of else None, target.history, target.level, target.slew)
+                       for row, target in work if target.history is not None}, key=str)
+        list(pool.map(lambda key: captures_of[key[0]].reference(*key[1:]), keys))
         list(pool.map(solve, work))
-    return rows, captures
+    for row in rows:
+        if row.twin is not None:
+            row.bracket = row.twin.bracket
+    return rows, list(captures_of.values())
 
 
 def run(scenario_path: Path = SCENARIO, build: Path = BUILD, limits: Path = LIMITS) -> tuple[list[CornerRun], str]:
@@ -579,8 +609,8 @@ def run(scenario_path: Path = SCENARIO, build: Path = BUILD, limits: Path = LIMI
             rows, captures = check_cell(cell, entry, scenario, runner, allowed)
             # ended sessions count among this process's children, so the CPU below holds them
             runner.close()
-            corners.append(CornerRun(entry.corner.name, rows, captures.count, len(captures.references),
-                                  cpu_seconds() - started))
+            corners.append(CornerRun(entry.corner.name, rows, sum(item.count for item in captures),
+                                     sum(len(item.references) for item in captures), cpu_seconds() - started))
     unchecked = [entry.corner.name for entry in scenario.corners if entry not in checked]
     if unchecked:
         return corners, f"{runner.summary()}; no table at {', '.join(unchecked)}, whose scenario leaves the constraint kinds out"
@@ -589,7 +619,10 @@ def run(scenario_path: Path = SCENARIO, build: Path = BUILD, limits: Path = LIMI
 
 def describe(row: Row, allowed: float) -> str:
     verdict = "ok" if row.error <= allowed else "FAIL"
-    count = f", {len(row.bracket.trials)} captures" if row.bracket else ""
+    if row.twin is not None:
+        count = f", the search of {row.twin.table.title}"
+    else:
+        count = f", {len(row.bracket.trials)} captures" if row.bracket else ""
     return f"  {row.where}: {row.values()}{count}, {verdict}"
 
 

@@ -132,13 +132,15 @@ class CellWriter:
         lines = [f"{pad}timing () {{", f'{pad}  related_pin : "{arc["related_pin"]}";']
         if arc.get("timing_sense"):
             lines.append(f"{pad}  timing_sense : {arc['timing_sense']};")
-        lines.append(f"{pad}  timing_type : {arc['timing_type']};")
+        # an arc without timing_type is combinational, and the shipped cell leaves it out
+        if arc["timing_type"]:
+            lines.append(f"{pad}  timing_type : {arc['timing_type']};")
         if arc.get("sdf_cond"):
             lines.append(f'{pad}  sdf_cond : "{arc["sdf_cond"]}";')
         if arc.get("when"):
             lines.append(f'{pad}  when : "{arc["when"]}";')
         kind = ("mpw" if arc["timing_type"] == "min_pulse_width" else
-                "delay" if arc["timing_type"] in ("rising_edge", "falling_edge", "combinational",
+                "delay" if arc["timing_type"] in (None, "rising_edge", "falling_edge", "combinational",
                                                    "combinational_rise", "combinational_fall") else
                 "constraint")
         first = [value / self.units.time for value in arc["index_1"]]
@@ -207,15 +209,18 @@ class CellWriter:
         pins = self.skeleton.groups("pin")
         left_out = set(self.result.get("left_out", []))
         shipped_types = {timing.attr("timing_type") for pin in pins for timing in pin.groups("timing")}
+        # a setup or hold group left to the main job on one pin is named with its pin
+        shipped_types |= {f"{pin.args[0]} {timing.attr('timing_type')}" for pin in pins for timing in pin.groups("timing")}
         if not left_out <= shipped_types:
             raise WriterError(f"{self.result['cell']}: left out {sorted(left_out - shipped_types)}, which the shipped "
                               "cell does not have")
         pairs = [
             ("arcs",
-             [(pin.args[0], timing.unquoted("related_pin"), timing.attr("timing_type"),
+             [(pin.args[0], timing.unquoted("related_pin"), timing.attr("timing_type") or "",
                timing.unquoted("when") or "") for pin in pins for timing in pin.groups("timing")
-              if timing.attr("timing_type") not in left_out],
-             [(arc["pin"], arc["related_pin"], arc["timing_type"], arc.get("when") or "")
+              if timing.attr("timing_type") not in left_out
+              and f"{pin.args[0]} {timing.attr('timing_type')}" not in left_out],
+             [(arc["pin"], arc["related_pin"], arc["timing_type"] or "", arc.get("when") or "")
               for arc in self.result["arcs"]]),
             ("internal power",
              sorted(set((pin.args[0], power.unquoted("related_pin") or "", power.unquoted("when") or "")
