@@ -763,3 +763,102 @@ more, no verdict changed, and the final level first flips 2.37 ps past the aged 
 20 ps slews. Every setup capture that passes keeps its new level 2 ns later. The setup reference
 did not move (to 0.0001 ps) with the clock slew from 5 to 320 ps, nor did captures with a lead of
 10 to 1,010 ps from the operating point. Setup plus hold is positive at every grid point.
+
+Review of the clock-gate method
+-------------------------------
+
+The clock-gate method of ICGx1 (the gated clock over its open side states with the five-point side
+proof, the closed falling group with the enable dropped in the high phase, the ENA and SE searches
+with the passing and blocked criteria, the unconditioned groups written and checked from the `when`
+searches, pins and leakage by state) and the CI cuts that come with it went to one fresh reviewer
+with the requirements and the plan. The reviewer ran about 181 captures on the aged netlist of the
+run icg_probe (tt_0p70v_125c_1e8s, 0.72 fF and the grid's corners). The probes were not committed.
+The pulse-width method was written while the review ran and was not reviewed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 24 8 20 20
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 29
+     - The CI sample with ICGx1 is over the 5,700 cap after both cuts that the architecture allows.
+     - The plan came to 5,872 before the pulse widths and SE were left to the main job and 5,702
+       after. From measured counts (ci_issue17, icg_probe) the sample is about 5,725.
+     - CI red
+     - The constraint check starts each search half a picosecond above the Liberty value instead of
+       cold, which settles a value that holds in two captures; the verdict rests on the bracket
+       alone. See reports/budget.md for the count of the clean run.
+     - ``tests/test_plan.py::test_the_ci_sample_plans_no_stage_it_does_not_run`` (the plan under the
+       cap), ``tests/test_constraint_check.py::test_a_search_from_a_liberty_value_that_holds_settles_in_two_captures``
+       and ``test_a_search_from_a_liberty_value_far_off_still_brackets_the_least_passing_offset``.
+   * - 30
+     - ICGx1 at the aged corner costs more than the 2,200 captures of the architecture's estimate.
+     - icg_probe: 2,309 captures without pulse widths and without the constraint check (ENA and SE
+       searches 1,660, delay 321, pins 188, settle 72, references 36, sides 20, leakage 12), and the
+       pulse widths take 158 more.
+     - figure missed
+     - None; no grid or bound is cut.
+     - The row ``design:budget:icgx1_captures``.
+   * - 31
+     - The falling CLK edge that opens the latch on an enable that rose in the high phase draws about
+       1.3 fJ, and no table held it.
+     - CLK=1, ENA=1, SE=0, GCLK=0, CLK falls: 1.305 fJ at 20 ps and 0.72 fF, against a scalar 0 in
+       CLK's group of the open gate, because the pin states forced CLK low before each toggle.
+     - wrong result
+     - CLK's group of the open gate is toggled from the opening states (CLK high, IQ low, ENA or SE
+       high), its fall_power is the largest opening fall, and its rise_power stays 0 because that
+       rise moves GCLK. The clock pin's capacitance is taken only from edges that leave GCLK alone.
+     - ``tests/test_gate.py::test_the_clock_falling_edge_that_opens_the_latch_leaves_gclk_low_until_the_next_rise``
+       and ``tests/test_plan.py::test_clock_gate_plan_by_hand`` (four CLK states at seven slews).
+   * - 32
+     - The main job could not build ICGx1, because its min_pulse_width groups had no method and the
+       refusal came only after the leakage stage had run.
+     - scenarios/asap7_bti.toml writes min_pulse_width at every corner.
+     - missing part
+     - The clock pulse-width captures (doc/characterisation.md, Clock pulse width), and every group is
+       sorted out before the first simulation.
+     - ``tests/test_gate.py::test_every_corner_of_the_main_scenario_dispatches_every_clock_gate_group``
+       and the pulse tests in the same file.
+   * - 33
+     - SE's setup and hold tables are checked nowhere, because CI leaves them to the main job and
+       the constraint check read only scenarios/ci.toml.
+     - ``fuage check constraint`` on the CI sample lists no SE table.
+     - requirement not met in CI
+     - ``fuage check constraint --scenario`` checks another scenario's built tables; it was run on
+       the tt_0p70v_25c build of scenarios/icg_25c.toml, which holds SE. The CI cut stands in
+       ``design:ci:main_job_tables``.
+     - ``tests/test_constraint_check.py::test_another_scenario_is_checked_when_named`` and the run
+       icg25c named in the closing note of issue 18.
+   * - 34
+     - The closed falling group is measured with ENA dropped a quiet time ahead of CLK, and an
+       enable that drops at the CLK edge slows GCLK's fall.
+     - 320 ps, 0.72 fF: fall_transition 17.104 ps with the method's drop against 17.413 ps with ENA
+       at the CLK edge (aged); 16.692 against 16.985 ps on the kit netlist at 125 C. cell_fall gets
+       faster.
+     - wrong result of 0.3 ps on a slew
+     - None yet.
+     - The listed miss ``tests/test_gate.py::test_the_closed_fall_slew_holds_for_an_enable_dropped_at_the_clock_edge``
+       (strict xfail) and the row ``design:gate:late_enable_drop``.
+   * - 35
+     - The five-point side proof does not sample where the side states differ most.
+     - Side (1,1) rise_energy moved 0.383% at the proof point (5 ps, 46.08 fF) and 0.459% at 10 ps
+       on the same row, against the 0.5% bound.
+     - weak proof
+     - None yet; no table was wrong at this corner.
+     - The row ``design:gate:side_proof_points``.
+
+Also reported as sound: the worked captures reproduce (setup fall 38.384 ps gave 5.7 mV, hold rise
+-40.109 ps 56.4 mV). Over a high phase of 1 to 1.2 ns, blocked cycles at the written limits peak at 6
+to 57 mV inside the window and not at all after it, the latch resolves within about 170 ps next to
+the setup fall boundary, and passed cycles hold GCLK above 90% until CLK falls. The gate opens at the
+CLK fall with no glitch above 6.7 mV. Each search reaches the `when` state it claims. The closed
+falling edge is the same to 0.001 ps whichever side input is dropped, and it interpolates on the
+open gate's grid as well as the open group does. Writing the unconditioned groups from the `when`
+searches is right, because with the other side input high there is no constraint. A power tool that
+evaluates CLK's `(!ENA * !SE * !GCLK)` group after the closing fall would add its 0.632 fJ to the
+1.498 fJ of GCLK's closed fall_power; how a tool reads `when` was not checked.

@@ -30,12 +30,18 @@ def main(argv: list[str] | None = None) -> int:
     check = commands.add_parser("check")
     check.add_argument("name", choices=["zero", "aged", "vt", "drift", "duty", "device", "kdc", "constraint",
                                         "heldout", "derate"])
+    check.add_argument("--scenario", help="constraint only: the scenario whose built tables are checked "
+                                          "(default scenarios/ci.toml)")
     arguments = parser.parse_args(argv)
     command = "fuage " + " ".join(argv)
 
     if arguments.command == "check":
         module = importlib.import_module(f"fuage.check.{arguments.name}")
-        return module.main()
+        if arguments.scenario is None:
+            return module.main()
+        if arguments.name != "constraint":
+            parser.error("only fuage check constraint takes --scenario")
+        return module.main(scenario_file(arguments.scenario))
 
     try:
         return stage(arguments, command)

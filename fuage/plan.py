@@ -21,7 +21,8 @@ LOADS_REFINED = 9.5 / 7
 SETUP_POINT = 3.6
 HOLD_POINT = 3.6
 PULSE_POINT = 6.6
-REFERENCES = 54
+# a flip-flop's setup and hold references, and the low pulses' two levels a pulse slew
+REFERENCES = 40
 SETTLE_LOAD = 8
 
 # A latch's D to Q arc is proven with the settle variant alone, because there is no clock edge to keep
@@ -40,6 +41,8 @@ LATCH_SETUP_SLEWS = 9 / 7
 GATE_SETUP_POINT = 4.5
 GATE_HOLD_POINT = 4.0
 GATE_REFERENCES = 18
+# the clock's four pulse kinds each searched along slew: 154 captures and 4 references for 28 points
+GATE_PULSE_POINT = 5.5
 SIDE_PROOF_POINTS = 5
 
 DELAY_TYPES = ("rising_edge", "falling_edge", "combinational")
@@ -54,10 +57,11 @@ FIT_POINTS = 5
 HELDOUT_VECTORS = 10
 HELDOUT_POINTS = 4
 
-# the checks' own captures, as ci_issue23 counted them; the constraint check per cell and corner
-# that writes constraint tables, the held-out check per fitted cell
+# the checks' own captures, as ci_issue23 counted them; the constraint check per point searched, with
+# its references (85 for 24 points in ci18_probe, each search started at the Liberty value), the
+# held-out check per fitted cell
 CHECKS = {"zero": 12, "aged": 12, "vt": 24, "kdc": 23, "device": 40}
-CONSTRAINT_CHECK = 105
+CONSTRAINT_CHECK_POINT = 3.5
 HELDOUT_CHECK = 94
 
 
@@ -96,6 +100,7 @@ def pin_toggles(record: CellRecord, clock: str) -> int:
 
 def gate_stages(record: CellRecord, refined: bool, writes) -> dict[str, int]:
     """A clock gate at one corner, as gate_tables measures it."""
+    from fuage.char.gate import PULSES
     from fuage.char.gate_tables import pin_states
 
     shipped = templates(record.header)
@@ -106,16 +111,12 @@ def gate_stages(record: CellRecord, refined: bool, writes) -> dict[str, int]:
     stages: dict[str, int] = {}
     add(stages, "leakage", len(when_states(record.cell)))
 
-    # pins: every state a when leaves open, at one slew where a clock edge moves GCLK
+    # pins: every state a when leaves open, at every slew
     toggles = 0
     for pin in record.cell.groups("pin"):
-        name = pin.args[0]
-        if pin.unquoted("direction") != "input":
-            continue
-        for when in {power.unquoted("when") for power in pin.groups("internal_power")}:
-            for levels in pin_states(gate, name, when):
-                opened = gate.table[levels[gate.enable], levels[gate.test]]
-                toggles += 2 if name == gate.clock and opened else 2 * pulse
+        if pin.unquoted("direction") == "input":
+            for when in {power.unquoted("when") for power in pin.groups("internal_power")}:
+                toggles += 2 * pulse * len(pin_states(gate, pin.args[0], when))
     add(stages, "pins", toggles)
 
     scale = DELAY_REFINED if refined else 1
@@ -130,7 +131,11 @@ def gate_stages(record: CellRecord, refined: bool, writes) -> dict[str, int]:
             searched.add((arc.pin, kind))
             point = GATE_SETUP_POINT if kind == "setup" else GATE_HOLD_POINT
             add(stages, f"{arc.pin}_{kind}", 2 * constraint * constraint * point)
-    add(stages, "references", GATE_REFERENCES * len({pin for pin, _ in searched}))
+    references = GATE_REFERENCES * len({pin for pin, _ in searched})
+    if any(arc.timing_type == "min_pulse_width" and writes(arc.timing_type, arc.pin) for arc in timing_arcs(record.cell)):
+        add(stages, "min_pulse_width", len(PULSES) * pulse * GATE_PULSE_POINT)
+        references += pulse
+    add(stages, "references", references)
     return stages
 
 
@@ -182,8 +187,22 @@ def corner_stages(record: CellRecord, refined: bool, writes) -> dict[str, int]:
         if setup_edges or pulse_tables:
             add(stages, "references", constraint * setup_edges * LATCH_SETUP_SLEWS + pulse * pulse_tables)
     elif searched:
-        add(stages, "references", REFERENCES)
+        add(stages, "references", REFERENCES + (2 * pulse if pulse_tables else 0))
     return stages
+
+
+def check_points(record: CellRecord, writes) -> int:
+    """Searches of the constraint check: two points a written table, a clock gate's plain groups
+    judged by the search of their `when` twin."""
+    gate = record.cell.attr("clock_gating_integrated_cell") is not None
+    count = 0
+    for arc in timing_arcs(record.cell):
+        if CONSTRAINT_KINDS.get(arc.timing_type) is None or not writes(arc.timing_type, arc.pin):
+            continue
+        if gate and arc.when is None:
+            continue
+        count += 2 * len([name for name in arc.tables if name.endswith("_constraint")])
+    return count
 
 
 def plan(scenario: Scenario) -> Plan:
@@ -205,8 +224,9 @@ def plan(scenario: Scenario) -> Plan:
 
             for stage, count in corner_stages(record, method == "direct", writes).items():
                 add(stages, stage, count)
-            if any(entry.writes(timing_type) for timing_type in CONSTRAINT_KINDS):
-                checks["constraint"] = checks.get("constraint", 0) + CONSTRAINT_CHECK
+            points = check_points(record, writes)
+            if points:
+                checks["constraint"] = checks.get("constraint", 0) + round(points * CONSTRAINT_CHECK_POINT)
 
     for cell in scenario.fitted:
         corners = scenario.fitting(cell)

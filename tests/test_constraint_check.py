@@ -10,7 +10,8 @@ from fuage.char.flop import Flop
 from fuage.char.latch import Latch
 from fuage.check import constraint as check
 from fuage.check.constraint import (CLOCK, DATA, Bracket, Lookup, OutsideTable, Row, SearchError, Table, TableFault,
-                                    Trial, bilinear, built_table, linear, misses, search, stop_rule, worst)
+                                    Trial, bilinear, bracket_error, built_table, linear, misses, search, start_of,
+                                    stop_rule, worst)
 from fuage.kit import Corner, load_cell
 from fuage.liberty.reader import parse
 from fuage.netlist import write_cell
@@ -20,6 +21,7 @@ ROOT = Path(__file__).parents[1]
 CASE = ROOT / "tests" / "cases" / "constraint_tables.lib"
 CELL = "DFFHQNx1_ASAP7_75t_R"
 LATCH = "DHLx1_ASAP7_75t_R"
+GATE = "ICGx1_ASAP7_75t_R"
 CORNERS = ("tt_0p70v_25c", "tt_0p70v_125c", "tt_0p70v_125c_1e8s")
 
 SETUP_RISE = Table("D", "CLK", "setup_rising", None, "rise_constraint")
@@ -180,6 +182,27 @@ def test_search_brackets_the_least_passing_offset(liberty):
     assert not any(trial.passes() for trial in found.trials if trial.offset <= found.failing)
 
 
+def test_a_search_from_a_liberty_value_that_holds_settles_in_two_captures():
+    liberty = LEAST - 0.3
+    found = search(pushout, start_of(liberty, None), check.STEP, stop_rule(liberty, 2.0))
+    assert len(found.trials) == 2
+    assert found.failing < LEAST <= found.passing and found.passing - found.failing <= 1.0
+
+
+@pytest.mark.parametrize("liberty", [LEAST - 30.0, LEAST + 30.0])
+def test_a_search_from_a_liberty_value_far_off_still_brackets_the_least_passing_offset(liberty):
+    found = search(pushout, start_of(liberty, None), check.STEP, stop_rule(liberty, 2.0))
+    assert found.failing < LEAST <= found.passing
+    assert bracket_error(found.failing, found.passing, liberty) > 2.0
+    assert len(found.trials) <= 12
+
+
+def test_a_pulse_search_never_starts_below_the_narrowest_width():
+    assert start_of(0.2, 1.0) == 1.0
+    assert start_of(30.0, 1.0) == 30.5
+    assert start_of(-12.0, None) == -11.5
+
+
 def test_search_without_pushout_bisects():
     found = search(lambda width: -0.2 if width >= 81.3 else None, 90.0, 8.0, stop_rule(80.35, 2.0), 1.0)
     assert found.failing < 81.3 <= found.passing
@@ -211,7 +234,7 @@ def built(tmp_path, monkeypatch):
     for folder in ("spec", "scenarios"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     for corner in CORNERS:
-        for cell in (CELL, LATCH):
+        for cell in (CELL, LATCH, GATE):
             netlist = tmp_path / "build" / "ci" / "netlists" / corner / f"{cell}.sp"
             netlist.parent.mkdir(parents=True, exist_ok=True)
             netlist.write_text("* stands in for the netlist; no capture runs\n")
@@ -238,12 +261,17 @@ def test_tables_that_agree_pass(built, monkeypatch, capsys):
     monkeypatch.setattr(check, "measure", agreeing())
     status, output = verdict(capsys)
     assert status == 0, output
-    assert output.startswith("constraint: PASS, 28 points within 2 ps")
+    assert output.startswith("constraint: PASS, 32 points within 2 ps")
     assert "no table at tt_0p70v_25c, tt_0p70v_125c, whose scenario leaves the constraint kinds out" in output
-    assert len(output.splitlines()) == 29
+    assert len(output.splitlines()) == 33
     latch = [line for line in output.splitlines() if f"{LATCH} tt_0p70v_125c_1e8s" in line]
-    assert len(latch) == 12
+    assert len(latch) == 8
     assert sum("setup_falling" in line for line in latch) == 4 and sum("hold_falling" in line for line in latch) == 4
+    # ENA's plain groups take the searches of its when !SE groups, and SE is left to the main job
+    gate = [line for line in output.splitlines()[1:] if f"{GATE} tt_0p70v_125c_1e8s" in line]
+    assert len(gate) == 16 and not any(" SE " in line for line in gate)
+    shared = [line for line in gate if "the search of" in line]
+    assert len(shared) == 8 and all(" when " not in line.split(":")[0] for line in shared)
 
 
 def test_every_corner_that_writes_constraints_is_checked(built, monkeypatch, capsys):
@@ -253,8 +281,8 @@ def test_every_corner_that_writes_constraints_is_checked(built, monkeypatch, cap
     monkeypatch.setattr(check, "measure", agreeing())
     status, output = verdict(capsys)
     assert status == 0, output
-    # the latch is built at the aged corner only
-    assert output.startswith("constraint: PASS, 60 points within 2 ps") and "no table at" not in output
+    # the latch and the gate are built at the aged corner only, which writes no pulse width
+    assert output.startswith("constraint: PASS, 64 points within 2 ps") and "no table at" not in output
 
 
 def test_a_miss_fails_naming_table_point_and_both_values(built, monkeypatch, capsys):
@@ -289,20 +317,25 @@ def test_missing_table_fails(built, monkeypatch, capsys):
 
 def test_garbled_value_fails(built, monkeypatch, capsys):
     monkeypatch.setattr(check, "measure", agreeing())
-    edit(built, CORNERS[2], '"4, 8, 38"', '"4, 8,, 38"')
+    edit(built, CORNERS[2], '"41, 43, 52"', '"41, 43,, 52"')
     status, output = verdict(capsys)
     assert status == 1, output
-    assert output.startswith(f"constraint: FAIL, {CELL} tt_0p70v_125c_1e8s min_pulse_width when !D "
+    assert output.startswith(f"constraint: FAIL, {GATE} tt_0p70v_125c_1e8s setup_rising when !SE "
                              "rise_constraint: value")
     assert "does not parse" in output.splitlines()[0]
+    # the plain group's table is read, but it has no search to be judged by
+    assert f"{GATE} tt_0p70v_125c_1e8s setup_rising rise_constraint at data 27 ps, clock 57 ps: no conditioned " \
+           "group was read to share its search, FAIL" in output
 
 
 def test_point_outside_the_built_table_fails(built, monkeypatch, capsys):
     monkeypatch.setattr(check, "measure", agreeing())
-    edit(built, CORNERS[2], 'index_1 ("10, 30, 330");\n  }\n  cell', 'index_1 ("10, 30, 250");\n  }\n  cell')
+    edit(built, CORNERS[2], 'index_1 ("10, 30, 330");\n    index_2 ("40, 60, 300");',
+         'index_1 ("10, 30, 250");\n    index_2 ("40, 60, 300");')
     status, output = verdict(capsys)
     assert status == 1, output
-    assert "min_pulse_width when D rise_constraint at clock 280 ps: 280 ps lies outside the index" in output
+    assert f"{LATCH} tt_0p70v_125c_1e8s setup_falling rise_constraint at data 280 ps, clock 280 ps: 280 ps lies " \
+           "outside the index" in output
 
 
 def test_missing_liberty_is_an_error(built, monkeypatch, capsys):
@@ -324,14 +357,18 @@ def test_setup_search_agrees_with_a_separate_scan(tmp_path):
 
     captures = check.Captures(bench, flop, Runner(tmp_path / "check"), "test_check")
     target = check.probe(captures, SETUP_RISE, (27.0, 57.0))
-    # with the Liberty value far away the search narrows to its 1 ps bracket
+    # with the Liberty value 95 ps away the search steps out from it and narrows to its 1 ps bracket
     found = check.measure(captures, target, 100.0, 2.0)
     assert found.passing - found.failing <= 1.0
-    assert len(found.trials) <= 8
+    assert len(found.trials) <= 14
 
-    # An earlier scan of this point, with the data edge 400 ps ahead for the reference, gave 11.2%
-    # push-out at 5.25 ps and 9.5% at 5.5 ps, with t_CLK - t_D as the setup offset.
-    assert found.failing < 5.5 and found.passing > 5.25
+    # A scan of this point on 2026-12-21, capture by capture against the same reference, gave 10.39%
+    # push-out at 5.5 ps, 10.04% at 5.55 ps and 9.54% at 5.625 ps, with t_CLK - t_D as the setup offset.
+    assert found.failing < 5.625 and found.passing > 5.55
+
+    # a value that holds is settled by its first two captures
+    near = check.measure(captures, target, 5.3, 2.0)
+    assert len(near.trials) == 2 and near.failing < 5.625 and near.passing > 5.55
 
     runner, serial = Runner(tmp_path / "scan"), itertools.count()
 
@@ -356,8 +393,8 @@ def test_setup_search_agrees_with_a_separate_scan(tmp_path):
 def test_a_scenario_that_writes_no_constraint_table_cannot_be_checked(tmp_path):
     text = (Path(__file__).parents[1] / "scenarios" / "ci.toml").read_text()
     path = tmp_path / "fresh_only.toml"
-    path.write_text(text.replace(', "setup", "hold", "min_pulse_width"]', "]"))
-    assert "setup" not in path.read_text()
+    path.write_text(text.replace(', "setup", "hold"]', "]").replace('main_job_pins = { ICGx1_ASAP7_75t_R = ["SE"] }', ""))
+    assert '"setup"' not in path.read_text() and "main_job_pins" not in path.read_text()
     with pytest.raises(SearchError, match="no corner of .* writes setup, hold or pulse-width tables"):
         check.run(scenario_path=path, build=tmp_path / "build")
 
@@ -373,3 +410,74 @@ def test_a_latch_miss_fails_naming_its_closing_edge_table(built, monkeypatch, ca
     failed = [line for line in output.splitlines()[1:] if line.endswith("FAIL")]
     # a hold search watches the held level and takes no reference, so only the four hold points miss
     assert len(failed) == 4 and all(f"{LATCH} tt_0p70v_125c_1e8s hold_falling" in line for line in failed)
+
+
+def test_a_plain_gate_table_that_differs_from_its_when_twin_fails(built, monkeypatch, capsys):
+    monkeypatch.setattr(check, "measure", agreeing())
+    # 47 for 43 at (30, 60) moves the plain group's value at (27, 57) by 0.7225 x 4 = 2.89 ps
+    edit(built, CORNERS[2], 'timing_type : setup_rising;\n        rise_constraint (case_constraint_3x3) {\n'
+                            '          values ( \\\n            "40, 39, 45", \\\n            "41, 43, 52"',
+         'timing_type : setup_rising;\n        rise_constraint (case_constraint_3x3) {\n'
+         '          values ( \\\n            "40, 39, 45", \\\n            "41, 47, 52"')
+    status, output = verdict(capsys)
+    assert status == 1, output
+    failed = [line for line in output.splitlines()[1:] if line.endswith("FAIL")]
+    assert len(failed) == 1
+    assert failed[0].startswith(f"  {GATE} tt_0p70v_125c_1e8s setup_rising rise_constraint at data 27 ps, clock 57 ps")
+    assert "the search of setup_rising when !SE rise_constraint" in failed[0]
+
+
+def test_another_scenario_is_checked_when_named(built, monkeypatch, capsys):
+    from fuage import cli
+
+    monkeypatch.setattr(check, "measure", agreeing())
+    path = built / "scenarios" / "ci.toml"
+    # the same stem, so that the build folder with the stand-in netlists is the one it names
+    latch_only = built / "variant" / "ci.toml"
+    latch_only.parent.mkdir()
+    text = path.read_text().replace('cells = ["DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "ICGx1_ASAP7_75t_R"]',
+                                    'cells = ["DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R"]')
+    text = text.replace(', ICGx1_ASAP7_75t_R = "direct" }', " }").replace('main_job_pins = { ICGx1_ASAP7_75t_R = ["SE"] }', "")
+    latch_only.write_text(text)
+    assert cli.main(["check", "constraint", "--scenario", str(latch_only)]) == 0
+    assert capsys.readouterr().out.startswith("constraint: PASS, 16 points")
+
+
+def test_only_the_constraint_check_takes_a_scenario(capsys):
+    from fuage import cli
+
+    with pytest.raises(SystemExit):
+        cli.main(["check", "zero", "--scenario", "scenarios/ci.toml"])
+
+
+# a clock gate's pulse tables
+
+def test_the_largest_of_two_limits_is_bracketed_between_the_largest_ends(monkeypatch):
+    # the binding limit comes second in one order and first in the other
+    limits = {"first": 12.3, "second": 37.6}
+    for order in (("first", "second"), ("second", "first")):
+        targets = tuple(check.Probe(1, 20.0, None, (lambda name: lambda width: (name, width))(name), 1.0)
+                        for name in order)
+
+        class Stub:
+            def excursion(self, built):
+                name, width = built
+                return 0.05 if width >= limits[name] else 0.5
+
+        found = check.largest(Stub(), targets, 37.0)
+        assert found.failing < 37.6 <= found.passing and found.passing - found.failing <= 1.0
+
+
+def test_a_gate_pulse_table_that_is_not_built_is_refused():
+    from fuage.char.gate import ClockGate
+
+    gate = ClockGate.from_cell(load_cell("ICGx1_ASAP7_75t_R", "tt").cell)
+
+    class Stub:
+        flop, bench = gate, None
+
+    closed_rise = Table("CLK", "CLK", "min_pulse_width", "(!ENA * !SE)", "rise_constraint")
+    with pytest.raises(SearchError, match="not built for a clock gate"):
+        check.gate_pulses(Stub(), closed_rise, 20.0)
+    opened_fall = Table("CLK", "CLK", "min_pulse_width", "(ENA) + (!ENA * SE)", "fall_constraint")
+    assert [target.history for target in check.gate_pulses(Stub(), opened_fall, 20.0)] == [None, "open_take"]

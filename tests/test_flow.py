@@ -71,7 +71,7 @@ def test_missing_duty_file_or_corner_column(scenario):
 
 # each corner's own cells
 
-DFF, LATCH = "DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R"
+DFF, LATCH, GATE = "DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "ICGx1_ASAP7_75t_R"
 FRESH, BASE, AGED = "tt_0p70v_25c", "tt_0p70v_125c", "tt_0p70v_125c_1e8s"
 
 
@@ -86,7 +86,7 @@ def test_netlists_follow_each_corners_cells(scenario):
     duty_files(scenario)
     written = flow.write_netlists(scenario)
     assert sorted(map(str, written)) == sorted(str(flow.netlist_path(scenario, corner, cell)) for corner, cell in
-                                               [(FRESH, DFF), (BASE, DFF), (AGED, DFF), (AGED, LATCH)])
+                                               [(FRESH, DFF), (BASE, DFF), (AGED, DFF), (AGED, LATCH), (AGED, GATE)])
     assert "DELVTRAND=-0.02" in flow.netlist_path(scenario, AGED, LATCH).read_text()
 
 
@@ -98,7 +98,7 @@ def test_direct_cells_refine_the_delay_grid_and_fitted_cells_do_not(scenario, mo
     calls = []
 
     def characterise(record, corner, path, runner, jobs, refine_delay, tables, main_job_pins=()):
-        calls.append((record.name, corner.name, refine_delay, tables[-1]))
+        calls.append((record.name, corner.name, refine_delay, tables[-1], main_job_pins))
         return {}
 
     monkeypatch.setattr(flow.cell_char, "characterise", characterise)
@@ -108,8 +108,9 @@ def test_direct_cells_refine_the_delay_grid_and_fitted_cells_do_not(scenario, mo
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text("* netlist\n")
     flow.characterise(scenario, Counter())
-    assert calls == [(DFF, FRESH, True, "energy"), (DFF, BASE, True, "energy"),
-                     (DFF, AGED, False, "min_pulse_width"), (LATCH, AGED, True, "min_pulse_width")]
+    assert calls == [(DFF, FRESH, True, "energy", ()), (DFF, BASE, True, "energy", ()),
+                     (DFF, AGED, False, "hold", ()), (LATCH, AGED, True, "hold", ()),
+                     (GATE, AGED, True, "hold", ("SE",))]
     assert json.loads(flow.char_path(scenario, AGED, LATCH).read_text())["captures"] == 0
     assert not flow.char_path(scenario, BASE, LATCH).exists()
 
@@ -160,7 +161,8 @@ def test_liberty_takes_the_fit_for_fitted_cells_only(scenario, monkeypatch):
     flow.write_liberty(scenario, "fuage liberty")
     assert libraries[BASE][0] == [(DFF, {"cell_rise": "measured"})]
     cells, comments = libraries[AGED]
-    assert cells == [(DFF, {"cell_rise": "fitted"}), (LATCH, {"cell_rise": "measured"})]
+    assert cells == [(DFF, {"cell_rise": "fitted"}), (LATCH, {"cell_rise": "measured"}),
+                     (GATE, {"cell_rise": "measured"})]
     assert any(line.startswith(f"{DFF}: CLK to Q cell_rise") and "fitted sensitivities" in line for line in comments)
     assert (f"{LATCH}: characterised directly on the aged netlist of this corner; every table is measured there, "
             "and none comes from the fit.") in comments
@@ -178,6 +180,7 @@ def test_heldout_check_without_a_fitted_cell_cannot_run(scenario, capsys):
 def test_drift_check_needs_its_cell_at_an_aged_corner(scenario, capsys):
     shutil.copytree(ROOT / "spec", "spec")
     Path("scenarios/ci.toml").write_text(Path("scenarios/ci.toml").read_text().replace(
-        f'cells = {{ {DFF} = "fit", {LATCH} = "direct" }}', f'cells = {{ {LATCH} = "direct" }}'))
+        f'cells = {{ {DFF} = "fit", {LATCH} = "direct", {GATE} = "direct" }}',
+        f'cells = {{ {LATCH} = "direct", {GATE} = "direct" }}'))
     with pytest.raises(drift.DriftCheckError, match=f"scenarios/ci.toml builds {DFF} at no aged corner"):
         drift.run(Path("scenarios/ci.toml"))

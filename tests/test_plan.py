@@ -5,14 +5,14 @@ import pytest
 
 from fuage import plan as plan_module
 from fuage.kit import load_cell
-from fuage.plan import (CAP, CONSTRAINT_CHECK, DELAY_REFINED, FIT_COMBINED, FIT_KEPT, FIT_POINTS,
-                        GATE_HOLD_POINT, GATE_REFERENCES, GATE_SETUP_POINT, HOLD_POINT,
+from fuage.plan import (CAP, CONSTRAINT_CHECK_POINT, DELAY_REFINED, FIT_COMBINED, FIT_KEPT, FIT_POINTS,
+                        GATE_HOLD_POINT, GATE_PULSE_POINT, GATE_REFERENCES, GATE_SETUP_POINT, HOLD_POINT,
                         LATCH_HOLD_POINT, LATCH_PULSE_POINT, LATCH_SETUP_POINT, LOADS_REFINED, PULSE_POINT,
                         SETTLE_LOAD, SETUP_POINT, corner_stages, pin_toggles, plan)
 from fuage.scenario import load
 
 ROOT = Path(__file__).parents[1]
-DFF, LATCH = "DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R"
+DFF, LATCH, GATE = "DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "ICGx1_ASAP7_75t_R"
 
 # captures by stage in ci_issue23 (reports/budget.md) at the corners that the CI sample now writes:
 # delay, settle, pins and leakage at all three, constraints at tt_0p70v_125c_1e8s
@@ -26,10 +26,15 @@ def written(tmp_path, text, name="variant.toml"):
     return load(path)
 
 
-def flop_only(text):
-    """The CI sample as ci_issue23 ran it, with DFFHQNx1 alone."""
-    for old, new in ((f'cells = ["{DFF}", "{LATCH}"]', f'cells = ["{DFF}"]'), (f', {LATCH} = "direct" }}', " }")):
-        assert text.count(old) == 1
+def flop_only(text, pulse=True):
+    """The CI sample with DFFHQNx1 alone, as ci_issue23 ran it when `pulse` keeps its pulse widths."""
+    edits = [(f'cells = ["{DFF}", "{LATCH}", "{GATE}"]', f'cells = ["{DFF}"]'),
+             (f', {LATCH} = "direct", {GATE} = "direct" }}', " }"),
+             (f'main_job_pins = {{ {GATE} = ["SE"] }}\n', "")]
+    if pulse:
+        edits.append(('"setup", "hold"]', '"setup", "hold", "min_pulse_width"]'))
+    for old, new in edits:
+        assert text.count(old) == 1, old
         text = text.replace(old, new)
     return text
 
@@ -55,16 +60,22 @@ def test_each_stage_of_the_flop_sample_is_planned_within_15_percent_of_its_count
 
 
 def test_the_ci_sample_plans_no_stage_it_does_not_run(ci):
-    assert set(ci.stages) == set(COUNTED) | {"setup_falling", "hold_falling"}
-    assert ci.checks["constraint"] == 2 * CONSTRAINT_CHECK and ci.checks["heldout"] == 94 and ci.checks["duty"] == 72
+    assert set(ci.stages) == (set(COUNTED) - {"min_pulse_width"}) | {"setup_falling", "hold_falling", "sides",
+                                                                     "ENA_setup", "ENA_hold"}
+    # eight tables of DFFHQNx1 and DHLx1 each and ENA's four when !SE tables, two points each
+    assert ci.checks["constraint"] == 3 * round(8 * CONSTRAINT_CHECK_POINT)
+    assert ci.checks["heldout"] == 94 and ci.checks["duty"] == 72
     assert ci.total == ci.run + sum(ci.checks.values()) < CAP
     assert ci.line().endswith(f"{ci.total:,} of the 5,700 cap")
 
 
-def test_the_ci_sample_adds_the_latch_at_the_aged_corner_to_the_flop_sample(ci, flop_sample):
-    latch = corner_stages(load_cell(LATCH, "tt"), True, all_kinds)
-    for stage in set(ci.stages) | set(flop_sample.stages):
-        assert ci.stages[stage] == flop_sample.stages.get(stage, 0) + latch.get(stage, 0), stage
+def test_the_ci_sample_adds_the_latch_and_the_gate_at_the_aged_corner_to_the_flop_sample(ci, tmp_path):
+    flop = plan(written(tmp_path, flop_only((ROOT / "scenarios" / "ci.toml").read_text(), pulse=False)))
+    latch = corner_stages(load_cell(LATCH, "tt"), True, lambda timing_type, pin=None: timing_type != "min_pulse_width")
+    gate = corner_stages(load_cell(GATE, "tt"), True,
+                         lambda timing_type, pin=None: timing_type != "min_pulse_width" and pin != "SE")
+    for stage in set(ci.stages) | set(flop.stages):
+        assert ci.stages[stage] == flop.stages.get(stage, 0) + latch.get(stage, 0) + gate.get(stage, 0), stage
 
 
 def test_constraints_at_every_corner_triple_their_stages(flop_sample, tmp_path):
@@ -160,15 +171,16 @@ def test_clock_gate_plan_by_hand():
     assert found["sides"] == 20
     assert found["ENA_setup"] == found["SE_setup"] == round(2 * 49 * GATE_SETUP_POINT)
     assert found["ENA_hold"] == found["SE_hold"] == round(2 * 49 * GATE_HOLD_POINT)
-    assert found["references"] == 2 * GATE_REFERENCES
-    # CLK: open at one slew in three states, closed at seven in one; ENA and SE six states each at seven
-    assert found["pins"] == 3 * 2 + 14 + 2 * 6 * 14
+    assert found["min_pulse_width"] == round(4 * 7 * GATE_PULSE_POINT)
+    assert found["references"] == 2 * GATE_REFERENCES + 7
+    # CLK: three opening states and one closed, ENA and SE six states each, every one at seven slews
+    assert found["pins"] == 4 * 14 + 2 * 6 * 14
     assert found["leakage"] == 12
 
 
 def test_clock_gate_plan_leaves_a_main_job_pin_out():
     found = corner_stages(load_cell("ICGx1_ASAP7_75t_R", "tt"), True,
-                          lambda timing_type, pin=None: pin != "SE")
+                          lambda timing_type, pin=None: pin != "SE" and timing_type != "min_pulse_width")
     assert "SE_setup" not in found and "SE_hold" not in found
     assert found["references"] == GATE_REFERENCES
 

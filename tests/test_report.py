@@ -16,14 +16,17 @@ FIXTURES = ROOT / "tests" / "fixtures" / "signoff"
 JUDGED = ROOT / "tests" / "fixtures" / "signoff" / "liberty"
 FRESH, BASE, AGED = "tt_0p70v_25c", "tt_0p70v_125c", "tt_0p70v_125c_1e8s"
 FLOP = Flop(clock="CLK", data="D", output="QN", inverting=True)
-DFF, LATCH = "DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R"
+DFF, LATCH, GATE = "DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "ICGx1_ASAP7_75t_R"
 NO_BASE = f"no base corner in this scenario: characterised directly at {AGED}"
 
 
 def flop_only(text):
     """The CI scenario as it stood when signoff judged the fixture's libraries, with DFFHQNx1 alone."""
-    for old, new in ((f'cells = ["{DFF}", "{LATCH}"]', f'cells = ["{DFF}"]'), (f', {LATCH} = "direct" }}', " }")):
-        assert text.count(old) == 1
+    for old, new in ((f'cells = ["{DFF}", "{LATCH}", "{GATE}"]', f'cells = ["{DFF}"]'),
+                     (f', {LATCH} = "direct", {GATE} = "direct" }}', " }"),
+                     (f'main_job_pins = {{ {GATE} = ["SE"] }}\n', ""),
+                     ('"setup", "hold"]', '"setup", "hold", "min_pulse_width"]')):
+        assert text.count(old) == 1, old
         text = text.replace(old, new)
     return text
 
@@ -308,20 +311,21 @@ def with_latch(tree, named=True):
     shutil.copy(ROOT / "scenarios" / "ci.toml", "scenarios/ci.toml")
     if named:
         path = flow.derate_path(tree, AGED)
-        path.write_text(path.read_text() + f"# no factors for {LATCH} ({NO_BASE})\n")
+        path.write_text(path.read_text() + f"# no factors for {LATCH} ({NO_BASE})\n"
+                        f"# no factors for {GATE} ({NO_BASE})\n")
     return duty_files(load(Path("scenarios/ci.toml")))
 
 
 def test_report_names_the_cell_without_a_base(tree):
     report.write_reports(with_latch(tree), "fuage report ci")
     text = Path(f"build/ci/report/{AGED}.md").read_text()
-    assert f"| {LATCH} | {NO_BASE} |" in text
+    assert f"| {LATCH} | {NO_BASE} |" in text and f"| {GATE} | {NO_BASE} |" in text
     assert f"| {DFF} | rise | 1.107443487 | 1.040074187 |" in text
 
 
 def test_derate_file_that_leaves_out_the_cell_silently_is_an_error(tree):
-    with pytest.raises(report.ReportError, match=f"leaves out no cell, but at {AGED} scenarios/ci.toml has {LATCH} "
-                                                 "without a base"):
+    with pytest.raises(report.ReportError, match=f"leaves out no cell, but at {AGED} scenarios/ci.toml has {LATCH}, "
+                                                 f"{GATE} without a base"):
         report.write_reports(with_latch(tree, named=False), "fuage report ci")
 
 

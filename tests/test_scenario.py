@@ -7,7 +7,7 @@ from fuage.kit import Corner
 from fuage.scenario import ScenarioError, load
 
 ROOT = Path(__file__).parents[1]
-DFF, LATCH = "DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R"
+DFF, LATCH, GATE = "DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "ICGx1_ASAP7_75t_R"
 
 SCENARIO = """cells = ["DFFHQNx1_ASAP7_75t_R"]
 duty_cells = ["DFFHQNx1_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R"]
@@ -58,21 +58,21 @@ def test_ci_scenario():
     scenario = load(ROOT / "scenarios" / "ci.toml")
     assert scenario.name == "ci"
     assert scenario.build == Path("build/ci")
-    assert scenario.cells == [DFF, LATCH]
+    assert scenario.cells == [DFF, LATCH, GATE]
     assert 0.0 <= scenario.clock_duty <= 1.0
     assert scenario.corners
     assert len(scenario.duty_cells) == 6 and set(scenario.cells) <= set(scenario.duty_cells)
 
 
-def test_ci_builds_the_latch_directly_at_the_aged_corner_only():
+def test_ci_builds_the_latch_and_the_gate_directly_at_the_aged_corner_only():
     scenario = load(ROOT / "scenarios" / "ci.toml")
     built = {entry.corner.name: entry.cells for entry in scenario.corners}
     assert built == {"tt_0p70v_25c": {DFF: "direct"}, "tt_0p70v_125c": {DFF: "direct"},
-                     "tt_0p70v_125c_1e8s": {DFF: "fit", LATCH: "direct"}}
+                     "tt_0p70v_125c_1e8s": {DFF: "fit", LATCH: "direct", GATE: "direct"}}
     aged = scenario.corner("tt_0p70v_125c_1e8s")
-    assert (aged.fitted, aged.direct, aged.method(LATCH)) == ([DFF], [LATCH], "direct")
+    assert (aged.fitted, aged.direct, aged.method(LATCH)) == ([DFF], [LATCH, GATE], "direct")
     assert scenario.fitted == [DFF]
-    assert scenario.fitting(DFF) == [aged] and scenario.fitting(LATCH) == []
+    assert scenario.fitting(DFF) == [aged] and scenario.fitting(LATCH) == [] and scenario.fitting(GATE) == []
 
 
 def test_main_scenario_fits_every_cell_at_the_aged_corners():
@@ -288,13 +288,18 @@ FRESH_KINDS = ("delay", "slew", "capacitance", "leakage", "energy")
 CONSTRAINTS = ("setup", "hold", "min_pulse_width")
 
 
-def test_ci_searches_constraints_at_the_aged_corner_only_and_the_main_job_everywhere():
+def test_ci_searches_setup_and_hold_at_the_aged_corner_only_and_the_main_job_everything_everywhere():
     ci = load(ROOT / "scenarios" / "ci.toml")
     for entry in ci.corners:
-        wanted = FRESH_KINDS + (CONSTRAINTS if entry.stress_time > 0 else ())
+        wanted = FRESH_KINDS + (("setup", "hold") if entry.stress_time > 0 else ())
         assert entry.tables == wanted, entry.corner.name
         assert entry.writes("setup_rising") == (entry.stress_time > 0)
-        assert entry.writes("rising_edge")
+        assert entry.writes("rising_edge") and not entry.writes("min_pulse_width")
+    aged = ci.corner("tt_0p70v_125c_1e8s")
+    assert aged.main_job_pins == {GATE: ("SE",)}
+    assert aged.writes_pin(GATE, "ENA", "setup_rising") and not aged.writes_pin(GATE, "SE", "setup_rising")
+    assert not aged.writes_pin(GATE, "SE", "hold_rising") and aged.writes_pin(GATE, "GCLK", "combinational_fall")
+    assert aged.writes_pin(LATCH, "SE", "setup_falling")
     main = load(ROOT / "scenarios" / "asap7_bti.toml")
     assert all(entry.tables == FRESH_KINDS + CONSTRAINTS and not entry.left_out for entry in main.corners)
 
@@ -310,3 +315,37 @@ def test_ci_searches_constraints_at_the_aged_corner_only_and_the_main_job_everyw
 def test_a_garbled_table_list_is_refused(tmp_path, old, new, message):
     with pytest.raises(ScenarioError, match=message):
         load(written(tmp_path, old, new))
+
+
+# pins left to the main job
+
+
+
+def with_pins(tmp_path, line, tables=None):
+    text = SCENARIO.replace('cells = { DFFHQNx1_ASAP7_75t_R = "fit" }\n',
+                            'cells = { DFFHQNx1_ASAP7_75t_R = "fit" }\n' + line + "\n")
+    if tables is not None:
+        text = text.replace('"energy", "setup", "hold", "min_pulse_width"]', tables)
+    path = tmp_path / "pins.toml"
+    path.write_text(text)
+    return load(path)
+
+
+def test_a_pin_left_to_the_main_job_is_not_written_in_setup_and_hold_only(tmp_path):
+    aged = with_pins(tmp_path, 'main_job_pins = { DFFHQNx1_ASAP7_75t_R = ["D"] }').corner("tt_0p70v_125c_1e8s")
+    assert aged.main_job_pins == {DFF: ("D",)}
+    assert not aged.writes_pin(DFF, "D", "setup_rising") and not aged.writes_pin(DFF, "D", "hold_rising")
+    assert aged.writes_pin(DFF, "CLK", "min_pulse_width") and aged.writes_pin(DFF, "QN", "rising_edge")
+
+
+@pytest.mark.parametrize("line, tables, message", [
+    ('main_job_pins = { DHLx1_ASAP7_75t_R = ["D"] }', None, "which this corner does not build"),
+    ('main_job_pins = { DFFHQNx1_ASAP7_75t_R = "D" }', None, "must be a list of pin names"),
+    ('main_job_pins = { DFFHQNx1_ASAP7_75t_R = [] }', None, "must be a list of pin names"),
+    ('main_job_pins = { DFFHQNx1_ASAP7_75t_R = ["D", "D"] }', None, "names a pin twice"),
+    ('main_job_pins = ["D"]', None, "must be a table"),
+    ('main_job_pins = { DFFHQNx1_ASAP7_75t_R = ["D"] }', '"energy"]', "writes none"),
+])
+def test_a_garbled_main_job_pin_list_is_refused(tmp_path, line, tables, message):
+    with pytest.raises(ScenarioError, match=message):
+        with_pins(tmp_path, line, tables)

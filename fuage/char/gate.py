@@ -180,8 +180,11 @@ class ClockGate:
         values = {"slew": number(slew), "load": number(load), "clock": self.clock, "pin": self.output,
                   "clock_edge": edge, "edge": edge,
                   "first": lower if edge == "rise" else upper, "second": upper if edge == "rise" else lower}
+        # With CLK low the latch is open, and at 25 C an open latch drifts for longer than any settle
+        # (doc/characterisation.md, Latches), so those captures start at its operating point.
         return Point(waves, {self.output: load}, stop + 1e-12, values, {"start": start, "guard": start, "stop": stop},
-                     origin=free + STATE_ORIGIN, held={self.output: 0 if edge == "rise" else 1})
+                     origin=free + STATE_ORIGIN, held={self.output: 0 if edge == "rise" else 1},
+                     steady=edge == "rise")
 
 
 @dataclass
@@ -256,4 +259,58 @@ class GateInput:
                       "extreme": "max"}
             times = {"start": base, "guard": base, "at_end": stop - 1e-12}
         return Point(waves, {self.output: load}, stop, values, times, origin=free + STATE_ORIGIN,
-                     held={self.output: 0})
+                     held={self.output: 0}, steady=True)
+
+
+# Minimum pulse width of the clock, one capture kind for each way a pulse can be too narrow:
+# the open gate must pass a high pulse whole and dip GCLK through a low one, a low pulse must let
+# the latch take a new enable before the next rising edge, and in the closed group a new low enable.
+PULSES = {
+    "open_high": ("excursion", "max", 1),
+    "open_low": ("excursion", "min", 0),
+    "open_take": ("delay", None, None),
+    "closed_take": ("excursion", "max", 0),
+}
+WIDE_PULSE = 300e-12
+
+
+def pulse_point(gate: ClockGate, bench: Bench, kind: str, slew: float, width: float, load: float) -> Point:
+    """A clock pulse of `width` between its 50% crossings, judged as `kind` (PULSES)."""
+    if kind not in PULSES:
+        raise ValueError(f"no pulse capture {kind}")
+    ramp = slew * RAMP
+    side = next(state for state in gate.open_sides if state[1] == 0)
+    clock = gate.clock
+    if kind == "open_high":
+        waves, free = gate.write_gate(bench, side, load)
+        base = free + STATE_ORIGIN + LEAD
+    elif kind == "open_low":
+        waves, free = gate.write_gate(bench, side, load, high=True)
+        base = free + STATE_ORIGIN + LEAD
+    else:
+        # the new enable arrives in the high phase, so the low pulse is the latch's only chance
+        first = (0, 0) if kind == "open_take" else side
+        waves, free = gate.write_gate(bench, first, load, high=True)
+        new = side if kind == "open_take" else (0, 0)
+        for pin, level in zip((gate.enable, gate.test), new):
+            waves[pin].ramp(free + GAP, level)
+        base = max(wave.end for wave in waves.values()) + bench.quiet + GAP
+    middle = base + ramp / 2
+    waves[clock].pulse(middle, width, slew)
+    # the edge that ends the pulse
+    closing = middle + width
+    stop = waves[clock].end + bench.window(load)
+    held = {gate.output: 0 if kind == "open_high" or kind == "open_take" else 1}
+
+    criterion, extreme, level = PULSES[kind]
+    if criterion == "delay":
+        values = {"label": f"{kind} pulse, next cycle passes", "clock": clock, "pin": gate.output,
+                  "clock_edge": "rise", "edge": "rise", "settled": f"> {number(0.9 * bench.vdd)}"}
+        times = {"start": closing - ramp / 2, "guard": base, "at_end": stop - 1e-12}
+    else:
+        # a low pulse of the closed group is judged from the edge that ends it, when GCLK must stay low
+        start = closing - ramp / 2 if kind == "closed_take" else base
+        values = {"label": f"{kind} pulse", "pin": gate.output, "held": str(level), "extreme": extreme}
+        times = {"start": start, "guard": base, "at_end": stop - 1e-12}
+    return Point(waves, {gate.output: load}, stop, values, times, origin=free + STATE_ORIGIN, held=held,
+                 steady=kind == "open_high")

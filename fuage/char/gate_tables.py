@@ -8,8 +8,11 @@ from pathlib import Path
 from fuage.char import constraint, delay, energy, leakage, settle
 from fuage.char.bench import States
 from fuage.char.flop import CellKindError
-from fuage.char.gate import ClockGate, GateInput
+from fuage.char.gate import PULSES, WIDE_PULSE, ClockGate, GateInput, pulse_point
 from fuage.char.grid import Refined
+from fuage.char.predict import COLD, Solved, extrapolate, extrapolate_log, solve
+from fuage.char.search import crossing, final_slope, threshold
+from fuage.char.bench import RAMP
 from fuage.char.states import leakage_in, parse_when, states_of
 from fuage.kit import CellRecord, Corner, templates, timing_arcs, when_states
 from fuage.scenario import CONSTRAINT_KINDS, TABLE_KINDS
@@ -70,6 +73,47 @@ def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runn
 
     result = {"cell": record.name, "corner": corner.name, "area": record.cell.attr("area"),
               "arcs": [], "power": [], "pins": {}, "leakage": {}, "left_out": [], "settle": [], "sides": []}
+    # every group is sorted out before anything runs, so one that is not built stops the cell at once
+    views = {pin: GateInput(gate, pin) for pin in (gate.enable, gate.test)}
+    references = {pin: constraint.References(bench, view, runner, constraint_slews, small_load, f"{label}_{pin}")
+                  for pin, view in views.items()}
+
+    def side_search(pin: str, kind: str) -> Refined:
+        return constraint.constraint_table(bench, views[pin], runner, kind, ["rise", "fall"], constraint_slews,
+                                           small_load, jobs, f"{label}_{pin}", references[pin],
+                                           stage=f"{pin}_{kind}")
+
+    searches, constraint_entries, delay_entries, power_entries, pulse_entries = {}, [], [], [], []
+    arcs = left_out_by_pin(record, timing_arcs(record.cell), tables, main_job_pins, result["left_out"])
+    for arc in arcs:
+        kind = CONSTRAINT_KINDS.get(arc.timing_type)
+        entry = {"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
+                 "timing_sense": arc.timing_sense, "when": arc.when, "sdf_cond": None}
+        if arc.pin == gate.output and arc.related_pin == gate.clock and kind is None:
+            delay_entries.append((arc, entry))
+        elif arc.timing_type in ("setup_rising", "hold_rising") and arc.pin in views:
+            other = gate.test if arc.pin == gate.enable else gate.enable
+            if arc.when is not None and parse_when(arc.when) != {other: 0}:
+                raise CellKindError(f"{label}: {arc.pin} {arc.timing_type} when {arc.when} is not built yet")
+            # the unconditioned group takes the search with the other side input low, because with
+            # it high the gate is open whatever this pin does
+            searches.setdefault((arc.pin, kind), None)
+            constraint_entries.append((arc, entry, (arc.pin, kind)))
+        elif arc.timing_type == "min_pulse_width" and arc.pin == gate.clock:
+            sides = {(state[gate.enable], state[gate.test]) for state in states_of(arc.when, [gate.enable, gate.test])}
+            opened = all(gate.table[state] for state in sides)
+            if not opened and any(gate.table[state] for state in sides):
+                raise CellKindError(f"{label}: min_pulse_width when {arc.when} holds the gate both open and closed")
+            built = ("rise_constraint", "fall_constraint") if opened else ("fall_constraint",)
+            missing = [name for name in arc.tables if name not in built]
+            if missing:
+                raise CellKindError(f"{label}: min_pulse_width when {arc.when} has {', '.join(missing)}, "
+                                    "which is not built")
+            pulse_entries.append((arc, entry, opened))
+        else:
+            raise CellKindError(f"{label}: {arc.pin} timing_type {arc.timing_type} is not built yet")
+        result["arcs"].append(entry)
+
     result["leakage"] = leakage.characterise(bench, gate, runner, when_states(record.cell), small_load, label,
                                              jobs, record.transistors)
 
@@ -121,39 +165,10 @@ def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runn
                              for row in settle.summary(proof)]
         return measured
 
-    views = {pin: GateInput(gate, pin) for pin in (gate.enable, gate.test)}
-    references = {pin: constraint.References(bench, view, runner, constraint_slews, small_load, f"{label}_{pin}")
-                  for pin, view in views.items()}
-
-    def side_search(pin: str, kind: str) -> Refined:
-        return constraint.constraint_table(bench, views[pin], runner, kind, ["rise", "fall"], constraint_slews,
-                                           small_load, jobs, f"{label}_{pin}", references[pin],
-                                           stage=f"{pin}_{kind}")
-
-    searches, constraint_entries, delay_entries, power_entries = {}, [], [], []
-    arcs = left_out_by_pin(record, timing_arcs(record.cell), tables, main_job_pins, result["left_out"])
-    for arc in arcs:
-        kind = CONSTRAINT_KINDS.get(arc.timing_type)
-        entry = {"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
-                 "timing_sense": arc.timing_sense, "when": arc.when, "sdf_cond": None}
-        if arc.pin == gate.output and arc.related_pin == gate.clock and kind is None:
-            delay_entries.append((arc, entry))
-        elif arc.timing_type in ("setup_rising", "hold_rising") and arc.pin in views:
-            other = gate.test if arc.pin == gate.enable else gate.enable
-            if arc.when is not None and parse_when(arc.when) != {other: 0}:
-                raise CellKindError(f"{label}: {arc.pin} {arc.timing_type} when {arc.when} is not built yet")
-            # the unconditioned group takes the search with the other side input low, because with
-            # it high the gate is open whatever this pin does
-            searches.setdefault((arc.pin, kind), None)
-            constraint_entries.append((arc, entry, (arc.pin, kind)))
-        elif arc.timing_type == "min_pulse_width":
-            raise CellKindError(f"{label}: the clock gate's min_pulse_width is not built yet")
-        else:
-            raise CellKindError(f"{label}: {arc.pin} timing_type {arc.timing_type} is not built yet")
-        result["arcs"].append(entry)
-
-    with ThreadPoolExecutor(max_workers=len(searches) + 2) as pool:
+    with ThreadPoolExecutor(max_workers=len(searches) + 3) as pool:
         futures = {key: pool.submit(side_search, *key) for key in searches}
+        pulses = pool.submit(pulse_tables, bench, gate, runner, pulse_slews, small_load, jobs, label) \
+            if pulse_entries else None
         pins = pool.submit(input_power, bench, gate, runner, record, pulse_slews, small_load, label,
                            result["pins"], result["leakage"])
         refined, states = gated_clock()
@@ -188,12 +203,65 @@ def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runn
             power_entries.append({"pin": gate.output, "related_pin": gate.clock, "when": arc.when,
                                   "index_1": refined.axis1, "index_2": refined.axis2, "tables": power})
 
+    for arc, entry, opened in pulse_entries:
+        found = pulses.result()
+        # rise_constraint is the high pulse and fall_constraint the low one
+        widths = ({"rise_constraint": found["open_high"],
+                   "fall_constraint": [max(one, other) for one, other in zip(found["open_low"], found["open_take"])]}
+                  if opened else {"fall_constraint": found["closed_take"]})
+        entry["index_1"] = pulse_slews
+        entry["tables"] = {name: widths[name] for name in arc.tables}
+
     for arc, entry, key in constraint_entries:
         found = searches[key]
         entry["index_1"], entry["index_2"] = found.axis1, found.axis2
         entry["tables"] = {name: found.table(name) for name in arc.tables}
     result["power"] += power_entries
     return result
+
+
+def pulse_tables(bench, gate: ClockGate, runner: Runner, slews: list[float], load: float, jobs: int,
+                 label: str) -> dict[str, list[float]]:
+    """The narrowest clock pulse of each kind in PULSES at every slew, each kind searched along slew."""
+    captures = {kind: constraint.Capture(bench, gate, runner, f"{label}_mpw_{kind}", "min_pulse_width")
+                for kind in PULSES}
+    references = {}
+
+    def reference(slew: float) -> float:
+        if slew not in references:
+            wide = WIDE_PULSE + 2 * slew * RAMP
+            references[slew] = captures["open_take"].reference(pulse_point(gate, bench, "open_take", slew, wide, load))
+        return references[slew]
+
+    def search(kind: str, point, prediction) -> Solved:
+        slew = point[0]
+        if PULSES[kind][0] == "delay":
+            base = reference(slew)
+
+            def pushout(width: float) -> float | None:
+                delay = captures[kind].delay(pulse_point(gate, bench, kind, slew, width, load))
+                return None if delay is None else delay / base - 1
+        else:
+            def pushout(width: float) -> float:
+                return captures[kind].excursion(pulse_point(gate, bench, kind, slew, width, load))
+
+        if prediction.kind == COLD:
+            guess, step, slope = 30e-12 + slew, constraint.COLD_STEP, None
+        else:
+            guess, step, slope = constraint.start(prediction)
+        value, trials = threshold(pushout, guess, step, constraint.BRACKET, constraint.PUSHOUT, floor=1e-12,
+                                  slope=slope)
+        return Solved(value, final_slope(trials, value, constraint.PUSHOUT), prediction, len(trials),
+                      crossing(trials, value, constraint.PUSHOUT))
+
+    def one(kind: str) -> list[float]:
+        points = [(slew, 0.0) for slew in slews]
+        found = solve(points, {}, slews, [0.0], lambda point, prediction: search(kind, point, prediction),
+                      max(1, jobs // len(PULSES)), (extrapolate_log, extrapolate))
+        return [found[(slew, 0.0)].value for slew in slews]
+
+    with ThreadPoolExecutor(max_workers=len(PULSES)) as pool:
+        return dict(zip(PULSES, pool.map(one, PULSES)))
 
 
 def stored_after(gate: ClockGate, levels: dict[str, int], stored: int) -> int:
@@ -217,11 +285,13 @@ def pin_states(gate: ClockGate, pin: str, when: str) -> list[dict[str, int]]:
 
 
 def toggle_leakage(gate: ClockGate, pin: str, levels: dict[str, int], leakages: dict[str, float]) -> tuple[dict, int]:
-    """Per edge of a low-high-low toggle, the leakage of the state its window ends in, and the output at the end."""
+    """Per edge of a toggle away from the pin's level and back, the leakage of the state its window
+    ends in, and the output at the end."""
     stored = levels[gate.output] if levels[gate.clock] else gate.table[levels[gate.enable], levels[gate.test]]
     found = {}
     current = dict(levels)
-    for edge, level in (("rise", 1), ("fall", 0)):
+    order = (("rise", 1), ("fall", 0)) if levels[pin] == 0 else (("fall", 0), ("rise", 1))
+    for edge, level in order:
         current[pin] = level
         stored = stored_after(gate, current, stored)
         current[gate.output] = current[gate.clock] & stored
@@ -234,8 +304,10 @@ def input_power(bench, gate: ClockGate, runner: Runner, record: CellRecord, slew
     """Energy tables of the input pins by the shipped when states, and their capacitance.
 
     Every state that a when leaves open is measured and the largest energy a slew is kept. A clock
-    edge that moves GCLK has its energy in GCLK's own tables, so the clock pin's group of the open
-    gate holds zero, and that state is toggled at one slew for the pin's capacitance alone.
+    edge that moves GCLK has its energy in GCLK's own tables. In the clock pin's group of the open
+    gate that is the rising edge, so its rise_power is zero, and its fall_power is the falling edge
+    that opens the latch on an enable that rose in the high phase, which leaves GCLK low. Capacitance
+    is taken only from edges that leave GCLK alone.
     """
     from fuage.char.cell import nearest_slew, pin_capacitance
 
@@ -255,11 +327,14 @@ def input_power(bench, gate: ClockGate, runner: Runner, record: CellRecord, slew
             switching = pin == gate.clock and any(gate.table[state[gate.enable], state[gate.test]] for state in states)
             if switching and not all(gate.table[state[gate.enable], state[gate.test]] for state in states):
                 raise CellKindError(f"{label}: {pin} when {when} holds the gate both open and closed")
+            if switching:
+                # the latch still holds 0 from a closed cycle while the enable is already up
+                states = [dict(state, **{gate.clock: 1}) for state in states]
             groups.append((pin, when, switching, len(jobs), len(states)))
             for levels in states:
                 leak, final = toggle_leakage(gate, pin, levels, leakages)
                 name = "".join(str(levels[item]) for item in (gate.clock, gate.enable, gate.test, gate.output))
-                jobs.append((pin, levels, [nearest] if switching else slews, final, leak, f"{label}_{pin}_{name}"))
+                jobs.append((pin, levels, slews, final, leak, f"{label}_{pin}_{name}"))
 
     def one(job):
         pin, levels, chosen, final, leak, name = job
@@ -273,10 +348,12 @@ def input_power(bench, gate: ClockGate, runner: Runner, record: CellRecord, slew
     for pin, when, switching, first, count in groups:
         mine = measured[first:first + count]
         for entry in mine:
-            capacitance[pin]["rise"].append(entry[nearest])
+            if not switching:
+                capacitance[pin]["rise"].append(entry[nearest])
             capacitance[pin]["fall"].append(entry[nearest])
         if switching:
-            tables = {"rise_power": 0.0, "fall_power": 0.0}
+            tables = {"rise_power": 0.0,
+                      "fall_power": [max(entry[slew]["fall_energy"] for entry in mine) for slew in slews]}
         else:
             tables = {f"{edge}_power": [max(entry[slew][f"{edge}_energy"] for entry in mine) for slew in slews]
                       for edge in ("rise", "fall")}

@@ -16,10 +16,10 @@ from fuage.char.bench import RAMP
 from fuage.char.constraint import OPTIONS, excursion_pushout, inside_window
 from fuage.char.cell import bench_for, storage
 from fuage.char.flop import Flop
-from fuage.char.gate import ClockGate, GateInput
+from fuage.char.gate import PULSES, ClockGate, GateInput, pulse_point
 from fuage.char.gate_tables import is_clock_gate
 from fuage.char.latch import Latch
-from fuage.char.states import parse_when
+from fuage.char.states import parse_when, states_of
 from fuage.check.limits import LIMITS, could_not_run, limit
 from fuage.flow import library_path, netlist_path
 from fuage.kit import Arc, load_cell, timing_arcs
@@ -42,10 +42,9 @@ SLEWS = (27.0, 280.0)
 REPORTED = 1.0
 FINEST = 0.1
 
-# cold start in ps
-START = 0.0
-PULSE_START = 20.0
-STEP = 8.0
+# The search starts half a reported bracket above the Liberty value and steps out from there, so a
+# value that holds is settled by two captures. The verdict rests on the bracket alone.
+STEP = REPORTED
 NARROWEST_PULSE = 1.0
 MOST = 16
 
@@ -269,7 +268,7 @@ def next_offset(failing: Trial, passing: Trial, second: Trial | None, last: Tria
 
 def search(evaluate: Callable[[float], float | None], start: float, step: float,
            settled: Callable[[float, float], bool], narrowest: float | None = None) -> Bracket:
-    """Bracket the least passing offset from a cold start, and narrow it until `settled` accepts it."""
+    """Bracket the least passing offset from `start`, and narrow it until `settled` accepts it."""
     trials: list[Trial] = []
 
     def run(offset: float) -> Trial:
@@ -419,6 +418,10 @@ class Captures:
         the open latch, so its reference is at the data slew, and its pulse takes a wide pulse.
         """
         flop, bench = self.flop, self.bench
+        if isinstance(flop, ClockGate):
+            if history != "open_take":
+                raise SearchError(f"a clock gate has no {history} reference")
+            return pulse_point(flop, bench, history, slew * PS, (REFERENCE_OFFSET + 2 * slew * RAMP) * PS, LOAD)
         if history == "high_pulse":
             return flop.pulse_point(bench, level, True, slew * PS, (REFERENCE_OFFSET + 2 * slew * RAMP) * PS, LOAD)
         new = level if history == "setup" else 1 - level
@@ -452,13 +455,33 @@ class Probe:
     slew: float
     history: str | None
     build: Callable[[float], object]
-    start: float
     narrowest: float | None
 
 
-def probe(captures: Captures, table: Table, point: tuple[float, ...]) -> Probe:
+def gate_pulses(captures: Captures, table: Table, slew: float) -> tuple[Probe, ...]:
+    """A clock gate's pulse table is the largest of the pulse kinds that its group and edge take."""
+    gate, bench = captures.flop, captures.bench
+    sides = {(state[gate.enable], state[gate.test]) for state in states_of(table.when or "", [gate.enable, gate.test])}
+    opened = all(gate.table[side] for side in sides)
+    if not opened and any(gate.table[side] for side in sides):
+        raise SearchError(f"{table.title} holds the gate both open and closed")
+    kinds = {(True, "rise"): ("open_high",), (True, "fall"): ("open_low", "open_take"),
+             (False, "fall"): ("closed_take",)}.get((opened, table.name.split("_")[0]))
+    if kinds is None:
+        raise SearchError(f"{table.title} is not built for a clock gate")
+
+    def build(kind):
+        return lambda width: pulse_point(gate, bench, kind, slew * PS, width * PS, LOAD)
+
+    return tuple(Probe(1, slew, kind if PULSES[kind][0] == "delay" else None, build(kind), NARROWEST_PULSE)
+                 for kind in kinds)
+
+
+def probe(captures: Captures, table: Table, point: tuple[float, ...]) -> Probe | tuple[Probe, ...]:
     flop, bench = captures.flop, captures.bench
     edge = table.name.split("_")[0]
+    if table.kind == "pulse" and isinstance(flop, ClockGate):
+        return gate_pulses(captures, table, point[0])
     if table.kind == "pulse":
         slew = point[0]
         level = parse_when(table.when).get(flop.data) if table.when else None
@@ -473,7 +496,7 @@ def probe(captures: Captures, table: Table, point: tuple[float, ...]) -> Probe:
             history = "hold" if high else "setup"
         return Probe(level, slew, history,
                      lambda width: flop.pulse_point(bench, level, high, slew * PS, width * PS, LOAD),
-                     PULSE_START + slew / 4, NARROWEST_PULSE)
+                     NARROWEST_PULSE)
 
     data, clock = point
     new = 1 if edge == "rise" else 0
@@ -485,21 +508,46 @@ def probe(captures: Captures, table: Table, point: tuple[float, ...]) -> Probe:
     return Probe(level, slew, history,
                  lambda offset: flop.constraint_point(bench, table.kind, edge, data * PS, clock * PS, offset * PS,
                                                       LOAD),
-                 START, None)
+                 None)
 
 
-def measure(captures: Captures, target: Probe, liberty: float, allowed: float) -> Bracket:
+def measure(captures: Captures, target: Probe | tuple[Probe, ...], liberty: float, allowed: float) -> Bracket:
+    if isinstance(target, tuple) and len(target) == 1:
+        target = target[0]
+    if isinstance(target, tuple):
+        return largest(captures, target, liberty)
+    return search(pushout_of(captures, target), start_of(liberty, target.narrowest), STEP, stop_rule(liberty, allowed),
+                  target.narrowest)
+
+
+def largest(captures: Captures, targets: tuple[Probe, ...], liberty: float) -> Bracket:
+    """The bracket of the largest of several limits, each searched down to a reported bracket.
+
+    A limit that does not bind may lie far below the Liberty value, so no search stops on the
+    comparison; the largest limit lies between the largest failing and the largest passing ends.
+    """
+    found = [search(pushout_of(captures, target), start_of(liberty, target.narrowest), STEP,
+                    lambda low, high: high - low <= REPORTED, target.narrowest)
+             for target in targets]
+    return Bracket(max(item.failing for item in found), max(item.passing for item in found),
+                   [trial for item in found for trial in item.trials])
+
+
+def pushout_of(captures: Captures, target: Probe) -> Callable[[float], float | None]:
     if target.history is None:
-        def pushout(offset: float) -> float | None:
-            return captures.excursion(target.build(offset))
-    else:
-        reference = captures.reference(target.history, target.level, target.slew)
+        return lambda offset: captures.excursion(target.build(offset))
+    reference = captures.reference(target.history, target.level, target.slew)
 
-        def pushout(offset: float) -> float | None:
-            delay = captures.delay(target.build(offset))
-            return None if delay is None else delay / reference - 1
+    def pushout(offset: float) -> float | None:
+        delay = captures.delay(target.build(offset))
+        return None if delay is None else delay / reference - 1
+    return pushout
 
-    return search(pushout, target.start, STEP, stop_rule(liberty, allowed), target.narrowest)
+
+def start_of(liberty: float, narrowest: float | None) -> float:
+    """First offset or width of a search: half a reported bracket on the passing side of the Liberty value."""
+    start = liberty + REPORTED / 2
+    return start if narrowest is None else max(start, narrowest)
 
 
 # run
@@ -543,6 +591,7 @@ def check_cell(cell: str, entry, scenario, runner: Runner, allowed: float) -> tu
         gate = ClockGate.from_cell(record.cell)
         views = {pin: GateInput(gate, pin) for pin in (gate.enable, gate.test)}
         captures_of = {pin: Captures(bench, view, runner, f"check_{corner.name}_{pin}") for pin, view in views.items()}
+        captures_of[gate.clock] = Captures(bench, gate, runner, f"check_{corner.name}_{gate.clock}")
     else:
         captures_of = {None: Captures(bench, storage(record.cell), runner, f"check_{corner.name}")}
 
@@ -566,7 +615,8 @@ def check_cell(cell: str, entry, scenario, runner: Runner, allowed: float) -> tu
             shared = None not in captures_of and table.when is None
             if shared:
                 if key not in searched:
-                    raise SearchError(f"{cell} {table.title} has no conditioned group to share a search with")
+                    row.fault = "no conditioned group was read to share its search"
+                    continue
                 row.twin = searched[key]
             else:
                 searched[key] = row
@@ -583,8 +633,9 @@ def check_cell(cell: str, entry, scenario, runner: Runner, allowed: float) -> tu
         row.bracket = measure(captures_for(row.table), target, row.liberty, allowed)
 
     with ThreadPoolExecutor(max_workers=runner.jobs) as pool:
-        keys = sorted({(row.table.pin if None not in captures_of else None, target.history, target.level, target.slew)
-                       for row, target in work if target.history is not None}, key=str)
+        keys = sorted({(row.table.pin if None not in captures_of else None, item.history, item.level, item.slew)
+                       for row, target in work for item in (target if isinstance(target, tuple) else (target,))
+                       if item.history is not None}, key=str)
         list(pool.map(lambda key: captures_of[key[0]].reference(*key[1:]), keys))
         list(pool.map(solve, work))
     for row in rows:
@@ -626,10 +677,10 @@ def describe(row: Row, allowed: float) -> str:
     return f"  {row.where}: {row.values()}{count}, {verdict}"
 
 
-def main() -> int:
+def main(scenario_path: Path = SCENARIO) -> int:
     try:
         allowed = limit("constraint", "max_error_ps")
-        corners, summary = run()
+        corners, summary = run(scenario_path)
     except Exception as error:
         return could_not_run("constraint", error)
 

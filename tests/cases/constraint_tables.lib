@@ -1,9 +1,10 @@
 /*
- * Constraint tables of DFFHQNx1_ASAP7_75t_R and DHLx1_ASAP7_75t_R written by hand for the tests of
- * fuage check constraint.
+ * Constraint tables of DFFHQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R and ICGx1_ASAP7_75t_R written by hand
+ * for the tests of fuage check constraint.
  * Every table has corners that all differ. hold_rising rise_constraint is the setup_rising
  * rise_constraint table transposed under a template whose variables come in the other order, and
- * hold_rising fall_constraint carries its own index.
+ * hold_rising fall_constraint carries its own index. ICGx1's unconditioned ENA groups repeat the
+ * tables of its when !SE groups, as the characterisation writes them.
  */
 library (constraint_case) {
   delay_model : table_lookup;
@@ -154,6 +155,85 @@ library (constraint_case) {
             "14, 13, 30", \
             "16, 15, 33", \
             "44, 40, 25" \
+          );
+        }
+      }
+    }
+  }
+  cell (ICGx1_ASAP7_75t_R) {
+    pin (ENA) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        when : "!SE";
+        rise_constraint (case_constraint_3x3) {
+          values ( \
+            "40, 39, 45", \
+            "41, 43, 52", \
+            "47, 50, 61" \
+          );
+        }
+        fall_constraint (case_constraint_3x3) {
+          values ( \
+            "33, 34, 38", \
+            "35, 36, 42", \
+            "39, 41, 49" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        when : "!SE";
+        rise_constraint (case_constraint_3x3) {
+          values ( \
+            "-30, -31, -36", \
+            "-32, -34, -40", \
+            "-37, -39, -47" \
+          );
+        }
+        fall_constraint (case_constraint_3x3) {
+          values ( \
+            "-24, -25, -29", \
+            "-26, -27, -33", \
+            "-30, -32, -38" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (case_constraint_3x3) {
+          values ( \
+            "40, 39, 45", \
+            "41, 43, 52", \
+            "47, 50, 61" \
+          );
+        }
+        fall_constraint (case_constraint_3x3) {
+          values ( \
+            "33, 34, 38", \
+            "35, 36, 42", \
+            "39, 41, 49" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (case_constraint_3x3) {
+          values ( \
+            "-30, -31, -36", \
+            "-32, -34, -40", \
+            "-37, -39, -47" \
+          );
+        }
+        fall_constraint (case_constraint_3x3) {
+          values ( \
+            "-24, -25, -29", \
+            "-26, -27, -33", \
+            "-30, -32, -38" \
           );
         }
       }

@@ -7,8 +7,9 @@ the kit's own netlists and BSIM-CMG model cards. Every number in its Liberty com
 
 What is built so far takes DFFHQNx1_ASAP7_75t_R through sign-off fresh at tt_0p70v_25c and
 tt_0p70v_125c, and aged at tt_0p70v_125c_1e8s, where its delay and slew come from per-device
-sensitivities fitted on the fresh 125 C tables. The latch DHLx1_ASAP7_75t_R is signed off at
-tt_0p70v_125c_1e8s, characterised directly on its aged netlist. The parts are the kit reader, duty engine (all six cells), drift law
+sensitivities fitted on the fresh 125 C tables. The latch DHLx1_ASAP7_75t_R and the clock gate
+ICGx1_ASAP7_75t_R are signed off at tt_0p70v_125c_1e8s, characterised directly on their aged
+netlists. The parts are the kit reader, duty engine (all six cells), drift law
 with assumed parameters, netlist writer, decks and runner, characterisation, sensitivity fit, Liberty
 writer, OpenSTA derate files, device tables, the report after signoff, and the checks zero, aged, vt,
 drift, duty, device, kdc, constraint, heldout and derate. What is not built yet is listed in
@@ -41,13 +42,22 @@ cell that break the rule.
 
 The CI sample (`scenarios/ci.toml`) builds DFFHQNx1_ASAP7_75t_R directly at tt_0p70v_25c and
 tt_0p70v_125c and takes its aged delay and slew at tt_0p70v_125c_1e8s from the fit. It builds
-DHLx1_ASAP7_75t_R at tt_0p70v_125c_1e8s only, directly on its aged netlist, because a fresh base and
-a fit of its own would double its cost. DHLx1 therefore has no derate factors, and the derate file
-and the report name it with that reason. The sample also names per corner the table kinds that it
-writes, so that a clean `.ci/run` stays within its budget of 5,700 captures. At the fresh corners it
-writes delay, slew, pin capacitance, leakage and energy, and leaves out the setup, hold and
-min_pulse_width groups, which it searches at tt_0p70v_125c_1e8s only. The Liberty of a fresh corner
-says so in its header, and signoff notes the missing setup and hold there. The main scenario
+DHLx1_ASAP7_75t_R and ICGx1_ASAP7_75t_R at tt_0p70v_125c_1e8s only, directly on their aged netlists,
+because a fresh base and a fit of their own would double their cost. These two therefore have no
+derate factors, and the derate file and the report name them with that reason. The sample also names
+per corner the table kinds that it writes, so that a clean `.ci/run` stays within its budget of 5,700
+captures. At the fresh corners it writes delay, slew, pin capacitance, leakage and energy, and leaves
+out the setup, hold and min_pulse_width groups. At tt_0p70v_125c_1e8s it searches setup and hold, and
+leaves out two more parts, which the main job writes:
+
+| left to the main job | captures in the probe runs | where it is named |
+|---|---|---|
+| min_pulse_width of DFFHQNx1, DHLx1 and ICGx1 | about 260 with references, and their check points | `design:ci:main_job_tables` |
+| ICGx1's setup_rising and hold_rising groups on SE (`main_job_pins`) | 854 with references (icg_probe) | `design:ci:main_job_tables` |
+
+A corner names the pins whose setup and hold groups it leaves to the main job in a table from cell
+name to pins, `main_job_pins = { ICGx1_ASAP7_75t_R = ["SE"] }`. The Liberty of a corner says in its
+header what it leaves out, and signoff notes the missing groups. The main scenario
 (`scenarios/asap7_bti.toml`) writes every table kind of every cell at every corner, directly at the
 fresh corners and through the fit at the aged ones. `fuage run` prints its planned captures by stage
 at the start and its count against the cap at the end.

@@ -416,13 +416,114 @@ cell (tests/test_latch.py).
 The latch's min_pulse_width is the narrowest high pulse through which Q takes a D set while the
 latch was closed and keeps it, within 10% of the CLK to Q delay of a wide pulse.
 
+## Clock gates
+
+ICGx1 is a latch on ENA OR SE that is open while CLK is low, followed by an AND of CLK and the latch
+node IQ onto GCLK (`clock_gating_integrated_cell : latch_posedge_precontrol`). The written cell keeps
+the shipped `statetable`, the internal pin IQ, `state_function : "CLK & IQ"` on GCLK and the four
+`clock_gate_*_pin` attributes, so OpenSTA infers its gating checks (doc/sta.md).
+
+### Gated clock
+
+GCLK follows CLK with the gate open, in three side states: ENA high with SE low or high, and ENA low
+with SE high. We refine the delay grid with ENA high and SE low, which is how a design runs the gate,
+and measure the two other open states at the four corners and the centre of the refined grid. While
+CLK is high the latch is closed, so the side inputs reach GCLK only through coupling into the latch's
+input stage. A side state whose delay or slew moves by more than 0.05 ps there, or whose energy moves
+by more than 0.5%, is measured on the whole grid and the worst of the states is written. In icg_probe
+(tt_0p70v_125c_1e8s, 2026-12-21) the largest moves were 0.0032 ps (rise_transition at 60 ps, 2.88 fF)
+and 0.38% (rise_energy at 5 ps, 46.08 fF), so both states stood on the proof. The gated clock has its
+own settle proof, with the settle doubled only, because no data edge comes before the clock edge.
+
+The group `combinational_fall when (!ENA * !SE)` times a real edge. GCLK is high only if the latch
+held 1 when CLK rose, so in this state ENA and SE have fallen during the high phase and the falling
+CLK edge both ends the pulse and lets the latch take the low enable. We reach that state by writing the
+gate open, raising CLK, and dropping ENA, and time the falling edge from there. It is measured on the
+open gate's refined grid and has a settle proof of its own, with both the settle and the quiet time
+before the edge doubled. At tt_0p70v_125c_1e8s it came out 0.17 ps slower than the open gate at 5 ps
+and 0.72 fF (icg_probe). With the gate closed for the whole cycle GCLK does not move, and such a cycle
+has no delay to write.
+
+| group | tables | from |
+|---|---|---|
+| CLK to GCLK, no `when` | cell_rise, rise_transition, cell_fall, fall_transition | the open gate, the fall tables the larger of the open and the closed falling edge at each entry |
+| combinational_fall when (ENA) + (!ENA * SE) | cell_fall, fall_transition | the open gate |
+| combinational_fall when (!ENA * !SE) | cell_fall, fall_transition | the enable dropped in the high phase |
+
+The energy of a CLK edge that moves GCLK goes into GCLK's tables by `when`. The closed group's
+rise_power is a scalar 0, because a rising CLK leaves the closed gate's output low. For the same
+reason CLK's own group of the open gate holds scalar zeros, and CLK's closed state is toggled as any
+other input.
+
+### Setup and hold of the side inputs
+
+A setup or hold of ENA decides whether the cycle that the next rising CLK starts goes through the
+gate. SE is searched in the same way with ENA low. The shipped cell also has unconditioned groups for
+both pins. With the other side input high the gate is open whatever the pin does, so there is no
+constraint in that state, and each unconditioned group is written from the search of its `when`
+group.
+
+| table | stimulus | the cycle must | fails when |
+|---|---|---|---|
+| setup rise_constraint | ENA rises `offset` before CLK rises | pass | GCLK's delay from CLK grows by more than 10% over the reference, or the pulse is lost |
+| setup fall_constraint | ENA falls `offset` before CLK rises | be blocked | GCLK strays more than 10% of VDD above 0 at any time after the first edge |
+| hold rise_constraint | ENA rises `offset` after CLK rises | be blocked | as for setup fall |
+| hold fall_constraint | ENA falls `offset` after CLK rises | pass | as for setup rise |
+
+A runt on GCLK is a failure even when the latch settles later, because the flip-flops behind the
+gate may take it as a clock. The reference is the same capture with the ENA edge 200 ps and both ramps
+away from the clock edge, at the clock slew. Excursions map onto push-out as for the latch's hold.
+
+A worked capture at tt_0p70v_125c_1e8s (aged netlist of icg_probe, 20 ps data and clock slews,
+0.72 fF, probe run icg_worked on 2026-12-21):
+
+| table | reference | captures near the limit | value |
+|---|---|---|---|
+| setup rise_constraint | CLK to GCLK 18.357 ps | 48.161 ps: push-out 10.09%; 48.261 ps: 9.90% | 48.261 ps |
+| setup fall_constraint | none | 38.296 ps: GCLK pulses to 700 mV; 38.384 ps: 5.6 mV | 38.384 ps |
+| hold rise_constraint | none | -40.209 ps: a runt of 117.8 mV; -40.109 ps: 56.6 mV | -40.109 ps |
+| hold fall_constraint | CLK to GCLK 18.359 ps | -28.725 ps: push-out 10.37%; -28.625 ps: 9.92% | -28.625 ps |
+
+The blocked setup fails abruptly, from a full pulse to a few mV within 0.1 ps, while the blocked hold
+lets through a runt that grows over a few tenths of a ps.
+
+### Clock pulse width
+
+A clock pulse can be too narrow in four ways, and each is searched along the slew index with the
+push-out search of the constraints.
+
+| capture | group and table | state before the pulse | fails when |
+|---|---|---|---|
+| open_high | open gate, rise_constraint | gate open, CLK low | GCLK's pulse peaks below 90% of VDD |
+| open_low | open gate, fall_constraint | gate open, CLK high | GCLK's dip stays above 10% of VDD |
+| open_take | open gate, fall_constraint | IQ low with CLK high, then ENA rises | GCLK's delay from the edge that ends the pulse grows by more than 10% over a 300 ps pulse, or the pulse is lost |
+| closed_take | closed gate, fall_constraint | IQ high with CLK high, then ENA falls | GCLK strays more than 10% of VDD above 0 after the edge that ends the pulse |
+
+The open group's fall_constraint is the larger of open_low and open_take at each slew. At
+tt_0p70v_125c_1e8s and 20 ps the four came out at 17.48, 19.12, 37.49 and 36.64 ps, so a low pulse is
+limited by the latch taking the new enable and not by GCLK's swing (probe run icg_pulse on the
+aged netlist of icg_probe, 158 captures for the 28 points). CI leaves all pulse-width tables to the
+main job.
+
+### Input pins and leakage
+
+Each input's energy table is the largest over the reachable states that its `when` leaves open, the
+pin itself low before the toggle, and IQ written by the statetable while CLK is low and held while
+it is high. ENA's and SE's groups hold six states each. The leakage states are reached by writing IQ
+through the open latch, raising CLK where the state has it high, and then setting ENA and SE.
+
 ## Constraint check
 
 `fuage check constraint` holds the setup, hold and pulse-width tables of the built Liberty to the
 2 ps of `[constraint] max_error_ps`. For every cell and corner of scenarios/ci.toml it takes the list
 of tables from the shipped cell's arcs (setup_rising and hold_rising, and min_pulse_width for each
 `when`, each with rise_constraint and fall_constraint), so a table that the build left out fails
-rather than being skipped. Each table is read at fixed points and interpolated by the check's own
+rather than being skipped. A table that the scenario leaves to the main job is not listed. A clock
+gate's unconditioned ENA groups are judged by the search of their `when !SE` twin at the same point,
+because the characterisation writes them from the same search and the stimulus would be the same.
+A clock gate's pulse table is searched with the captures of Clock pulse width. Where it is the larger
+of two limits (the open gate's fall_constraint), each is searched down to a 1 ps bracket, and the
+largest limit lies between the larger failing end and the larger passing end. Each table is read at fixed points and interpolated by the check's own
 code, bilinear on the 2-D tables and linear on the pulse tables.
 
 | tables | points (ps) |
@@ -447,8 +548,10 @@ probe of 2026-12-20 (not committed), setup captures 300 and 800 ps ahead and wid
 gave references within 0.01 ps of each other at 280 ps clock slew at 25 C, and a setup capture and a
 wide low pulse differed by 0.03 ps at 27 ps.
 
-The search starts cold. Setup and hold start at 0 ps and a pulse at 20 ps plus a quarter of its clock
-slew, and the step of 8 ps doubles until one capture passes and one fails. The bracket is then
+The search starts half a picosecond above the Liberty value, on its passing side, and the step of
+1 ps doubles until one capture passes and one fails, so a value that holds is settled by two captures.
+The verdict rests on the bracket alone, so where the search starts changes only its cost. Started cold
+at 0 ps with 8 ps steps, the searches of ci_issue17 took 186 captures for 28 points. The bracket is then
 narrowed by a secant on log push-out, which is nearly straight close to the failure. Each secant
 point is moved a quarter of a picosecond towards the end that the last capture did not move, so the
 next capture tends to close the bracket from the other side. When the failing end has no push-out
@@ -517,6 +620,7 @@ edge leaves it).
 | operating point at the start of a transient | supply ramp from 0 V | the operating point does not converge at 25 C |
 | `d_to_q.sp` for the transparent latch | D to Q from `clk_to_q.sp`, timed from the data edge; the latch's hold from `excursion.sp` | the measurements are the same; a hold is judged on the held level |
 | every capture from a write settled by a time that doubling proves | a capture from an open latch starts at its operating point | an open latch drifts for longer than any settle (see Latches) |
+| delay over the clock gate's three open side states | one state on the refined grid, the two others at five points, and on the whole grid only if they move | the side inputs reach GCLK only through coupling while the latch is closed (see Clock gates) |
 
 ## Rules for parts not built yet
 
@@ -526,5 +630,4 @@ its case stands in `signoff/pending`.
 | part | rule |
 |---|---|
 | latch setup and hold (DLLx1) | the criterion is 10% growth of the D to Q delay through the open latch, or lost data, not push-out of the delay from the opening clock edge |
-| clock gate blocked cycles (ICGx1) | a cycle that must be blocked fails on any excursion of GCLK above 10% of VDD, so a runt pulse is a failure even when the latch later settles to 0 |
 | aged leakage, energy, capacitance and pulse width | measured on the aged netlist, and each kind compared at one point with a separately written simulation or hand calculation, well inside a factor of 2 |

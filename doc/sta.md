@@ -150,3 +150,84 @@ the report lists them with their reason.
 `reports/ci_sample/` holds the report of each CI corner with its figures, written by `fuage report ci`
 after `signoff run signoff/fuage.toml` on the build of 2026-12-20 that first held the fresh 125 C
 corner and the fitted aged tables.
+
+## The clock gate
+
+ICGx1_ASAP7_75t_R latches ENA or SE while CLK is low and passes CLK to GCLK while the latch holds a 1.
+Our writer builds the cell on the kit's cell, so its attributes (among them
+`clock_gating_integrated_cell : latch_posedge_precontrol`) and the `when` of every timing arc are the
+kit's, and only the tables come from our own runs.
+
+| pin | role |
+|---|---|
+| CLK | clock |
+| ENA | functional enable, latched while CLK is low |
+| SE | scan enable, ORed with ENA |
+| GCLK | gated clock |
+
+OpenSTA has no gating check of its own for an integrated gate. It takes the setup_rising and
+hold_rising tables of ENA (and SE) against CLK as library setup and hold checks in the clock's path
+group, and the `clock_gating_integrated_cell` attribute makes it call the endpoint a clock gating-check
+end-point. Without the attribute the same checks are reported with the gate as a rising edge-triggered
+flip-flop, so that wording is the sign that OpenSTA has recognised the gate.
+
+To see the checks, select the enable pin:
+
+    report_checks -to icg/ENA -path_delay max
+    report_checks -to icg/ENA -path_delay min
+
+A plain `report_checks` shows the worst path, which is the SE check when SE comes from a port. OpenSTA
+3.1.0 has no `report_clock_gating_check`, and `report_check_types -clock_gating_setup
+-clock_gating_hold` finds no paths, because those options only cover gating that OpenSTA infers on
+plain logic gates.
+
+`fuage/sta/clock_gating.tcl` times a netlist with a gate `icg` that clocks a flop `flop`. As with
+`derate_path.tcl`, the caller sets `library`, `netlist` and `top` in a small script that sources it, and
+runs `sta -no_init -no_splash -exit` on that script. It sets a 1000 ps clock on CK, an input delay of
+200 ps on EN, SE and D and a 1 fF load on QN, and prints the two ENA reports and
+`report_disabled_edges`, each after a line that starts with `fuage:`. `tests/test_clock_gating_sta.py`
+runs it on two netlists with the aged sample `liberty/fuage_tt_0p70v_125c_1e8s.lib`, and fails with a
+message that names the library if the library holds no ICGx1.
+
+| netlist | ENA | SE | the test expects |
+|---|---|---|---|
+| `tests/cases/sta/icg_gated.v` | port EN | port SE | a gating setup and a gating hold check on `icg/ENA`, and no Warning or Error from OpenSTA |
+| `tests/cases/sta/icg_tied.v` | `1'b1` | `1'b0` | `No paths found.` on `icg/ENA`, and the CLK to GCLK arc disabled by the constant on ENA |
+
+For `icg_gated.v` the max report has this structure (here from a run with the kit's ICGx1 tables, the
+numbers left out):
+
+    Startpoint: EN (input port clocked by CK)
+    Endpoint: icg (rising clock gating-check end-point clocked by CK)
+    Path Group: CK
+    Path Type: max
+    ...
+                    v icg/ENA (ICGx1_ASAP7_75t_R)
+                      data arrival time
+    ...
+                    ^ icg/CLK (ICGx1_ASAP7_75t_R)
+                      library setup time
+                      data required time
+    ...
+                      slack (MET)
+
+The min report is the same with `Path Type: min` and `library hold time`, checked at the rising CLK
+edge that launches EN.
+
+### Enable tied high
+
+ICGx1 has three CLK to GCLK arc sets. The one without a `when` has a rising and a falling arc, and the
+two with a `when` (`!ENA*!SE` and `ENA+(!ENA*SE)`) have only the falling arc. When a constant makes the
+`when` of a conditioned set true, OpenSTA disables the unconditioned set of the same pins and uses the
+conditioned one in its place. With ENA tied to 1 the rising CLK edge therefore never reaches GCLK, and
+a flop clocked on the rising edge of GCLK is left without a clock. `report_checks -to flop/D` prints
+`No paths found.`, `check_setup` does not name the flop, and nothing warns. The ENA checks are disabled
+as well, so no gating check is left to report. `set_case_analysis 1` on the enable has the same effect.
+
+A clock gate with ENA tied high thus hides every path behind it. The tie can be seen in
+`report_disabled_edges`, which for `icg_tied.v` prints
+
+    icg CLK GCLK constant ENA=1 SE=0
+
+among the other arcs that the two ties disable. The test keeps `icg_tied.v` as a case that must show
+this line and no gating check, so a change in how OpenSTA or our library handles the tie is noticed.
