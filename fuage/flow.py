@@ -169,6 +169,27 @@ def characterise(scenario: Scenario, runner: Runner) -> list[Path]:
     return written
 
 
+def gate_notes(cell: str, result: dict) -> list[str]:
+    """A clock gate's side states and the groups written from another group's search."""
+    notes = []
+    for row in result.get("sides", []):
+        enable, test = row["side"]
+        how = ("was measured on the whole grid and the worst state is written" if row["measured_in_full"] else
+               "stood on the proof")
+        notes.append(f"{cell}: the gated clock is measured with the gate opened by ENA=1 SE=0; the open side state "
+                     f"ENA={enable} SE={test} moved by at most {abs(row['timing_ps']):.4f} ps and "
+                     f"{abs(row['energy_pct']):.3f}% at the grid's corners and centre and {how}.")
+    if "sides" not in result:
+        return notes
+    plain = sorted({arc["pin"] for arc in result["arcs"] if arc["timing_type"] in ("setup_rising", "hold_rising")
+                    and not arc.get("when")})
+    if plain:
+        notes.append(f"{cell}: the setup_rising and hold_rising groups of {' and '.join(plain)} without a when are "
+                     "written from the searches of their when groups, because with the other side input high the "
+                     "gate is open whatever the pin does.")
+    return notes
+
+
 def delay_arc(result: dict) -> dict:
     arcs = [arc for arc in result["arcs"] if arc["timing_type"] == "rising_edge"]
     if len(arcs) != 1:
@@ -286,6 +307,7 @@ def write_liberty(scenario: Scenario, command: str) -> list[Path]:
                              "aged netlist.")
                 if left_out:
                     notes.append(f"{cell}: {', '.join(left_out)} missed the held-out bound and are left out.")
+            notes += gate_notes(cell, result)
             if result.get("left_out"):
                 left_out_notes.append(f"{cell}: {', '.join(result['left_out'])} are not written at this corner, "
                                       "whose scenario leaves them to the main job.")

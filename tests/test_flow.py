@@ -184,3 +184,16 @@ def test_drift_check_needs_its_cell_at_an_aged_corner(scenario, capsys):
         f'cells = {{ {LATCH} = "direct", {GATE} = "direct" }}'))
     with pytest.raises(drift.DriftCheckError, match=f"scenarios/ci.toml builds {DFF} at no aged corner"):
         drift.run(Path("scenarios/ci.toml"))
+
+
+def test_a_clock_gate_library_names_its_side_states_and_shared_searches():
+    arcs = [{"pin": "ENA", "timing_type": "setup_rising", "when": "!SE"}, {"pin": "ENA", "timing_type": "setup_rising"},
+            {"pin": "GCLK", "timing_type": "combinational_fall", "when": "(!ENA * !SE)"}]
+    sides = [{"side": [0, 1], "timing_ps": -0.0031, "energy_pct": 0.035, "measured_in_full": False},
+             {"side": [1, 1], "timing_ps": 0.2, "energy_pct": -0.9, "measured_in_full": True}]
+    notes = flow.gate_notes(GATE, {"arcs": arcs, "sides": sides})
+    assert notes[0].endswith("ENA=0 SE=1 moved by at most 0.0031 ps and 0.035% at the grid's corners and centre "
+                             "and stood on the proof.")
+    assert "ENA=1 SE=1 moved by at most 0.2000 ps and 0.900%" in notes[1] and "measured on the whole grid" in notes[1]
+    assert "groups of ENA without a when are written from the searches of their when groups" in notes[2]
+    assert flow.gate_notes(DFF, {"arcs": [{"pin": "D", "timing_type": "setup_rising"}]}) == []

@@ -398,3 +398,32 @@ def test_the_closed_fall_slew_holds_for_an_enable_dropped_at_the_clock_edge(cell
                                                                                   drop=True))
     late = delay.measure(bench, gate, runner, "closed_late", point, zero, edges=("fall",), make=late_drop(gate, 0.0))
     assert late[point[0]]["fall_transition"] <= method[point[0]]["fall_transition"] + 0.05e-12
+
+
+# the gated clock's rising edge energy at 25 C
+
+@pytest.mark.xfail(strict=True, reason="listed miss design:gate:rise_energy_tail_25c: after a rising CLK the closed "
+                                       "latch settles with a tail that adds about 0.9 aJ at every doubling of the "
+                                       "window, 0.9% of GCLK's rise_energy at 5 ps and 0.72 fF at 25 C")
+def test_the_open_gate_rise_energy_holds_when_the_settle_doubles_at_25c(tmp_path):
+    import dataclasses
+
+    from fuage.char import delay, leakage, settle
+
+    corner = Corner("tt_0p70v_25c", "tt", 0.7, 25.0)
+    record = load_cell(CELL, corner.process)
+    netlist = write_cell(record.files.netlist, record.name, {}, tmp_path / f"{record.name}.sp")
+    runner = Runner(tmp_path, jobs=2)
+    bench = bench_for(record, corner, netlist, States(runner))
+    gate = ClockGate.from_cell(record.cell)
+    make = lambda bench, slew, load, edge: gate.gated_point(bench, slew, load, edge, (1, 0))
+    point = [(5e-12, LOAD)]
+    after = "(CLK * ENA * !SE * GCLK)"
+    leak = {"rise": leakage.characterise(bench, gate, runner, [after], LOAD, "tail", 1, record.transistors)[after],
+            "fall": 0.0}
+    nominal = delay.measure(bench, gate, runner, "tail_nominal", point, leak, make=make, edges=("rise",))
+    doubled = delay.measure(dataclasses.replace(bench, settle_scale=2.0), gate, runner, "tail_doubled", point, leak,
+                            make=make, edges=("rise",))
+    runner.close()
+    energy = nominal[point[0]]["rise_energy"]
+    assert abs(doubled[point[0]]["rise_energy"] - energy) <= settle.ENERGY_SHARE * abs(energy)

@@ -434,6 +434,12 @@ by more than 0.5%, is measured on the whole grid and the worst of the states is 
 (tt_0p70v_125c_1e8s, 2026-12-21) the largest moves were 0.0032 ps (rise_transition at 60 ps, 2.88 fF)
 and 0.38% (rise_energy at 5 ps, 46.08 fF), so both states stood on the proof. The gated clock has its
 own settle proof, with the settle doubled only, because no data edge comes before the clock edge.
+With CLK low the latch is open, so a capture from that state starts at its operating point, as an
+open latch does (Latches). At tt_0p70v_25c the proof stops the build. After a rising CLK the closed
+latch settles with a tail that adds about 0.9 aJ to GCLK's rise_energy at every doubling of the
+window, which is 0.6 to 0.9% of that small figure at 5 ps (run icg25c, 2026-12-21), against 0.5%.
+A longer window does not help. In a probe of 2026-12-21 (kit netlist, not committed) the tail added
+0.8 to 1.0 aJ at each doubling of the window out to 1.7 ns.
 
 The group `combinational_fall when (!ENA * !SE)` times a real edge. GCLK is high only if the latch
 held 1 when CLK rose, so in this state ENA and SE have fallen during the high phase and the falling
@@ -451,9 +457,11 @@ has no delay to write.
 | combinational_fall when (!ENA * !SE) | cell_fall, fall_transition | the enable dropped in the high phase |
 
 The energy of a CLK edge that moves GCLK goes into GCLK's tables by `when`. The closed group's
-rise_power is a scalar 0, because a rising CLK leaves the closed gate's output low. For the same
-reason CLK's own group of the open gate holds scalar zeros, and CLK's closed state is toggled as any
-other input.
+rise_power is a scalar 0, because a rising CLK leaves the closed gate's output low. CLK's own group of
+the open gate has a scalar 0 for its rising edge, which moves GCLK, and for its falling edge the
+energy of the edge that opens the latch on an enable that rose in the high phase, which leaves GCLK
+low (1.305 fJ at 20 ps and 0.72 fF at tt_0p70v_125c_1e8s, from the review of the clock-gate method).
+CLK's closed state is toggled as any other input.
 
 ### Setup and hold of the side inputs
 
@@ -508,8 +516,9 @@ main job.
 ### Input pins and leakage
 
 Each input's energy table is the largest over the reachable states that its `when` leaves open, the
-pin itself low before the toggle, and IQ written by the statetable while CLK is low and held while
-it is high. ENA's and SE's groups hold six states each. The leakage states are reached by writing IQ
+pin itself low before the toggle (CLK high in the opening states above), and IQ written by the
+statetable while CLK is low and held while it is high. Pin capacitance comes only from edges that
+leave GCLK alone, as for the flip-flop. ENA's and SE's groups hold six states each. The leakage states are reached by writing IQ
 through the open latch, raising CLK where the state has it high, and then setting ENA and SE.
 
 ## Constraint check
