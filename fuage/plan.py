@@ -98,15 +98,20 @@ def pin_toggles(record: CellRecord, clock: str) -> int:
     return count
 
 
+def index_sizes(record: CellRecord) -> tuple[int, int, int, int]:
+    """Entries of the shipped delay index (slews, loads), constraint index and pulse index."""
+    shipped = templates(record.header)
+    slews, loads = (len(index) for index in shipped["delay_template_7x7"].indices)
+    return (slews, loads, len(shipped["constraint_template_7x7"].indices[0]),
+            len(shipped["mpw_constraint_template_7x7"].indices[0]))
+
+
 def gate_stages(record: CellRecord, refined: bool, writes) -> dict[str, int]:
     """A clock gate at one corner, as gate_tables measures it."""
     from fuage.char.gate import PULSES
     from fuage.char.gate_tables import pin_states
 
-    shipped = templates(record.header)
-    slews, loads = (len(index) for index in shipped["delay_template_7x7"].indices)
-    constraint = len(shipped["constraint_template_7x7"].indices[0])
-    pulse = len(shipped["mpw_constraint_template_7x7"].indices[0])
+    slews, loads, constraint, pulse = index_sizes(record)
     gate = sequential(record.cell)
     stages: dict[str, int] = {}
     add(stages, "leakage", len(when_states(record.cell)))
@@ -144,10 +149,7 @@ def corner_stages(record: CellRecord, refined: bool, writes) -> dict[str, int]:
     kind that the corner writes."""
     if record.cell.attr("clock_gating_integrated_cell") is not None:
         return gate_stages(record, refined, writes)
-    shipped = templates(record.header)
-    slews, loads = (len(index) for index in shipped["delay_template_7x7"].indices)
-    constraint = len(shipped["constraint_template_7x7"].indices[0])
-    pulse = len(shipped["mpw_constraint_template_7x7"].indices[0])
+    slews, loads, constraint, pulse = index_sizes(record)
     kind = sequential(record.cell)
     stages: dict[str, int] = {}
     add(stages, "leakage", len(when_states(record.cell)))

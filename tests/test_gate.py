@@ -403,8 +403,8 @@ def test_the_closed_fall_slew_holds_for_an_enable_dropped_at_the_clock_edge(cell
 # the gated clock's rising edge energy at 25 C
 
 @pytest.mark.xfail(strict=True, reason="listed miss design:gate:rise_energy_tail_25c: after a rising CLK the closed "
-                                       "latch settles with a tail that adds about 0.9 aJ at every doubling of the "
-                                       "window, 0.9% of GCLK's rise_energy at 5 ps and 0.72 fF at 25 C")
+                                       "latch settles with a tail that adds about 1 aJ at every doubling of the "
+                                       "window, 0.8% of GCLK's rise_energy at 5 ps and 0.72 fF at 25 C")
 def test_the_open_gate_rise_energy_holds_when_the_settle_doubles_at_25c(tmp_path):
     import dataclasses
 

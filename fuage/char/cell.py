@@ -42,16 +42,9 @@ def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runn
     bench = bench_for(record, corner, netlist, States(runner))
     flop = storage(record.cell)
     label = f"{record.name}_{corner.name}"
-
-    shipped = templates(record.header)
-    delay_slews, delay_loads = ([value * PS for value in shipped["delay_template_7x7"].indices[0]],
-                                [value * FF for value in shipped["delay_template_7x7"].indices[1]])
-    constraint_slews = [value * PS for value in shipped["constraint_template_7x7"].indices[0]]
-    pulse_slews = [value * PS for value in shipped["mpw_constraint_template_7x7"].indices[0]]
+    delay_slews, delay_loads, constraint_slews, pulse_slews = axes(record)
     small_load = delay_loads[0]
-
-    result = {"cell": record.name, "corner": corner.name, "area": record.cell.attr("area"),
-              "arcs": [], "power": [], "pins": {}, "leakage": {}, "left_out": [], "settle": []}
+    result = empty_result(record, corner)
 
     result["leakage"] = leakage.characterise(bench, flop, runner, when_states(record.cell), small_load, label,
                                              jobs, record.transistors)
@@ -127,6 +120,20 @@ def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runn
     return result
 
 
+def axes(record: CellRecord) -> tuple[list[float], list[float], list[float], list[float]]:
+    """The shipped delay slews and loads, constraint slews and pulse slews, in s and F."""
+    shipped = templates(record.header)
+    delay = shipped["delay_template_7x7"].indices
+    return ([value * PS for value in delay[0]], [value * FF for value in delay[1]],
+            [value * PS for value in shipped["constraint_template_7x7"].indices[0]],
+            [value * PS for value in shipped["mpw_constraint_template_7x7"].indices[0]])
+
+
+def empty_result(record: CellRecord, corner: Corner, **more) -> dict:
+    return {"cell": record.name, "corner": corner.name, "area": record.cell.attr("area"), "arcs": [], "power": [],
+            "pins": {}, "leakage": {}, "left_out": [], "settle": [], **more}
+
+
 def left_out_by_pin(record: CellRecord, arcs: list, tables: tuple[str, ...], main_job_pins: tuple[str, ...],
                     left_out: list[str]) -> list:
     """The arcs that this corner writes; the others go into `left_out` by timing type, or by pin
@@ -182,15 +189,7 @@ def input_power(bench: Bench, flop: Flop, runner: Runner, record: CellRecord, sl
     groups = []
     nearest = nearest_slew(slews)
     capacitance = {pin: {"rise": [], "fall": []} for pin in (flop.clock, flop.data)}
-    for pin_group in record.cell.groups("pin"):
-        pin = pin_group.args[0]
-        if pin not in capacitance:
-            continue
-        whens = []
-        for power in pin_group.groups("internal_power"):
-            when = power.unquoted("when")
-            if when not in whens:
-                whens.append(when)
+    for pin, whens in power_whens(record, list(capacitance)):
         for when in whens:
             levels = parse_when(when)
             tables = {}
@@ -235,6 +234,21 @@ def input_power(bench: Bench, flop: Flop, runner: Runner, record: CellRecord, sl
     for pin, edges in capacitance.items():
         pins[pin] = pin_capacitance(edges)
     return groups
+
+
+def power_whens(record: CellRecord, pins: list[str]) -> list[tuple[str, list[str]]]:
+    """The distinct internal_power `when`s of each of the named input pins, in file order."""
+    found = []
+    for pin_group in record.cell.groups("pin"):
+        if pin_group.args[0] not in pins:
+            continue
+        whens = []
+        for power in pin_group.groups("internal_power"):
+            when = power.unquoted("when")
+            if when not in whens:
+                whens.append(when)
+        found.append((pin_group.args[0], whens))
+    return found
 
 
 def nearest_slew(slews: list[float]) -> float:

@@ -35,6 +35,20 @@ def output_sense(cell, state: str, state_inverse: str, inverting: bool) -> tuple
     return outputs[0].args[0], inverting
 
 
+class FarReference:
+    """A setup or hold reference timed from the clock edge, with the data edge far ahead of or behind it."""
+
+    def reference_slew(self, data_slew: float, clock_slew: float) -> float:
+        """The slew that a reference depends on: the clock's, because the data edge is far away."""
+        return clock_slew
+
+    def reference_point(self, bench: Bench, kind: str, level: int, slew: float, slews: list[float],
+                        load: float) -> Point:
+        far = 200e-12 + (slews[-1] + slew) * RAMP
+        new = level if kind == "setup" else 1 - level
+        return self.constraint_point(bench, kind, "rise" if new else "fall", slews[0], slew, far, load)
+
+
 class ClockAndData:
     """The duty engine's view of a cell with one clock and one data input, which writes D."""
 
@@ -138,7 +152,7 @@ class ClockAndData:
 
 
 @dataclass
-class Flop(ClockAndData):
+class Flop(FarReference, ClockAndData):
     """A flip-flop on the rising edge of `clock` whose `output` is D or !D."""
 
     clock: str
@@ -217,16 +231,6 @@ class Flop(ClockAndData):
 
     def criterion(self, kind: str, edge: str | None = None) -> str:
         return "delay"
-
-    def reference_slew(self, data_slew: float, clock_slew: float) -> float:
-        """The slew that a reference depends on: the clock's, because the data edge is far away."""
-        return clock_slew
-
-    def reference_point(self, bench: Bench, kind: str, level: int, slew: float, slews: list[float],
-                        load: float) -> Point:
-        far = 200e-12 + (slews[-1] + slew) * RAMP
-        new = level if kind == "setup" else 1 - level
-        return self.constraint_point(bench, kind, "rise" if new else "fall", slews[0], slew, far, load)
 
     def pulse_reference(self, high: bool) -> str:
         """A high pulse has the history of a hold capture; a low one takes a wide low pulse."""

@@ -6,7 +6,7 @@ import itertools
 from dataclasses import dataclass, field
 
 from fuage.char.bench import FAST, LEAD, RAMP, Bench, Point, Wave, number
-from fuage.char.flop import GAP, STATE_ORIGIN, CellKindError
+from fuage.char.flop import GAP, STATE_ORIGIN, CellKindError, FarReference
 from fuage.liberty.function import FunctionError, evaluate
 
 BUILT = "latch_posedge_precontrol"
@@ -180,15 +180,15 @@ class ClockGate:
         values = {"slew": number(slew), "load": number(load), "clock": self.clock, "pin": self.output,
                   "clock_edge": edge, "edge": edge,
                   "first": lower if edge == "rise" else upper, "second": upper if edge == "rise" else lower}
-        # With CLK low the latch is open, and at 25 C an open latch drifts for longer than any settle
-        # (doc/characterisation.md, Latches), so those captures start at its operating point.
+        # These captures start from the transient write, as a flip-flop's do. Started at the operating
+        # point of the open latch, GCLK's small rise_energy showed a tail after the edge that grew by 0.6
+        # to 1.1% at every doubling of the window, which the settle proof refuses (icg_aged).
         return Point(waves, {self.output: load}, stop + 1e-12, values, {"start": start, "guard": start, "stop": stop},
-                     origin=free + STATE_ORIGIN, held={self.output: 0 if edge == "rise" else 1},
-                     steady=edge == "rise")
+                     origin=free + STATE_ORIGIN, held={self.output: 0 if edge == "rise" else 1})
 
 
 @dataclass
-class GateInput:
+class GateInput(FarReference):
     """The clock gate seen from one of its side inputs, with the other held low.
 
     A constraint of the side input decides whether the cycle that the next rising clock edge starts
@@ -223,15 +223,6 @@ class GateInput:
         passed = self.opens(new if kind == "setup" else 1 - new)
         return "delay" if passed else "excursion"
 
-    def reference_slew(self, data_slew: float, clock_slew: float) -> float:
-        return clock_slew
-
-    def reference_point(self, bench: Bench, kind: str, level: int, slew: float, slews: list[float],
-                        load: float) -> Point:
-        far = 200e-12 + (slews[-1] + slew) * RAMP
-        new = level if kind == "setup" else 1 - level
-        return self.constraint_point(bench, kind, "rise" if new else "fall", slews[0], slew, far, load)
-
     def constraint_point(self, bench: Bench, kind: str, data_edge: str, data_slew: float,
                          clock_slew: float, offset: float, load: float) -> Point:
         """The side input's `data_edge` `offset` before (setup) or after (hold) the rising clock edge."""
@@ -258,6 +249,9 @@ class GateInput:
             values = {"label": f"{self.pin} {kind} {data_edge}, cycle blocked", "pin": self.output, "held": "0",
                       "extreme": "max"}
             times = {"start": base, "guard": base, "at_end": stop - 1e-12}
+        # With CLK low the latch is open, and an open latch drifts for longer than any settle
+        # (doc/characterisation.md, Latches): started from the transient write, ENA's hold limits at
+        # 280 ps slews came out about 1.2 to 1.4 ps later than from the operating point.
         return Point(waves, {self.output: load}, stop, values, times, origin=free + STATE_ORIGIN,
                      held={self.output: 0}, steady=True)
 

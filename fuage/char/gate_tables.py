@@ -6,19 +6,17 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from fuage.char import constraint, delay, energy, leakage, settle
-from fuage.char.bench import States
+from fuage.char.bench import RAMP, States
 from fuage.char.flop import CellKindError
 from fuage.char.gate import PULSES, WIDE_PULSE, ClockGate, GateInput, pulse_point
 from fuage.char.grid import Refined
 from fuage.char.predict import COLD, Solved, extrapolate, extrapolate_log, solve
 from fuage.char.search import crossing, final_slope, threshold
-from fuage.char.bench import RAMP
 from fuage.char.states import leakage_in, parse_when, states_of
-from fuage.kit import CellRecord, Corner, templates, timing_arcs, when_states
+from fuage.kit import CellRecord, Corner, timing_arcs, when_states
 from fuage.scenario import CONSTRAINT_KINDS, TABLE_KINDS
 from fuage.spice.run import Runner
 
-PS, FF = 1e-12, 1e-15
 
 # The gate is open in three side states, and with the clock high its latch is closed, so the side
 # inputs reach GCLK only through coupling into the latch's input stage. We refine the grid in the
@@ -58,21 +56,14 @@ def greater(first: list[list[float]], second: list[list[float]]) -> list[list[fl
 def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runner, jobs: int,
                  refine_delay: bool = True, tables: tuple[str, ...] = TABLE_KINDS,
                  main_job_pins: tuple[str, ...] = ()) -> dict:
-    from fuage.char.cell import bench_for, left_out_by_pin
+    from fuage.char.cell import axes, bench_for, empty_result, left_out_by_pin
 
     bench = bench_for(record, corner, netlist, States(runner))
     gate = ClockGate.from_cell(record.cell)
     label = f"{record.name}_{corner.name}"
-
-    shipped = templates(record.header)
-    delay_slews, delay_loads = ([value * PS for value in shipped["delay_template_7x7"].indices[0]],
-                                [value * FF for value in shipped["delay_template_7x7"].indices[1]])
-    constraint_slews = [value * PS for value in shipped["constraint_template_7x7"].indices[0]]
-    pulse_slews = [value * PS for value in shipped["mpw_constraint_template_7x7"].indices[0]]
+    delay_slews, delay_loads, constraint_slews, pulse_slews = axes(record)
     small_load = delay_loads[0]
-
-    result = {"cell": record.name, "corner": corner.name, "area": record.cell.attr("area"),
-              "arcs": [], "power": [], "pins": {}, "leakage": {}, "left_out": [], "settle": [], "sides": []}
+    result = empty_result(record, corner, sides=[])
     # every group is sorted out before anything runs, so one that is not built stops the cell at once
     views = {pin: GateInput(gate, pin) for pin in (gate.enable, gate.test)}
     references = {pin: constraint.References(bench, view, runner, constraint_slews, small_load, f"{label}_{pin}")
@@ -309,19 +300,11 @@ def input_power(bench, gate: ClockGate, runner: Runner, record: CellRecord, slew
     that opens the latch on an enable that rose in the high phase, which leaves GCLK low. Capacitance
     is taken only from edges that leave GCLK alone.
     """
-    from fuage.char.cell import nearest_slew, pin_capacitance
+    from fuage.char.cell import nearest_slew, pin_capacitance, power_whens
 
     nearest = nearest_slew(slews)
     jobs, groups = [], []
-    for pin_group in record.cell.groups("pin"):
-        pin = pin_group.args[0]
-        if pin not in (gate.clock, gate.enable, gate.test):
-            continue
-        whens = []
-        for power in pin_group.groups("internal_power"):
-            when = power.unquoted("when")
-            if when not in whens:
-                whens.append(when)
+    for pin, whens in power_whens(record, [gate.clock, gate.enable, gate.test]):
         for when in whens:
             states = pin_states(gate, pin, when)
             switching = pin == gate.clock and any(gate.table[state[gate.enable], state[gate.test]] for state in states)

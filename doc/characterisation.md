@@ -434,12 +434,20 @@ by more than 0.5%, is measured on the whole grid and the worst of the states is 
 (tt_0p70v_125c_1e8s, 2026-12-21) the largest moves were 0.0032 ps (rise_transition at 60 ps, 2.88 fF)
 and 0.38% (rise_energy at 5 ps, 46.08 fF), so both states stood on the proof. The gated clock has its
 own settle proof, with the settle doubled only, because no data edge comes before the clock edge.
-With CLK low the latch is open, so a capture from that state starts at its operating point, as an
-open latch does (Latches). At tt_0p70v_25c the proof stops the build. After a rising CLK the closed
-latch settles with a tail that adds about 0.9 aJ to GCLK's rise_energy at every doubling of the
-window, which is 0.6 to 0.9% of that small figure at 5 ps (run icg25c, 2026-12-21), against 0.5%.
-A longer window does not help. In a probe of 2026-12-21 (kit netlist, not committed) the tail added
-0.8 to 1.0 aJ at each doubling of the window out to 1.7 ns.
+The gated clock's captures start from the transient write, as a flip-flop's do. After a rising CLK
+the closed latch settles with a tail that adds about 1 aJ to GCLK's small rise_energy (about 0.1 fJ
+at 5 ps) at every doubling of the window. Started from the transient write, the doubled settle also
+lets the open latch drift less before the edge, and at tt_0p70v_125c_1e8s the two nearly cancel: the
+proof passed with 0.30% at most (icg_probe). Started from the operating point of the open latch, as
+the latch's D to Q captures are, only the tail is left, and the proof refused rise_energy at 5 ps by
+0.59 to 1.06% on every load (run icg_aged, 2026-12-21), against its 0.5%. At tt_0p70v_25c it refuses
+both starts (0.53 to 0.78% from the write, run icg25c), so the 25 C build stops there. A longer
+window does not help. In a probe of 2026-12-21 (kit netlist, not committed) the tail added 0.8 to
+1.0 aJ at each doubling of the window out to 1.7 ns.
+
+The side inputs' setup and hold captures and the open gate's high pulse start with CLK low and the
+latch open, so they start at its operating point. Started from the transient write instead, ENA's
+hold limits at 280 ps slews came out about 1.2 to 1.4 ps later at tt_0p70v_125c_1e8s.
 
 The group `combinational_fall when (!ENA * !SE)` times a real edge. GCLK is high only if the latch
 held 1 when CLK rose, so in this state ENA and SE have fallen during the high phase and the falling
