@@ -830,10 +830,10 @@ The pulse-width method was written while the review ran and was not reviewed.
      - ``fuage check constraint`` on the CI sample lists no SE table.
      - requirement not met in CI
      - ``fuage check constraint --scenario`` checks another scenario's built tables; it was run on
-       the tt_0p70v_25c build of scenarios/icg_25c.toml, which holds SE. The CI cut stands in
-       ``design:ci:main_job_tables``.
+       the build of scenarios/icg_aged.toml, ICGx1 at tt_0p70v_125c_1e8s with SE and the pulse
+       widths. The CI cut stands in ``design:ci:main_job_tables``.
      - ``tests/test_constraint_check.py::test_another_scenario_is_checked_when_named`` and the run
-       icg25c named in the closing note of issue 18.
+       icg_aged named in the closing note of issue 18.
    * - 34
      - The closed falling group is measured with ENA dropped a quiet time ahead of CLK, and an
        enable that drops at the CLK edge slows GCLK's fall.

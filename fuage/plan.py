@@ -35,14 +35,15 @@ LATCH_HOLD_POINT = 3.7
 LATCH_PULSE_POINT = 5.3
 LATCH_SETUP_SLEWS = 9 / 7
 # A clock gate's side inputs are searched once per pin and kind, and the unconditioned groups take
-# the same tables. ICGx1 measured 421 and 463 setup and 385 and 391 hold captures for the 112 points
-# of ENA's and SE's tables at tt_0p70v_125c_1e8s (icg_probe), with 18 references a pin. Its closed
+# the same tables. ICGx1 measured 450 and 456 setup and 402 and 409 hold captures for ENA's and SE's
+# tables at tt_0p70v_125c_1e8s (ci18_probe2 and icg_aged), with 18 references a pin. Its closed
 # falling edge is measured on the open gate's refined grid, and two open side states at five points.
-GATE_SETUP_POINT = 4.5
-GATE_HOLD_POINT = 4.0
+GATE_SETUP_POINT = 4.6
+GATE_HOLD_POINT = 4.1
 GATE_REFERENCES = 18
-# the clock's four pulse kinds each searched along slew: 154 captures and 4 references for 28 points
-GATE_PULSE_POINT = 5.5
+# the clock's four pulse kinds each searched along slew: 152 captures and 7 references for 28 points
+# in icg_aged
+GATE_PULSE_POINT = 5.4
 SIDE_PROOF_POINTS = 5
 
 DELAY_TYPES = ("rising_edge", "falling_edge", "combinational")

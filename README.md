@@ -57,7 +57,9 @@ leaves out two more parts, which the main job writes:
 
 A corner names the pins whose setup and hold groups it leaves to the main job in a table from cell
 name to pins, `main_job_pins = { ICGx1_ASAP7_75t_R = ["SE"] }`. The Liberty of a corner says in its
-header what it leaves out, and signoff notes the missing groups. The main scenario
+header what it leaves out, and signoff notes the missing groups. `scenarios/icg_aged.toml` builds
+ICGx1 at the same aged corner with those groups, outside CI, and `fuage check constraint --scenario
+scenarios/icg_aged.toml` checks them. The main scenario
 (`scenarios/asap7_bti.toml`) writes every table kind of every cell at every corner, directly at the
 fresh corners and through the fit at the aged ones. `fuage run` prints its planned captures by stage
 at the start and its count against the cap at the end.
