@@ -852,8 +852,9 @@ The pulse-width method was written while the review ran and was not reviewed.
      - None yet; no table was wrong at this corner.
      - The row ``design:gate:side_proof_points``.
 
-Also reported as sound: the worked captures reproduce (setup fall 38.384 ps gave 5.7 mV, hold rise
--40.109 ps 56.4 mV). Over a high phase of 1 to 1.2 ns, blocked cycles at the written limits peak at 6
+Also reported as sound: the worked captures of that day reproduce (setup fall 38.384 ps gave 5.7 mV,
+hold rise -40.109 ps 56.4 mV); they started from the transient write, which the side inputs'
+captures have since left for the operating point of the open latch. Over a high phase of 1 to 1.2 ns, blocked cycles at the written limits peak at 6
 to 57 mV inside the window and not at all after it, the latch resolves within about 170 ps next to
 the setup fall boundary, and passed cycles hold GCLK above 90% until CLK falls. The gate opens at the
 CLK fall with no glitch above 6.7 mV. Each search reaches the `when` state it claims. The closed

@@ -10,13 +10,6 @@ from fuage.spice.run import Runner
 CAPACITANCE_SLEW = 20e-12
 
 
-def toggle(bench: Bench, flop: Flop, pin: str, clock_level: int, data_level: int, output_level: int,
-           slew: float, load: float) -> Point:
-    """Reach the state, then move `pin` away from its level and back, each with `slew`."""
-    levels = {flop.clock: clock_level, flop.data: data_level, flop.output: output_level}
-    return toggle_from(bench, flop, pin, levels, slew, load)
-
-
 def toggle_from(bench: Bench, cell, pin: str, levels: dict[str, int], slew: float, load: float) -> Point:
     """Reach the pin levels of a state, then move `pin` away from its level and back, each with `slew`."""
     waves, ready = cell.reach_levels(bench, levels, load)

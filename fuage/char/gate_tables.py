@@ -170,7 +170,7 @@ def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runn
 
     # gated clock arcs and their energy
     open_tables = {name: [[max(state.values[(x, y)][name] for state in states) for y in refined.axis2]
-                          for x in refined.axis1] for name in delay.TIMING}
+                          for x in refined.axis1] for name in delay.TIMING + settle.ENERGY}
     either = {name: greater(open_tables[name], closed.table(name)) for name in ("cell_fall", "fall_transition")}
     written = set()
     for arc, entry in delay_entries:
@@ -182,7 +182,7 @@ def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runn
         sides = {(state[gate.enable], state[gate.test]) for state in states_of(arc.when, [gate.enable, gate.test])}
         if all(gate.table[state] for state in sides):
             entry["tables"] = {name: open_tables[name] for name in arc.tables}
-            power = {"rise_power": refined.table("rise_energy"), "fall_power": refined.table("fall_energy")}
+            power = {"rise_power": open_tables["rise_energy"], "fall_power": open_tables["fall_energy"]}
         elif not any(gate.table[state] for state in sides):
             entry["tables"] = {name: closed.table(name) for name in arc.tables}
             # a rising clock leaves the closed gate's output low, and the pin's own table holds it
@@ -194,12 +194,12 @@ def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runn
             power_entries.append({"pin": gate.output, "related_pin": gate.clock, "when": arc.when,
                                   "index_1": refined.axis1, "index_2": refined.axis2, "tables": power})
 
-    for arc, entry, opened in pulse_entries:
+    for arc, entry, is_open in pulse_entries:
         found = pulses.result()
         # rise_constraint is the high pulse and fall_constraint the low one
         widths = ({"rise_constraint": found["open_high"],
                    "fall_constraint": [max(one, other) for one, other in zip(found["open_low"], found["open_take"])]}
-                  if opened else {"fall_constraint": found["closed_take"]})
+                  if is_open else {"fall_constraint": found["closed_take"]})
         entry["index_1"] = pulse_slews
         entry["tables"] = {name: widths[name] for name in arc.tables}
 

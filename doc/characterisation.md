@@ -491,14 +491,14 @@ gate may take it as a clock. The reference is the same capture with the ENA edge
 away from the clock edge, at the clock slew. Excursions map onto push-out as for the latch's hold.
 
 A worked capture at tt_0p70v_125c_1e8s (aged netlist of icg_probe, 20 ps data and clock slews,
-0.72 fF, probe run icg_worked on 2026-12-21):
+0.72 fF, captures from the operating point of the open latch, probe run icg_worked2 on 2026-12-21):
 
 | table | reference | captures near the limit | value |
 |---|---|---|---|
-| setup rise_constraint | CLK to GCLK 18.357 ps | 48.161 ps: push-out 10.09%; 48.261 ps: 9.90% | 48.261 ps |
-| setup fall_constraint | none | 38.296 ps: GCLK pulses to 700 mV; 38.384 ps: 5.6 mV | 38.384 ps |
-| hold rise_constraint | none | -40.209 ps: a runt of 117.8 mV; -40.109 ps: 56.6 mV | -40.109 ps |
-| hold fall_constraint | CLK to GCLK 18.359 ps | -28.725 ps: push-out 10.37%; -28.625 ps: 9.92% | -28.625 ps |
+| setup rise_constraint | CLK to GCLK 18.357 ps | 48.657 ps: push-out 10.09%; 48.757 ps: 9.90% | 48.757 ps |
+| setup fall_constraint | none | 39.134 ps: GCLK pulses to 700 mV; 39.234 ps: 3.2 mV | 39.234 ps |
+| hold rise_constraint | none | -40.833 ps: a runt of 112.0 mV; -40.733 ps: 54.3 mV | -40.733 ps |
+| hold fall_constraint | CLK to GCLK 18.352 ps | -29.525 ps: push-out 10.41%; -29.425 ps: 9.95% | -29.425 ps |
 
 The blocked setup fails abruptly, from a full pulse to a few mV within 0.1 ps, while the blocked hold
 lets through a runt that grows over a few tenths of a ps.
@@ -516,18 +516,19 @@ push-out search of the constraints.
 | closed_take | closed gate, fall_constraint | IQ high with CLK high, then ENA falls | GCLK strays more than 10% of VDD above 0 after the edge that ends the pulse |
 
 The open group's fall_constraint is the larger of open_low and open_take at each slew. At
-tt_0p70v_125c_1e8s and 20 ps the four came out at 17.48, 19.12, 37.49 and 36.64 ps, so a low pulse is
-limited by the latch taking the new enable and not by GCLK's swing (probe run icg_pulse on the
-aged netlist of icg_probe, 158 captures for the 28 points). CI leaves all pulse-width tables to the
-main job.
+tt_0p70v_125c_1e8s and 20 ps the four came out at 17.46, 19.11, 37.50 and 36.60 ps, so a low pulse is
+limited by the latch taking the new enable and not by GCLK's swing (probe run icg_pulse2 on the aged
+netlist of icg_probe). In the run icg_aged the four tables took 152 captures and 7 references for
+the 28 points. CI leaves all pulse-width tables to the main job.
 
 ### Input pins and leakage
 
 Each input's energy table is the largest over the reachable states that its `when` leaves open, the
 pin itself low before the toggle (CLK high in the opening states above), and IQ written by the
 statetable while CLK is low and held while it is high. Pin capacitance comes only from edges that
-leave GCLK alone, as for the flip-flop. ENA's and SE's groups hold six states each. The leakage states are reached by writing IQ
-through the open latch, raising CLK where the state has it high, and then setting ENA and SE.
+leave GCLK alone, as for the flip-flop. ENA's and SE's groups hold six states each. The leakage
+states are reached by writing IQ through the open latch, raising CLK where the state has it high,
+and then setting ENA and SE.
 
 ## Constraint check
 
