@@ -21,6 +21,7 @@ the runner prints their CPU as the stage `states`.
 | `.ci/run` on a clean clone of a53890a (ci_issue23), HOME empty, TERM and COLUMNS unset, under `taskset -c 0,1`, 2026-12-21 (no cache), no other job on the machine | as ci_issue16_1, with every capture from a settled stored state and the settle proof | 5,009: 4,417 in `fuage run` (1,371, 1,318 and 1,240 at the corners, 24 of the fit's from its own cache), 592 in the checks | 4,530 s user and 208 s system for the whole `.ci/run` (146% of one core on average), 3,828 s of it in `fuage run` (0.867 s a capture, 698 s of it in state decks) | 54 min 13 s for the whole `.ci/run` (0.650 s a capture), 38 min 36 s in `fuage run`, 3 min 39 s of unit tests | 2 |
 | `.ci/run` on a clean clone of c8fe24a (ci_issue24), HOME empty, TERM and COLUMNS unset, under `taskset -c 0,1`, 2026-12-21 (no cache), no other job on the machine | DFFHQNx1_ASAP7_75t_R with constraints searched at tt_0p70v_125c_1e8s only, the fit, the duty stage of six cells, every check | 2,928: 2,544 in `fuage run` (426, 390 and 1,240 at the corners, 24 of the fit's from its own cache, 2,520 planned), 384 in the checks (382 planned) | 3,768 s user and 188 s system for the whole `.ci/run` (132% of one core on average), 3,180 s of it in `fuage run` (1.250 s a capture, 754 s of it in state decks) | 49 min 51 s for the whole `.ci/run` (1.022 s a capture), 35 min 5 s in `fuage run`, 4 min 14 s of unit tests | 2 |
 | `.ci/run` on a clean clone of 7a645e1 (ci_issue17), HOME empty, TERM and COLUMNS unset, under `taskset -c 0,1`, 2026-12-21 (no cache), the machine's other cores partly busy with probes | DFFHQNx1_ASAP7_75t_R as in ci_issue24, DHLx1_ASAP7_75t_R directly at tt_0p70v_125c_1e8s with every table kind, the fit, the duty stage of six cells, every check | 4,566: 4,051 in `fuage run` (426, 390 and 1,240 for DFFHQNx1 at the corners, 1,507 for DHLx1, 24 of the fit's from its own cache, 4,089 planned), 515 in the checks (constraint 186, duty 124, heldout 94, device 40, vt 24, kdc 23, zero 12 and aged 12; 487 planned) | 3,943 s user and 206 s system for the whole `.ci/run` (137% of one core on average), 3,327 s of it in `fuage run` (0.821 s a capture, 715 s of it in state decks) | 50 min 26 s for the whole `.ci/run` (0.663 s a capture), 35 min 39 s in `fuage run`, 3 min 43 s of unit tests | 2 |
+| `.ci/run` on a clean clone of 1fa63a4 (ci_issue18), HOME empty, TERM and COLUMNS unset, under `taskset -c 0,1`, 2026-12-21 (no cache), while a second clean `.ci/run` of the same commit used the other six cores | DFFHQNx1_ASAP7_75t_R as in ci_issue17 but without pulse widths at tt_0p70v_125c_1e8s, DHLx1_ASAP7_75t_R and ICGx1_ASAP7_75t_R directly at tt_0p70v_125c_1e8s without pulse widths and without ICGx1's SE setup and hold, the fit, the duty stage of six cells, every check | 5,685: 5,285 in `fuage run` (426, 390 and 1,040 for DFFHQNx1 at the corners, 1,422 for DHLx1, 1,519 for ICGx1, 24 of the fit's from its own cache, 5,322 planned), 400 in the checks (duty 124 with 52 from its own cache, heldout 94, constraint 66, device 40, kdc 28 with 5 from its cache, vt 24, zero 12 and aged 12; 361 planned for the simulated ones); 5,604 simulated | 5,005 s user and 241 s system for the whole `.ci/run` (143% of one core on average), 4,462 s of it in `fuage run` (0.844 s a capture) | 61 min 6 s for the whole `.ci/run` (0.645 s a capture all in), 46 min 9 s in `fuage run`, 5 min 59 s of unit tests | 2 |
 
 Captures by stage, from `fuage run scenarios/ci.toml` on d2c2d2c (before) and on 0b4154d (after), both
 on 2026-12-20. The counts do not depend on the number of workers or on the cache, because every wave
@@ -206,3 +207,38 @@ on 2 cores. That is 0.663 s of wall time a capture, near the 0.63 s at which the
 below the 1.022 s of ci_issue24, whose smaller sample carried the same fixed costs: the state decks
 took 715 s of CPU, the unit tests 3 min 43 s and the two signoff runs about 4 minutes. The duty
 check simulated 124 captures in this run.
+
+## ICGx1 in the CI sample
+
+From 1fa63a4 on, the CI sample builds ICGx1_ASAP7_75t_R at tt_0p70v_125c_1e8s, directly on its aged
+netlist. To hold the cap, the two cuts of the architecture are taken: the pulse-width tables of all
+three path cells, and ICGx1's setup and hold groups on SE, move to the main job
+(`design:ci:main_job_tables`). The constraint check now starts each search at the Liberty value,
+which took it from 200 captures for the same 32 points (ci18_probe, cold) to 66 (ci_issue18). ICGx1's
+plan and counts:
+
+| stage | planned | ci18_probe2 | ci_issue18 | icg_aged (every table) |
+|---|---|---|---|---|
+| ENA setup_rising, rise and fall | 451 | 450 | 450 | 450 |
+| ENA hold_rising, rise and fall | 402 | 402 | 402 | 402 |
+| SE setup_rising and hold_rising | left to the main job | | | 456 and 409 |
+| delay (open gate refined, closed fall on its grid) | 316 | 321 | 321 | 321 |
+| pins | 224 | 224 | 224 | 224 |
+| settle | 76 | 72 | 72 | 72 |
+| sides | 20 | 20 | 20 | 20 |
+| references | 18 | 18 | 18 | 43 |
+| leakage | 12 | 12 | 12 | 12 |
+| min_pulse_width | left to the main job | | | 152 |
+| ICGx1 at tt_0p70v_125c_1e8s | 1,519 | 1,519 | 1,519 | 2,561 |
+
+ci18_probe2 is `fuage run scenarios/ci.toml` of 4ad111d with every core, and icg_aged is `fuage run
+scenarios/icg_aged.toml` on the same code, outside CI, part of it from the cache of an earlier start.
+The whole cell costs 2,561 captures against the architecture's 2,200 (`design:budget:icgx1_captures`).
+
+ci_issue18 held 5,685 captures all in, 5,604 of them simulated and 81 taken from the runs' own
+caches, against the cap of 5,700. Earlier rows counted the duty check as 124 as well, 52 of which its
+runner takes from its own cache. The run took 61 min 6 s on 2 cores, 0.645 s of wall time a capture,
+above the 0.63 s at which the cap is set, while a second clean `.ci/run` of the same commit used the
+machine's other six cores (46 min 20 s, exit 0, both signoff runs SIGNOFF PASS). The planned 5,683
+leaves room for no further cell or table in CI (`design:budget:capture_time`).
+
