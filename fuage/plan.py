@@ -4,6 +4,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+from fuage.char.gate_tables import is_clock_gate
 from fuage.char.latch import Latch
 from fuage.duty import Probabilities, cell_states, sequential
 from fuage.kit import CellRecord, load_cell, templates, timing_arcs, when_states
@@ -148,7 +149,7 @@ def gate_stages(record: CellRecord, refined: bool, writes) -> dict[str, int]:
 def corner_stages(record: CellRecord, refined: bool, writes) -> dict[str, int]:
     """One cell at one corner: its delay arcs, on a refined grid when `refined`, and every constraint
     kind that the corner writes."""
-    if record.cell.attr("clock_gating_integrated_cell") is not None:
+    if is_clock_gate(record.cell):
         return gate_stages(record, refined, writes)
     slews, loads, constraint, pulse = index_sizes(record)
     kind = sequential(record.cell)
@@ -197,7 +198,7 @@ def corner_stages(record: CellRecord, refined: bool, writes) -> dict[str, int]:
 def check_points(record: CellRecord, writes) -> int:
     """Searches of the constraint check: two points a written table, a clock gate's plain groups
     judged by the search of their `when` twin."""
-    gate = record.cell.attr("clock_gating_integrated_cell") is not None
+    gate = is_clock_gate(record.cell)
     count = 0
     for arc in timing_arcs(record.cell):
         if CONSTRAINT_KINDS.get(arc.timing_type) is None or not writes(arc.timing_type, arc.pin):

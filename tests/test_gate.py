@@ -427,3 +427,13 @@ def test_the_open_gate_rise_energy_holds_when_the_settle_doubles_at_25c(tmp_path
     runner.close()
     energy = nominal[point[0]]["rise_energy"]
     assert abs(doubled[point[0]]["rise_energy"] - energy) <= settle.ENERGY_SHARE * abs(energy)
+
+
+@pytest.mark.parametrize("when, opened", [("(ENA) + (!ENA * SE)", True), ("(!ENA * !SE)", False), ("SE", True)])
+def test_a_when_opens_or_closes_the_gate(gate, when, opened):
+    assert gate.opened_by(when) is opened
+
+
+def test_a_when_that_holds_the_gate_both_open_and_closed_is_refused(gate):
+    with pytest.raises(CellKindError, match="both open and closed"):
+        gate.opened_by("!SE")

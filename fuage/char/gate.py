@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 
 from fuage.char.bench import FAST, LEAD, RAMP, Bench, Point, Wave, number
 from fuage.char.flop import GAP, STATE_ORIGIN, CellKindError, FarReference
+from fuage.char.states import states_of
 from fuage.liberty.function import FunctionError, evaluate
 
 BUILT = "latch_posedge_precontrol"
@@ -137,6 +138,14 @@ class ClockGate:
         return self.reach_state(bench, levels, stored, load)
 
     # gated clock to output
+
+    def opened_by(self, when: str) -> bool:
+        """Whether every side state that a `when` allows opens the gate; a `when` that allows both is refused."""
+        sides = {(state[self.enable], state[self.test]) for state in states_of(when, [self.enable, self.test])}
+        opened = [self.table[side] for side in sides]
+        if any(opened) and not all(opened):
+            raise CellKindError(f"when {when} holds the gate both open and closed")
+        return all(opened)
 
     @property
     def open_sides(self) -> list[tuple[int, int]]:

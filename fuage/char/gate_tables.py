@@ -81,6 +81,8 @@ def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runn
         entry = {"pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
                  "timing_sense": arc.timing_sense, "when": arc.when, "sdf_cond": None}
         if arc.pin == gate.output and arc.related_pin == gate.clock and kind is None:
+            if arc.when is not None:
+                gate.opened_by(arc.when)
             delay_entries.append((arc, entry))
         elif arc.timing_type in ("setup_rising", "hold_rising") and arc.pin in views:
             other = gate.test if arc.pin == gate.enable else gate.enable
@@ -91,10 +93,7 @@ def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runn
             searches.setdefault((arc.pin, kind), None)
             constraint_entries.append((arc, entry, (arc.pin, kind)))
         elif arc.timing_type == "min_pulse_width" and arc.pin == gate.clock:
-            sides = {(state[gate.enable], state[gate.test]) for state in states_of(arc.when, [gate.enable, gate.test])}
-            opened = all(gate.table[state] for state in sides)
-            if not opened and any(gate.table[state] for state in sides):
-                raise CellKindError(f"{label}: min_pulse_width when {arc.when} holds the gate both open and closed")
+            opened = gate.opened_by(arc.when)
             built = ("rise_constraint", "fall_constraint") if opened else ("fall_constraint",)
             missing = [name for name in arc.tables if name not in built]
             if missing:
@@ -179,16 +178,13 @@ def characterise(record: CellRecord, corner: Corner, netlist: Path, runner: Runn
             # any state may hold at a falling edge, the closed one among them
             entry["tables"] = {name: either.get(name, open_tables[name]) for name in arc.tables}
             continue
-        sides = {(state[gate.enable], state[gate.test]) for state in states_of(arc.when, [gate.enable, gate.test])}
-        if all(gate.table[state] for state in sides):
+        if gate.opened_by(arc.when):
             entry["tables"] = {name: open_tables[name] for name in arc.tables}
             power = {"rise_power": open_tables["rise_energy"], "fall_power": open_tables["fall_energy"]}
-        elif not any(gate.table[state] for state in sides):
+        else:
             entry["tables"] = {name: closed.table(name) for name in arc.tables}
             # a rising clock leaves the closed gate's output low, and the pin's own table holds it
             power = {"rise_power": 0.0, "fall_power": closed.table("fall_energy")}
-        else:
-            raise CellKindError(f"{label}: when {arc.when} holds the gate both open and closed")
         if arc.when not in written:
             written.add(arc.when)
             power_entries.append({"pin": gate.output, "related_pin": gate.clock, "when": arc.when,

@@ -19,7 +19,7 @@ from fuage.char.flop import Flop
 from fuage.char.gate import PULSES, ClockGate, GateInput, pulse_point
 from fuage.char.gate_tables import is_clock_gate
 from fuage.char.latch import Latch
-from fuage.char.states import parse_when, states_of
+from fuage.char.states import parse_when
 from fuage.check.limits import LIMITS, could_not_run, limit
 from fuage.flow import library_path, netlist_path
 from fuage.kit import Arc, load_cell, timing_arcs
@@ -461,12 +461,8 @@ class Probe:
 def gate_pulses(captures: Captures, table: Table, slew: float) -> tuple[Probe, ...]:
     """A clock gate's pulse table is the largest of the pulse kinds that its group and edge take."""
     gate, bench = captures.flop, captures.bench
-    sides = {(state[gate.enable], state[gate.test]) for state in states_of(table.when or "", [gate.enable, gate.test])}
-    opened = all(gate.table[side] for side in sides)
-    if not opened and any(gate.table[side] for side in sides):
-        raise SearchError(f"{table.title} holds the gate both open and closed")
     kinds = {(True, "rise"): ("open_high",), (True, "fall"): ("open_low", "open_take"),
-             (False, "fall"): ("closed_take",)}.get((opened, table.name.split("_")[0]))
+             (False, "fall"): ("closed_take",)}.get((gate.opened_by(table.when or ""), table.name.split("_")[0]))
     if kinds is None:
         raise SearchError(f"{table.title} is not built for a clock gate")
 
